@@ -1,0 +1,42 @@
+"""jibeline PCell library"""
+import klayout.db as db
+
+from .cells.rep_full import RepFull
+
+LIBRARY_NAME = "jibeline"
+
+# Cell name, geometry class and its fixed parameters
+CELLS = {
+    "jl_rep_full_1": (RepFull, {"nmos_width": 4000, "pmos_width": 8000, "fingers": 8}),
+}
+
+
+class RepFullCell(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        self.param("wn", self.TypeDouble, "NMOS width per inverter (um)", default=4.0)
+        self.param("wp", self.TypeDouble, "PMOS width per inverter (um)", default=8.0)
+        self.param("ng", self.TypeInt, "Fingers per device", default=8)
+
+    def display_text_impl(self):
+        return f"jl_rep_full(wn={self.wn}, wp={self.wp}, ng={self.ng})"
+
+    def produce_impl(self):
+        geometry = RepFull(round(self.wn * 1000), round(self.wp * 1000), self.ng)
+        geometry.draw(self.layout, self.cell)
+
+
+class JibelineLibrary(db.Library):
+    def __init__(self):
+        self.description = "jibeline differential repeater cells for IHP SG13G2"
+        self.layout().dbu = 0.001
+        self.layout().register_pcell("jl_rep_full", RepFullCell())
+        self.register(LIBRARY_NAME)
+
+
+def register():
+    from . import kit
+
+    kit.load_device_library()
+    existing = db.Library.library_by_name(LIBRARY_NAME)
+    return existing if existing is not None else JibelineLibrary()
