@@ -2,7 +2,7 @@
 import klayout.db as db
 
 from .. import devices, template
-from ..layers import (ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2,
+from ..layers import (ACTIV, BOUNDARY, PSD, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2,
                       METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, NWELL, VIA1)
 
 # Device rows, bottom edges of the active areas
@@ -14,6 +14,7 @@ NMOS_STRAP = (1180, 1340)
 PMOS_STRAP = (1860, 2020)
 GATE_PAD = (1450, 1750)
 GATE_BUS = (1520, 1680)
+PAD_METAL = (1430, 1770)
 
 # Kit PCell geometry of a finger, from the S/D strip to the next
 FINGER_PITCH = 510
@@ -82,9 +83,7 @@ class RepFull:
         shapes(BOUNDARY).insert(db.Box(0, 0, self.width, top))
         shapes(NWELL).insert(db.Box(-template.NWELL_SIDE, template.NWELL_BOTTOM,
                                     self.width + template.NWELL_SIDE, template.NWELL_TOP))
-        tap_half = template.TAP_HEIGHT // 2
-        devices.ptap(layout, cell, self.width, template.TAP_HEIGHT, 0, -tap_half)
-        devices.ntap(layout, cell, self.width, template.TAP_HEIGHT, 0, top - tap_half)
+        self._ties(layout, cell)
 
         # Place both inverters
         x = {name: template.pin_column_x(col) for name, col in self.columns.items()}
@@ -106,6 +105,23 @@ class RepFull:
                 shapes(layer).insert(box)
                 shapes(pin_layer[layer]).insert(box)
                 shapes(text_layer[layer]).insert(db.Text(net, db.Trans(box.center())))
+
+    def _ties(self, layout, cell):
+        shapes = lambda layer: cell.shapes(layout.layer(*layer))
+        half = template.TAP_HEIGHT // 2
+        contact = CONTACT // 2
+
+        # Draw the ties under both rails on the kit's contact pitch
+        for rail_y in (0, template.SITE_HEIGHT):
+            shapes(ACTIV).insert(db.Box(0, rail_y - half, self.width, rail_y + half))
+            for column in range(self.width // template.SITE_WIDTH):
+                x = template.pin_column_x(column)
+                shapes(CONT).insert(db.Box(x - contact, rail_y - contact, x + contact, rail_y + contact))
+
+        # Implant the substrate tie and the PMOS row edge to edge, as the kit's cells do
+        side = template.PSD_SIDE
+        shapes(PSD).insert(db.Box(-side, -template.PSD_TIE_HALF, self.width + side, template.PSD_TIE_HALF))
+        shapes(PSD).insert(db.Box(-side, template.PSD_ROW[0], self.width + side, template.PSD_ROW[1]))
 
     def _inverter(self, layout, cell, origin, connector_x, pad_x):
         shapes = lambda layer: cell.shapes(layout.layer(*layer))
@@ -154,5 +170,5 @@ class RepFull:
         centre_y = (GATE_PAD[0] + GATE_PAD[1]) // 2
         half = CONTACT // 2
         shapes(CONT).insert(db.Box(pad_x - half, centre_y - half, pad_x + half, centre_y + half))
-        metal1.insert(db.Box(pad_x - PAD_HALF, GATE_PAD[0] + 20, pad_x + PAD_HALF, GATE_PAD[1] - 20))
+        metal1.insert(db.Box(pad_x - PAD_HALF, PAD_METAL[0], pad_x + PAD_HALF, PAD_METAL[1]))
         shapes(VIA1).insert(db.Box(pad_x - VIA // 2, centre_y - VIA // 2, pad_x + VIA // 2, centre_y + VIA // 2))
