@@ -1,0 +1,42 @@
+# jibeline build
+PYTHON_EXE ?= /opt/eda/bin/python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CELLS := jl_rep_full_1
+CONFIG := signoff/jibeline.toml
+
+.PHONY: all cells lef extract lib block signoff test unit venv clean
+
+all: cells lef extract
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+cells: venv
+	$(PY) -m jibeline.build --out build/gds $(CELLS)
+
+lef: cells
+	$(PY) -m jibeline.lef --gds build/gds --out build/lef $(CELLS)
+
+extract: cells
+	signoff extract $(CONFIG) $(CELLS)
+
+# Liberty and the routed block come with the characteriser and the block flow
+lib block:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+unit: venv
+	$(PY) -m pytest -q tests
+
+signoff: cells lef extract
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf build

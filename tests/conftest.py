@@ -1,0 +1,16 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    from jibeline import build, lef
+
+    folder = tmp_path_factory.mktemp("gds")
+    gds = build.build_cell("jl_rep_full_1", str(folder))
+    return gds, lef.abstract(gds, "jl_rep_full_1")
