@@ -50,4 +50,8 @@ The design names lclayout for the control gates. No cell uses it yet, so it is n
 
 ## Using the PCells in KLayout
 
-The PCell library is named `jibeline`. To load it in the KLayout GUI, put the repository on `sys.path` and run `import jibeline.library; jibeline.library.register()` from a macro, with `PDK_ROOT` set. This also loads the kit's `SG13_dev` library.
+The PCell library is named `jibeline`. To load it in the KLayout GUI, add the repository's `klayout` folder to `KLAYOUT_PATH` beside the kit's, with `PDK_ROOT` set:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:$PWD/klayout klayout -e
+
+The autorun macro `klayout/pymacros/jibeline.lym` registers the library, and it also loads the kit's `SG13_dev` library.
