@@ -38,9 +38,9 @@ This table carries the findings of the architecture's design review into the pro
      - The low-swing rows are also held at ss at the lowest datasheet temperature, with -40 C as the target.
      - The low-swing row with its temperatures. Not covered yet (``plan:row:low_swing``).
    * - DR6
-     - Lines with only gate loads drift after an idle run, so the first edge differs from a running link.
+     - Lines with only gate loads drift after an idle run, so the first edge after it swings about 0.8 V and arrives late, unlike a running link.
      - medium
-     - A termination or bleed at the receiving end, and PRBS preconditioning in benches and characterisation.
+     - A DC termination or bleed in the input of every cell that receives a low-swing pair holds the levels. Benches are preconditioned with a PRBS. Characterisation starts from DC, which the termination makes the running state (DR20).
      - An idle-run case in the link bench. Not covered yet (``plan:bench:link``).
    * - DR7
      - The technology LEF understates the wire capacitance by about 2.8 times because it has no neighbour term.
@@ -78,7 +78,52 @@ This table carries the findings of the architecture's design review into the pro
      - The front end must hold its gain from 0.4 V to 0.75 V at both corners.
      - The study's front-end table. Not covered yet (``plan:cell:jl_rep_low_1``).
    * - DR14
-     - The receiver offset of about 25 mV worst in 30 samples still resolves a 100 mV pair.
+     - The receiver offset of about 25 mV worst in 30 samples was judged to resolve a 100 mV pair.
      - none
-     - None needed.
-     - The receiver row with 30 samples. Not covered yet (``plan:row:receiver``).
+     - Superseded by DR18, which shows that 30 pass/fail samples say little.
+     - DR18.
+   * - DR15
+     - A full-swing net routed beside a low-swing line moves it by about 0.38 V, more than the static swing at tt, so the pair crosses falsely.
+     - high
+     - The reference wire is a pair between two ``VSS`` shields. The block draws every low-swing segment as a shielded bus, and a routed-shield check reads the final database. Low-swing benches add a full-swing aggressor beyond each shield, and the study keeps one unshielded case.
+     - The aggressor case of the link bench and the shields row of the routed block. Not covered yet (``plan:bench:aggressor``, ``plan:row:shields``).
+   * - DR16
+     - The DC termination belongs to no cell, so a shipped cell could have none and the first bit after a long idle starts from about 0.8 V of difference.
+     - high
+     - The termination is part of the input of ``jl_rep_low_*``, ``jl_rep_share_*`` and ``jl_rx_*``, and no bench adds one. The link bench sends single bits after a long idle at each level.
+     - The idle cases of the lost-bits row. Not covered yet (``plan:row:lost_bits``).
+   * - DR17
+     - The flow's repair steps can put a kit buffer on one line of a low-swing pair, where it draws static current and may not switch, and DRC, LVS and timing all pass.
+     - high
+     - Every pair net is ``dont_touch`` before the first repair step, and a project check fails the block if a pair net reaches any cell but a jibeline repeater, receiver or split cell, or a block pin.
+     - The pair-net check on the routed block. Not covered yet (``plan:block:pair_nets``).
+   * - DR18
+     - Thirty pass/fail samples at tt can't show that receivers work, and the repeater front end has the same exposure with no row.
+     - high
+     - The input offset of each of 200 samples is measured for ``jl_rx_1`` and the front end of ``jl_rep_low_1`` at ss hot and cold, and the link runs with that offset at every front end in each sense with no bit lost.
+     - The receiver offset and offset lost-bits rows. Not covered yet (``plan:row:receiver_offset``, ``plan:row:offset_lost_bits``).
+   * - DR19
+     - OpenROAD's global router skips a net that already carries wires, so a pre-drawn bus leaves every low-swing pin open, and later steps can move cells under it.
+     - high
+     - A project script draws the whole route of each low-swing net as special wiring, after the end cells are placed ``FIRM`` and ``dont_touch``.
+     - LVS of the routed block in ``signoff run``. Not covered yet (``plan:block:low_swing_routes``).
+   * - DR20
+     - Preconditioned low-swing arcs differ from ``signoff``'s re-simulation from DC by 36% to 109%, against an allowed 5%.
+     - high
+     - Low-swing arcs are characterised from DC with the receiving cell's termination as the cell's ``fixture``, and preconditioning is for benches only.
+     - The arcs check on ``jl_rep_low_1``. Not covered yet (``plan:cell:jl_rep_low_1``).
+   * - DR21
+     - A shield with no vias of its own is ``VSS`` by name only, so it floats and passes about 0.22 V of differential to the pair.
+     - high
+     - Each shield is tied to ``VSS`` at both ends and at most every 50 um. The shield check fails on a piece with ties further apart, and the aggressor bench models the shield as a resistive line tied at that interval.
+     - The shields row and the aggressor case. Not covered yet (``plan:row:shields``, ``plan:bench:aggressor``).
+   * - DR22
+     - An idle case simulated over 10 us takes minutes per segment, so twelve of them do not fit CI.
+     - medium
+     - Idle cases start from ``.op``, which the in-cell termination makes the idle state, and run a short transient. One 10 us run outside CI confirms the two agree.
+     - The idle cases of the lost-bits row and the CI stage times. Not covered yet (``plan:row:lost_bits``).
+   * - DR23
+     - ``signoff`` can't judge the mean plus five sigma, and an offset inserted at the pins reaches the front end only in part because the termination sits between.
+     - medium
+     - The offset rows print each sample's offset with ``samples = 200`` and ``statistic = "3sigma"``, limited to 0.6 times the minimum swing. The offset link run searches the inserted source until the front end's own inputs show the offset.
+     - The receiver offset and offset lost-bits rows. Not covered yet (``plan:row:receiver_offset``, ``plan:row:offset_lost_bits``).

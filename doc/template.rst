@@ -54,7 +54,7 @@ Devices
    * - Fingers
      - At least 0.30 um wide and a multiple of 10 nm, because the kit's PCell rounds W/ng down to its grid.
    * - NMOS row
-     - Active area from y = 0.50 um, fingers up to 1.0 um wide.
+     - Active area from y = 0.50 um, fingers up to 0.50 um wide.
    * - PMOS row
      - Active area from y = 2.20 um, fingers up to 1.0 um wide.
    * - Finger pitch
@@ -64,6 +64,6 @@ Devices
    * - Names
      - ``jl_<function>_<drive>``, for example ``jl_rep_low_2``.
 
-The rows leave the band from y = 1.18 um to 2.02 um for the drain straps, the gate bus and the gate contacts. With that band, an NMOS finger can be at most about 0.5 um to 0.6 um wide and a PMOS finger 1.0 um, so ``jl_rep_full_1`` uses eight fingers on each device (0.5 um and 1.0 um).
+The rows leave the band from y = 1.18 um to 2.02 um for the drain straps, the gate bus and the gate contacts. A wider NMOS finger brings its source Metal1 within 0.18 um (M1.b) of the drain strap at y = 1.18 um. The kit's PMOS PCell draws pSD 0.30 um past its active area, and that pSD must end below the ``VDD`` tie at y = 3.63 um, which allows about 1.1 um. The PMOS limit is set at 1.0 um, the widest finger drawn and checked so far. The PCells refuse wider fingers, and ``jl_rep_full_1`` uses eight fingers on each device (0.5 um and 1.0 um).
 
 Cells that do not use ``VBN`` still carry the strip as a feedthrough pin, so the bias line continues past them.

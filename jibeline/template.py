@@ -30,6 +30,8 @@ BIAS_NET = "VBN"
 DEVICE_LENGTH = 130
 FINGER_MIN = 300
 FINGER_GRID = 10
+NMOS_FINGER_MAX = 500
+PMOS_FINGER_MAX = 1000
 
 NMOS_MODEL = "sg13_lv_nmos"
 PMOS_MODEL = "sg13_lv_pmos"
@@ -41,10 +43,12 @@ def pin_column_x(column):
     return PIN_GRID_OFFSET + column * PIN_GRID_PITCH
 
 
-def finger_width(total_width, fingers):
+def finger_width(total_width, fingers, maximum=None):
     width = total_width // fingers
     if width * fingers != total_width:
         raise ValueError(f"width {total_width} nm does not split into {fingers} equal fingers")
     if width < FINGER_MIN or width % FINGER_GRID:
         raise ValueError(f"finger of {width} nm breaks the finger rule")
+    if maximum is not None and width > maximum:
+        raise ValueError(f"finger of {width} nm is wider than the row allows ({maximum} nm)")
     return width

@@ -82,3 +82,8 @@ def test_device_wrappers_place_kit_pcells():
                              (devices.via_stack, ("Metal1", "Metal3", 0, 0))):
         cell = place(layout, top, *arguments)
         assert not cell.bbox().empty(), place.__name__
+
+
+def test_wide_finger_refused():
+    with pytest.raises(ValueError, match="wider than the row"):
+        RepFull(nmos_width=4080, pmos_width=8000, fingers=8)

@@ -30,3 +30,15 @@ def test_finger_rule_at_limit():
         pass
     else:
         raise AssertionError("a 290 nm finger passed")
+
+
+def test_row_finger_limits():
+    assert template.finger_width(4000, 8, template.NMOS_FINGER_MAX) == 500
+    assert template.finger_width(8000, 8, template.PMOS_FINGER_MAX) == 1000
+    for width, fingers, maximum in [(4080, 8, template.NMOS_FINGER_MAX), (8080, 8, template.PMOS_FINGER_MAX)]:
+        try:
+            template.finger_width(width, fingers, maximum)
+        except ValueError as error:
+            print(f"refused {width}/{fingers}: {error}")
+        else:
+            raise AssertionError(f"{width}/{fingers} passed a row limit of {maximum} nm")

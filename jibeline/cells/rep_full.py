@@ -41,8 +41,8 @@ class RepFull:
         self.nmos_width = nmos_width
         self.pmos_width = pmos_width
         self.fingers = fingers
-        self.nmos_finger = template.finger_width(nmos_width, fingers)
-        self.pmos_finger = template.finger_width(pmos_width, fingers)
+        self.nmos_finger = template.finger_width(nmos_width, fingers, template.NMOS_FINGER_MAX)
+        self.pmos_finger = template.finger_width(pmos_width, fingers, template.PMOS_FINGER_MAX)
         self.active_width = GATE_OFFSET * 2 + 130 + FINGER_PITCH * (fingers - 1)
 
         # Pick columns: left connector, A, A_N, right connector and Z, Z_N
