@@ -4,9 +4,9 @@ jibeline is a library of differential repeater cells for long global wires on IH
 
 Every cell is a KLayout PCell written in Python on `klayout.db`, built from the kit's `SG13_dev` devices. The cells sit on the kit's `CoreSite` with the kit's rail and well boundaries, so they abut the `sg13g2_stdcell` cells. Every number of the template is fixed in the document Template, and the findings of the architecture's review, with the test or run that covers each, are kept in the document Design review. Both are in `doc/`.
 
-The first cell is `jl_rep_full_1`, the full-swing baseline. It contains two static inverters with crossed outputs, so `Z = !A_N` and `Z_N = !A`, each with Wn = 4 um and Wp = 8 um at L = 0.13 um on eight fingers.
-
 The low-swing repeaters (`jl_rep_low_*`) and the charge-recycling repeaters (`jl_rep_share_*`) follow the DesignCon 2005 paper on low-voltage differential repeaters, changed for 1.2 V. Each starts with a differential front end that restores full swing, and drives the next segment through NMOS and PMOS drop devices. The input termination that holds the pair's levels is part of every cell that receives a low-swing pair. These cells are drawn only after a sizing study on the reference wire has fixed their operating point, and each cell or check that does not exist yet is listed in `signoff/pending`.
+
+The first cell is `jl_rep_full_1`, the full-swing baseline. It contains two static inverters with crossed outputs, so `Z = !A_N` and `Z_N = !A`, each with Wn = 4 um and Wp = 8 um at L = 0.13 um on eight fingers.
 
 | Port | Direction | Description |
 |---|---|---|
