@@ -75,6 +75,17 @@ def _um(value):
     return text if text not in ("-0", "") else "0"
 
 
+def _rects(pieces, indent):
+    lines = []
+    layer = None
+    for name, box in pieces:
+        if name != layer:
+            lines.append(f"{indent}LAYER {name} ;")
+            layer = name
+        lines.append(f"{indent}  RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;")
+    return lines
+
+
 def write_lef(gds_path, cell_name):
     size, pins, obstructions = abstract(gds_path, cell_name)
     missing = [net for net in list(DIRECTIONS) + list(USES) if net not in pins]
@@ -101,22 +112,12 @@ def write_lef(gds_path, cell_name):
         if net in ABUTMENT:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
-        layer = None
-        for name, box in pins[net]:
-            if name != layer:
-                lines.append(f"      LAYER {name} ;")
-                layer = name
-            lines.append(f"        RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;")
+        lines.extend(_rects(pins[net], "      "))
         lines.append("    END")
         lines.append(f"  END {net}")
     if obstructions:
         lines.append("  OBS")
-        layer = None
-        for name, box in obstructions:
-            if name != layer:
-                lines.append(f"    LAYER {name} ;")
-                layer = name
-            lines.append(f"      RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;")
+        lines.extend(_rects(obstructions, "    "))
         lines.append("  END")
     lines.append(f"END {cell_name}")
     lines.append("")
