@@ -1,6 +1,7 @@
 """jibeline PCell library"""
 import klayout.db as db
 
+from . import template
 from .cells.rep_full import RepFull
 
 LIBRARY_NAME = "jibeline"
@@ -14,22 +15,25 @@ CELLS = {
 class RepFullCell(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
-        self.param("wn", self.TypeDouble, "NMOS width per inverter (um)", default=4.0)
-        self.param("wp", self.TypeDouble, "PMOS width per inverter (um)", default=8.0)
-        self.param("ng", self.TypeInt, "Fingers per device", default=8)
+        _, sizes = CELLS["jl_rep_full_1"]
+        self.param("wn", self.TypeDouble, "NMOS width per inverter (um)",
+                   default=sizes["nmos_width"] * template.DBU_UM)
+        self.param("wp", self.TypeDouble, "PMOS width per inverter (um)",
+                   default=sizes["pmos_width"] * template.DBU_UM)
+        self.param("ng", self.TypeInt, "Fingers per device", default=sizes["fingers"])
 
     def display_text_impl(self):
         return f"jl_rep_full(wn={self.wn}, wp={self.wp}, ng={self.ng})"
 
     def produce_impl(self):
-        geometry = RepFull(round(self.wn * 1000), round(self.wp * 1000), self.ng)
+        geometry = RepFull(round(self.wn / template.DBU_UM), round(self.wp / template.DBU_UM), self.ng)
         geometry.draw(self.layout, self.cell)
 
 
 class JibelineLibrary(db.Library):
     def __init__(self):
         self.description = "jibeline differential repeater cells for IHP SG13G2"
-        self.layout().dbu = 0.001
+        self.layout().dbu = template.DBU_UM
         self.layout().register_pcell("jl_rep_full", RepFullCell())
         self.register(LIBRARY_NAME)
 

@@ -68,7 +68,8 @@ def test_pcell_library_registers():
     layout.technology_name = template.TECHNOLOGY
     cell = layout.create_cell("jl_rep_full", "jibeline", {"wn": 4.0, "wp": 8.0, "ng": 8})
     assert cell is not None
-    assert cell.bbox().width() >= RepFull().width
+    geometry_class, sizes = library.CELLS["jl_rep_full_1"]
+    assert cell.bbox().width() >= geometry_class(**sizes).width
     print(f"PCell from library {lib.name()} gives {cell.bbox()}")
 
 

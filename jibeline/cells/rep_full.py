@@ -37,7 +37,7 @@ MARGIN = 395
 class RepFull:
     """Geometry of jl_rep_full_<drive>: two inverters with crossed outputs."""
 
-    def __init__(self, nmos_width=4000, pmos_width=8000, fingers=8):
+    def __init__(self, nmos_width, pmos_width, fingers):
         self.nmos_width = nmos_width
         self.pmos_width = pmos_width
         self.fingers = fingers
