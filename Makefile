@@ -4,10 +4,13 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CELLS := jl_rep_full_1
 CONFIG := signoff/jibeline.toml
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+TYPICAL := build/lib/jibeline_typ_1p20V_25C.lib
+JOBS ?= $(shell nproc)
 
 .PHONY: all cells lef extract lib block signoff test unit venv clean
 
-all: cells lef extract
+all: cells lef extract lib
 
 venv: $(VENV)/.done
 
@@ -25,15 +28,20 @@ lef: cells
 extract: cells
 	signoff extract $(CONFIG) $(CELLS)
 
-# Liberty and the routed block come with the characteriser and the block flow
-lib block:
+lib: lef extract
+	$(PY) -m jibeline.characterise --jobs $(JOBS) --out build/lib \
+		$(addprefix --corner ,$(CORNERS)) $(CELLS)
+	$(PY) -m jibeline.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
+
+# The routed block comes with the block flow
+block:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
 unit: venv
 	$(PY) -m pytest -q tests
 
-signoff: cells lef extract
+signoff: cells lef extract lib
 	signoff run $(CONFIG)
 
 test: unit signoff

@@ -1,0 +1,81 @@
+"""Corners and model sections"""
+import os
+import tomllib
+from dataclasses import dataclass
+
+from . import kit
+
+LIMITS = "signoff/jibeline.limits.toml"
+
+# The kit's model sections per process corner
+PROCESS_SECTIONS = {
+    "tt": ("mos_tt", "dio_tt"),
+    "ss": ("mos_ss", "dio_ss"),
+    "ff": ("mos_ff", "dio_ff"),
+}
+RC_SECTIONS = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
+
+
+class CornerError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+def read(path=LIMITS):
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise CornerError(f"{path}: the specification is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: {error}") from None
+
+    found = {}
+    for entry in table.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            entry.get("res", "typ"), entry.get("cap", "typ"))
+        except KeyError as error:
+            raise CornerError(f"{path}: a corner has no {error.args[0]}") from None
+        if corner.process not in PROCESS_SECTIONS:
+            raise CornerError(f"{path}: corner {corner.name} has process '{corner.process}', "
+                              f"which has no model section here")
+        for key in ("res", "cap"):
+            if getattr(corner, key) not in RC_SECTIONS:
+                raise CornerError(f"{path}: corner {corner.name} has {key} '{getattr(corner, key)}'")
+        found[corner.name] = corner
+    if not found:
+        raise CornerError(f"{path}: the specification names no corner")
+    return found
+
+
+def corner(name, path=LIMITS):
+    table = read(path)
+    if name not in table:
+        raise CornerError(f"unknown corner '{name}'; the specification has {', '.join(table)}")
+    return table[name]
+
+
+def model_lines(corner):
+    models = os.path.join(kit.kit_root(), "libs.tech", "ngspice", "models")
+    mos, diode = PROCESS_SECTIONS[corner.process]
+    sections = [
+        ("cornerMOSlv.lib", mos),
+        ("cornerMOShv.lib", mos),
+        ("cornerRES.lib", f"res_{RC_SECTIONS[corner.res]}"),
+        ("cornerCAP.lib", f"cap_{RC_SECTIONS[corner.cap]}"),
+        ("cornerHBT.lib", "hbt_typ"),
+        ("cornerDIO.lib", diode),
+    ]
+    lines = [f".lib {os.path.join(models, file)} {section}" for file, section in sections]
+    lines.append(f".include {os.path.join(models, 'sg13g2_bondpad.lib')}")
+    return lines
