@@ -38,7 +38,7 @@ block:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
-unit: venv
+unit: venv extract
 	$(PY) -m pytest -q tests
 
 signoff: cells lef extract lib

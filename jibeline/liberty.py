@@ -227,7 +227,7 @@ def write_all(chosen, entries, figures, cells, lef_pattern, out):
     return written
 
 
-def read_table(path, cell, pin, related, kind):
+def read_table(path, cell, pin, related, kind, group="timing"):
     # Reads back what write_all wrote: one table of one arc
     try:
         with open(path) as handle:
@@ -240,8 +240,8 @@ def read_table(path, cell, pin, related, kind):
     pin_match = re.search(rf"\n    pin \({re.escape(pin)}\) \{{\n(.*?)\n    \}}(\n|$)", cell_match.group(1), re.DOTALL)
     if not pin_match:
         raise LibertyError(f"{path}: {cell} has no pin {pin}")
-    for group in re.finditer(r"      timing \(\) \{\n(.*?)\n      \}", pin_match.group(1), re.DOTALL):
-        body = group.group(1)
+    for found in re.finditer(rf"      {group} \(\) \{{\n(.*?)\n      \}}", pin_match.group(1), re.DOTALL):
+        body = found.group(1)
         if f'related_pin : "{related}";' not in body:
             continue
         table = re.search(rf"{kind} \(\w+\) \{{\n\s*index_1 \(\"(.*?)\"\);\n\s*index_2 \(\"(.*?)\"\);\n"
