@@ -4,9 +4,16 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CELLS := jl_rep_full_1
 CONFIG := signoff/jibeline.toml
-CORNERS := typ_1p20V_25C slow_1p08V_125C
-TYPICAL := build/lib/jibeline_typ_1p20V_25C.lib
+LIMITS := signoff/jibeline.limits.toml
+TYPICAL := typ_1p20V_25C
+CORNERS := $(TYPICAL) slow_1p08V_125C
 JOBS ?= $(shell nproc)
+
+SOURCES := $(wildcard jibeline/*.py jibeline/cells/*.py)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEFS := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := build/lib/.done
 
 .PHONY: all cells lef extract lib block signoff test unit venv clean
 
@@ -19,29 +26,39 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --quiet -r requirements.txt
 	touch $@
 
-cells: venv
-	$(PY) -m jibeline.build --out build/gds $(CELLS)
+cells: $(GDS)
 
-lef: cells
-	$(PY) -m jibeline.lef --gds build/gds --out build/lef $(CELLS)
+build/gds/%.gds: $(SOURCES) | $(VENV)/.done
+	$(PY) -m jibeline.build --out build/gds $*
 
-extract: cells
-	signoff extract $(CONFIG) $(CELLS)
+lef: $(LEFS)
 
-lib: lef extract
+build/lef/%.lef: build/gds/%.gds
+	$(PY) -m jibeline.lef --gds build/gds --out build/lef $*
+
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds $(CONFIG)
+	signoff extract $(CONFIG) $*
+
+# Liberty at every corner, then Verilog from the typical file
+lib: $(LIBS)
+
+$(LIBS): $(EXTRACTED) $(LEFS) $(SOURCES) $(CONFIG) $(LIMITS)
 	$(PY) -m jibeline.characterise --jobs $(JOBS) --out build/lib \
 		$(addprefix --corner ,$(CORNERS)) $(CELLS)
-	$(PY) -m jibeline.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
+	$(PY) -m jibeline.verilog --lib build/lib/jibeline_$(TYPICAL).lib --out build/verilog $(CELLS)
+	touch $@
 
 # The routed block comes with the block flow
 block:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
-unit: venv extract
+unit: $(EXTRACTED)
 	$(PY) -m pytest -q tests
 
-signoff: cells lef extract lib
+signoff: all
 	signoff run $(CONFIG)
 
 test: unit signoff
