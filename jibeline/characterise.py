@@ -79,7 +79,7 @@ def read_entry(cell, config=CONFIG):
     except logic.LogicError as error:
         raise CharacteriseError(f"{config}: {cell}: {error}") from None
     return CellEntry(cell, tuple(entry["ports"].split()), tuple(pairs), tuple(sorted(bias.items())),
-                     setting("fixture", ""), tuple(sorted(levels.items())))
+                     setting("fixture", ""), tuple(sorted((pin, tuple(pair)) for pin, pair in levels.items())))
 
 
 def plan(cell, corner, netlist, entry):
@@ -106,10 +106,51 @@ def thresholds(job):
     return logic.THRESHOLDS[job.logic.swing]
 
 
+def level(value, vdd):
+    # A level is a number or an expression in vdd, as in the [[cell]] entry
+    if isinstance(value, (int, float)):
+        return float(value)
+    if not re.fullmatch(r"(\s|vdd|\d+\.?\d*(e[+-]?\d+)?|[-+*/()])+", str(value)):
+        raise CharacteriseError(f"level '{value}' is neither a number nor an expression in vdd")
+    try:
+        return float(eval(str(value), {"__builtins__": {}}, {"vdd": vdd}))
+    except (SyntaxError, ZeroDivisionError):
+        raise CharacteriseError(f"level '{value}' can't be read") from None
+
+
+def pin_levels(job, pin):
+    # Low and high level of an input, or highest 0 and lowest 1 of an output
+    vdd = job.corner.vdd
+    levels = dict(job.entry.levels)
+    if pin not in levels:
+        return 0.0, vdd
+    pair = levels[pin]
+    if len(pair) != 2:
+        raise CharacteriseError(f"{job.cell}: levels of {pin} must be two values")
+    low, high = (level(value, vdd) for value in pair)
+    if not 0 <= low < high <= vdd:
+        raise CharacteriseError(f"{job.cell}: levels of {pin} are not two rising values within the rails")
+    return low, high
+
+
+def settle_bounds(job, pin):
+    # A full-swing output must come within 2% of its rail
+    if pin in dict(job.entry.levels):
+        return pin_levels(job, pin)
+    vdd = job.corner.vdd
+    return SETTLE_TOLERANCE * vdd, (1 - SETTLE_TOLERANCE) * vdd
+
+
 def ramp_ns(job, slew_ns):
     # The table's slew is measured between the slew thresholds of a straight ramp
     limits = thresholds(job)
-    return slew_ns / ((limits.slew_high_pct - limits.slew_low_pct) / 100)
+    low, high = pin_levels(job, job.group[0])
+    if len(job.group) == 2 and pin_levels(job, job.group[1]) != (low, high):
+        raise CharacteriseError(f"{job.cell}: the pair {' and '.join(job.group)} has unequal levels")
+    share = (limits.slew_high_pct - limits.slew_low_pct) / 100 * job.corner.vdd / (high - low)
+    if share >= 1:
+        raise CharacteriseError(f"{job.cell}: the slew thresholds lie outside the swing of {job.group[0]}")
+    return slew_ns / share
 
 
 def timing(job, slew_ns):
@@ -120,9 +161,19 @@ def timing(job, slew_ns):
     return first, second, stop
 
 
-def pwl(rising):
-    low, high = ("lo", "hi") if rising else ("hi", "lo")
-    return f"pwl(0 {{{low}}} {{t1}} {{{low}}} {{t1+ramp}} {{{high}}} {{t2}} {{{high}}} {{t2+ramp}} {{{low}}})"
+def pwl(name):
+    start, after = f"{{s0_{name}}}", f"{{s1_{name}}}"
+    return f"pwl(0 {start} {{t1}} {start} {{t1+ramp}} {after} {{t2}} {after} {{t2+ramp}} {start})"
+
+
+def group_levels(job, state):
+    # Level of each group pin before the first edge, for state 0 or 1 of the first pin
+    found = {}
+    for position, name in enumerate(job.group):
+        low, high = pin_levels(job, name)
+        rising = (position == 0) == (state == 0)
+        found[name] = (low, high) if rising else (high, low)
+    return found
 
 
 def deck(job, folder):
@@ -137,7 +188,9 @@ def deck(job, folder):
     lines = [f"* characterise {job.label}"]
     lines += corners.model_lines(corner)
     lines.append(f".temp {corner.temp:g}")
-    lines.append(f".param vdd={corner.vdd:g} lo=0 hi={corner.vdd:g}")
+    lines.append(f".param vdd={corner.vdd:g}")
+    for name, (start, after) in group_levels(job, 0).items():
+        lines.append(f".param s0_{name}={start:.9g} s1_{name}={after:.9g}")
     lines.append(f".param ramp={ramp_ns(job, first_slew):.9g}n cl={grid.loads_pf[0]:.9g}p "
                  f"t1={t1:.9g}n t2={t2:.9g}n")
     lines.append(f'.include "{os.path.abspath(job.netlist)}"')
@@ -147,12 +200,10 @@ def deck(job, folder):
 
     # Drive the switching group and hold the side inputs
     for name in inputs:
-        if name == job.group[0]:
-            lines.append(f"v{name} {name} 0 {pwl(True)}")
-        elif len(job.group) == 2 and name == job.group[1]:
-            lines.append(f"v{name} {name} 0 {pwl(False)}")
+        if name in job.group:
+            lines.append(f"v{name} {name} 0 {pwl(name)}")
         elif name in side:
-            lines.append(f"v{name} {name} 0 {corner.vdd * side[name]:g}")
+            lines.append(f"v{name} {name} 0 {pin_levels(job, name)[side[name]]:.9g}")
         else:
             raise CharacteriseError(f"{job.cell}: input {name} has no level in {job.label}")
 
@@ -172,13 +223,13 @@ def deck(job, folder):
     control = [".control", "set num_threads=1", "set wr_singlescale"]
 
     # Leakage of both states
-    for state, (low, high) in (("0", (0, corner.vdd)), ("1", (corner.vdd, 0))):
-        control += [f"alterparam lo={low:g}", f"alterparam hi={high:g}", "reset", "op"]
-        control += ["let leak = i(vvdd)", f"echo leak {state} vdd = $&leak"]
+    for state in (0, 1):
+        control += [f"alterparam s0_{name}={start:.9g}" for name, (start, _) in group_levels(job, state).items()]
+        control += ["reset", "op", "let leak = i(vvdd)", f"echo leak {state} vdd = $&leak"]
         for name in job.group:
             control += [f"let leak = i(v{name})", f"echo leak {state} {name} = $&leak"]
         control.append("destroy all")
-    control += ["alterparam lo=0", f"alterparam hi={corner.vdd:g}"]
+    control += [f"alterparam s0_{name}={start:.9g}" for name, (start, _) in group_levels(job, 0).items()]
 
     # Loop the table inside one process
     for index, (i, j, slew, load) in enumerate(points(grid)):
@@ -283,7 +334,8 @@ def measure_point(job, waveform, slew, load, vdd):
             rising = after == 1
             switching.append((output, rising))
             trace = traces[f"v({output})"]
-            measure.settled(time_axis, trace, vdd * after, SETTLE_TOLERANCE * vdd, end)
+            highest_low, lowest_high = settle_bounds(job, output)
+            measure.settled(time_axis, trace, lowest_high if rising else highest_low, rising, end)
             out_time = measure.crossing(time_axis, trace, delay_level, rising, start)
             if out_time > end:
                 raise measure.MeasureError(f"{output} did not switch before {end:.4g} s")
@@ -296,14 +348,22 @@ def measure_point(job, waveform, slew, load, vdd):
                 results[(related, output, "rise" if rising else "fall")] = {
                     "delay": out_time - in_time, "transition": out_slew}
 
+        # The supply's charge into each rising load, at VDD
         supply = [-current * vdd for current in traces["i(vvdd)"]]
-        energies[edge] = (measure.integrate(time_axis, supply, start, end), end - start, switching)
+        into_loads = 0.0
+        for output, rising in switching:
+            if rising:
+                trace = traces[f"v({output})"]
+                swing = measure.sample(time_axis, trace, end) - measure.sample(time_axis, trace, start)
+                into_loads += load * 1e-12 * swing * vdd
+        energies[edge] = (measure.integrate(time_axis, supply, start, end), end - start, switching, into_loads)
 
         for pin in job.group:
             current = traces[f"i(v{pin})"]
             charge = -measure.integrate(time_axis, current, start, end)
+            low, high = pin_levels(job, pin)
             results[("capacitance", pin, "rise" if directions[pin] else "fall")] = {
-                "charge": charge if directions[pin] else -charge, "window": end - start}
+                "charge": charge if directions[pin] else -charge, "swing": high - low}
 
     return results, energies
 
@@ -359,11 +419,10 @@ def assemble(job_results, cell_logic, entry, vdd):
                 if key[0] == "capacitance":
                     continue
                 arcs.setdefault(key, {}).setdefault((i, j), []).append(value)
-            for edge, (supply, window, switching) in edges.items():
+            for edge, (supply, window, switching, into_loads) in edges.items():
                 state = "1" if edge == 0 else "0"
                 leak = -result["leakage"][(state, "vdd")] * vdd
-                internal = supply - leak * window
-                internal -= sum(load * vdd * vdd for _, rising in switching if rising)
+                internal = supply - leak * window - into_loads
                 for output, rising in switching:
                     share = internal / len(switching)
                     for related in job.group:
@@ -375,7 +434,7 @@ def assemble(job_results, cell_logic, entry, vdd):
                     if key[0] != "capacitance":
                         continue
                     _, pin, direction = key
-                    capacitance[(pin, direction)] = value["charge"] / vdd
+                    capacitance[(pin, direction)] = value["charge"] / value["swing"]
 
     tables = {}
     for key, cells in arcs.items():

@@ -93,10 +93,12 @@ def integrate(time, values, start, stop):
     return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
 
 
-def settled(time, values, level, tolerance, at):
+def settled(time, values, bound, rising, at):
+    # A rising output must be at or above its bound, a falling one at or below
     value = sample(time, values, at)
-    if abs(value - level) > tolerance:
-        raise MeasureError(f"the output is at {value:.4g} V at {at:.4g} s, not settled at {level:.4g} V")
+    if rising and value < bound or not rising and value > bound:
+        side = "above" if rising else "below"
+        raise MeasureError(f"the output is at {value:.4g} V at {at:.4g} s, not yet {side} {bound:.4g} V")
     return value
 
 

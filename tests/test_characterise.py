@@ -65,7 +65,7 @@ def test_energy_into_load_is_cv2(standin):
 
     # Z rises on the first edge and charges the inner capacitor too
     for edge, output, capacitance in ((0, "Z", load + C_INNER), (1, "Z_N", load)):
-        supply, window, switching = edges[edge]
+        supply, window, switching, _ = edges[edge]
         assert (output, True) in switching
         print(f"edge {edge}: {(supply - leak * window) * 1e15:.2f} fJ against C V^2 = "
               f"{capacitance * vdd * vdd * 1e15:.2f} fJ")
@@ -168,3 +168,73 @@ def test_missing_point_waveform(tmp_path):
     print("a point whose waveform was never written")
     with pytest.raises(measure.MeasureError, match="no waveform"):
         measure.read_wrdata(str(tmp_path / characterise.point_file(3)), characterise.saved_names(job()))
+
+
+LOW_LEVELS = (("A", (0.4, 0.8)), ("A_N", (0.4, 0.8)), ("Z", (0.45, 0.75)), ("Z_N", (0.45, 0.75)))
+LOW_LOGIC = logic.Logic(title="ideal low-swing switched RC", inputs=("A", "A_N"),
+                        outputs={"Z": "!A_N", "Z_N": "!A"}, grid=logic.REPEATER_GRID, swing="low")
+LOW_ENTRY = characterise.CellEntry("low_standin", PORTS, (("A", "A_N"),), (("VBN", "open"),), "", LOW_LEVELS)
+
+
+@pytest.fixture(scope="module")
+def low_standin(tmp_path_factory):
+    print("characterise the low-swing stand-in at the typical corner")
+    folder = str(tmp_path_factory.mktemp("worker1"))
+    corner = corners.corner("typ_1p20V_25C", LIMITS)
+    netlist = os.path.join(ROOT, "tests", "cases", "low_standin.spice")
+    job = characterise.Job("low_standin", corner, ("A", "A_N"), (), netlist, LOW_ENTRY, LOW_LOGIC)
+    return characterise.characterise_job(job, folder)
+
+
+def test_low_swing_delay_and_slew(low_standin):
+    figures, _ = low_standin["table"][(0, 2)]
+    rc = RON * LOGIC.grid.loads_pf[2] * 1e-12
+    delay = math.log(2) * rc
+    slew = math.log(0.26 / 0.14) * rc
+    result = figures[("A_N", "Z", "rise")]
+    print(f"delay {result['delay'] * 1e12:.2f} ps against {delay * 1e12:.2f} ps, "
+          f"45-55 slew {result['transition'] * 1e12:.2f} ps against {slew * 1e12:.2f} ps")
+    assert result["delay"] == pytest.approx(delay, rel=0.03)
+    assert result["transition"] == pytest.approx(slew, rel=0.03)
+
+
+def test_low_swing_capacitance_over_its_swing(low_standin):
+    figures = characterise.assemble([low_standin], LOW_LOGIC, LOW_ENTRY, 1.2)
+    for (pin, edge), value in sorted(figures["capacitance"].items()):
+        print(f"{pin} {edge}: {value * 1e15:.3f} fF over a 0.4 V swing")
+        assert value == pytest.approx(C_INPUT, rel=0.02)
+
+
+def test_low_swing_cell_goes_to_its_own_file(low_standin, tmp_path, monkeypatch):
+    print("a low-swing cell is written to the low library with thresholds inside the swing")
+    monkeypatch.setitem(logic.CELLS, "low_standin", LOW_LOGIC)
+    corner = corners.corner("typ_1p20V_25C", LIMITS)
+    figures = {(corner.name, "low_standin"): characterise.assemble([low_standin], LOW_LOGIC, LOW_ENTRY, 1.2)}
+    lef = os.path.join(ROOT, "lef", "jl_rep_full_1.lef")
+    written = liberty.write_all([corner], {"low_standin": LOW_ENTRY}, figures, ["low_standin"], lef,
+                                str(tmp_path))
+    assert [os.path.basename(path) for path in written] == ["jibeline_low_typ_1p20V_25C.lib"]
+    text = open(written[0]).read()
+    assert "slew_lower_threshold_pct_rise : 45;" in text and "slew_upper_threshold_pct_fall : 55;" in text
+
+
+@pytest.mark.parametrize("value, expected", [(0.4, 0.4), ("vdd - 0.3", 0.9), ("vdd / 2", 0.6)])
+def test_levels_read(value, expected):
+    assert characterise.level(value, 1.2) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("value", ["vss + 1", "vdd -", "__import__('os')"])
+def test_levels_garbled(value):
+    print(f"refuse level '{value}'")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.level(value, 1.2)
+
+
+def test_swing_too_small_for_thresholds():
+    print("a swing narrower than the slew thresholds")
+    corner = corners.corner("typ_1p20V_25C", LIMITS)
+    narrow = characterise.CellEntry("low_standin", PORTS, (("A", "A_N"),), (), "",
+                                    (("A", (0.55, 0.65)), ("A_N", (0.55, 0.65))))
+    job = characterise.Job("low_standin", corner, ("A", "A_N"), (), STANDIN, narrow, LOW_LOGIC)
+    with pytest.raises(characterise.CharacteriseError, match="outside the swing"):
+        characterise.ramp_ns(job, 0.1)

@@ -44,11 +44,14 @@ def test_integrate_window():
 
 
 def test_settled_at_the_limit():
-    print("settling just inside and just past the tolerance")
-    time, values = [0.0, 1.0], [1.0, 1.0]
-    assert measure.settled(time, values, 1.0195, 0.02, 1.0) == 1.0
-    with pytest.raises(measure.MeasureError, match="not settled"):
-        measure.settled(time, values, 1.0205, 0.02, 1.0)
+    print("settling just inside and just past the bound, on both edges")
+    time = [0.0, 1.0]
+    assert measure.settled(time, [1.1765, 1.1765], 1.176, True, 1.0) == 1.1765
+    with pytest.raises(measure.MeasureError, match="not yet above"):
+        measure.settled(time, [1.1755, 1.1755], 1.176, True, 1.0)
+    assert measure.settled(time, [0.0235, 0.0235], 0.024, False, 1.0) == 0.0235
+    with pytest.raises(measure.MeasureError, match="not yet below"):
+        measure.settled(time, [0.0245, 0.0245], 0.024, False, 1.0)
 
 
 def test_slowest_in_both_orders():
