@@ -71,7 +71,7 @@ This table carries the findings of the architecture's design review into the pro
      - CI does not fit its hour with the full tables, benches and faults.
      - medium
      - Each stage has a budget, arcs loop in one ngspice process, ngspice runs one thread, and CI prints each stage's time.
-     - ``.ci/run`` prints stage times. The characterisation and bench stages do not exist yet.
+     - ``.ci/run`` prints stage times, and the characteriser prints its own time and the projection for 20 cells on 2 cores. The bench stage does not exist yet (``plan:bench:link``).
    * - DR13
      - The input pair's tail has no headroom at ss for common modes near 0.55 V.
      - medium
