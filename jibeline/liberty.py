@@ -2,7 +2,7 @@
 import os
 import re
 
-from . import lef, logic
+from . import lef, logic, measure
 
 LIBRARY = "jibeline_{corner}"
 LOW_LIBRARY = "jibeline_low_{corner}"
@@ -43,15 +43,13 @@ def when(vector):
 
 def max_capacitance(grid, transitions, limit):
     # The load at which the slowest input's output transition reaches the library's largest slew
-    loads = grid.loads_pf
     slowest = [max(column) for column in zip(*transitions)]
     if slowest[0] >= limit:
         raise LibertyError(f"the output transition at the least load already reaches {limit} ns")
-    for k in range(1, len(loads)):
-        if slowest[k] >= limit:
-            share = (limit - slowest[k - 1]) / (slowest[k] - slowest[k - 1])
-            return loads[k - 1] + share * (loads[k] - loads[k - 1])
-    return loads[-1]
+    try:
+        return measure.crossing(list(grid.loads_pf), slowest, limit, True)
+    except measure.MeasureError:
+        return grid.loads_pf[-1]
 
 
 def cell_lines(cell, entry, cell_logic, figures, area):

@@ -39,22 +39,18 @@ def point(standin, i, j):
     return figures, edges
 
 
-def test_delay_is_ln2_rc(standin):
+@pytest.mark.parametrize("figure, factor, keys", [
+    ("delay", math.log(2), (("A_N", "Z", "rise"), ("A", "Z_N", "fall"))),
+    ("transition", math.log(4), (("A_N", "Z", "rise"), ("A", "Z_N", "rise"))),
+])
+def test_standin_against_rc(standin, figure, factor, keys):
     figures, _ = point(standin, 0, 2)
     load = LOGIC.grid.loads_pf[2] * 1e-12
-    for key, capacitance in ((("A_N", "Z", "rise"), load + C_INNER), (("A", "Z_N", "fall"), load)):
-        expected = math.log(2) * RON * capacitance
-        print(f"{key}: {figures[key]['delay'] * 1e12:.2f} ps against ln 2 RC = {expected * 1e12:.2f} ps")
-        assert figures[key]["delay"] == pytest.approx(expected, rel=0.03)
-
-
-def test_transition_is_ln4_rc(standin):
-    figures, _ = point(standin, 0, 2)
-    load = LOGIC.grid.loads_pf[2] * 1e-12
-    for key, capacitance in ((("A_N", "Z", "rise"), load + C_INNER), (("A", "Z_N", "rise"), load)):
-        expected = math.log(4) * RON * capacitance
-        print(f"{key}: {figures[key]['transition'] * 1e12:.2f} ps against ln 4 RC = {expected * 1e12:.2f} ps")
-        assert figures[key]["transition"] == pytest.approx(expected, rel=0.03)
+    for key, capacitance in zip(keys, (load + C_INNER, load)):
+        expected = factor * RON * capacitance
+        print(f"{key} {figure}: {figures[key][figure] * 1e12:.2f} ps against {factor:.3f} RC = "
+              f"{expected * 1e12:.2f} ps")
+        assert figures[key][figure] == pytest.approx(expected, rel=0.03)
 
 
 def test_energy_into_load_is_cv2(standin):
