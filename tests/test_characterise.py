@@ -102,7 +102,7 @@ def test_max_capacitance_by_hand(standin):
     limit = LOGIC.grid.slews_ns[-1]
     found = liberty.max_capacitance(LOGIC.grid, rows, limit)
     expected = (limit * 1e-9 / (math.log(4) * RON) - C_INNER) * 1e12
-    print(f"max_capacitance {found:.4f} pF against {expected:.4f} pF by hand")
+    print(f"max_capacitance {found:.4f} pF against {expected:.4f} pF from the RC formula")
     assert found == pytest.approx(expected, rel=0.03)
 
 
