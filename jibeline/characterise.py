@@ -218,8 +218,7 @@ def deck(job, folder):
         lines.append(f"cload_{name} {name} 0 {{cl}}")
     lines.append(".option klu method=gear reltol=1e-4 trtol=1")
 
-    saved = [f"v({name})" for name in inputs + outputs] + ["i(vvdd)"]
-    saved += [f"i(v{name})" for name in job.group]
+    saved = saved_names(job)
     control = [".control", "set num_threads=1", "set wr_singlescale"]
 
     # Leakage of both states
@@ -369,7 +368,6 @@ def measure_point(job, waveform, slew, load, vdd):
 
 
 def characterise_job(job, folder):
-    source = f"{job.label}"
     netlist = job.netlist
     if not os.path.isfile(netlist):
         raise CharacteriseError(f"{netlist}: the extracted netlist is missing; run signoff extract first")
@@ -414,7 +412,6 @@ def assemble(job_results, cell_logic, entry, vdd):
             vector = logic.vector(job.group, int(state), side)
             leakage[tuple(sorted(vector.items()))] = power
         for (i, j), (figures, edges) in result["table"].items():
-            load = grid.loads_pf[j] * 1e-12
             for key, value in figures.items():
                 if key[0] == "capacitance":
                     continue
@@ -485,20 +482,20 @@ def characterise(cells, corner_names, workers, config=CONFIG, limits=corners.LIM
 
     # One run folder for each worker
     workers = max(1, min(workers, len(jobs)))
-    manager = multiprocessing.Manager()
-    folders = manager.Queue()
-    for index in range(workers):
-        folder = os.path.join(runs, f"worker{index}")
-        os.makedirs(folder, exist_ok=True)
-        folders.put(folder)
-    with multiprocessing.Pool(workers, initializer=_start_worker, initargs=(folders,)) as pool:
-        results = []
-        for result in pool.imap(_run, jobs):
-            if isinstance(result, Exception):
-                pool.terminate()
-                raise result
-            print(f"  characterised {result['job'].label} in {result['seconds']:.1f} s", flush=True)
-            results.append(result)
+    results = []
+    with multiprocessing.Manager() as manager:
+        folders = manager.Queue()
+        for index in range(workers):
+            folder = os.path.join(runs, f"worker{index}")
+            os.makedirs(folder, exist_ok=True)
+            folders.put(folder)
+        with multiprocessing.Pool(workers, initializer=_start_worker, initargs=(folders,)) as pool:
+            for result in pool.imap(_run, jobs):
+                if isinstance(result, Exception):
+                    pool.terminate()
+                    raise result
+                print(f"  characterised {result['job'].label} in {result['seconds']:.1f} s", flush=True)
+                results.append(result)
 
     figures = {}
     for corner in chosen:
