@@ -93,7 +93,7 @@ def cell_lines(cell, entry, cell_logic, figures, area):
         arcs = sorted((key, value) for key, value in figures["arcs"].items() if key[1] == output)
         if not arcs:
             raise LibertyError(f"{cell}: output {output} has no arc")
-        rows = [[value * 1e9 for value in line] for _, figure in arcs for line in figure["transition"]]
+        rows = [line for _, figure in arcs for line in ns(figure["transition"])]
         limit = max_capacitance(grid, rows, grid.slews_ns[-1])
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
                   '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
