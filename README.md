@@ -71,7 +71,7 @@ Both outputs of a pair switch on every edge, and a timing tool adds the arcs of 
 
 A cell's functions and table grid are kept in `jibeline/logic.py`, and its ports, pairs, bias pins and fixture in its `[[cell]]` entry of `signoff/jibeline.toml`. A cell chooses its Liberty file by the `swing` of its logic table. Full-swing cells go into `jibeline_<corner>.lib`, with the kit's slew thresholds of 20% and 80%. A cell with any low-swing pin goes whole into `jibeline_low_<corner>.lib`, whose slew thresholds are 45% and 55% of VDD, so that every threshold lies inside the swing. Low-swing arcs also start from DC, with the receiving cell's termination as the cell's `fixture`, because `signoff` re-simulates every arc from DC. No arc is preconditioned with a bit pattern.
 
-The characteriser prints its time and a projection for the library. In the clean-clone CI run of 22 December 2026 on 2 cores, `jl_rep_full_1` took 16 s at both corners, with 31 s of ngspice time in all. Twenty such cells would take about 306 s on 2 cores, within the 12 minutes that the architecture allows. A cell with more input groups or side states runs one process for each, so its cost grows with their number.
+The characteriser prints its time and a projection for the library. In the two clean-clone CI runs of 22 December 2026 on 2 cores, `jl_rep_full_1` took 12 s and 16 s at both corners, with 22 s and 31 s of ngspice time in all. Twenty such cells would take 223 s to 306 s on 2 cores, within the 12 minutes that the architecture allows. A cell with more input groups or side states runs one process for each, so its cost grows with their number.
 
 The fault `swapped_delay_edges` plants a Liberty writer that exchanges the rising and falling delay tables, and `signoff`'s arcs check must fail on it.
 
