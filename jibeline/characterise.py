@@ -10,7 +10,7 @@ import time
 import tomllib
 from dataclasses import dataclass
 
-from . import corners, kit, logic, measure
+from . import corners, kit, logic, measure, template
 
 CONFIG = "signoff/jibeline.toml"
 EXTRACTED = "build/extracted/{cell}.spice"
@@ -263,7 +263,7 @@ def saved_names(job):
 
 def run_ngspice(path, folder):
     shutil.copy(os.path.join(kit.kit_root(), "libs.tech", "ngspice", ".spiceinit"), folder)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK=template.KIT, OMP_NUM_THREADS="1")
     log = os.path.splitext(path)[0] + ".log"
     if shutil.which("ngspice") is None:
         raise CharacteriseError("ngspice is not on PATH")

@@ -6,13 +6,12 @@ import sys
 
 import klayout.db as db
 
-from . import template
+from . import logic, template
 from .layers import BOUNDARY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL3, METAL3_TEXT
 
 ROUTING = [("Metal1", METAL1, METAL1_TEXT), ("Metal2", METAL2, METAL2_TEXT), ("Metal3", METAL3, METAL3_TEXT)]
 
-DIRECTIONS = {"A": "INPUT", "A_N": "INPUT", "Z": "OUTPUT", "Z_N": "OUTPUT"}
-USES = {"VDD": "POWER", "VSS": "GROUND", "VBN": "ANALOG"}
+USES = {"VDD": "POWER", "VSS": "GROUND", template.BIAS_NET: "ANALOG"}
 ABUTMENT = {"VDD", "VSS"}
 
 
@@ -88,7 +87,11 @@ def _rects(pieces, indent):
 
 def write_lef(gds_path, cell_name):
     size, pins, obstructions = abstract(gds_path, cell_name)
-    missing = [net for net in list(DIRECTIONS) + list(USES) if net not in pins]
+    if cell_name not in logic.CELLS:
+        raise ValueError(f"{cell_name} has no logic table in jibeline.logic")
+    cell_logic = logic.CELLS[cell_name]
+    directions = dict.fromkeys(cell_logic.inputs, "INPUT") | dict.fromkeys(cell_logic.outputs, "OUTPUT")
+    missing = [net for net in list(directions) + list(USES) if net not in pins]
     if missing:
         raise ValueError(f"{cell_name} has no label for {', '.join(missing)}")
     lines = [
@@ -107,7 +110,7 @@ def write_lef(gds_path, cell_name):
     ]
     for net in sorted(pins):
         lines.append(f"  PIN {net}")
-        lines.append(f"    DIRECTION {DIRECTIONS.get(net, 'INOUT')} ;")
+        lines.append(f"    DIRECTION {directions.get(net, 'INOUT')} ;")
         lines.append(f"    USE {USES.get(net, 'SIGNAL')} ;")
         if net in ABUTMENT:
             lines.append("    SHAPE ABUTMENT ;")

@@ -1,11 +1,9 @@
 import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from jibeline import corners, kit, liberty, logic
+from jibeline import characterise, corners, liberty, logic
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = "jl_rep_full_1"
@@ -74,11 +72,8 @@ def second_simulation(folder, slew_ns, load_pf):
     deck = os.path.join(folder, "point.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    shutil.copy(os.path.join(kit.kit_root(), "libs.tech", "ngspice", ".spiceinit"), folder)
-    result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert result.returncode == 0, result.stdout[-2000:]
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    output = characterise.run_ngspice(deck, folder)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE))
     for name in ("leak_w", "delay_s", "energy_j"):
         assert name in figures, f"ngspice printed no {name}"
     return {name: float(value) for name, value in figures.items()}
