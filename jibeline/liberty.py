@@ -86,7 +86,7 @@ def cell_lines(cell, entry, cell_logic, figures, area):
 
     # Bias pins carry no signal
     for pin in bias:
-        lines += [f"    pin ({pin}) {{", "      direction : input;", "      is_analog : true;", "    }"]
+        lines += [f"    pin ({pin}) {{", "      direction : inout;", "      is_analog : true;", "    }"]
 
     # Outputs
     for output, function in cell_logic.outputs.items():
