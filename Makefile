@@ -8,6 +8,9 @@ LIMITS := signoff/jibeline.limits.toml
 TYPICAL := typ_1p20V_25C
 CORNERS := $(TYPICAL) slow_1p08V_125C
 JOBS ?= $(shell nproc)
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_DIR := build/block
+BLOCK_SOURCES := $(wildcard block/*)
 
 SOURCES := $(wildcard jibeline/*.py jibeline/cells/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -17,7 +20,7 @@ LIBS := build/lib/.done
 
 .PHONY: all cells lef extract lib block signoff test unit venv clean
 
-all: cells lef extract lib
+all: cells lef extract lib block
 
 venv: $(VENV)/.done
 
@@ -50,10 +53,26 @@ $(LIBS): $(EXTRACTED) $(LEFS) $(SOURCES) $(CONFIG) $(LIMITS)
 	$(PY) -m jibeline.verilog --lib build/lib/jibeline_$(TYPICAL).lib --out build/verilog $(CELLS)
 	touch $@
 
-# The routed block comes with the block flow
-block:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# The routed block: OpenROAD-flow-scripts on a copy of the kit's platform.
+# Synthesis only copies the hand-written netlist; the time from floorplan to
+# GDS is printed against the architecture's 10 minutes.
+ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/block/config.mk JL_ROOT=$(CURDIR) \
+	WORK_HOME=$(CURDIR)/$(BLOCK_DIR)/work PLATFORM_DIR=$(CURDIR)/$(BLOCK_DIR)/platform \
+	NUM_CORES=$(JOBS)
+BLOCK_RESULTS := $(BLOCK_DIR)/work/results/ihp-sg13g2/jl_lanes/base
+
+block: $(BLOCK_DIR)/6_final.gds
+
+$(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES) $(GDS) lef/*.lef lib/*.lib
+	rm -rf $(BLOCK_DIR)
+	sh block/platform.sh $(BLOCK_DIR)/platform
+	$(ORFS) synth > $(BLOCK_DIR)/flow.log 2>&1 || { tail -40 $(BLOCK_DIR)/flow.log; exit 1; }
+	@start=$$(date +%s); \
+	$(ORFS) finish >> $(BLOCK_DIR)/flow.log 2>&1 || { tail -60 $(BLOCK_DIR)/flow.log; exit 1; }; \
+	echo "block: jl_lanes from floorplan to GDS took $$(( $$(date +%s) - start )) s (architecture's budget 600 s)"
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.def $(BLOCK_DIR)/
+	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/6_final.gds
 
 unit: $(EXTRACTED)
 	$(PY) -m pytest -q tests

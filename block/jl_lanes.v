@@ -1,0 +1,44 @@
+// jl_lanes: the first jibeline block, four lanes of full-swing pairs.
+// Written by hand from jibeline cells. Each lane is a chain of three
+// jl_rep_full_1 fed from an input pin pair and ending at an output pin pair.
+// The repeaters are placed by block/place.tcl, 100 um to 200 um apart.
+// VBN, VDD and VSS are not in this netlist: block/pdn.tcl joins them with
+// add_global_connection, and VBN reaches its block pin through the flow's
+// straps, never through the router.
+
+module jl_lanes (
+  in0_p, in0_n, out0_p, out0_n,
+  in1_p, in1_n, out1_p, out1_n,
+  in2_p, in2_n, out2_p, out2_n,
+  in3_p, in3_n, out3_p, out3_n
+);
+  input in0_p, in0_n, in1_p, in1_n, in2_p, in2_n, in3_p, in3_n;
+  output out0_p, out0_n, out1_p, out1_n, out2_p, out2_n, out3_p, out3_n;
+
+  // Pair nets between the repeaters of each lane: lN_sK_p and lN_sK_n leave
+  // repeater K-1 and reach repeater K.
+  wire l0_s1_p, l0_s1_n, l0_s2_p, l0_s2_n;
+  wire l1_s1_p, l1_s1_n, l1_s2_p, l1_s2_n;
+  wire l2_s1_p, l2_s1_n, l2_s2_p, l2_s2_n;
+  wire l3_s1_p, l3_s1_n, l3_s2_p, l3_s2_n;
+
+  // Lane 0
+  jl_rep_full_1 l0_r0 (.A(in0_p),   .A_N(in0_n),   .Z(l0_s1_p), .Z_N(l0_s1_n));
+  jl_rep_full_1 l0_r1 (.A(l0_s1_p), .A_N(l0_s1_n), .Z(l0_s2_p), .Z_N(l0_s2_n));
+  jl_rep_full_1 l0_r2 (.A(l0_s2_p), .A_N(l0_s2_n), .Z(out0_p),  .Z_N(out0_n));
+
+  // Lane 1
+  jl_rep_full_1 l1_r0 (.A(in1_p),   .A_N(in1_n),   .Z(l1_s1_p), .Z_N(l1_s1_n));
+  jl_rep_full_1 l1_r1 (.A(l1_s1_p), .A_N(l1_s1_n), .Z(l1_s2_p), .Z_N(l1_s2_n));
+  jl_rep_full_1 l1_r2 (.A(l1_s2_p), .A_N(l1_s2_n), .Z(out1_p),  .Z_N(out1_n));
+
+  // Lane 2
+  jl_rep_full_1 l2_r0 (.A(in2_p),   .A_N(in2_n),   .Z(l2_s1_p), .Z_N(l2_s1_n));
+  jl_rep_full_1 l2_r1 (.A(l2_s1_p), .A_N(l2_s1_n), .Z(l2_s2_p), .Z_N(l2_s2_n));
+  jl_rep_full_1 l2_r2 (.A(l2_s2_p), .A_N(l2_s2_n), .Z(out2_p),  .Z_N(out2_n));
+
+  // Lane 3
+  jl_rep_full_1 l3_r0 (.A(in3_p),   .A_N(in3_n),   .Z(l3_s1_p), .Z_N(l3_s1_n));
+  jl_rep_full_1 l3_r1 (.A(l3_s1_p), .A_N(l3_s1_n), .Z(l3_s2_p), .Z_N(l3_s2_n));
+  jl_rep_full_1 l3_r2 (.A(l3_s2_p), .A_N(l3_s2_n), .Z(out3_p),  .Z_N(out3_n));
+endmodule

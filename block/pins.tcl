@@ -1,0 +1,9 @@
+# IO_CONSTRAINTS of jl_lanes: each lane's input pair on the left edge and
+# its output pair on the right edge, beside the lane's row.
+set rows [[ord::get_db_block] getRows]
+foreach {lane row_index} {0 5 1 12 2 19 3 26} {
+  set y [expr { [lindex [[lindex $rows $row_index] getOrigin] 1] / 1000.0 }]
+  set region "[expr { $y - 6.0 }]-[expr { $y + 10.0 }]"
+  set_io_pin_constraint -pin_names "in${lane}_p in${lane}_n" -region left:$region
+  set_io_pin_constraint -pin_names "out${lane}_p out${lane}_n" -region right:$region
+}
