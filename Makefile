@@ -18,7 +18,7 @@ LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := build/lib/.done
 
-.PHONY: all cells lef extract lib block signoff test unit venv clean
+.PHONY: all cells lef extract lib block blockcheck signoff test unit venv clean
 
 all: cells lef extract lib block
 
@@ -72,7 +72,13 @@ $(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES) $(GDS) lef/*.lef lib/*.lib
 	$(ORFS) finish >> $(BLOCK_DIR)/flow.log 2>&1 || { tail -60 $(BLOCK_DIR)/flow.log; exit 1; }; \
 	echo "block: jl_lanes from floorplan to GDS took $$(( $$(date +%s) - start )) s (architecture's budget 600 s)"
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.def $(BLOCK_DIR)/
+	klayout -zz -rd gds=$(BLOCK_RESULTS)/6_final.gds -rd lyp=$(BLOCK_DIR)/platform/sg13g2.lyp \
+		-rd png=$(BLOCK_DIR)/jl_lanes.png -rd width=2400 -r block/picture.py
 	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/6_final.gds
+
+# Every jibeline cell of the block on a VBN strip, and VBN special wiring only
+blockcheck: $(BLOCK_DIR)/6_final.gds
+	$(PY) -m jibeline.blockcheck --def $(BLOCK_DIR)/6_final.def $(wildcard lef/*.lef)
 
 unit: $(EXTRACTED)
 	$(PY) -m pytest -q tests
@@ -80,7 +86,7 @@ unit: $(EXTRACTED)
 signoff: all
 	signoff run $(CONFIG)
 
-test: unit signoff
+test: unit blockcheck signoff
 
 clean:
 	rm -rf build

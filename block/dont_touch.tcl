@@ -1,9 +1,8 @@
-# PRE_FLOORPLAN_TCL of jl_lanes: before the flow's first repair step, mark
-# every net on a jibeline pair pin dont_touch, so the resizer never buffers a
-# pair net (architecture, "Block"). The cells themselves are not marked:
-# global_connect skips a dont_touch instance, which would leave its VDD, VSS
-# and VBN pins open. place.tcl places them FIRM, and no other library cell
-# has their function, so the resizer has nothing to swap them for.
+# jl_lanes pair nets made dont_touch
+
+# Mark the nets before the first repair step. The cells are left unmarked,
+# because global_connect skips a dont_touch instance and would leave its
+# VBN, VDD and VSS pins open.
 set pair_pins {A A_N Z Z_N}
 set count 0
 foreach inst [[ord::get_db_block] getInsts] {

@@ -1,10 +1,7 @@
-// jl_lanes: the first jibeline block, four lanes of full-swing pairs.
-// Written by hand from jibeline cells. Each lane is a chain of three
-// jl_rep_full_1 fed from an input pin pair and ending at an output pin pair.
-// The repeaters are placed by block/place.tcl, 100 um to 200 um apart.
-// VBN, VDD and VSS are not in this netlist: block/pdn.tcl joins them with
-// add_global_connection, and VBN reaches its block pin through the flow's
-// straps, never through the router.
+// jl_lanes: four lanes of jl_rep_full_1
+
+// VBN, VDD and VSS are left out on purpose. The power grid script joins them
+// with add_global_connection, so the router never sees VBN.
 
 module jl_lanes (
   in0_p, in0_n, out0_p, out0_n,
@@ -15,8 +12,7 @@ module jl_lanes (
   input in0_p, in0_n, in1_p, in1_n, in2_p, in2_n, in3_p, in3_n;
   output out0_p, out0_n, out1_p, out1_n, out2_p, out2_n, out3_p, out3_n;
 
-  // Pair nets between the repeaters of each lane: lN_sK_p and lN_sK_n leave
-  // repeater K-1 and reach repeater K.
+  // Pair nets into repeater K of lane N
   wire l0_s1_p, l0_s1_n, l0_s2_p, l0_s2_n;
   wire l1_s1_p, l1_s1_n, l1_s2_p, l1_s2_n;
   wire l2_s1_p, l2_s1_n, l2_s2_p, l2_s2_n;

@@ -1,13 +1,6 @@
-# Power grid of jl_lanes: the kit platform's pdn.tcl for ihp-sg13g2 with the
-# jibeline bias net VBN added as a secondary supply of the core domain. Only
-# the lines marked "jibeline" differ from the platform's file.
-#
-# VBN is a special net: add_global_connection joins every VBN pin, a Metal3
-# strip runs along the middle of every row over the strip that each jibeline
-# cell draws there (so the cells connect by abutment), and Metal4 straps tie
-# the strips together and reach the die's top and bottom edges, where they
-# become the block pins of VBN. The router never routes VBN and never crosses
-# these strips.
+# jl_lanes power grid with VBN
+
+# The platform's grid, with the lines marked "jibeline" added
 ####################################
 # global connections
 ####################################
@@ -38,12 +31,9 @@ add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6} -off
   -extend_to_core_ring -nets {VDD VSS}
 add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {2.200} -pitch {75.6} -offset {13.600} \
   -extend_to_core_ring -nets {VDD VSS}
-# jibeline: a 0.2 um Metal3 strip centred 1.89 um above each row's edge, on
-# the strip that each jibeline cell draws there (rows are 3.78 um high and the
-# strip is centred, so flipped rows agree). pdngen cuts a stripe back to its
-# outermost vias, so Metal4 straps stand at both ends of the core and two more
-# between, 10 um or more clear of the TopMetal1 stripes; the strips then span
-# the whole core, and a jibeline cell anywhere in a row reaches VBN.
+# jibeline: VBN strips on the cells' own, centred 1.89 um above each row edge.
+# pdngen cuts a strip back to its outermost via, so the Metal4 straps stand at
+# both ends of the core. Otherwise cells near the ends would be off VBN.
 set jl_core [[ord::get_db_block] getCoreArea]
 set jl_dbu [[ord::get_db_block] getDefUnits]
 set jl_strap 0.600

@@ -1,5 +1,6 @@
-# IO_CONSTRAINTS of jl_lanes: each lane's input pair on the left edge and
-# its output pair on the right edge, beside the lane's row.
+# jl_lanes pin regions
+
+# Inputs left and outputs right of each lane's row
 set rows [[ord::get_db_block] getRows]
 foreach {lane row_index} {0 5 1 12 2 19 3 26} {
   set y [expr { [lindex [[lindex $rows $row_index] getOrigin] 1] / 1000.0 }]

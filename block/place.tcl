@@ -1,19 +1,18 @@
-# POST_FLOORPLAN_TCL of jl_lanes: place each repeater FIRM in its lane's row,
-# so that every cell that carries a VBN strip is placed before global
-# routing and the repeaters of a lane stay 100 um to 200 um apart.
-#
-# lane: row index, repeater pitch in sites (CoreSite is 0.48 um wide)
+# jl_lanes repeater placement
+
+# Lane, row and repeater pitch in 0.48 um sites
 set lanes {
   0 5 211
   1 12 278
   2 19 347
   3 26 416
 }
-# The first repeater of each lane sits this many sites from the core's edge
+# First repeater's site
 set first_site 42
 
 set block [ord::get_db_block]
 set rows [$block getRows]
+# Place FIRM in the row's orientation
 foreach {lane row_index pitch} $lanes {
   set row [lindex $rows $row_index]
   set origin [$row getOrigin]

@@ -1,8 +1,5 @@
 #!/bin/sh
-# Copies the kit's ihp-sg13g2 platform of OpenROAD-flow-scripts out of the
-# flow's own folder, into the folder given, for the jl_lanes block. Nothing
-# of the platform is changed in the copy: what jibeline changes lives in
-# block/ and is named by block/config.mk.
+# Copy of the ihp-sg13g2 platform for jl_lanes
 set -eu
 if [ $# -ne 1 ]; then
     echo "usage: block/platform.sh DEST" >&2

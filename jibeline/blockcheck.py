@@ -1,0 +1,195 @@
+"""VBN check of a routed block."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from jibeline import lef, template
+
+
+class BlockError(Exception):
+    """A DEF or LEF that this check can't read."""
+
+
+def _section(text, name):
+    match = re.search(rf"^\s*{name}\s+(\d+)\s*;(.*?)^\s*END\s+{name}\b",
+                      text, re.S | re.M)
+    if not match:
+        raise BlockError(f"no {name} section")
+    return int(match.group(1)), match.group(2)
+
+
+def _statements(body):
+    """The '- NAME ...' statements of a DEF section, without their ';'."""
+    parts = [p.strip() for p in body.split(";")]
+    if parts[-1]:
+        raise BlockError(f"statement without ';': {parts[-1][:60]!r}")
+    statements = [" ".join(p.split()) for p in parts[:-1]]
+    for statement in statements:
+        if not statement.startswith("- "):
+            raise BlockError(f"unparsed statement: {statement[:60]!r}")
+    return statements
+
+
+def read_strip(path):
+    """The cell's name, its size and the rectangle of its VBN strip, in um,
+    from a one-macro LEF."""
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    names = re.findall(r"^MACRO (\S+)", text, re.M)
+    if len(names) != 1:
+        raise BlockError(f"{path}: not a one-macro LEF")
+    try:
+        size, pins = lef.read_lef(str(path))
+    except (OSError, ValueError) as error:
+        raise BlockError(str(error)) from None
+    rects = [r[1:] for r in pins.get(template.BIAS_NET, []) if r[0] == "Metal3"]
+    if len(rects) != 1:
+        raise BlockError(f"{path}: {template.BIAS_NET} is not one Metal3 rectangle")
+    return names[0], size, rects[0]
+
+
+def place(rect, size, origin, orient):
+    """A rectangle of a cell, placed at origin (lower left) in a DEF orientation."""
+    x1, y1, x2, y2 = rect
+    w, h = size
+    if orient == "N":
+        box = (x1, y1, x2, y2)
+    elif orient == "FS":
+        box = (x1, h - y2, x2, h - y1)
+    elif orient == "S":
+        box = (w - x2, h - y2, w - x1, h - y1)
+    elif orient == "FN":
+        box = (w - x2, y1, w - x1, y2)
+    else:
+        raise BlockError(f"orientation {orient} is not one of a row cell")
+    ox, oy = origin
+    return (box[0] + ox, box[1] + oy, box[2] + ox, box[3] + oy)
+
+
+_COMPONENT = re.compile(
+    r"^- (\S+) (\S+)(?: \+ SOURCE \w+)? \+ (?:PLACED|FIXED|FIRM|COVER) \( (-?\d+) (-?\d+) \) (\w+)"
+    r"(?: \+ SOURCE \w+)?$")
+_PATH = re.compile(r"^(\w+) (\d+)(?: \+ SHAPE \w+)? \( (-?\d+) (-?\d+) \) \( (-?\d+|\*) (-?\d+|\*) \)$")
+_VIA = re.compile(r"^(\w+) (\d+)(?: \+ SHAPE \w+)? \( (-?\d+) (-?\d+) \) \S+$")
+
+
+def read_def(text):
+    """Components, the VBN wires and the router's net names of a DEF.
+
+    Returns (units, components, wires, nets): units per um; components as
+    (name, master, (x, y), orient) in DEF units; VBN wires as (layer, x1, y1,
+    x2, y2) in DEF units; the names in NETS.
+    """
+    units = re.search(r"^\s*UNITS DISTANCE MICRONS (\d+)\s*;", text, re.M)
+    if not units:
+        raise BlockError("no UNITS DISTANCE MICRONS")
+    count, body = _section(text, "COMPONENTS")
+    components = []
+    for statement in _statements(body):
+        match = _COMPONENT.match(statement)
+        if not match:
+            raise BlockError(f"unplaced or unparsed component: {statement[:80]!r}")
+        name, master, x, y, orient = match.groups()
+        components.append((name, master, (int(x), int(y)), orient))
+    if len(components) != count:
+        raise BlockError(f"COMPONENTS says {count} and holds {len(components)}")
+
+    _, pins = _section(text, "PINS")
+    if not any(s.startswith(f"- {template.BIAS_NET} ") and f"+ NET {template.BIAS_NET} " in s
+               and "+ SPECIAL" in s for s in _statements(pins)):
+        raise BlockError(f"no special block pin of {template.BIAS_NET}")
+
+    _, special = _section(text, "SPECIALNETS")
+    wires = None
+    for statement in _statements(special):
+        if not statement.startswith(f"- {template.BIAS_NET} "):
+            continue
+        if "+ ROUTED " not in statement:
+            raise BlockError(f"{template.BIAS_NET} has no special wiring")
+        wires = []
+        routed = statement.split("+ ROUTED ", 1)[1]
+        for piece in routed.split(" NEW "):
+            piece = re.sub(r" \+ USE \w+$", "", piece.strip())
+            path = _PATH.match(piece)
+            if path:
+                layer, width, x1, y1, x2, y2 = path.groups()
+                x2 = x1 if x2 == "*" else x2
+                y2 = y1 if y2 == "*" else y2
+                x1, y1, x2, y2, half = int(x1), int(y1), int(x2), int(y2), int(width) // 2
+                if y1 == y2:
+                    wires.append((layer, min(x1, x2), y1 - half, max(x1, x2), y1 + half))
+                elif x1 == x2:
+                    wires.append((layer, x1 - half, min(y1, y2), x1 + half, max(y1, y2)))
+                else:
+                    raise BlockError(f"{template.BIAS_NET}: a diagonal wire: {piece!r}")
+            elif not _VIA.match(piece):
+                raise BlockError(f"{template.BIAS_NET}: unparsed wire: {piece[:80]!r}")
+    if wires is None:
+        raise BlockError(f"{template.BIAS_NET} is not in SPECIALNETS")
+
+    _, nets = _section(text, "NETS")
+    names = [s.split()[1] for s in _statements(nets)]
+    return int(units.group(1)), components, wires, names
+
+
+def unreached(def_text, strips):
+    """The jibeline cells whose VBN strip does not lie on VBN Metal3 wiring.
+
+    strips maps each jibeline cell name to (size, rect), from read_strip. The
+    router's NETS must not hold VBN.
+    """
+    units, components, wires, nets = read_def(def_text)
+    if template.BIAS_NET in nets:
+        raise BlockError(f"{template.BIAS_NET} is routed as an ordinary net")
+    metal3 = [w[1:] for w in wires if w[0] == "Metal3"]
+    missing = []
+    checked = 0
+    for name, master, origin, orient in components:
+        if not master.startswith("jl_"):
+            continue
+        if master not in strips:
+            raise BlockError(f"{name}: no LEF strip for {master}")
+        size, rect = strips[master]
+        scaled = tuple(round(v * units) for v in rect)
+        x1, y1, x2, y2 = place(scaled, (round(size[0] * units), round(size[1] * units)),
+                               origin, orient)
+        # The x-ranges of wires that hold the strip's whole height, merged
+        spans = sorted((wx1, wx2) for wx1, wy1, wx2, wy2 in metal3 if wy1 <= y1 and wy2 >= y2)
+        reach = x1
+        for wx1, wx2 in spans:
+            if wx1 <= reach:
+                reach = max(reach, wx2)
+        checked += 1
+        if reach < x2:
+            missing.append(name)
+    if checked == 0:
+        raise BlockError("no jibeline cell in COMPONENTS")
+    return checked, missing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--def", dest="def_path", required=True, help="the block's final DEF")
+    parser.add_argument("lefs", nargs="+", help="LEF files of the jibeline cells")
+    args = parser.parse_args(argv)
+    try:
+        strips = {}
+        for path in args.lefs:
+            cell, size, rect = read_strip(path)
+            strips[cell] = (size, rect)
+        checked, missing = unreached(Path(args.def_path).read_text(), strips)
+    except (OSError, BlockError) as error:
+        print(f"blockcheck: {error}", file=sys.stderr)
+        return 1
+    if missing:
+        print(f"blockcheck: {len(missing)} of {checked} jibeline cells are off the "
+              f"{template.BIAS_NET} strips: {' '.join(missing)}", file=sys.stderr)
+        return 1
+    print(f"blockcheck: all {checked} jibeline cells lie on {template.BIAS_NET} strips, "
+          f"and {template.BIAS_NET} is special wiring only")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
