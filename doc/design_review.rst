@@ -66,7 +66,7 @@ This table carries the findings of the architecture's design review into the pro
      - jibeline fill placed after routing would drop its bias strip onto router wires on Metal3.
      - medium
      - jibeline fill is placed before global routing, and ``VBN`` is a special net.
-     - The routed check on a block with jibeline fill. Not covered yet (``jibeline:routed``).
+     - The routed check on the block ``jl_lanes``, where ``VBN`` is special wiring with a strip drawn along every row before placement, and ``make blockcheck``, which fails if ``VBN`` is routed as an ordinary net or a jibeline cell lies off the strips. jibeline fill is not covered yet (``plan:cell:jl_fill_1``, ``plan:block:row_cells``).
    * - DR12
      - CI does not fit its hour with the full tables, benches and faults.
      - medium
@@ -96,7 +96,7 @@ This table carries the findings of the architecture's design review into the pro
      - The flow's repair steps can put a kit buffer on one line of a low-swing pair, where it draws static current and may not switch, and DRC, LVS and timing all pass.
      - high
      - Every pair net is ``dont_touch`` before the first repair step, and a project check fails the block if a pair net reaches any cell but a jibeline repeater, receiver or split cell, or a block pin.
-     - The pair-net check on the routed block. Not covered yet (``plan:block:pair_nets``).
+     - ``jl_lanes`` marks its pair nets ``dont_touch`` before floorplanning. The pair-net check on the routed block is not covered yet (``plan:block:pair_nets``).
    * - DR18
      - Thirty pass/fail samples at tt can't show that receivers work, and the repeater front end has the same exposure with no row.
      - high
@@ -105,7 +105,7 @@ This table carries the findings of the architecture's design review into the pro
    * - DR19
      - OpenROAD's global router skips a net that already carries wires, so a pre-drawn bus leaves every low-swing pin open, and later steps can move cells under it.
      - high
-     - A project script draws the whole route of each low-swing net as special wiring, after the end cells are placed ``FIRM`` and ``dont_touch``.
+     - A project script draws the whole route of each low-swing net as special wiring, after the end cells are placed ``FIRM`` and ``dont_touch``. Note that ``global_connect`` skips a ``dont_touch`` instance, so the end cells must be marked after the power grid step has joined their supply and bias pins.
      - LVS of the routed block in ``signoff run``. Not covered yet (``plan:block:low_swing_routes``).
    * - DR20
      - Preconditioned low-swing arcs differ from ``signoff``'s re-simulation from DC by 36% to 109%, against an allowed 5%.

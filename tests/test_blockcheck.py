@@ -44,24 +44,16 @@ def test_one_unit_off_in_height_fails(case, strips):
     assert blockcheck.unreached(text, strips) == (2, ["r0"])
 
 
-@pytest.mark.parametrize("first, second", [
-    ("( 5000 10670 ) ( 35000 10670 )", "( 35000 10670 ) ( 50000 10670 )"),
-    ("( 35000 10670 ) ( 50000 10670 )", "( 5000 10670 ) ( 35000 10670 )"),
+@pytest.mark.parametrize("first, second, missing", [
+    ("( 5000 10670 ) ( 35000 10670 )", "( 35000 10670 ) ( 50000 10670 )", []),
+    ("( 35000 10670 ) ( 50000 10670 )", "( 5000 10670 ) ( 35000 10670 )", []),
+    ("( 5000 10670 ) ( 35000 10670 )", "( 35001 10670 ) ( 50000 10670 )", ["r1"]),
+    ("( 35001 10670 ) ( 50000 10670 )", "( 5000 10670 ) ( 35000 10670 )", ["r1"]),
 ])
-def test_pieces_that_meet_cover_in_either_order(case, strips, first, second):
+def test_pieces_cover_only_where_they_meet(case, strips, first, second, missing):
     text = case.replace("( 5000 10670 ) ( 50000 10670 )",
                         f"{first}\n      NEW Metal3 200 + SHAPE STRIPE {second}")
-    assert blockcheck.unreached(text, strips) == (2, [])
-
-
-@pytest.mark.parametrize("first, second", [
-    ("( 5000 10670 ) ( 35000 10670 )", "( 35001 10670 ) ( 50000 10670 )"),
-    ("( 35001 10670 ) ( 50000 10670 )", "( 5000 10670 ) ( 35000 10670 )"),
-])
-def test_a_one_unit_gap_fails_in_either_order(case, strips, first, second):
-    text = case.replace("( 5000 10670 ) ( 50000 10670 )",
-                        f"{first}\n      NEW Metal3 200 + SHAPE STRIPE {second}")
-    assert blockcheck.unreached(text, strips) == (2, ["r1"])
+    assert blockcheck.unreached(text, strips) == (2, missing)
 
 
 def test_metal4_alone_does_not_reach(case, strips):
