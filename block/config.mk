@@ -9,7 +9,7 @@ export DESIGN_NAME = jl_lanes
 export DESIGN_NICKNAME = jl_lanes
 export PLATFORM = ihp-sg13g2
 
-# Take the hand-written netlist as it is
+# Take the gate-level netlist as it is
 export SYNTH_NETLIST_FILES = $(JL_ROOT)/block/jl_lanes.v
 export SDC_FILE = $(JL_ROOT)/block/jl_lanes.sdc
 
