@@ -54,7 +54,7 @@ $(LIBS): $(EXTRACTED) $(LEFS) $(SOURCES) $(CONFIG) $(LIMITS)
 	touch $@
 
 # The routed block: OpenROAD-flow-scripts on a copy of the kit's platform.
-# Synthesis only copies the hand-written netlist; the time from floorplan to
+# Synthesis only copies the gate-level netlist; the time from floorplan to
 # GDS is printed against the architecture's 10 minutes.
 ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/block/config.mk JL_ROOT=$(CURDIR) \

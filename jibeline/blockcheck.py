@@ -35,8 +35,9 @@ def _statements(body):
 def read_strip(path):
     """The cell's name, its size and the rectangle of its VBN strip, in um,
     from a one-macro LEF."""
-    text = Path(path).read_text() if Path(path).is_file() else ""
-    names = re.findall(r"^MACRO (\S+)", text, re.M)
+    if not Path(path).is_file():
+        raise BlockError(f"{path}: no such LEF")
+    names = re.findall(r"^MACRO (\S+)", Path(path).read_text(), re.M)
     if len(names) != 1:
         raise BlockError(f"{path}: not a one-macro LEF")
     try:

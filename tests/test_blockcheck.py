@@ -111,10 +111,14 @@ def test_block_without_jibeline_cells_fails(case, strips):
 
 
 def test_missing_or_garbled_lef_fails(tmp_path):
-    with pytest.raises(blockcheck.BlockError, match="one-macro"):
+    with pytest.raises(blockcheck.BlockError, match="no such LEF"):
         blockcheck.read_strip(str(tmp_path / "none.lef"))
     with open(LEF) as handle:
         text = handle.read()
+    two_macros = tmp_path / "two_macros.lef"
+    two_macros.write_text(text.replace("MACRO jl_rep_full_1", "MACRO jl_other\nEND jl_other\n\nMACRO jl_rep_full_1"))
+    with pytest.raises(blockcheck.BlockError, match="one-macro"):
+        blockcheck.read_strip(str(two_macros))
     bad = tmp_path / "bad.lef"
     bad.write_text(text.replace("RECT 0 1.79 10.56 1.99 ;", "RECT 0 1.79 10.56 ;"))
     with pytest.raises(blockcheck.BlockError, match="can not read"):

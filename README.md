@@ -92,9 +92,9 @@ The `signoff` energy item for a pair accepts both one arc's energy and the sum o
 | 2 | 19 | 166.56 um |
 | 3 | 26 | 199.68 um |
 
-The die is 500 um by 160 um, because the kit's power ring needs a core of at least 100 um, 20 um inside the die. The repeaters are placed `FIRM` by `block/place.tcl` at the end of floorplanning, so every cell that carries a `VBN` strip is placed before global routing, and the global placer has nothing left to move. Every net on a pair pin is marked `dont_touch` by `block/dont_touch.tcl` before the flow's first repair step, so the resizer never buffers a pair. The cells themselves are not marked, because `global_connect` skips a `dont_touch` instance and would leave its supply and bias pins open. The kit's fill cells (`sg13g2_fill_1` to `sg13g2_fill_8`) fill the rows after routing. The decap cells are left out, because they break rule M1.b.
+The die is 500 um by 160 um, because the kit's power ring needs a core of at least 100 um, 20 um inside the die. `block/lanes.tcl` holds this table, and `block/place.tcl` places the repeaters `FIRM` from it at the end of floorplanning, so every cell that carries a `VBN` strip is placed before global routing, and the global placer has nothing left to move. Every net on a pair pin is marked `dont_touch` by `block/dont_touch.tcl` before the flow's first repair step, so the resizer never buffers a pair. The cells themselves are not marked, because `global_connect` skips a `dont_touch` instance and would leave its supply and bias pins open. The kit's fill cells (`sg13g2_fill_1` to `sg13g2_fill_8`) fill the rows after routing. The decap cells are left out, because they break rule M1.b.
 
-`VBN` is a special net, as the architecture asks. The netlist leaves it out, and `block/pdn.tcl` (the platform's power grid script with the marked lines added) joins every `VBN` pin with `add_global_connection`. It draws a 0.2 um Metal3 strip over the middle of every row, on the strip that each jibeline cell draws there, so a cell connects by abutment wherever it is placed. Four Metal4 straps tie the strips together and end at the die's top and bottom edges as the block pins of `VBN`. The strips are drawn before placement, so the router never routes `VBN` and treats its wires as obstructions. No routed Metal3 wire can then lie where a jibeline cell's strip lies. The other choice, letting the router join the strips as an ordinary net, was not taken, because the router would then cross and approach the strips like any other wire. Until the bias cell exists, `VBN` is driven from its block pins.
+`VBN` is a special net, as the architecture asks. The netlist leaves it out, and `block/pdn.tcl` (the platform's power grid script with the marked lines added) joins every `VBN` pin with `add_global_connection`. It draws a 0.2 um Metal3 strip over the middle of every row, on the strip that each jibeline cell draws there, so a cell connects by abutment wherever it is placed. Four Metal4 straps tie the strips together and end at the die's top and bottom edges as the block pins of `VBN`. The strips are drawn at the power grid step, before global placement and routing, so the router never routes `VBN` and treats its wires as obstructions. No routed Metal3 wire can then lie where a jibeline cell's strip lies. The other choice, letting the router join the strips as an ordinary net, was not taken, because the router would then cross and approach the strips like any other wire. Until the bias cell exists, `VBN` is driven from its block pins.
 
 jibeline fill cells do not exist yet. When they do, they must be placed before global routing, by a step like `block/place.tcl`, and they will land on the strips that every row already carries.
 
@@ -102,7 +102,7 @@ Note that pdngen cuts each strip back to its outermost via. The first run had it
 
 The routed check does not judge the block's timing, antennas or metal density. The block's SDC times the lanes from pin to pin against a virtual clock of 2 ns, but no figure of it is signed off.
 
-`make block` prints its time from floorplan to GDS, against the architecture's budget of 10 minutes. In the clean-clone CI run of commit 8ff1556 on 22 December 2026, on 2 cores, it took 68 s, and the whole `make` stage took 107 s. An earlier CI run on the same day took 55 s.
+`make block` prints its time from floorplan to GDS, against the architecture's budget of 10 minutes. In the clean-clone CI run of commit 8ff1556 on 22 December 2026, on 2 cores, it took 68 s, and the whole `make` stage took 107 s. An earlier clean-clone run of the same day, at commit d1320bd, took 55 s.
 
 `doc/jl_lanes_ci_8ff1556.png` shows that run's GDS at 1000 pixels wide, drawn by `block/picture.py` with only the active, poly and metal layers. The four green Metal4 lines are the `VBN` straps, and every row carries its red Metal3 strip.
 
