@@ -94,7 +94,7 @@ The `signoff` energy item for a pair accepts both one arc's energy and the sum o
 
 The die is 500 um by 160 um, because the kit's power ring needs a core of at least 100 um, 20 um inside the die. `block/lanes.tcl` holds this table, and `block/place.tcl` places the repeaters `FIRM` from it at the end of floorplanning, so every cell that carries a `VBN` strip is placed before global routing, and the global placer has nothing left to move. Every net on a pair pin is marked `dont_touch` by `block/dont_touch.tcl` before the flow's first repair step, so the resizer never buffers a pair. The cells themselves are not marked, because `global_connect` skips a `dont_touch` instance and would leave its supply and bias pins open. The kit's fill cells (`sg13g2_fill_1` to `sg13g2_fill_8`) fill the rows after routing. The decap cells are left out, because they break rule M1.b.
 
-`VBN` is a special net, as the architecture asks. The netlist leaves it out, and `block/pdn.tcl` (the platform's power grid script with the marked lines added) joins every `VBN` pin with `add_global_connection`. It draws a 0.2 um Metal3 strip over the middle of every row, on the strip that each jibeline cell draws there, so a cell connects by abutment wherever it is placed. Four Metal4 straps tie the strips together and end at the die's top and bottom edges as the block pins of `VBN`. The strips are drawn at the power grid step, before global placement and routing, so the router never routes `VBN` and treats its wires as obstructions. No routed Metal3 wire can then lie where a jibeline cell's strip lies. The other choice, letting the router join the strips as an ordinary net, was not taken, because the router would then cross and approach the strips like any other wire. Until the bias cell exists, `VBN` is driven from its block pins.
+`VBN` is a special net, as the architecture asks. The netlist leaves it out, and `block/pdn.tcl` (the platform's power grid script with the marked lines added) joins every `VBN` pin with `add_global_connection`. It draws a Metal3 strip along every row, with the height and width that it reads from the `VBN` pin of the jibeline cells (0.2 um, in the middle of the row), so a cell connects by abutment wherever it is placed. Four Metal4 straps tie the strips together and end at the die's top and bottom edges as the block pins of `VBN`. The strips are drawn at the power grid step, before global placement and routing, so the router never routes `VBN` and treats its wires as obstructions. No routed Metal3 wire can then lie where a jibeline cell's strip lies. The other choice, letting the router join the strips as an ordinary net, was not taken, because the router would then cross and approach the strips like any other wire. Until the bias cell exists, `VBN` is driven from its block pins.
 
 jibeline fill cells do not exist yet. When they do, they must be placed before global routing, by a step like `block/place.tcl`, and they will land on the strips that every row already carries.
 
