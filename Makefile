@@ -13,14 +13,19 @@ BLOCK_DIR := build/block
 BLOCK_SOURCES := $(wildcard block/*)
 
 SOURCES := $(wildcard jibeline/*.py jibeline/cells/*.py)
+WIRE := build/wire/m5_pair.toml
+# Kit buffers of the link study; the bench compares the nearest one
+KIT_BUFFERS := sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8 sg13g2_buf_16
+KIT_BUFFER := sg13g2_buf_4
+LINK_TABLE := doc/study/link_sweep.csv
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := build/lib/.done
 
-.PHONY: all cells lef extract lib block blockcheck signoff test unit venv clean
+.PHONY: all cells lef extract wire lib block blockcheck linkstudy signoff test unit venv clean
 
-all: cells lef extract lib block
+all: cells lef extract wire lib block
 
 venv: $(VENV)/.done
 
@@ -43,6 +48,16 @@ extract: $(EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds $(CONFIG)
 	signoff extract $(CONFIG) $*
+
+# Kit cells, extracted the same way as our own
+build/extracted/sg13g2_%.spice: $(CONFIG)
+	signoff extract $(CONFIG) sg13g2_$*
+
+# The reference wire's figures per micrometre
+wire: $(WIRE)
+
+$(WIRE): jibeline/wire.py jibeline/wire_extract.tcl | $(VENV)/.done
+	$(PY) -m jibeline.wire --out build/wire
 
 # Liberty at every corner, then Verilog from the typical file
 lib: $(LIBS)
@@ -80,11 +95,21 @@ $(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES) $(GDS) lef/*.lef lib/*.lib
 blockcheck: $(BLOCK_DIR)/6_final.gds
 	$(PY) -m jibeline.blockcheck --def $(BLOCK_DIR)/6_final.def $(wildcard lef/*.lef)
 
-unit: $(EXTRACTED)
+# The full-swing link and the kit buffers over lengths, rates and temperatures
+linkstudy: $(WIRE) $(EXTRACTED) $(KIT_BUFFERS:%=build/extracted/%.spice)
+	$(PY) -m jibeline.link sweep --jobs $(JOBS) $(addprefix --kit-cell ,$(KIT_BUFFERS)) \
+		--at typ_1p20V_25C --at slow_1p08V_125C --at slow_1p08V_125C@-40 \
+		--seg-mm 0.5 --seg-mm 1 --seg-mm 2 --gbps 0.5 --gbps 1 --out build/link --table $(LINK_TABLE)
+	$(PY) -m jibeline.link nearest $(LINK_TABLE)
+	$(PY) -m jibeline.study $(LINK_TABLE) --out doc/study/link_tables.rst
+
+unit: $(EXTRACTED) $(WIRE) build/extracted/$(KIT_BUFFER).spice
 	$(PY) -m pytest -q tests
 
+# The link bench's time follows the verdict, read from the runs that signoff left
 signoff: all
 	signoff run $(CONFIG)
+	$(PY) -m jibeline.link times build/signoff/jibeline/spec/link
 
 test: unit blockcheck signoff
 

@@ -196,18 +196,20 @@ def measure_prbs(link, waveform, bits, bit_time, vdd, period_bits):
     delay = linkmeasure.latency(sent, far_edges)
 
     measured = [edge for edge in near_edges if start <= edge[0] < stop]
-    delays = linkmeasure.segment_delays(measured, far_edges, SEGMENTS - 1, start)
     shift = 0.0 if delay is None else delay
     window = [edge for edge in far_edges if start + shift <= edge[0] < stop + shift]
     figures = {
         "energy_fj": 1e15 * linkmeasure.energy_per_bit(time_axis, traces["i(vvdd)"], vdd, start, stop,
                                                        period_bits),
-        "delay_ps": 1e12 * sum(delays) / len(delays),
-        "delay_max_ps": 1e12 * max(delays),
-        "swing_mv": 1e3 * linkmeasure.worst_swing(time_axis, far, window, bit_time),
         "lost_bits": linkmeasure.lost_bits(time_axis, far, bits[period_bits:2 * period_bits], start,
                                            bit_time, delay),
     }
+    delays = arrivals(measured, far_edges, start)
+    if delays:
+        figures["delay_ps"] = 1e12 * sum(delays) / len(delays)
+        figures["delay_max_ps"] = 1e12 * max(delays)
+    if window:
+        figures["swing_mv"] = 1e3 * linkmeasure.worst_swing(time_axis, far, window, bit_time)
 
     # Energy in three parts: wire charge, static current and the cells' own switching
     wire = 0.0
@@ -232,10 +234,17 @@ def measure_idle(link, waveform, bits, bit_time, vdd):
     near_edges = linkmeasure.crossings(time_axis, first, 0.0, 0.0, time_axis[-1])
     delay = linkmeasure.latency(sent, far_edges)
     figures = {"lost_bits": linkmeasure.lost_bits(time_axis, far, bits, 0.0, bit_time, delay)}
-    if near_edges:
-        delays = linkmeasure.segment_delays(near_edges, far_edges, SEGMENTS - 1, 0.0)
+    delays = arrivals(near_edges, far_edges, 0.0)
+    if delays:
         figures["delay_ps"] = 1e12 * max(delays)
     return figures
+
+
+def arrivals(near_edges, far_edges, start):
+    # A link that has stopped switching has no delay; its lost bits tell
+    if not linkmeasure.match(near_edges, far_edges, start):
+        return []
+    return linkmeasure.segment_delays(near_edges, far_edges, SEGMENTS - 1, start)
 
 
 def run_case(link, case, wire, length_um, gbps, vdd, header, netlist, folder):
@@ -278,7 +287,7 @@ def own_header(corner, temp, folder):
     # Models and conditions as signoff writes them, for runs outside signoff
     lines = [f"* {corner.name} at {temp:g} C"] + corners.model_lines(corner)
     lines += [f".temp {temp:g}", f".param vdd={corner.vdd:g}"]
-    path = os.path.join(folder, "header.spice")
+    path = os.path.abspath(os.path.join(folder, "header.spice"))
     os.makedirs(folder, exist_ok=True)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -416,29 +425,34 @@ def read_table(path):
 def nearest_kit_cell(rows, full_cell=FULL.cell):
     """The kit buffer whose chain is nearest in delay per segment to the full-swing link.
 
-    Only points where the full-swing link loses no bit count. A buffer that loses a bit at one of them
-    does not do the same job and is left out. The distance is the mean magnitude of the log of the
-    delay ratio, so slower and faster buffers are judged alike.
+    Only points where the full-swing link loses no bit in any case count. A buffer that loses a bit
+    at one of them does not do the same job and is left out. The distance is the mean magnitude of
+    the log of the delay ratio, so slower and faster buffers are judged alike.
     """
     def point(row):
         return (row["corner"], row["temp_c"], row["segment_um"], row["gbps"])
 
-    prbs_rows = [row for row in rows if row["case"] == "prbs"]
-    full = {point(row): row for row in prbs_rows if row["cell"] == full_cell and row["lost_bits"] == 0}
-    if not full:
+    lost = {}
+    delays = {}
+    for row in rows:
+        key = (row["cell"], point(row))
+        lost[key] = lost.get(key, 0) + row["lost_bits"]
+        if row["case"] == "prbs":
+            delays[key] = row["delay_ps"]
+    served = [key[1] for key in delays if key[0] == full_cell and lost[key] == 0]
+    if not served:
         raise LinkError(f"no point where {full_cell} loses no bit")
-    kit_cells = sorted({row["cell"] for row in prbs_rows if row["cell"] != full_cell})
+    kit_cells = sorted({cell for cell, _ in delays if cell != full_cell})
     if not kit_cells:
         raise LinkError("the table holds no kit buffer")
     distances = {}
     for cell in kit_cells:
-        mine = {point(row): row for row in prbs_rows if row["cell"] == cell}
-        missing = [key for key in full if key not in mine]
+        missing = [where for where in served if (cell, where) not in delays]
         if missing:
             raise LinkError(f"{cell} has no run at {missing[0]}")
-        if any(mine[key]["lost_bits"] != 0 for key in full):
+        if any(lost[(cell, where)] != 0 for where in served):
             continue
-        ratios = [math.log(mine[key]["delay_ps"] / full[key]["delay_ps"]) for key in full]
+        ratios = [math.log(delays[(cell, where)] / delays[(full_cell, where)]) for where in served]
         distances[cell] = sum(abs(ratio) for ratio in ratios) / len(ratios)
     if not distances:
         raise LinkError(f"every kit buffer loses bits where {full_cell} loses none")

@@ -1,0 +1,254 @@
+"""Reference wire tests"""
+import os
+import tomllib
+
+import pytest
+
+from jibeline import kit, ladder, template, wire
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+PLATFORM_RULES = ("IHP_rcx_patterns.rules",)
+FACTOR = 1.6
+TABLE_FACTOR = 1.35
+SHEET_FACTOR = 1.002
+THREE = ("R", "C to ground and shield", "C to partner")
+SAMPLE_MAGIC = {"ohm_per_um": 0.44, "ohm_per_um_wcs": 0.515, "ground_ff_per_um": 0.0025,
+                "shield_ff_per_um": 0.231, "partner_ff_per_um": 0.231}
+SAMPLE_HAND = {"ohm_per_um": 0.515, "ground_ff_per_um": 0.014, "shield_ff_per_um": 0.0933,
+               "partner_ff_per_um": 0.0933}
+SAMPLE_RCX = {"distance_um": 0.21, "coupling_ff_per_um": 0.117766, "fringe_ff_per_um": 0.0160253}
+
+
+@pytest.fixture(scope="session")
+def table(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("wire")
+    print(f"run python -m jibeline.wire --out {folder}")
+    assert wire.main(["--out", str(folder)]) == 0
+    with open(folder / "m5_pair.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+@pytest.fixture(scope="session")
+def hand():
+    return wire.hand_estimate()
+
+
+@pytest.fixture(scope="session")
+def openrcx():
+    return wire.rcx_table(wire.platform_file(template.KIT, *PLATFORM_RULES))
+
+
+def three_figures(figures):
+    return {"R": figures["ohm_per_um"],
+            "C to ground and shield": figures["ground_ff_per_um"] + figures["shield_ff_per_um"],
+            "C to partner": figures["partner_ff_per_um"]}
+
+
+def compare(name, value, reference, factor=FACTOR):
+    ratio = value / reference
+    print(f"{name}: {value:.4g} against {reference:.4g}, ratio {ratio:.3f}, allowed factor {factor}")
+    assert wire.within_factor(value, reference, factor), f"{name} is {ratio:.2f} times the reference"
+
+
+def tech_sheet(variant):
+    """Metal5 sheet resistance (ohm/sq) of one variant of the kit's Magic extraction styles."""
+    path = os.path.join(kit.kit_root(), "libs.tech", "magic", "ihp-sg13g2-extract.tech")
+    active = set()
+    sheets = []
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:1] == ["variants"]:
+                active = set("".join(words[1:]).split(","))
+            elif words[:2] == ["resist", "(allm5)/metal5"] and (variant in active or "*" in active):
+                sheets.append(float(words[2]) / 1000)
+    assert len(sheets) == 1, f"{path} gives {len(sheets)} Metal5 sheets for variant {variant}"
+    return sheets[0]
+
+
+def test_geometry_from_lef():
+    shape = wire.geometry()
+    print(f"Metal5 {shape}")
+    assert shape == {"width_um": 0.2, "space_um": 0.21, "thickness_um": 0.45, "sheet_ohm": 0.103}
+
+
+def test_hand_resistance_is_sheet_over_width(hand):
+    print(f"hand R {hand['ohm_per_um']:.4f} ohm/um")
+    assert hand["ohm_per_um"] == pytest.approx(0.103 / 0.2)
+
+
+def test_resistance_is_sheet_over_width(table):
+    shape = wire.geometry()
+    for corner, key in (("typical", "ohm_per_um"), ("wcs", "ohm_per_um_wcs")):
+        variant = wire.STYLES[corner][len("ngspice"):]
+        sheet = tech_sheet(variant)
+        print(f"{corner}: Magic's Metal5 sheet in variant {variant} is {sheet} ohm/sq")
+        compare(f"extracted {corner} R", table["magic"][key], sheet / shape["width_um"], SHEET_FACTOR)
+    print(f"the LEF sheet {shape['sheet_ohm']} ohm/sq should be the high-resistance one")
+    assert tech_sheet("(hrhc)") == shape["sheet_ohm"] != tech_sheet("()")
+
+
+def test_wcs_resistance_above_typical(table):
+    print(f"R typical {table['ohm_per_um']:.4g}, wcs {table['ohm_per_um_wcs']:.4g} ohm/um")
+    assert table["ohm_per_um_wcs"] > table["ohm_per_um"]
+    for key in ("ohm_per_um", "ohm_per_um_wcs"):
+        compare(f"{key} against hand R", table[key], table["hand"]["ohm_per_um"])
+
+
+def test_ladder_takes_magic_r_and_openrcx_c(table):
+    top = {key: value for key, value in table.items() if not isinstance(value, dict)}
+    print(f"top level {top}")
+    assert set(top) == set(wire.LADDER) | {"resistance_source", "capacitance_source"}
+    assert (top["resistance_source"], top["capacitance_source"]) == ("magic", "openrcx")
+    assert top["ohm_per_um"] == table["magic"]["ohm_per_um"]
+    assert top["ohm_per_um_wcs"] == table["magic"]["ohm_per_um_wcs"]
+    assert top["ground_ff_per_um"] == pytest.approx(2 * table["openrcx"]["fringe_ff_per_um"], rel=1e-5)
+    assert top["shield_ff_per_um"] == top["partner_ff_per_um"] == table["openrcx"]["coupling_ff_per_um"]
+
+
+@pytest.mark.parametrize("figure", THREE)
+def test_ladder_to_hand(table, figure):
+    compare(f"ladder {figure}", three_figures(table)[figure], three_figures(table["hand"])[figure])
+
+
+@pytest.mark.parametrize("figure", [
+    pytest.param("C to ground and shield", marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason="Magic gives 0.2335 fF/um (ground 0.0025 plus shield 0.231), 2.2 times the hand estimate's 0.107")),
+    pytest.param("C to partner", marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason="Magic gives 0.231 fF/um, 2.48 times the hand estimate's 0.0933")),
+])
+def test_magic_capacitance_to_hand(table, figure):
+    compare(f"Magic {figure}", three_figures(table["magic"])[figure], three_figures(table["hand"])[figure])
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "Magic's coupling is 0.231 fF/um, 1.96 times OpenRCX's 0.1178 at 0.21 um"))
+def test_magic_coupling_to_openrcx(table):
+    compare("Magic coupling against OpenRCX", table["magic"]["partner_ff_per_um"],
+            table["openrcx"]["coupling_ff_per_um"])
+
+
+def test_hand_coupling_to_openrcx(hand, openrcx):
+    compare("hand coupling against OpenRCX", hand["partner_ff_per_um"], openrcx["coupling_ff_per_um"], TABLE_FACTOR)
+
+
+@pytest.mark.parametrize("value, inside", [
+    (1.59, True), (1.61, False), (1 / 1.59, True), (1 / 1.61, False), (1.6, True), (1 / 1.6, True)])
+def test_within_factor_edges(value, inside):
+    print(f"{2 * value:.5g} against 2 within a factor of {FACTOR}: expect {inside}")
+    assert wire.within_factor(2 * value, 2.0, FACTOR) is inside
+
+
+@pytest.mark.parametrize("value, reference, factor", [(0.0, 1.0, FACTOR), (1.0, -1.0, FACTOR),
+                                                      (float("nan"), 1.0, FACTOR), (1.0, 1.0, 0.5)])
+def test_within_factor_refuses(value, reference, factor):
+    print(f"judge {value} against {reference} with factor {factor}")
+    with pytest.raises(ValueError):
+        wire.within_factor(value, reference, factor)
+
+
+def test_rcx_platform_row(openrcx):
+    print(f"OpenRCX Metal5 over substrate at 0.21 um: {openrcx}")
+    assert openrcx["coupling_ff_per_um"] == pytest.approx(0.117766)
+    assert openrcx["fringe_ff_per_um"] == pytest.approx(0.0160253)
+
+
+@pytest.mark.parametrize("case, arguments, message", [
+    ("rcx_garbled.rules", {}, "is not a number"),
+    ("rcx_missing.rules", {}, "0 sections 'Metal 5 OVER 0'"),
+    ("rcx_short.rules", {}, "expected 4 numbers"),
+    ("rcx_missing.rules", {"over": 1, "width": 0.3}, "no table for width"),
+    ("no_such.rules", {}, "is missing"),
+])
+def test_rcx_reader_fails(case, arguments, message):
+    print(f"read {case} {arguments}")
+    with pytest.raises(wire.WireError, match=message):
+        wire.rcx_table(os.path.join(CASES, case), **arguments)
+
+
+def test_rcx_missing_distance():
+    print("ask the platform table for a distance it lacks")
+    with pytest.raises(wire.WireError, match="no row at distance 0.3"):
+        wire.rcx_table(wire.platform_file(template.KIT, *PLATFORM_RULES), distance=0.3)
+
+
+@pytest.mark.parametrize("reader, case, message", [
+    (wire.read_ext, "wire_garbled.ext", r"wire_garbled.ext:8: '258.7#1' is not a number"),
+    (wire.read_res_ext, "wire_garbled.res.ext", r"wire_garbled.res.ext:4: '43.9l2' is not a number"),
+    (wire.read_ext, "no_such.ext", "is missing"),
+])
+def test_extraction_parser_fails(reader, case, message):
+    print(f"read {case}")
+    with pytest.raises(wire.WireError, match=message):
+        reader(os.path.join(CASES, case))
+
+
+def test_wrong_kit(tmp_path):
+    print("draw, extract and estimate for the kit 'nokit'")
+    for call in (lambda: wire.extract(100, str(tmp_path), "nokit"), lambda: wire.hand_estimate("nokit"),
+                 lambda: wire.draw(100, str(tmp_path), "nokit")):
+        with pytest.raises(ValueError, match="unknown kit 'nokit'"):
+            call()
+
+
+def test_missing_magic(tmp_path, monkeypatch):
+    print("extract with no magic on PATH")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(wire.WireError, match="magic is not on PATH"):
+        wire.extract(100, str(tmp_path))
+
+
+@pytest.mark.parametrize("corner, body, message", [
+    ("typical", "kill -SEGV $$", "magic stopped with code"),
+    ("typical", "echo reading", "did not reach the end"),
+    ("typical", "echo WIRE EXTRACTED", r"extraction output .*m5_pair.ext is missing"),
+    ("wcs", "printf 'style ngspice()\\nscale 1000 1 0.5\\nnode P 44 258.7 0 82 m5\\n' > m5_pair.ext; "
+            "echo WIRE EXTRACTED", r"in style ngspice\(\), not ngspice\(hrhc\)"),
+])
+def test_broken_magic(tmp_path, monkeypatch, corner, body, message):
+    print(f"extract {corner} with a stand-in magic that runs '{body}'")
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    (bin_folder / "magic").write_text(f"#!/bin/sh\n{body}\n")
+    (bin_folder / "magic").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(wire.WireError, match=message):
+        wire.extract(100, str(tmp_path / "work"), corner=corner)
+
+
+@pytest.mark.parametrize("part, key, value, message", [
+    ("rcx", "coupling_ff_per_um", 0.0, "shield_ff_per_um = 0.0 is not a positive number"),
+    ("rcx", "fringe_ff_per_um", float("nan"), "ground_ff_per_um = nan is not a positive number"),
+    ("magic", "ohm_per_um_wcs", -0.5, "ohm_per_um_wcs = -0.5 is not a positive number"),
+    ("magic", "ohm_per_um", "0.44", "ohm_per_um = '0.44' is not a positive number"),
+])
+def test_writer_refuses_non_positive(tmp_path, part, key, value, message):
+    print(f"write the figures with {part} {key} = {value!r}")
+    parts = {"magic": dict(SAMPLE_MAGIC), "rcx": dict(SAMPLE_RCX)}
+    parts[part][key] = value
+    path = tmp_path / "m5_pair.toml"
+    with pytest.raises(wire.WireError, match=message):
+        wire.write_figures(str(path), parts["magic"], SAMPLE_HAND, parts["rcx"])
+    assert not path.exists()
+
+
+def test_writer_output_reads_into_ladder(tmp_path):
+    print("write sample figures and read them with the ladder's reader")
+    path = wire.write_figures(str(tmp_path / "m5_pair.toml"), SAMPLE_MAGIC, SAMPLE_HAND, SAMPLE_RCX)
+    with open(path) as handle:
+        print(handle.readline().strip())
+    figures = ladder.read_wire(path)
+    assert figures.ohm_per_um == 0.44
+    assert figures.to_ground_ff_per_um == pytest.approx(2 * 0.0160253 + 0.117766)
+    assert figures.partner_ff_per_um == 0.117766
+    assert ladder.read_wire(path, "wcs").ohm_per_um == 0.515
+
+
+def test_cli_writes_figures(table):
+    print(f"command line output: magic {table['magic']['lengths_um']} um in {table['magic']['seconds']:.1f} s")
+    assert table["magic"]["lengths_um"] == list(wire.LENGTHS_UM)
+    assert table["magic"]["style"] == wire.STYLES["typical"] and table["magic"]["style_wcs"] == wire.STYLES["wcs"]
+    assert set(table["hand"]) >= set(wire.FIGURES) and "coupling_ff_per_um" in table["openrcx"]
