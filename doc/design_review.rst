@@ -41,17 +41,17 @@ This table carries the findings of the architecture's design review into the pro
      - Lines with only gate loads drift after an idle run, so the first edge after it swings about 0.8 V and arrives late, unlike a running link.
      - medium
      - A DC termination or bleed in the input of every cell that receives a low-swing pair holds the levels. Benches are preconditioned with a PRBS. Characterisation starts from DC, which the termination makes the running state (DR20).
-     - An idle-run case in the link bench. Not covered yet (``plan:bench:link``).
+     - The idle cases of the link bench, a single bit after an idle run at each level started from ``.op``, on the full-swing link in the ``full_lost_bits`` rows. The low-swing links are not covered yet (``plan:row:lost_bits``).
    * - DR7
      - The technology LEF understates the wire capacitance by about 2.8 times because it has no neighbour term.
      - medium
      - The ladder carries coupling capacitors, and the hand check uses a plate-plus-fringe estimate.
-     - A unit test of the extracted wire against the hand estimate. Not covered yet (``plan:bench:link``).
+     - ``tests/test_wire.py`` holds the ladder's figures (Magic's resistance, the OpenRCX table's capacitance) within a factor of 1.6 of the hand estimate. Magic's own capacitances fail that comparison, 2.2 and 2.5 times out, and stay as listed misses (``plan:wire:magic_coupling``).
    * - DR8
      - A 2/4 um full-swing baseline loses bits at ss.
      - high
      - ``jl_rep_full_1`` is drawn at Wn = 4 um and Wp = 8 um per inverter.
-     - The schematic and layout of ``jl_rep_full_1`` carry these sizes, and LVS in ``signoff run`` matches them. Lost bits at ss are not measured yet (``plan:row:lost_bits``).
+     - The schematic and layout of ``jl_rep_full_1`` carry these sizes, and LVS in ``signoff run`` matches them. The ``full_lost_bits`` rows hold no lost bit at ss on 0.5 mm segments at 0.5 and 1 Gb/s and on 1 mm at 0.5 Gb/s. On the extracted wire 4/8 um loses bits on 1 mm at 1 Gb/s and on 2 mm, unlike the review's probe, so the drive variants take over there (``plan:cell:jl_rep_full_2``).
    * - DR9
      - The bias current falls to about half at ss, and a mirrored tail loses current at low headroom.
      - medium
@@ -71,7 +71,7 @@ This table carries the findings of the architecture's design review into the pro
      - CI does not fit its hour with the full tables, benches and faults.
      - medium
      - Each stage has a budget, arcs loop in one ngspice process, ngspice runs one thread, and CI prints each stage's time.
-     - ``.ci/run`` prints stage times, and the characteriser prints its own time and the projection for 20 cells on 2 cores. The bench stage does not exist yet (``plan:bench:link``).
+     - ``.ci/run`` prints stage times, the characteriser prints its own time and the projection for 20 cells on 2 cores, and ``make signoff`` prints the link bench's run time for each corner.
    * - DR13
      - The input pair's tail has no headroom at ss for common modes near 0.55 V.
      - medium
@@ -91,7 +91,7 @@ This table carries the findings of the architecture's design review into the pro
      - The DC termination belongs to no cell, so a shipped cell could have none and the first bit after a long idle starts from about 0.8 V of difference.
      - high
      - The termination is part of the input of ``jl_rep_low_*``, ``jl_rep_share_*`` and ``jl_rx_*``, and no bench adds one. The link bench sends single bits after a long idle at each level.
-     - The idle cases of the lost-bits row. Not covered yet (``plan:row:lost_bits``).
+     - The idle cases of the link bench on the full-swing link. The low-swing cells and their termination are not covered yet (``plan:row:lost_bits``).
    * - DR17
      - The flow's repair steps can put a kit buffer on one line of a low-swing pair, where it draws static current and may not switch, and DRC, LVS and timing all pass.
      - high
@@ -121,7 +121,7 @@ This table carries the findings of the architecture's design review into the pro
      - An idle case simulated over 10 us takes minutes per segment, so twelve of them do not fit CI.
      - medium
      - Idle cases start from ``.op``, which the in-cell termination makes the idle state, and run a short transient. One 10 us run outside CI confirms the two agree.
-     - The idle cases of the lost-bits row and the CI stage times. Not covered yet (``plan:row:lost_bits``).
+     - The idle cases of the link bench start from ``.op`` and run 16 bits. The 10 us run that confirms the equivalence waits for a cell with a termination (``plan:bench:idle``).
    * - DR23
      - ``signoff`` can't judge the mean plus five sigma, and an offset inserted at the pins reaches the front end only in part because the termination sits between.
      - medium
