@@ -4,13 +4,11 @@ import glob
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 
-from . import corners, kit, ladder, linkmeasure, measure, template
+from . import characterise, corners, ladder, linkmeasure, measure
 
 WIRE = "build/wire/m5_pair.toml"
 EXTRACTED = "build/extracted/{cell}.spice"
@@ -153,18 +151,12 @@ def deck(link, wire, length_um, bits, bit_time, vdd, header, netlist, waveform, 
 
 
 def run_ngspice(path, folder):
-    if shutil.which("ngspice") is None:
-        raise LinkError("ngspice is not on PATH")
-    shutil.copy(os.path.join(kit.kit_root(), "libs.tech", "ngspice", ".spiceinit"), folder)
-    environment = dict(os.environ, PDK=template.KIT, OMP_NUM_THREADS="1")
+    # The characteriser's launcher, with the link run's own end marker
+    try:
+        output = characterise.run_ngspice(path, folder)
+    except characterise.CharacteriseError as error:
+        raise LinkError(str(error)) from None
     log = os.path.splitext(path)[0] + ".log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=folder, env=environment,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        output = handle.read()
-    if result.returncode != 0:
-        raise LinkError(f"{log}: ngspice exited with {result.returncode}")
     if DONE not in output:
         raise LinkError(f"{log}: ngspice stopped before the end of the run")
     for marker in ("error", "singular matrix", "timestep too small", "aborted"):
@@ -181,18 +173,21 @@ def signal(link, traces, prefix, tap, vdd):
     return [2 * value - vdd for value in traces[f"v({node(link, prefix, tap, '')})"]]
 
 
+def edges(link, waveform, vdd):
+    # Crossings at the source, after the first segment and at the far end
+    time_axis, traces = waveform
+    far = signal(link, traces, "f", SEGMENTS, vdd)
+    found = [linkmeasure.crossings(time_axis, values, 0.0, 0.0, time_axis[-1])
+             for values in (signal(link, traces, "s", 0, vdd), signal(link, traces, "f", 1, vdd), far)]
+    return far, found
+
+
 def measure_prbs(link, waveform, bits, bit_time, vdd, period_bits):
     """Figures of the measured period, the second of the three periods sent."""
     time_axis, traces = waveform
     period = period_bits * bit_time
     start, stop = period, 2 * period
-    source = signal(link, traces, "s", 0, vdd)
-    first = signal(link, traces, "f", 1, vdd)
-    far = signal(link, traces, "f", SEGMENTS, vdd)
-
-    sent = linkmeasure.crossings(time_axis, source, 0.0, 0.0, time_axis[-1])
-    near_edges = linkmeasure.crossings(time_axis, first, 0.0, 0.0, time_axis[-1])
-    far_edges = linkmeasure.crossings(time_axis, far, 0.0, 0.0, time_axis[-1])
+    far, (sent, near_edges, far_edges) = edges(link, waveform, vdd)
     delay = linkmeasure.latency(sent, far_edges)
 
     measured = [edge for edge in near_edges if start <= edge[0] < stop]
@@ -225,13 +220,8 @@ def measure_prbs(link, waveform, bits, bit_time, vdd, period_bits):
 
 
 def measure_idle(link, waveform, bits, bit_time, vdd):
-    time_axis, traces = waveform
-    source = signal(link, traces, "s", 0, vdd)
-    first = signal(link, traces, "f", 1, vdd)
-    far = signal(link, traces, "f", SEGMENTS, vdd)
-    sent = linkmeasure.crossings(time_axis, source, 0.0, 0.0, time_axis[-1])
-    far_edges = linkmeasure.crossings(time_axis, far, 0.0, 0.0, time_axis[-1])
-    near_edges = linkmeasure.crossings(time_axis, first, 0.0, 0.0, time_axis[-1])
+    time_axis = waveform[0]
+    far, (sent, near_edges, far_edges) = edges(link, waveform, vdd)
     delay = linkmeasure.latency(sent, far_edges)
     figures = {"lost_bits": linkmeasure.lost_bits(time_axis, far, bits, 0.0, bit_time, delay)}
     delays = arrivals(near_edges, far_edges, 0.0)

@@ -247,20 +247,25 @@ def _scale(words, where):
     return {"ohm": rscale / 1000, "af": cscale, "um": lscale / 100}
 
 
+def _records(path, what):
+    # Split each non-empty line of a Magic output into its words
+    for number, line in enumerate(_read(path, what).splitlines(), 1):
+        where = f"{path}:{number}"
+        try:
+            words = shlex.split(line)
+        except ValueError:
+            raise WireError(f"{where}: can't split '{line}'") from None
+        if words:
+            yield where, line, words
+
+
 def read_ext(path):
     """Nodes and coupling capacitors of a Magic .ext file of a bare wire, in ohm, aF and um."""
     scale = None
     style = None
     nodes = {}
     couplings = {}
-    for number, line in enumerate(_read(path, "extraction output").splitlines(), 1):
-        where = f"{path}:{number}"
-        try:
-            words = shlex.split(line)
-        except ValueError:
-            raise WireError(f"{where}: can't split '{line}'") from None
-        if not words:
-            continue
+    for where, line, words in _records(path, "extraction output"):
         keyword = words[0]
         if keyword not in EXT_KEYWORDS:
             raise WireError(f"{where}: unexpected '{keyword}' in the extraction of a bare wire")
@@ -294,14 +299,7 @@ def read_res_ext(path):
     """Resistors of a Magic .res.ext file by net name, in ohm."""
     scale = None
     resistors = {}
-    for number, line in enumerate(_read(path, "resistance output").splitlines(), 1):
-        where = f"{path}:{number}"
-        try:
-            words = shlex.split(line)
-        except ValueError:
-            raise WireError(f"{where}: can't split '{line}'") from None
-        if not words:
-            continue
+    for where, line, words in _records(path, "resistance output"):
         if words[0] not in RES_KEYWORDS:
             raise WireError(f"{where}: unexpected '{words[0]}' in the resistance of a bare wire")
         if words[0] == "scale":
