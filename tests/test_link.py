@@ -66,31 +66,60 @@ def test_kit_chain_energy_against_hand(setup):
     assert figures["swing_mv"] == pytest.approx(1000 * vdd, rel=0.03)
 
 
-def test_full_link_delay_against_ngspice_measure(setup):
-    print("delay per segment: the PRBS figure against ngspice's own measure of one step")
+def second_run(setup, chosen, name, bits, control):
+    # The bench's own deck with ngspice measures in place of the waveform dump
     folder, corner, header, netlist, wire = setup
-    figures = run(setup, link.FULL)
     bit_time = 1e-9 / GBPS
-    bits = [0] * 3 + [1] * 12
-    stop = len(bits) * bit_time
-    lines = link.deck(link.FULL, wire, LENGTH_UM, bits, bit_time, corner.vdd, header, netlist, "step.txt", stop)
+    lines = link.deck(chosen, wire, LENGTH_UM, bits, bit_time, corner.vdd, header, netlist, "second.txt",
+                      len(bits) * bit_time)
     done = lines.index(f"echo {link.DONE}")
-    lines[done:done] = [
-        "meas tran near when v(f1p)=v(f1n) cross=1",
-        f"meas tran far when v(f{link.SEGMENTS}p)=v(f{link.SEGMENTS}n) cross=1",
-        f"echo second delay = $&far $&near",
-    ]
-    step = folder / "step"
-    step.mkdir(exist_ok=True)
-    path = step / "step.sp"
+    lines[done:done] = control
+    run_folder = folder / name
+    run_folder.mkdir(exist_ok=True)
+    path = run_folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
-    output = link.run_ngspice(str(path), str(step))
-    match = re.search(r"^second delay = (\S+) (\S+)$", output, re.MULTILINE)
+    return link.run_ngspice(str(path), str(run_folder))
+
+
+@pytest.mark.parametrize("chosen", [link.FULL, link.kit_link()], ids=["full", "kit"])
+def test_delay_against_ngspice_measure(setup, chosen):
+    print(f"delay per segment of the {chosen.name} link: the PRBS figure against ngspice's measure of two edges")
+    vdd = setup[1].vdd
+    figures = run(setup, chosen)
+
+    # A pair crosses where its lines meet, a single line at half VDD
+    def at(tap):
+        if chosen.pair:
+            return f"v(f{tap}p)=v(f{tap}n)"
+        return f"v(f{tap})={vdd / 2:g}"
+
+    # One rising and one falling edge, so both senses enter the mean as in the PRBS
+    output = second_run(setup, chosen, f"step_{chosen.name}", [0] * 3 + [1] * 6 + [0] * 6, [
+        f"meas tran near1 when {at(1)} cross=1",
+        f"meas tran far1 when {at(link.SEGMENTS)} cross=1",
+        f"meas tran near2 when {at(1)} cross=2",
+        f"meas tran far2 when {at(link.SEGMENTS)} cross=2",
+        "echo second delay = $&far1 $&near1 $&far2 $&near2",
+    ])
+    match = re.search(r"^second delay = (\S+) (\S+) (\S+) (\S+)$", output, re.MULTILINE)
     assert match, "ngspice printed no measured delay"
-    far, near = float(match.group(1)), float(match.group(2))
-    second = (far - near) / (link.SEGMENTS - 1) * 1e12
-    print(f"  PRBS {figures['delay_ps']:.1f} ps, step {second:.1f} ps")
+    far1, near1, far2, near2 = (float(value) for value in match.groups())
+    second = ((far1 - near1) + (far2 - near2)) / 2 / (link.SEGMENTS - 1) * 1e12
+    print(f"  PRBS {figures['delay_ps']:.1f} ps, one rising and one falling edge {second:.1f} ps")
     assert figures["delay_ps"] == pytest.approx(second, rel=0.05)
+
+
+def test_static_energy_against_operating_point(setup):
+    print("static part: the first point of the run against ngspice's own operating point")
+    vdd = setup[1].vdd
+    figures = run(setup, link.FULL)
+    # The PRBS starts with a one, so two ones give the same operating point in a short run
+    output = second_run(setup, link.FULL, "op", link.prbs()[:2], ["op", "echo second supply = $&i(vvdd)"])
+    match = re.search(r"^second supply = (\S+)$", output, re.MULTILINE)
+    assert match, "ngspice printed no supply current"
+    hand = -float(match.group(1)) * vdd / (GBPS * 1e9) * 1e15
+    print(f"  static {figures['energy_static_fj']:.3g} fJ, operating point {hand:.3g} fJ a bit")
+    assert figures["energy_static_fj"] == pytest.approx(hand, rel=0.05)
 
 
 def test_idle_cases_arrive(setup):
