@@ -1,6 +1,8 @@
 """Kit loading"""
 import os
+import shutil
 import sys
+import tempfile
 
 from . import template
 
@@ -29,7 +31,16 @@ def load_device_library(kit=template.KIT):
     for folder in (os.path.join(python, "pycell4klayout-api", "source", "python"), python):
         if folder not in sys.path:
             sys.path.insert(0, folder)
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # The kit writes each preprocessed PCell module under a fixed name in the temp folder and removes it,
+    # so two builds at once delete each other's file. Each import gets a folder of its own.
+    shared = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="jibeline-kit-")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared
 
     library = db.Library.library_by_name("SG13_dev")
     if library is None:

@@ -88,3 +88,16 @@ def test_device_wrappers_place_kit_pcells():
 def test_wide_finger_refused():
     with pytest.raises(ValueError, match="wider than the row"):
         RepFull(nmos_width=4080, pmos_width=8000, fingers=8)
+
+
+def test_builds_at_once(tmp_path):
+    print("six builds at once load the kit's PCells without removing each other's files")
+    import subprocess
+    import sys
+
+    runs = [subprocess.Popen([sys.executable, "-m", "jibeline.build", "--out", str(tmp_path / str(index)),
+                              "jl_rep_full_1"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+            for index in range(6)]
+    outputs = [(run.wait(), run.communicate()[0].decode()) for run in runs]
+    failed = [output for code, output in outputs if code != 0]
+    assert not failed, failed[0][-400:] if failed else ""
