@@ -51,7 +51,7 @@ This table carries the findings of the architecture's design review into the pro
      - A 2/4 um full-swing baseline loses bits at ss.
      - high
      - ``jl_rep_full_1`` is drawn at Wn = 4 um and Wp = 8 um per inverter.
-     - The schematic and layout of ``jl_rep_full_1`` carry these sizes, and LVS in ``signoff run`` matches them. The ``full_lost_bits`` rows hold no lost bit at ss on 0.5 mm segments at 0.5 and 1 Gb/s and on 1 mm at 0.5 Gb/s. On the extracted wire 4/8 um loses bits on 1 mm at 1 Gb/s and on 2 mm, unlike the review's probe, so the drive variants take over there (``plan:cell:jl_rep_full_2``).
+     - The schematic and layout of ``jl_rep_full_1`` carry these sizes, and LVS in ``signoff run`` matches them. The ``full_lost_bits`` rows hold no lost bit at ss on 0.5 mm segments at 0.5 and 1 Gb/s and on 1 mm at 0.5 Gb/s. On the extracted wire 4/8 um loses bits on 1 mm at 1 Gb/s and on 2 mm, unlike the review's probe, so the drive variants take over there (``plan:cell:jl_rep_full_2``). The fault ``half_drive_baseline`` draws 2/4 um, and ``full_lost_bits`` fails on it at ss.
    * - DR9
      - The bias current falls to about half at ss, and a mirrored tail loses current at low headroom.
      - medium

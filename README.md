@@ -87,6 +87,8 @@ Every bench drives the reference wire, a pair on Metal5 at minimum width and spa
 
 `signoff run` runs it as the bench `link` on the extracted netlists of `jl_rep_full_1` and of `sg13g2_buf_4`, the kit's nearest buffer, on one line of the same ladder. The rows `full_lost_bits` hold the full-swing link's lost bits at 0 at both corners and at ss at -40 C, on 0.5 mm segments at 0.5 Gb/s and 1 Gb/s and on 1 mm segments at 0.5 Gb/s. Those are the points at which x1 loses no bit at ss. The drive variants must take over on 1 mm at 1 Gb/s and on 2 mm. `make signoff` prints the bench's run time for each corner after the verdict.
 
+The fault `half_drive_baseline` draws and describes `jl_rep_full_1` at 2 um NMOS and 4 um PMOS, the first sizes of the design review, and the row `full_lost_bits` must fail on it at ss.
+
 `make linkstudy` sweeps the full-swing link and four kit buffers over segment length, bit rate and temperature, writes `doc/study/link_sweep.csv` and the tables of the study, and prints which buffer is nearest. It is not part of `make test`.
 
 ## Block
