@@ -83,7 +83,7 @@ A single line is compared with an ideal complement, so its difference is twice i
 
 ``signoff run`` runs the bench as ``[[bench]] link`` on the extracted netlists of ``jl_rep_full_1`` and ``sg13g2_buf_4``. It runs the three points at which x1 loses no bit at ss (0.5 mm at 0.5 and 1 Gb/s, 1 mm at 0.5 Gb/s) at both corners, and at ss at -40 C as an extra temperature. The rows ``full_lost_bits`` hold the lost bits of the full-swing link at 0 there. The energy, delay and swing of both links are stretch rows. After the verdict, ``make signoff`` prints the bench's run time for each corner. In the clean-clone run of ``.ci/run`` at commit 888fb98 on 2 cores, the nine runs took 75 s at tt, 69 s at ss 125 C and 71 s at ss -40 C, 216 s of run time in all, and the ``spec`` check took 150 s against the architecture's 10 minutes.
 
-``make linkstudy`` runs the whole sweep outside ``signoff``: the full-swing link and chains of ``sg13g2_buf_2``, ``_4``, ``_8`` and ``_16`` at 0.5 mm, 1 mm and 2 mm and at 0.5 Gb/s and 1 Gb/s, at tt, ss 125 C and ss -40 C. It writes ``doc/study/link_sweep.csv`` and the tables below. The tables come from the run of ``make linkstudy JOBS=7`` on the tree of commit a194c30, which took 191 s for 270 runs on 8 cores.
+``make linkstudy`` runs the whole sweep outside ``signoff``: the full-swing link and chains of ``sg13g2_buf_2``, ``_4``, ``_8`` and ``_16`` at 0.5 mm, 1 mm and 2 mm and at 0.5 Gb/s and 1 Gb/s, at tt, ss 125 C and ss -40 C. It writes ``doc/study/link_sweep.csv`` and the tables below. The tables come from the run of ``make linkstudy JOBS=7`` on the tree of commit a194c30, which took 191 s for 270 runs on 8 cores. A second run at commit ea571d8 wrote the same table to the last digit.
 
 .. include:: study/link_tables.rst
 
