@@ -14,9 +14,8 @@ BLOCK_SOURCES := $(wildcard block/*)
 
 SOURCES := $(wildcard jibeline/*.py jibeline/cells/*.py)
 WIRE := build/wire/m5_pair.toml
-# Kit buffers of the link study; the bench compares the nearest one
+# Kit buffers of the link study
 KIT_BUFFERS := sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8 sg13g2_buf_16
-KIT_BUFFER := sg13g2_buf_4
 LINK_TABLE := doc/study/link_sweep.csv
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
@@ -103,7 +102,7 @@ linkstudy: $(WIRE) $(EXTRACTED) $(KIT_BUFFERS:%=build/extracted/%.spice)
 	$(PY) -m jibeline.link nearest $(LINK_TABLE)
 	$(PY) -m jibeline.study $(LINK_TABLE) --out doc/study/link_tables.rst
 
-unit: $(EXTRACTED) $(WIRE) build/extracted/$(KIT_BUFFER).spice
+unit: $(EXTRACTED) $(WIRE) $(KIT_BUFFERS:%=build/extracted/%.spice)
 	$(PY) -m pytest -q tests
 
 # The link bench's time follows the verdict, read from the runs that signoff left

@@ -284,6 +284,15 @@ def own_header(corner, temp, folder):
     return path
 
 
+def kit_cell(netlist):
+    # The bench's configuration names one kit buffer among its cells
+    with open(netlist) as handle:
+        found = sorted(set(re.findall(r"^\.subckt\s+(sg13g2_buf_\d+)\s", handle.read(), re.MULTILINE | re.IGNORECASE)))
+    if len(found) != 1:
+        raise LinkError(f"{netlist}: {len(found)} kit buffers among the cells, where the bench compares one")
+    return found[0]
+
+
 def print_figures(link, case, figures):
     for name, value in figures.items():
         # Lost bits of every case share one name, so one row judges them all
@@ -305,7 +314,7 @@ def bench(args):
         raise LinkError(f"{error.args[0]} is not set; signoff sets it for each run") from None
     started = time.monotonic()
     wire = ladder.read_wire(args.wire, res)
-    for link in (FULL, kit_link(args.kit_cell)):
+    for link in (FULL, kit_link(kit_cell(netlist))):
         for case in CASES:
             figures, seconds = run_case(link, case, wire, length_um, gbps, vdd, header, netlist, folder)
             print(f"* {link.name} {case} {length_um:g} um {gbps:g} Gb/s: ngspice {seconds:.1f} s", flush=True)
@@ -484,7 +493,6 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     under = commands.add_parser("bench", help="run under signoff, with its SIGNOFF_ variables")
     under.add_argument("--wire", default=WIRE)
-    under.add_argument("--kit-cell", default=KIT_CELL)
     alone = commands.add_parser("sweep", help="sweep corners, lengths and rates outside signoff")
     alone.add_argument("--wire", default=WIRE)
     alone.add_argument("--limits", default=corners.LIMITS)

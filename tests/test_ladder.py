@@ -138,3 +138,16 @@ def test_bench_times(tmp_path):
         link.bench_times(str(tmp_path), ["typ_1p20V_25C", "slow_1p08V_125C"])
     with pytest.raises(link.LinkError, match="no run"):
         link.bench_times(str(tmp_path / "none"), ["typ_1p20V_25C"])
+
+
+def test_kit_cell_from_the_netlist(tmp_path):
+    print("the bench finds its one kit buffer among the cells; none or two fail")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt jl_rep_full_1 A A_N Z Z_N VBN VDD VSS\n.ends\n.subckt sg13g2_buf_4 X A VDD VSS\n.ends\n")
+    assert link.kit_cell(str(netlist)) == "sg13g2_buf_4"
+    netlist.write_text(".subckt jl_rep_full_1 A A_N Z Z_N VBN VDD VSS\n.ends\n")
+    with pytest.raises(link.LinkError, match="0 kit buffers"):
+        link.kit_cell(str(netlist))
+    netlist.write_text(".subckt sg13g2_buf_4 X A VDD VSS\n.ends\n.subckt sg13g2_buf_8 X A VDD VSS\n.ends\n")
+    with pytest.raises(link.LinkError, match="2 kit buffers"):
+        link.kit_cell(str(netlist))
