@@ -137,3 +137,90 @@ def test_missing_netlist_fails(setup, tmp_path):
     with pytest.raises(link.LinkError, match="ngspice"):
         link.run_case(link.FULL, "idle0", wire, LENGTH_UM, GBPS, corner.vdd, header,
                       str(tmp_path / "none.spice"), str(tmp_path / "run"))
+
+
+def test_prbs7():
+    print("PRBS7: 127 bits, 64 ones, longest runs of seven ones and six zeros")
+    bits = link.prbs()
+    assert len(bits) == 127
+    assert sum(bits) == 64
+    text = "".join(map(str, bits * 2))
+    assert "1" * 7 in text and "1" * 8 not in text
+    assert "0" * 6 in text and "0" * 7 not in text
+
+
+def test_source_ramps_centre_on_the_boundary():
+    print("a source edge is centred on its bit boundary, the complement inverted")
+    text = link.pwl([0, 1, 1], 1e-9, 1.2, 50e-12)
+    assert text == "pwl(0n 0 0.975n 0 1.025n 1.2)"
+    text = link.pwl([0, 1, 1], 1e-9, 1.2, 50e-12, invert=True)
+    assert text == "pwl(0n 1.2 0.975n 1.2 1.025n 0)"
+
+
+def sweep_rows(delays, lost=None):
+    # One point at tt, 1 mm and 1 Gb/s for each cell
+    lost = lost or {}
+    return [{"corner": "typ_1p20V_25C", "temp_c": 25.0, "cell": cell, "case": "prbs", "segment_um": 1000.0,
+             "gbps": 1.0, "delay_ps": delay, "lost_bits": lost.get(cell, 0)} for cell, delay in delays.items()]
+
+
+def test_nearest_buffer_in_both_orders():
+    print("the kit buffer nearest in delay wins, slower or faster, in either order")
+    for first, second in (("sg13g2_buf_4", "sg13g2_buf_8"), ("sg13g2_buf_8", "sg13g2_buf_4")):
+        delays = {"jl_rep_full_1": 500.0, first: 400.0, second: 700.0}
+        cell, distances = link.nearest_kit_cell(sweep_rows(delays))
+        assert cell == first
+        assert distances[second] > distances[first]
+
+
+def test_nearest_buffer_must_not_lose_bits():
+    print("a buffer that loses bits where the full-swing link does not is left out")
+    delays = {"jl_rep_full_1": 500.0, "sg13g2_buf_2": 510.0, "sg13g2_buf_8": 300.0}
+    cell, _ = link.nearest_kit_cell(sweep_rows(delays, {"sg13g2_buf_2": 1}))
+    assert cell == "sg13g2_buf_8"
+    with pytest.raises(link.LinkError, match="every kit buffer loses bits"):
+        link.nearest_kit_cell(sweep_rows({"jl_rep_full_1": 500.0, "sg13g2_buf_2": 510.0}, {"sg13g2_buf_2": 2}))
+    with pytest.raises(link.LinkError, match="loses no bit"):
+        link.nearest_kit_cell(sweep_rows({"jl_rep_full_1": 500.0, "sg13g2_buf_2": 510.0}, {"jl_rep_full_1": 1}))
+
+
+def test_sweep_table_garbled(tmp_path):
+    print("a sweep table with a short row or a word for a number fails")
+    path = tmp_path / "sweep.csv"
+    path.write_text("corner,temp_c,cell,case,segment_um,gbps,delay_ps\ntt,25,a,prbs,1000,1\n")
+    with pytest.raises(link.LinkError, match="row 2 has 6 fields"):
+        link.read_table(str(path))
+    path.write_text("corner,temp_c,cell,case,segment_um,gbps,delay_ps\ntt,25,a,prbs,1000,1,fast\n")
+    with pytest.raises(link.LinkError, match="not a number"):
+        link.read_table(str(path))
+    with pytest.raises(link.LinkError, match="missing"):
+        link.read_table(str(tmp_path / "none.csv"))
+
+
+def test_bench_times(tmp_path):
+    print("bench times summed by corner and temperature; a run without its time fails")
+    for run, seconds in (("typ_1p20V_25C_gbps_1_seg_mm_0.5", 10), ("typ_1p20V_25C_gbps_0.5_seg_mm_0.5", 12),
+                         ("slow_1p08V_125C_gbps_1_seg_mm_0.5_temp_-40", 7)):
+        (tmp_path / run).mkdir()
+        (tmp_path / run / "command.log").write_text(f"full_lost_bits = 0\n* link bench took {seconds}.0 s\n")
+    totals = link.bench_times(str(tmp_path), ["typ_1p20V_25C", "slow_1p08V_125C"])
+    assert totals == {"typ_1p20V_25C": (2, 22.0), "slow_1p08V_125C at -40 C": (1, 7.0)}
+    (tmp_path / "slow_1p08V_125C_gbps_1_seg_mm_1").mkdir()
+    (tmp_path / "slow_1p08V_125C_gbps_1_seg_mm_1" / "command.log").write_text("error: ngspice stopped\n")
+    with pytest.raises(link.LinkError, match="printed 0 times"):
+        link.bench_times(str(tmp_path), ["typ_1p20V_25C", "slow_1p08V_125C"])
+    with pytest.raises(link.LinkError, match="no run"):
+        link.bench_times(str(tmp_path / "none"), ["typ_1p20V_25C"])
+
+
+def test_kit_cell_from_the_netlist(tmp_path):
+    print("the bench finds its one kit buffer among the cells; none or two fail")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt jl_rep_full_1 A A_N Z Z_N VBN VDD VSS\n.ends\n.subckt sg13g2_buf_4 X A VDD VSS\n.ends\n")
+    assert link.kit_cell(str(netlist)) == "sg13g2_buf_4"
+    netlist.write_text(".subckt jl_rep_full_1 A A_N Z Z_N VBN VDD VSS\n.ends\n")
+    with pytest.raises(link.LinkError, match="0 kit buffers"):
+        link.kit_cell(str(netlist))
+    netlist.write_text(".subckt sg13g2_buf_4 X A VDD VSS\n.ends\n.subckt sg13g2_buf_8 X A VDD VSS\n.ends\n")
+    with pytest.raises(link.LinkError, match="2 kit buffers"):
+        link.kit_cell(str(netlist))
