@@ -27,9 +27,11 @@ class Wire:
 FIGURES = ("ohm_per_um", "ohm_per_um_wcs", "ground_ff_per_um", "shield_ff_per_um", "partner_ff_per_um")
 # Resistance figure for each corner's res setting
 RESISTANCE = {"typ": "ohm_per_um", "wcs": "ohm_per_um_wcs"}
+# Table of each spacing's figures, None for the top level
+SPACINGS = {"min": None, "wide": "wide"}
 
 
-def read_wire(path, res="typ"):
+def read_wire(path, res="typ", spacing="min"):
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
@@ -37,18 +39,30 @@ def read_wire(path, res="typ"):
         raise LadderError(f"{path}: the wire figures are missing; run make wire first") from None
     except tomllib.TOMLDecodeError as error:
         raise LadderError(f"{path}: {error}") from None
+
+    # Pick the spacing's table
+    if spacing not in SPACINGS:
+        raise LadderError(f"{path}: no figures for spacing '{spacing}'")
+    where = path
+    if SPACINGS[spacing] is not None:
+        where = f"{path} [{SPACINGS[spacing]}]"
+        table = table.get(SPACINGS[spacing])
+        if not isinstance(table, dict):
+            raise LadderError(f"{path}: no table [{SPACINGS[spacing]}]; run make wire again")
+
     values = {}
     for name in FIGURES:
         if name not in table:
-            raise LadderError(f"{path}: no {name}")
+            raise LadderError(f"{where}: no {name}")
         value = table[name]
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
-            raise LadderError(f"{path}: {name} = {value!r} is not a positive number")
+            raise LadderError(f"{where}: {name} = {value!r} is not a positive number")
         values[name] = float(value)
     if res not in RESISTANCE:
         raise LadderError(f"{path}: no resistance figure for res '{res}'")
+    source = f"{path} ({res})" if spacing == "min" else f"{path} ({res}, {spacing})"
     return Wire(values[RESISTANCE[res]], values["ground_ff_per_um"], values["shield_ff_per_um"],
-                values["partner_ff_per_um"], source=f"{path} ({res})")
+                values["partner_ff_per_um"], source=source)
 
 
 def sections(length_um):

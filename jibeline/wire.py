@@ -25,6 +25,8 @@ MAGIC_TIMEOUT = 300
 SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "wire_extract.tcl")
 FIGURES = ("ohm_per_um", "ground_ff_per_um", "shield_ff_per_um", "partner_ff_per_um")
 LADDER = ("ohm_per_um", "ohm_per_um_wcs", "ground_ff_per_um", "shield_ff_per_um", "partner_ff_per_um")
+# The wide pair's gaps in minimum spaces
+WIDE_SPACES = 2
 
 # The high-resistance variants hrhc and hrlc share the Metal5 sheet of 103 mohm/sq,
 # which is also the LEF's RPERSQ. Only the resistance is taken from that run.
@@ -128,11 +130,18 @@ def stack(kit_name=template.KIT):
     }
 
 
-def hand_estimate(kit_name=template.KIT):
-    """Per-micrometre figures of one line of the pair from the tech LEF and the ITF stack."""
+def hand_estimate(kit_name=template.KIT, space_um=None):
+    """Per-micrometre figures of one line of the pair from the tech LEF and the ITF stack.
+
+    All three gaps are space_um wide, the LEF minimum unless given.
+    """
     shape = geometry(kit_name)
     layers = stack(kit_name)
     width, space, thickness = shape["width_um"], shape["space_um"], shape["thickness_um"]
+    if space_um is not None:
+        if not _positive(space_um):
+            raise WireError(f"space {space_um!r} is not a positive number of um")
+        space = space_um
     height = layers["height_um"]
 
     # Take resistance from the LEF sheet value
@@ -458,21 +467,63 @@ def figures(folder, kit_name=template.KIT, lengths=LENGTHS_UM):
     }
 
 
+def _checked(values):
+    for key, value in values.items():
+        if not _positive(value):
+            raise WireError(f"{key} = {value!r} is not a positive number, so the wire figures are not written")
+    return values
+
+
 def ladder_figures(magic, rcx):
     """Figures the ladder reads: R from Magic, C from the OpenRCX table."""
     # Count the OpenRCX fringe once per edge
     # It lumps the second neighbours, which are VSS or the partner's far side here.
-    values = {
+    return _checked({
         "ohm_per_um": magic["ohm_per_um"],
         "ohm_per_um_wcs": magic["ohm_per_um_wcs"],
         "ground_ff_per_um": 2 * rcx["fringe_ff_per_um"],
         "shield_ff_per_um": rcx["coupling_ff_per_um"],
         "partner_ff_per_um": rcx["coupling_ff_per_um"],
-    }
-    for key, value in values.items():
-        if not _positive(value):
-            raise WireError(f"{key} = {value!r} is not a positive number, so the wire figures are not written")
-    return values
+    })
+
+
+def split_figures(magic, rcx, hand):
+    """Ladder figures with each edge's OpenRCX total split between neighbour and ground as the hand estimate does."""
+    for key in ("partner_ff_per_um", "ground_ff_per_um"):
+        if not _positive(hand[key]):
+            raise WireError(f"hand {key} = {hand[key]!r} is not a positive number, so it can't split the table")
+
+    # Split each edge in the hand estimate's proportion
+    edge = rcx["coupling_ff_per_um"] + rcx["fringe_ff_per_um"]
+    neighbour = hand["partner_ff_per_um"]
+    ground = hand["ground_ff_per_um"] / 2
+    coupling = edge * neighbour / (neighbour + ground)
+    return _checked({
+        "ohm_per_um": magic["ohm_per_um"],
+        "ohm_per_um_wcs": magic["ohm_per_um_wcs"],
+        "ground_ff_per_um": 2 * (edge - coupling),
+        "shield_ff_per_um": coupling,
+        "partner_ff_per_um": coupling,
+    })
+
+
+def spaced_figures(space_um, magic, rules, kit_name=template.KIT):
+    """Ladder figures of the pair with all three gaps space_um wide, R from Magic at the minimum space."""
+    minimum = geometry(kit_name)["space_um"]
+    if space_um < minimum - 1e-9:
+        raise WireError(f"a space of {space_um:g} um is below the Metal5 minimum of {minimum:g} um")
+    rcx = rcx_table(rules, distance=space_um)
+    if abs(space_um - minimum) < 1e-9:
+        return ladder_figures(magic, rcx)
+
+    # Beyond the minimum distance the table lumps the neighbour into the fringe
+    # and gives no coupling, so only its total per edge is used.
+    return split_figures(magic, rcx, hand_estimate(kit_name, space_um))
+
+
+def per_line_load(figures):
+    """Load of one line in pF/mm with the partner switching the other way."""
+    return figures["ground_ff_per_um"] + figures["shield_ff_per_um"] + 2 * figures["partner_ff_per_um"]
 
 
 def _toml_value(value):
@@ -490,9 +541,14 @@ def _table(values):
     return [f"{key} = {_toml_value(value)}" for key, value in values.items()]
 
 
-def write_figures(path, magic, hand, rcx, kit_name=template.KIT):
-    """Write the ladder's figures at the top level, with Magic's, the hand and the OpenRCX figures beside them."""
+def write_figures(path, magic, hand, rcx, kit_name=template.KIT, wide=None):
+    """Write the ladder's figures at the top level, with Magic's, the hand and the OpenRCX figures beside them.
+
+    The figures of a wider pair, with their space_um, go into the table [wide] if given.
+    """
     ladder = ladder_figures(magic, rcx)
+    if wide is not None:
+        _checked(wide)
     to_table = magic["partner_ff_per_um"] / rcx["coupling_ff_per_um"]
     to_hand = magic["partner_ff_per_um"] / hand["partner_ff_per_um"]
     lines = [f"# Generated by `python -m jibeline.wire`, with C from OpenRCX because Magic's Metal5 coupling is "
@@ -501,6 +557,9 @@ def write_figures(path, magic, hand, rcx, kit_name=template.KIT):
     lines += ["", "[magic]", f"kit = {_toml_value(kit_name)}"] + _table(magic)
     lines += ["", "[hand]"] + _table(hand)
     lines += ["", "[openrcx]"] + _table(rcx)
+    if wide is not None:
+        lines += ["", f"# R from Magic at the minimum space, C from the OpenRCX row at {wide['space_um']:g} um split "
+                      "between neighbour and ground as the hand estimate splits it there", "[wide]"] + _table(wide)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -520,7 +579,10 @@ def main(argv=None):
         rules = platform_file(args.kit, "IHP_rcx_patterns.rules")
         print(f"OpenRCX row from {rules}", flush=True)
         rcx = rcx_table(rules)
-        path = write_figures(os.path.join(args.out, f"{CELL}.toml"), extracted, hand, rcx, args.kit)
+        space = WIDE_SPACES * geometry(args.kit)["space_um"]
+        print(f"wide pair at {space:g} um from the OpenRCX row there and the hand estimate's split", flush=True)
+        wide = dict(space_um=space, **spaced_figures(space, extracted, rules, args.kit))
+        path = write_figures(os.path.join(args.out, f"{CELL}.toml"), extracted, hand, rcx, args.kit, wide)
     except (ValueError, RuntimeError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -532,6 +594,10 @@ def main(argv=None):
         hand_value = hand["ohm_per_um"] if key.startswith("ohm") else hand[key]
         print(f"{key:<20} {ladder[key]:10.4g} {extracted[key]:10.4g} {hand_value:10.4g} "
               f"{extracted[key] / hand_value:11.2f}")
+    for key in LADDER:
+        print(f"{key:<20} {wide[key]:10.4g} at {wide['space_um']:g} um")
+    print(f"per-line load with the partner switching the other way: {per_line_load(ladder):.3f} pF/mm at "
+          f"{rcx['distance_um']:g} um, {per_line_load(wide):.3f} pF/mm at {wide['space_um']:g} um")
     print(f"magic coupling over OpenRCX {extracted['partner_ff_per_um'] / rcx['coupling_ff_per_um']:.2f}, "
           f"magic far shield {extracted['far_shield_ff_per_um']:.4g} fF/um")
     print(f"magic took {extracted['seconds']:.1f} s; wrote {path}")

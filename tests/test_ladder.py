@@ -1,7 +1,11 @@
+"""Reference wire ladder tests"""
+import os
+
 import pytest
 
 from jibeline import ladder
 
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 WIRE = ladder.Wire(ohm_per_um=0.5, ground_ff_per_um=0.1, shield_ff_per_um=0.12, partner_ff_per_um=0.11)
 
 
@@ -64,3 +68,28 @@ def test_wire_file(tmp_path):
     negative.write_text(good.read_text().replace("0.11", "-0.11"))
     with pytest.raises(ladder.LadderError, match="not a positive number"):
         ladder.read_wire(str(negative))
+
+
+def test_wide_wire_file():
+    print("wire figures at both spacings from one file")
+    path = os.path.join(CASES, "wire_wide.toml")
+    minimum = ladder.read_wire(path)
+    assert ladder.read_wire(path, spacing="min") == minimum
+    assert (minimum.ground_ff_per_um, minimum.partner_ff_per_um) == (0.0320506, 0.117766)
+    wide = ladder.read_wire(path, "wcs", "wide")
+    print(f"wide {wide}")
+    assert wide.ohm_per_um == 0.515
+    assert (wide.ground_ff_per_um, wide.shield_ff_per_um, wide.partner_ff_per_um) == (0.0238158, 0.0720469, 0.0720469)
+    assert wide.source.endswith("(wcs, wide)")
+
+
+@pytest.mark.parametrize("case, spacing, message", [
+    ("wire_no_wide.toml", "wide", r"wire_no_wide.toml: no table \[wide\]"),
+    ("wire_wide_short.toml", "wide", r"wire_wide_short.toml \[wide\]: no shield_ff_per_um"),
+    ("wire_wide_garbled.toml", "wide", r"wire_wide_garbled.toml \[wide\]: partner_ff_per_um = '0.07z0469' is not"),
+    ("wire_wide.toml", "narrow", "wire_wide.toml: no figures for spacing 'narrow'"),
+])
+def test_wide_wire_file_fails(case, spacing, message):
+    print(f"read {case} at spacing {spacing}")
+    with pytest.raises(ladder.LadderError, match=message):
+        ladder.read_wire(os.path.join(CASES, case), spacing=spacing)

@@ -150,6 +150,40 @@ def test_within_factor_refuses(value, reference, factor):
         wire.within_factor(value, reference, factor)
 
 
+def test_hand_estimate_at_minimum_unchanged(hand):
+    print(f"hand coupling {hand['partner_ff_per_um']:.6g}, ground {hand['ground_ff_per_um']:.6g} fF/um")
+    assert wire.hand_estimate(space_um=0.21) == hand
+    assert hand["partner_ff_per_um"] == pytest.approx(0.0932526, rel=1e-5)
+    assert hand["ground_ff_per_um"] == pytest.approx(0.0139994, rel=1e-5)
+
+
+def test_wide_split_by_hand():
+    # The OpenRCX row at 0.42 um gives coupling 0 and fringe 0.0840 fF/um, so 0.0840 an edge in all.
+    # The hand coupling is eps0 * 4.1 * (0.45/0.42 + 2/pi * ln(1 + 0.2/0.42)) = 0.0363 * 1.3194 = 0.0479.
+    # The hand ground is Sakurai's 0.0770 for the 2.06 um group times the share asin(0.62/1.03)/pi = 0.2056,
+    # which is 0.01583, or 0.0079 an edge. The neighbour takes 0.0840 * 0.0479 / 0.0558 = 0.0721 and the
+    # ground 2 * 0.0840 * 0.0079 / 0.0558 = 0.0238.
+    hand = wire.hand_estimate(space_um=0.42)
+    print(f"hand at 0.42 um: coupling {hand['partner_ff_per_um']:.5g}, ground {hand['ground_ff_per_um']:.5g} fF/um")
+    assert hand["partner_ff_per_um"] == pytest.approx(0.0479, rel=1e-3)
+    assert hand["ground_ff_per_um"] == pytest.approx(0.01583, rel=1e-3)
+    rules = wire.platform_file(template.KIT, *PLATFORM_RULES)
+    wide = wire.spaced_figures(0.42, SAMPLE_MAGIC, rules)
+    print(f"wide figures {wide}, load {wire.per_line_load(wide):.4f} pF/mm")
+    assert wide["shield_ff_per_um"] == wide["partner_ff_per_um"] == pytest.approx(0.0721, rel=2e-3)
+    assert wide["ground_ff_per_um"] == pytest.approx(0.0238, rel=2e-3)
+    assert (wide["ohm_per_um"], wide["ohm_per_um_wcs"]) == (0.44, 0.515)
+
+
+def test_spaced_figures_at_minimum_are_ladder_figures(openrcx):
+    print("the pair at 0.21 um takes the OpenRCX row as it stands")
+    rules = wire.platform_file(template.KIT, *PLATFORM_RULES)
+    assert wire.spaced_figures(0.21, SAMPLE_MAGIC, rules) == wire.ladder_figures(SAMPLE_MAGIC, openrcx)
+    assert wire.per_line_load(wire.ladder_figures(SAMPLE_MAGIC, openrcx)) == pytest.approx(0.385, rel=1e-3)
+    with pytest.raises(wire.WireError, match="below the Metal5 minimum"):
+        wire.spaced_figures(0.2, SAMPLE_MAGIC, rules)
+
+
 def test_rcx_platform_row(openrcx):
     print(f"OpenRCX Metal5 over substrate at 0.21 um: {openrcx}")
     assert openrcx["coupling_ff_per_um"] == pytest.approx(0.117766)
@@ -247,8 +281,31 @@ def test_writer_output_reads_into_ladder(tmp_path):
     assert ladder.read_wire(path, "wcs").ohm_per_um == 0.515
 
 
+def test_writer_wide_table_reads_into_ladder(tmp_path):
+    print("write sample figures with a wide table and read both spacings")
+    wide = {"space_um": 0.42, "ohm_per_um": 0.44, "ohm_per_um_wcs": 0.515, "ground_ff_per_um": 0.0238,
+            "shield_ff_per_um": 0.0721, "partner_ff_per_um": 0.0721}
+    path = wire.write_figures(str(tmp_path / "m5_pair.toml"), SAMPLE_MAGIC, SAMPLE_HAND, SAMPLE_RCX, wide=wide)
+    plain = wire.write_figures(str(tmp_path / "plain.toml"), SAMPLE_MAGIC, SAMPLE_HAND, SAMPLE_RCX)
+    with open(path) as handle, open(plain) as reference:
+        assert handle.read().startswith(reference.read())
+    figures = ladder.read_wire(path, spacing="wide")
+    assert (figures.ground_ff_per_um, figures.partner_ff_per_um) == (0.0238, 0.0721)
+    with pytest.raises(wire.WireError, match="partner_ff_per_um = 0.0 is not a positive number"):
+        wire.write_figures(str(tmp_path / "bad.toml"), SAMPLE_MAGIC, SAMPLE_HAND, SAMPLE_RCX,
+                           wide=dict(wide, partner_ff_per_um=0.0))
+
+
 def test_cli_writes_figures(table):
     print(f"command line output: magic {table['magic']['lengths_um']} um in {table['magic']['seconds']:.1f} s")
     assert table["magic"]["lengths_um"] == list(wire.LENGTHS_UM)
     assert table["magic"]["style"] == wire.STYLES["typical"] and table["magic"]["style_wcs"] == wire.STYLES["wcs"]
     assert set(table["hand"]) >= set(wire.FIGURES) and "coupling_ff_per_um" in table["openrcx"]
+
+
+def test_cli_writes_wide_figures(table):
+    print(f"command line wide table {table['wide']}")
+    assert set(table["wide"]) == set(wire.LADDER) | {"space_um"}
+    assert table["wide"]["space_um"] == 0.42
+    assert table["wide"]["ohm_per_um"] == table["ohm_per_um"]
+    assert table["wide"]["partner_ff_per_um"] == pytest.approx(0.0721, rel=2e-3)

@@ -1,0 +1,14 @@
+# Wire figures with a garbled wide partner coupling
+ohm_per_um = 0.44
+ohm_per_um_wcs = 0.515
+ground_ff_per_um = 0.0320506
+shield_ff_per_um = 0.117766
+partner_ff_per_um = 0.117766
+
+[wide]
+space_um = 0.42
+ohm_per_um = 0.44
+ohm_per_um_wcs = 0.515
+ground_ff_per_um = 0.0238158
+shield_ff_per_um = 0.0720469
+partner_ff_per_um = "0.07z0469"
