@@ -33,6 +33,13 @@ class Link:
     name: str
     cell: str
     pair: bool
+    # Instance parameters of a study schematic, and ngspice options it needs
+    params: str = ""
+    options: str = ""
+
+    @property
+    def instance(self):
+        return f"{self.cell} {self.params}".strip()
 
     def ports(self, inputs, outputs, supply):
         if self.pair:
@@ -123,7 +130,7 @@ def deck(link, wire, length_um, bits, bit_time, vdd, header, netlist, waveform, 
         last = index == SEGMENTS
         outputs = [node(link, "r" if last else "d", index, line) for line in lines_of(link)]
         supply = "VDDRX" if last else "VDD"
-        body.append(f"x{index} {link.ports(inputs, outputs, supply)} {link.cell}")
+        body.append(f"x{index} {link.ports(inputs, outputs, supply)} {link.instance}")
         if last:
             break
         # Ammeters at both ends of each line, so the wire's own charge is known
@@ -141,7 +148,7 @@ def deck(link, wire, length_um, bits, bit_time, vdd, header, netlist, waveform, 
             (a, b), = ends
             body.append(f"xw{index} {a} {b} VSS {wire_name(link, length_um)}")
 
-    body.append(".option klu method=gear")
+    body.append(f".option klu method=gear {link.options}".strip())
     body += [".control", "set num_threads=1", "set wr_singlescale",
              f"save {' '.join(saved(link))}",
              f"tran {bit_time / STEPS_PER_BIT * 1e9:.6g}n {stop * 1e9:.6g}n",

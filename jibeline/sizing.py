@@ -1,0 +1,241 @@
+"""Sizing study"""
+import argparse
+import multiprocessing
+import os
+import re
+import sys
+import time
+import tomllib
+import zlib
+
+from . import characterise, corners, ladder, link, measure
+
+PLAN = "study/sizing.toml"
+TABLE = "doc/study/sizing_sweep.csv"
+OPTIONS = "noopiter"
+KEYS = ("sweep", "variant", "setting", "corner", "temp_c", "spacing", "segment_um", "gbps", "case")
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+class SizingError(Exception):
+    pass
+
+
+def value(text):
+    """A SPICE number with its scale suffix, as the plan writes sizes."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", str(text).strip().lower())
+    if match is None:
+        raise SizingError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
+
+
+def read_plan(path=PLAN):
+    try:
+        with open(path, "rb") as handle:
+            plan = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizingError(f"{path}: the study plan is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    for key in ("netlists", "conditions", "grid", "variant", "sweep"):
+        if key not in plan:
+            raise SizingError(f"{path}: no {key}")
+
+    # Check every sweep against its variant and grid
+    for sweep in plan["sweep"]:
+        for key in ("name", "variant", "grid", "settings"):
+            if key not in sweep:
+                raise SizingError(f"{path}: a sweep has no {key}")
+        if sweep["variant"] not in plan["variant"]:
+            raise SizingError(f"{path}: sweep {sweep['name']} names the unknown variant '{sweep['variant']}'")
+        if sweep["grid"] not in plan["grid"]:
+            raise SizingError(f"{path}: sweep {sweep['name']} names the unknown grid '{sweep['grid']}'")
+        nominal = plan["variant"][sweep["variant"]]["nominal"]
+        for setting in sweep["settings"]:
+            for name, size in setting.items():
+                if name not in nominal:
+                    raise SizingError(f"{path}: sweep {sweep['name']} sets '{name}', which "
+                                      f"{sweep['variant']} does not have")
+                value(size)
+    names = [sweep["name"] for sweep in plan["sweep"]]
+    if len(set(names)) != len(names):
+        raise SizingError(f"{path}: two sweeps share a name")
+    return plan
+
+
+def params(nominal, setting):
+    merged = dict(nominal, **setting)
+    return " ".join(f"{name}={merged[name]}" for name in sorted(merged))
+
+
+def label(setting):
+    return " ".join(f"{name}={setting[name]}" for name in sorted(setting)) or "nominal"
+
+
+def condition(text, table):
+    name, _, temp = text.partition("@")
+    if name not in table:
+        raise SizingError(f"unknown corner '{name}'; the specification has {', '.join(table)}")
+    corner = table[name]
+    return corner, float(temp) if temp else corner.temp
+
+
+def points(plan, table, only=None):
+    """Every run of the plan, as tuples for the pool."""
+    found = []
+    for sweep in plan["sweep"]:
+        if only and sweep["name"] not in only:
+            continue
+        grid = plan["grid"][sweep["grid"]]
+        variant = plan["variant"][sweep["variant"]]
+        cases = sweep.get("cases", grid["cases"])
+        for case in cases:
+            if case not in link.CASES:
+                raise SizingError(f"sweep {sweep['name']} names the unknown case '{case}'")
+        for setting in sweep["settings"]:
+            for text in grid.get("conditions", plan["conditions"]):
+                corner, temp = condition(text, table)
+                for spacing in grid["spacing"]:
+                    for length_mm in grid["segment_mm"]:
+                        for gbps in grid["gbps"]:
+                            for case in cases:
+                                found.append((sweep["name"], sweep["variant"], variant["cell"],
+                                              params(variant["nominal"], setting), label(setting),
+                                              corner, temp, spacing, 1000 * length_mm, gbps, case))
+    return found
+
+
+def netlist(plan, folder, out):
+    path = os.path.join(out, "cells.spice")
+    os.makedirs(out, exist_ok=True)
+    with open(path, "w") as handle:
+        for name in plan["netlists"]:
+            source = os.path.join(folder, name)
+            if not os.path.isfile(source):
+                raise SizingError(f"{source}: a study netlist is missing")
+            with open(source) as text:
+                handle.write(text.read() + "\n")
+    return os.path.abspath(path)
+
+
+def run_point(job):
+    point, wire_path, cells, out = job
+    sweep, variant, cell, sizes, setting, corner, temp, spacing, length_um, gbps, case = point
+    folder = os.path.join(out, f"{sweep}_{zlib.crc32(setting.encode()):08x}_{corner.name}_{temp:g}C_"
+                               f"{spacing}_{length_um:g}um_{gbps:g}g_{case}")
+    try:
+        wire = ladder.read_wire(wire_path, corner.res, spacing)
+        header = link.own_header(corner, temp, folder)
+        study_link = link.Link(variant, cell, True, params=sizes, options=OPTIONS)
+        figures, seconds = link.run_case(study_link, case, wire, length_um, gbps, corner.vdd, header, cells,
+                                         folder)
+        return point, figures, seconds, ""
+    except (link.LinkError, ladder.LadderError, measure.MeasureError) as error:
+        # A link too slow to measure is a result of the study, kept with its reason
+        return point, {}, 0.0, str(error).replace(",", ";").splitlines()[0]
+
+
+def sweep(args):
+    plan = read_plan(args.plan)
+    table = corners.read(args.limits)
+    cells = netlist(plan, os.path.dirname(args.plan), args.out)
+    found = points(plan, table, args.only)
+    if not found:
+        raise SizingError("the plan gives no run")
+    print(f"sizing study: {len(found)} runs on {args.jobs} workers", flush=True)
+    # Start the long runs of the share cells first, so no worker idles at the end
+    found.sort(key=lambda point: not point[0].startswith("share"))
+    jobs = [(point, args.wire, cells, args.out) for point in found]
+    rows = []
+    started = time.monotonic()
+    with multiprocessing.Pool(max(1, min(args.jobs, len(jobs)))) as pool:
+        for done, (point, figures, seconds, error) in enumerate(pool.imap_unordered(run_point, jobs), 1):
+            sweep_name, _, _, _, setting, corner, temp, spacing, length_um, gbps, case = point
+            text = error or ", ".join(f"{key} {number:.4g}" for key, number in figures.items())
+            print(f"  [{done}/{len(jobs)}] {sweep_name} {setting} {corner.name} {temp:g} C {spacing} "
+                  f"{length_um:g} um {gbps:g} Gb/s {case} in {seconds:.1f} s: {text}", flush=True)
+            rows.append((point, figures, error))
+    print(f"swept {len(jobs)} runs in {time.monotonic() - started:.0f} s", flush=True)
+    write_table(rows, args.table, merge=bool(args.only))
+
+    # A run that ngspice did not finish is no result of the study
+    broken = [error for _, _, error in rows if "ngspice" in error]
+    if broken:
+        raise SizingError(f"{len(broken)} runs did not finish in ngspice, the first: {broken[0]}")
+
+
+def row_key(point):
+    sweep_name, variant, _, _, setting, corner, temp, spacing, length_um, gbps, case = point
+    return (sweep_name, variant, setting, corner.name, f"{temp:g}", spacing, f"{length_um:g}", f"{gbps:g}", case)
+
+
+def write_table(rows, path, merge=False):
+    lines = {}
+    if merge and os.path.exists(path):
+        for row in read_table(path):
+            key = tuple(row["raw"][name] for name in KEYS)
+            lines[key] = row["line"]
+    for point, figures, error in rows:
+        key = row_key(point)
+        numbers = [f"{figures[name]:.6g}" if name in figures else "" for name in link.COLUMNS]
+        lines[key] = ",".join(list(key) + numbers + [error])
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("# written by python -m jibeline.sizing sweep\n")
+        handle.write(",".join(KEYS + link.COLUMNS + ("error",)) + "\n")
+        for key in sorted(lines):
+            handle.write(lines[key] + "\n")
+    print(f"  wrote {path}", flush=True)
+
+
+def read_table(path):
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line and not line.startswith("#")]
+    except FileNotFoundError:
+        raise SizingError(f"{path}: the sizing table is missing") from None
+    header = tuple(lines[0].split(",")) if lines else ()
+    if header != KEYS + link.COLUMNS + ("error",):
+        raise SizingError(f"{path}: the header is not the sizing table's")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        if len(fields) != len(header):
+            raise SizingError(f"{path}: row {number} has {len(fields)} fields where the header has {len(header)}")
+        raw = dict(zip(header, fields))
+        row = dict(raw, raw=raw, line=line)
+        try:
+            for key in ("temp_c", "segment_um", "gbps"):
+                row[key] = float(raw[key])
+            for key in link.COLUMNS:
+                row[key] = float(raw[key]) if raw[key] else None
+        except ValueError:
+            raise SizingError(f"{path}: row {number} holds a field that is not a number") from None
+        if not raw["error"] and row["lost_bits"] is None:
+            raise SizingError(f"{path}: row {number} has neither lost bits nor an error")
+        rows.append(row)
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the sizing study of the low-swing repeaters")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("sweep", help="run the plan's sweeps on the link bench")
+    run.add_argument("--plan", default=PLAN)
+    run.add_argument("--wire", default=link.WIRE)
+    run.add_argument("--limits", default=corners.LIMITS)
+    run.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    run.add_argument("--only", action="append", help="run only this sweep and keep the table's other rows")
+    run.add_argument("--out", default="build/sizing")
+    run.add_argument("--table", default=TABLE)
+    args = parser.parse_args(argv)
+    try:
+        sweep(args)
+    except (SizingError, corners.CornerError, characterise.CharacteriseError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
