@@ -8,11 +8,12 @@ import time
 import tomllib
 import zlib
 
-from . import characterise, corners, ladder, link, measure
+from . import characterise, corners, ladder, link, measure, stages
 
 PLAN = "study/sizing.toml"
 TABLE = "doc/study/sizing_sweep.csv"
-OPTIONS = "noopiter"
+STAGES = "doc/study/sizing_stages.csv"
+STAGE_KEYS = ("bench", "setting", "corner", "temp_c", "point", "figure", "value")
 KEYS = ("sweep", "variant", "setting", "corner", "temp_c", "spacing", "segment_um", "gbps", "case")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
@@ -126,7 +127,7 @@ def run_point(job):
     try:
         wire = ladder.read_wire(wire_path, corner.res, spacing)
         header = link.own_header(corner, temp, folder)
-        study_link = link.Link(variant, cell, True, params=sizes, options=OPTIONS)
+        study_link = link.Link(variant, cell, True, params=sizes, options=stages.OPTIONS)
         figures, seconds = link.run_case(study_link, case, wire, length_um, gbps, corner.vdd, header, cells,
                                          folder)
         return point, figures, seconds, ""
@@ -217,6 +218,112 @@ def read_table(path):
     return rows
 
 
+# The cell's sizes of its front end, by the amplifier's own names
+AMPLIFIER = {"wan": "wn", "wap": "wp", "watn": "wtn", "watp": "wtp", "la": "l", "lat": "lt"}
+
+
+def stage_jobs(plan, table, wire_path, cells, out):
+    """Front end over common mode, operating points and share timing, as jobs for the pool."""
+    found = []
+    benches = plan.get("stages")
+    if not benches:
+        raise SizingError("the plan has no [stages] table")
+    conditions = [condition(text, table) for text in plan["conditions"]]
+    low = plan["variant"]["low"]
+    for setting in benches["front_end_settings"]:
+        merged = dict(low["nominal"], **setting)
+        amp = " ".join(f"{name}={merged[key]}" for key, name in AMPLIFIER.items() if key in merged)
+        sizes = {"amp": amp, "inverter": f"wn={merged['wrn']} wp={merged['wrp']}"}
+        for corner, temp in conditions:
+            for common_mode in benches["common_mode_v"]:
+                found.append(("front_end", label(setting), corner, temp, f"{common_mode:g}", sizes, None))
+    temperatures = [condition(text, table) for text in benches["operating_conditions"]]
+    for variant in benches["operating_variants"]:
+        entry = plan["variant"][variant]
+        instance = f"{entry['cell']} {params(entry['nominal'], {})}"
+        for corner, temp in conditions + temperatures:
+            found.append(("operating", variant, corner, temp, variant, instance, None))
+    share = plan["variant"]["share"]
+    load = f"{low['cell']} {params(low['nominal'], {})}"
+    for variant, setting in [(item["variant"], item["setting"]) for item in benches["share_settings"]]:
+        entry = plan["variant"][variant]
+        instance = f"{entry['cell']} {params(entry['nominal'], setting)}"
+        for corner, temp in conditions:
+            for length_mm in benches["share_segment_mm"]:
+                found.append(("share_timing", f"{variant} {label(setting)}", corner, temp, f"{length_mm:g} mm",
+                              instance, load))
+    return [(job, wire_path, cells, out, benches) for job in found]
+
+
+def run_stage(work):
+    job, wire_path, cells, out, benches = work
+    bench, setting, corner, temp, point, instance, load = job
+    folder = os.path.join(out, f"{bench}_{zlib.crc32((setting + point).encode()):08x}_{corner.name}_{temp:g}C")
+    header = link.own_header(corner, temp, folder)
+    if bench == "front_end":
+        figures = stages.front_end(header, cells, instance, corner.vdd, float(point), folder)
+    elif bench == "operating":
+        wire = ladder.read_wire(wire_path, corner.res)
+        figures = stages.operating(header, cells, setting, instance, wire, 1000 * benches["operating_segment_mm"],
+                                   corner.vdd, folder)
+    else:
+        wire = ladder.read_wire(wire_path, corner.res)
+        length_um = 1000 * float(point.split()[0])
+        figures = stages.share_timing(header, cells, instance, load, wire, length_um, benches["share_gbps"],
+                                      corner.vdd, folder)
+    return job, figures
+
+
+def run_stages(args):
+    plan = read_plan(args.plan)
+    table = corners.read(args.limits)
+    cells = netlist(plan, os.path.dirname(args.plan), args.out)
+    jobs = stage_jobs(plan, table, args.wire, cells, args.out)
+    print(f"stage benches: {len(jobs)} runs on {args.jobs} workers", flush=True)
+    rows = []
+    with multiprocessing.Pool(max(1, min(args.jobs, len(jobs)))) as pool:
+        for done, (job, figures) in enumerate(pool.imap_unordered(run_stage, jobs), 1):
+            bench, setting, corner, temp, point = job[:5]
+            print(f"  [{done}/{len(jobs)}] {bench} {setting} {corner.name} {temp:g} C {point}: " +
+                  ", ".join(f"{key} {number:.4g}" for key, number in figures.items() if number is not None),
+                  flush=True)
+            for key, number in figures.items():
+                rows.append((bench, setting, corner.name, f"{temp:g}", point, key,
+                             "" if number is None else f"{number:.6g}"))
+    os.makedirs(os.path.dirname(args.table) or ".", exist_ok=True)
+    with open(args.table, "w") as handle:
+        handle.write("# written by python -m jibeline.sizing stages\n")
+        handle.write(",".join(STAGE_KEYS) + "\n")
+        for row in sorted(rows):
+            handle.write(",".join(row) + "\n")
+    print(f"  wrote {args.table}", flush=True)
+
+
+def read_stages(path):
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line and not line.startswith("#")]
+    except FileNotFoundError:
+        raise SizingError(f"{path}: the stage table is missing") from None
+    if not lines or tuple(lines[0].split(",")) != STAGE_KEYS:
+        raise SizingError(f"{path}: the header is not the stage table's")
+    found = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        if len(fields) != len(STAGE_KEYS):
+            raise SizingError(f"{path}: row {number} has {len(fields)} fields where the header has {len(STAGE_KEYS)}")
+        bench, setting, corner, temp, point, figure, text = fields
+        try:
+            number_value = float(text) if text else None
+            key = (bench, setting, corner, float(temp), point, figure)
+        except ValueError:
+            raise SizingError(f"{path}: row {number} holds a field that is not a number") from None
+        if key in found:
+            raise SizingError(f"{path}: row {number} repeats {bench} {setting} {corner} {temp} {point} {figure}")
+        found[key] = number_value
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the sizing study of the low-swing repeaters")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -228,10 +335,21 @@ def main(argv=None):
     run.add_argument("--only", action="append", help="run only this sweep and keep the table's other rows")
     run.add_argument("--out", default="build/sizing")
     run.add_argument("--table", default=TABLE)
+    bench = commands.add_parser("stages", help="run the front-end, operating-point and share-timing benches")
+    bench.add_argument("--plan", default=PLAN)
+    bench.add_argument("--wire", default=link.WIRE)
+    bench.add_argument("--limits", default=corners.LIMITS)
+    bench.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    bench.add_argument("--out", default="build/sizing/stages")
+    bench.add_argument("--table", default=STAGES)
     args = parser.parse_args(argv)
     try:
-        sweep(args)
-    except (SizingError, corners.CornerError, characterise.CharacteriseError) as error:
+        if args.command == "sweep":
+            sweep(args)
+        else:
+            run_stages(args)
+    except (SizingError, stages.StageError, ladder.LadderError, measure.MeasureError, corners.CornerError,
+            characterise.CharacteriseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
