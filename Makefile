@@ -22,7 +22,7 @@ LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := build/lib/.done
 
-.PHONY: all cells lef extract wire lib block blockcheck linkstudy signoff test unit venv clean
+.PHONY: all cells lef extract wire lib block blockcheck linkstudy sizing signoff test unit venv clean
 
 all: cells lef extract wire lib block
 
@@ -101,6 +101,12 @@ linkstudy: $(WIRE) $(EXTRACTED) $(KIT_BUFFERS:%=build/extracted/%.spice)
 		--seg-mm 0.5 --seg-mm 1 --seg-mm 2 --gbps 0.5 --gbps 1 --out build/link --table $(LINK_TABLE)
 	$(PY) -m jibeline.link nearest $(LINK_TABLE)
 	$(PY) -m jibeline.study $(LINK_TABLE) --out doc/study/link_tables.rst
+
+# The sizing study of the low-swing and charge-recycling repeaters on their schematics
+sizing: $(WIRE) | $(VENV)/.done
+	$(PY) -m jibeline.sizing sweep --jobs $(JOBS)
+	$(PY) -m jibeline.sizing stages --jobs $(JOBS)
+	$(PY) -m jibeline.sizingtables
 
 unit: $(EXTRACTED) $(WIRE) $(KIT_BUFFERS:%=build/extracted/%.spice)
 	$(PY) -m pytest -q tests

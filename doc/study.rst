@@ -54,6 +54,8 @@ Magic's capacitances do not agree with either of the other methods. Magic 8.3.62
 
 Because the two lines of the pair switch in opposite senses, each line sees 0.150 fF/um to ``VSS`` and twice 0.118 fF/um to its partner, 0.385 pF per millimetre in all. A single line between two shields, as the kit's buffer chain uses it, sees 0.268 pF per millimetre, so each line of the pair is 1.44 times as heavy.
 
+The sizing study also uses the pair at twice the minimum spacing, with all three gaps at 0.42 um. The OpenRCX table gives no coupling at that distance, only a total of 0.0840 fF/um for each edge, so ``make wire`` splits that total between the neighbour and ground in the proportion of the hand estimate at 0.42 um (0.048 fF/um of coupling against 0.008 fF/um of ground for each edge). The result is 0.0238 fF/um to the substrate and 0.0720 fF/um each to the shield and the partner, written to the table ``[wide]`` of ``build/wire/m5_pair.toml``. Each line of the wide pair then sees 0.240 pF per millimetre with its partner switching the other way, 0.62 times the load at minimum spacing. The split is an estimate, but the load hardly depends on it, because the partner's share counts twice and the shield's once. A neighbour share of 81% instead of 86% would give 0.236 pF per millimetre.
+
 Ladder and link bench
 ---------------------
 

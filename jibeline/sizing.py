@@ -218,8 +218,11 @@ def read_table(path):
     return rows
 
 
-# The cell's sizes of its front end, by the amplifier's own names
-AMPLIFIER = {"wan": "wn", "wap": "wp", "watn": "wtn", "watp": "wtp", "la": "l", "lat": "lt"}
+# Each front end's amplifier and the cell's sizes of it, by the amplifier's own names
+AMPLIFIERS = {
+    "low": ("jls_amp", {"wan": "wn", "wap": "wp", "watn": "wtn", "watp": "wtp", "la": "l", "lat": "lt"}),
+    "half_p": ("jls_pamp", {"wpn": "wn", "wpp": "wp", "wpt": "wt", "lpt": "lt"}),
+}
 
 
 def stage_jobs(plan, table, wire_path, cells, out):
@@ -230,13 +233,16 @@ def stage_jobs(plan, table, wire_path, cells, out):
         raise SizingError("the plan has no [stages] table")
     conditions = [condition(text, table) for text in plan["conditions"]]
     low = plan["variant"]["low"]
-    for setting in benches["front_end_settings"]:
-        merged = dict(low["nominal"], **setting)
-        amp = " ".join(f"{name}={merged[key]}" for key, name in AMPLIFIER.items() if key in merged)
-        sizes = {"amp": amp, "inverter": f"wn={merged['wrn']} wp={merged['wrp']}"}
-        for corner, temp in conditions:
-            for common_mode in benches["common_mode_v"]:
-                found.append(("front_end", label(setting), corner, temp, f"{common_mode:g}", sizes, None))
+    for variant, settings in (("low", benches["front_end_settings"]), ("half_p", benches["front_end_pmos_settings"])):
+        amplifier, names = AMPLIFIERS[variant]
+        for setting in settings:
+            merged = dict(plan["variant"][variant]["nominal"], **setting)
+            amp = " ".join([amplifier] + [f"{name}={merged[key]}" for key, name in names.items() if key in merged])
+            sizes = {"amp": amp, "inverter": f"wn={merged['wrn']} wp={merged['wrp']}"}
+            for corner, temp in conditions:
+                for common_mode in benches["common_mode_v"]:
+                    found.append(("front_end", f"{amplifier} {label(setting)}", corner, temp, f"{common_mode:g}",
+                                  sizes, None))
     temperatures = [condition(text, table) for text in benches["operating_conditions"]]
     for variant in benches["operating_variants"]:
         entry = plan["variant"][variant]

@@ -62,7 +62,7 @@ def front_end(header, cells, sizes, vdd, common_mode, folder):
              f"vcm CM 0 {common_mode:g}",
              f"vd D 0 dc 0 pulse({-step:g} {step:g} 0.2n 20p 20p 1.98n 4n)",
              "ea INA CM D 0 0.5", "eb INB CM D 0 -0.5",
-             f"xa INA INB OUT VDD VSS jls_amp {sizes['amp']}",
+             f"xa INA INB OUT VDD VSS {sizes['amp']}",
              f"xr OUT R VDD VSS jls_inv {sizes['inverter']}",
              "cl R 0 20f",
              f".option {OPTIONS}",
@@ -101,7 +101,8 @@ def front_end(header, cells, sizes, vdd, common_mode, folder):
 def operating(header, cells, variant, instance, wire, length_um, vdd, folder):
     """Levels and the drop devices' threshold voltages of a cell holding one level on one segment."""
     name = f"operating_{variant}"
-    drops = {"low": ("xop.xdn", "xon.xdp"), "share": ("xc.xop.xdn", "xc.xon.xdp"), "half": ("xop.xdn", None)}
+    drops = {"low": ("xop.xdn", "xon.xdp"), "share": ("xc.xop.xdn", "xc.xon.xdp"), "half": ("xop.xdn", None),
+             "half_p": ("xop.xdn", None)}
     if variant not in drops:
         raise StageError(f"no drop devices known for the variant '{variant}'")
     pull_up, pull_down = drops[variant]

@@ -64,3 +64,13 @@ XNB M B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/2e-6))}
 XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={max(1,floor(wp/2e-6))}
 XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={max(1,floor(wp/2e-6))}
 .ends jls_nand
+
+* PMOS-input amplifier with a mirror load, OUT high when INA is above INB
+* The tail's gate sits at VSS, so its current follows the corner.
+.subckt jls_pamp INA INB OUT VDD VSS wp=4u wn=2u wt=2u lt=0.5u
+XT S VSS VDD VDD sg13_lv_pmos w={wt} l={lt} ng={max(1,floor(wt/2e-6))}
+XPA M INA S VDD sg13_lv_pmos w={wp} l=0.13u ng={max(1,floor(wp/2e-6))}
+XPB OUT INB S VDD sg13_lv_pmos w={wp} l=0.13u ng={max(1,floor(wp/2e-6))}
+XNA M M VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/2e-6))}
+XNB OUT M VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/2e-6))}
+.ends jls_pamp
