@@ -157,8 +157,17 @@ def deck(link, wire, length_um, bits, bit_time, vdd, header, netlist, waveform, 
     return body
 
 
-def run_ngspice(path, folder):
-    # The characteriser's launcher, with the link run's own end marker
+# A gmin stepping that ngspice finished, with the warnings of its steps
+STEPPING = re.compile(r"^Note: Starting (?:dynamic|true) gmin stepping$.*?^Note: (?:Dynamic|True) gmin stepping "
+                      r"completed$", re.MULTILINE | re.DOTALL)
+
+
+def run_ngspice(path, folder, stepping=False):
+    """The characteriser's launcher, with the link run's own end marker.
+
+    With stepping, a singular matrix met inside a gmin stepping that ngspice
+    then finished is a step of the operating point's search, not a failed run.
+    """
     try:
         output = characterise.run_ngspice(path, folder)
     except characterise.CharacteriseError as error:
@@ -166,8 +175,9 @@ def run_ngspice(path, folder):
     log = os.path.splitext(path)[0] + ".log"
     if DONE not in output:
         raise LinkError(f"{log}: ngspice stopped before the end of the run")
+    text = STEPPING.sub("", output) if stepping else output
     for marker in ("error", "singular matrix", "timestep too small", "aborted"):
-        if marker in output.lower():
+        if marker in text.lower():
             raise LinkError(f"{log}: ngspice reported '{marker}'")
     return output
 
@@ -266,7 +276,7 @@ def run_case(link, case, wire, length_um, gbps, vdd, header, netlist, folder):
         os.remove(data)
 
     started = time.monotonic()
-    run_ngspice(path, folder)
+    run_ngspice(path, folder, stepping="noopiter" in link.options)
     seconds = time.monotonic() - started
     try:
         result = measure.read_wrdata(data, saved(link))

@@ -141,6 +141,10 @@ def sweep(args):
     table = corners.read(args.limits)
     cells = netlist(plan, os.path.dirname(args.plan), args.out)
     found = points(plan, table, args.only)
+    if args.retry:
+        broken = {tuple(row["raw"][name] for name in KEYS) for row in read_table(args.table) if "ngspice" in row["error"]}
+        found = [point for point in found if row_key(point) in broken]
+        print(f"sizing study: {len(found)} runs that ngspice did not finish, again", flush=True)
     if not found:
         raise SizingError("the plan gives no run")
     print(f"sizing study: {len(found)} runs on {args.jobs} workers", flush=True)
@@ -157,7 +161,7 @@ def sweep(args):
                   f"{length_um:g} um {gbps:g} Gb/s {case} in {seconds:.1f} s: {text}", flush=True)
             rows.append((point, figures, error))
     print(f"swept {len(jobs)} runs in {time.monotonic() - started:.0f} s", flush=True)
-    write_table(rows, args.table, merge=bool(args.only))
+    write_table(rows, args.table, merge=bool(args.only or args.retry))
 
     # A run that ngspice did not finish is no result of the study
     broken = [error for _, _, error in rows if "ngspice" in error]
@@ -339,6 +343,7 @@ def main(argv=None):
     run.add_argument("--limits", default=corners.LIMITS)
     run.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     run.add_argument("--only", action="append", help="run only this sweep and keep the table's other rows")
+    run.add_argument("--retry", action="store_true", help="run again only the table's rows that ngspice did not finish")
     run.add_argument("--out", default="build/sizing")
     run.add_argument("--table", default=TABLE)
     bench = commands.add_parser("stages", help="run the front-end, operating-point and share-timing benches")
