@@ -24,7 +24,7 @@ class SizingError(Exception):
 
 def value(text):
     """A SPICE number with its scale suffix, as the plan writes sizes."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", str(text).strip().lower())
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", str(text).strip().lower())
     if match is None:
         raise SizingError(f"'{text}' is not a SPICE number")
     return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
@@ -47,7 +47,7 @@ def read_plan(path=PLAN):
         for key in ("name", "variant", "grid", "settings"):
             if key not in sweep:
                 raise SizingError(f"{path}: a sweep has no {key}")
-        if sweep["variant"] not in plan["variant"]:
+        if sweep["variant"] not in plan["variant"] or "nominal" not in plan["variant"][sweep["variant"]]:
             raise SizingError(f"{path}: sweep {sweep['name']} names the unknown variant '{sweep['variant']}'")
         if sweep["grid"] not in plan["grid"]:
             raise SizingError(f"{path}: sweep {sweep['name']} names the unknown grid '{sweep['grid']}'")
@@ -78,7 +78,10 @@ def condition(text, table):
     if name not in table:
         raise SizingError(f"unknown corner '{name}'; the specification has {', '.join(table)}")
     corner = table[name]
-    return corner, float(temp) if temp else corner.temp
+    try:
+        return corner, float(temp) if temp else corner.temp
+    except ValueError:
+        raise SizingError(f"'{text}' gives no temperature in C after its '@'") from None
 
 
 def points(plan, table, only=None):
@@ -133,7 +136,7 @@ def run_point(job):
         return point, figures, seconds, ""
     except (link.LinkError, ladder.LadderError, measure.MeasureError) as error:
         # A link too slow to measure is a result of the study, kept with its reason
-        return point, {}, 0.0, str(error).replace(",", ";").splitlines()[0]
+        return point, {}, 0.0, str(error).splitlines()[0]
 
 
 def sweep(args):
@@ -183,7 +186,7 @@ def write_table(rows, path, merge=False):
     for point, figures, error in rows:
         key = row_key(point)
         numbers = [f"{figures[name]:.6g}" if name in figures else "" for name in link.COLUMNS]
-        lines[key] = ",".join(list(key) + numbers + [error])
+        lines[key] = ",".join(list(key) + numbers + [error.replace(",", ";")])
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     with open(path, "w") as handle:
         handle.write("# written by python -m jibeline.sizing sweep\n")

@@ -63,12 +63,17 @@ def point_label(spacing, segment, gbps):
     return f"{segment / 1000:g} mm, {gbps:g} Gb/s" + (", wide" if spacing == "wide" else "")
 
 
+def drive(setting):
+    # Total width of a full-swing setting, to order the drives
+    return sum(sizing.value(part.partition("=")[2]) for part in setting.split())
+
+
 def baseline_choice(rows):
     """The smallest full-swing drive that loses no bit in any case at any condition, for each point."""
     choice = {}
     for point in rows.points("baseline"):
         spacing, segment, gbps = point
-        for setting in rows.settings("baseline"):
+        for setting in sorted(rows.settings("baseline"), key=drive):
             total = 0
             for corner, temp in CONDITIONS:
                 for case in link.CASES:
@@ -86,7 +91,7 @@ def baseline_table(rows, choice):
              [f"{condition_label(*item)} delay (ps)" for item in CONDITIONS] + ["x1 bits lost at ss 125 C"]
     body = []
     for point, setting in choice.items():
-        smallest = rows.settings("baseline")[0]
+        smallest = min(rows.settings("baseline"), key=drive)
         x1 = lost(rows.get("baseline", smallest, "slow_1p08V_125C", 125.0, *point))
         if setting is None:
             body.append([point_label(*point), "none loses no bit"] + [""] * 6 + [f"{x1:.0f}"])

@@ -78,7 +78,6 @@ def front_end(header, cells, sizes, vdd, common_mode, folder):
              "tran 2p 4.4n",
              f"meas tran rise_ps trig v(d) val=0 rise=1 targ v(r) val={vdd / 2:g} fall=1",
              f"meas tran fall_ps trig v(d) val=0 fall=1 targ v(r) val={vdd / 2:g} rise=1",
-             "print gain_mid out_high out_low supply",
              "print rise_ps",
              "print fall_ps",
              f"echo {DONE}", "quit", ".endc", ".end"]
