@@ -265,6 +265,11 @@ def stage_jobs(plan, table, wire_path, cells, out):
             for length_mm in benches["share_segment_mm"]:
                 found.append(("share_timing", f"{variant} {label(setting)}", corner, temp, f"{length_mm:g} mm",
                               instance, load))
+    for variant, setting in [(item["variant"], item["setting"]) for item in benches["share_settings"]]:
+        merged = dict(plan["variant"][variant]["nominal"], **setting)
+        for corner, temp in conditions:
+            found.append(("share_gate", f"{variant} {label(setting)}", corner, temp,
+                          f"{benches['share_level_v']:g} V", variant, f"{value(merged['wsh']) * 1e6:g}"))
     return [(job, wire_path, cells, out, benches) for job in found]
 
 
@@ -279,6 +284,8 @@ def run_stage(work):
         wire = ladder.read_wire(wire_path, corner.res)
         figures = stages.operating(header, cells, setting, instance, wire, 1000 * benches["operating_segment_mm"],
                                    corner.vdd, folder)
+    elif bench == "share_gate":
+        figures = stages.gate_energy(header, instance, float(load), corner.vdd, float(point.split()[0]), folder)
     else:
         wire = ladder.read_wire(wire_path, corner.res)
         length_um = 1000 * float(point.split()[0])

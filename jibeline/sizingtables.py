@@ -166,32 +166,47 @@ def share_rows(rows):
     return found
 
 
-def share_split(share, cut, low):
-    """Recovered wire energy, the share gates' cost, the control's cost and the net saving, per bit."""
-    if share["error"] or cut["error"] or low["error"]:
+def share_split(share, cut, low, gate_fj):
+    """Recovered energy, the share gates' cost, the control's cost and the net saving, per bit.
+
+    The wire part of the bench counts the charge that the share device moves
+    between the lines as charge into the wire, so the recovered energy is taken
+    from the supply: what the cut cell draws beyond the share cell, plus the
+    energy of the share gates that only the share cell drives. Only links that
+    lose no bit are compared.
+    """
+    if any(row["error"] or row["lost_bits"] for row in (share, cut, low)):
         return None
+    gates = gate_fj * TRANSITIONS / BITS * link.SEGMENTS
     return {
-        "recovered": cut["energy_wire_fj"] - share["energy_wire_fj"],
-        "gates": share["energy_cells_fj"] - cut["energy_cells_fj"],
+        "recovered": cut["energy_fj"] - share["energy_fj"] + gates,
+        "gates": gates,
         "control": cut["energy_fj"] - low["energy_fj"],
         "net": low["energy_fj"] - share["energy_fj"],
     }
 
 
-def share_table(rows):
+def share_table(rows, stages):
     header = ["Share path", "Condition", "Point", "Energy (fJ)", "Delay (ps)", "Worst swing (mV)", "Bits lost",
-              "Wire energy recovered", "Share gates and pulses", "Control", "Saving over low swing",
-              "Share over low"]
+              "Energy recovered", "Share gates", "Control", "Saving over low swing", "Share over low"]
     body = []
+    levels = {key[4] for key in stages if key[0] == "share_gate"}
+    if len(levels) != 1:
+        raise sizing.SizingError(f"the share gates were measured at {len(levels)} channel levels, not one")
+    level = levels.pop()
     for sweep, setting, corner, temp, point, share, cut, low in share_rows(rows):
-        split = share_split(share, cut, low)
+        variant = "share_tg" if sweep == "share_tg" else "share"
+        gate_setting = f"{variant} {NOMINAL if setting.startswith('ldly') else setting}"
+        gate = stage_value(stages, "share_gate", gate_setting, corner, temp, level, "gate_energy_fj")
+        split = share_split(share, cut, low, gate)
         name = ("NMOS" if sweep != "share_tg" else "transmission gate") + ("" if setting == NOMINAL else f", {setting}")
         figures = ["-"] * 5 if split is None else [
             f"{split['recovered']:.0f}", f"{split['gates']:.0f}", f"{split['control']:.0f}", f"{split['net']:.0f}",
             f"{share['energy_fj'] / low['energy_fj']:.2f}"]
         body.append([name, condition_label(corner, temp), point_label(*point), text(share, "energy_fj"),
                      text(share, "delay_ps"), text(share, "swing_mv"), f"{lost(share):.0f}"] + figures)
-    return study.table("Charge recycling against the low-swing link, energies per bit in fJ", header, body)
+    return study.table("Charge recycling against the low-swing link, energies per bit in fJ, compared only where "
+                       "the share, cut and low-swing links lose no bit", header, body)
 
 
 def stage_value(stages, bench, setting, corner, temp, point, figure):
@@ -222,9 +237,9 @@ def operating_table(stages):
     conditions = sorted({(key[2], key[3]) for key in stages if key[0] == "operating"},
                         key=lambda item: (not item[0].startswith("typ"), -item[1]))
     header = ["Cell", "Condition", "Far high (V)", "Far low (V)", "Static swing (mV)", "VT,n (V)", "abs VT,p (V)",
-              "Equation 6 (mV)", "Supply per cell (uA)"]
+              "Equation 6 (mV)", "Supply per cell (uA), two cells averaged"]
     body = []
-    for variant in ("low", "half"):
+    for variant in ("low", "half", "half_p"):
         for corner, temp in conditions:
             value = {figure: stage_value(stages, "operating", variant, corner, temp, variant, figure)
                      for figure in ("far_high_v", "far_low_v", "vtn_v", "vtp_v", "equation6_v", "supply_ua")}
@@ -245,8 +260,11 @@ def share_timing_table(stages):
         for corner, temp in CONDITIONS:
             value = {figure: stage_value(stages, "share_timing", setting, corner, temp, point, figure)
                      for figure in ("pulse_ps", "tau_ps", "pulse_over_tau", "equalised", "lead_ps", "lag_ps")}
+            # A difference that grows during the pulse was not shared at all
+            shared = value["pulse_over_tau"] > 0
             body.append([setting, point, condition_label(corner, temp), f"{value['pulse_ps']:.0f}",
-                         f"{value['tau_ps']:.0f}", f"{value['pulse_over_tau']:.2f}",
+                         f"{value['tau_ps']:.0f}" if shared else "no sharing",
+                         f"{value['pulse_over_tau']:.2f}" if shared else "-",
                          f"{100 * value['equalised']:.0f}%", f"{value['lead_ps']:.0f}", f"{value['lag_ps']:.0f}"])
     return study.table("Share pulse and enable after one edge, share cell on one segment at 0.5 Gb/s", header, body)
 
@@ -299,7 +317,8 @@ def temperature_table(rows, stages):
               "Bits lost"]
     body = []
     point = ("min", 1000.0, 1.0)
-    for variant, sweep, nominal in (("low", "temperature", "low"), ("half", "half_temperature", "half")):
+    for variant, sweep, nominal in (("low", "temperature", "low"), ("half", "half_temperature", "half"),
+                                    ("half_p", "half_p_temperature", "half_p")):
         for temp in temps:
             source = nominal if temp in (125.0, -40.0) else sweep
             row = rows.get(source, NOMINAL, "slow_1p08V_125C", temp, *point)
@@ -321,19 +340,24 @@ def break_even_table(rows, kit_rows):
             if spacing != "min":
                 continue
             kit = study.pick(kit_rows, link.KIT_CELL, "prbs", corner, temp, segment, gbps)
+            kit_text = f"{kit['energy_fj']:.0f}" + (f" ({kit['lost_bits']:.0f} lost)" if kit["lost_bits"] else "")
             row = rows.get("low", NOMINAL, corner, temp, *point)
-            if row["error"]:
-                body.append([condition_label(corner, temp), point_label(*point), f"{kit['energy_fj']:.0f}",
-                             "not measured", "-", "-"])
+            if lost(row):
+                body.append([condition_label(corner, temp), point_label(*point), kit_text,
+                             f"loses {lost(row):.0f} bits", "-", "-"])
                 continue
             dynamic = row["energy_wire_fj"] + row["energy_cells_fj"]
-            per_current = link.SEGMENTS * VDD[corner] / (gbps * 1e9) * 1e-6 * 1e15
-            spare = (kit["energy_fj"] - dynamic) / per_current
-            body.append([condition_label(corner, temp), point_label(*point), f"{kit['energy_fj']:.0f}",
-                         f"{dynamic:.0f}", f"{spare:.1f}" if spare > 0 else "none",
-                         f"{row['energy_static_fj'] / per_current:.1f}"])
+            spare = (kit["energy_fj"] - dynamic) / static_fj_per_ua(corner, gbps)
+            body.append([condition_label(corner, temp), point_label(*point), kit_text, f"{dynamic:.0f}",
+                         f"{spare:.1f}" if spare > 0 else "none",
+                         f"{row['energy_static_fj'] / static_fj_per_ua(corner, gbps):.1f}"])
     return study.table("Static current per repeater at which the low-swing link breaks even with the "
                        f"{link.KIT_CELL} chain", header, body)
+
+
+def static_fj_per_ua(corner, gbps):
+    # Energy per bit of 1 uA in each of the four measured repeaters
+    return link.SEGMENTS * VDD[corner] * 1e-6 / (gbps * 1e9) * 1e15
 
 
 def write(sweep_path, stages_path, link_path, wire_path, out):
@@ -349,14 +373,16 @@ def write(sweep_path, stages_path, link_path, wire_path, out):
         ("operating", operating_table(stages)),
         ("low", link_table(rows, choice, "low", "Low-swing link of jl_rep_low_1 at its nominal sizes")),
         ("half", link_table(rows, choice, "half", "Single-drop link of jl_rep_half_1 at its nominal sizes")),
+        ("half_p", link_table(rows, choice, "half_p", "Single-drop link of jl_rep_half_p_1, PMOS-input front end")),
         ("drops", one_factor_table(rows, "drops", "low", "Drop devices of jl_rep_low_1")),
         ("switches", one_factor_table(rows, "switches", "low", "Switching devices of jl_rep_low_1")),
         ("front_end_link", one_factor_table(rows, "front_end", "low", "Front end of jl_rep_low_1 on the link")),
         ("termination", one_factor_table(rows, "termination", "low", "Termination of jl_rep_low_1")),
         ("half_drops", one_factor_table(rows, "half_drops", "half", "Drop device of jl_rep_half_1")),
+        ("half_p_tail", one_factor_table(rows, "half_p_tail", "half_p", "Tail of the PMOS-input front end")),
         ("temperature", temperature_table(rows, stages)),
         ("share_timing", share_timing_table(stages)),
-        ("share", share_table(rows)),
+        ("share", share_table(rows, stages)),
         ("equations", equation_table(rows, stages, wire_path)),
         ("break_even", break_even_table(rows, kit_rows)),
     ]

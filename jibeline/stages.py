@@ -195,3 +195,31 @@ def share_figures(time_axis, traces, vdd, start):
         "lead_ps": 1e12 * (values["pulse_on"] - values["enable_off"]),
         "lag_ps": 1e12 * (values["enable_on"] - values["pulse_off"]),
     }
+
+
+def gate_energy(header, kind, width_um, vdd, level, folder):
+    """Energy drawn from VDD to open and close one share pulse's gates, with both channel ends at level."""
+    lines = [f"* share gate of {kind} {width_um:g} um", f'.include "{header}"',
+             f"vdd VDD 0 {vdd:g}", "vss VSS 0 0", f"vl L 0 {level:g}",
+             f"vgn GN 0 pwl(0 0 100p 0 200p {vdd:g})",
+             f"xn L GN L VSS sg13_lv_nmos w={width_um:g}u l=0.13u ng={max(1, int(width_um // 2))}"]
+    traces = ["i(vgn)"]
+    if kind == "share_tg":
+        # The PMOS gate falls as the pulse opens and draws its charge from VDD when it closes
+        lines += [f"vgp GP 0 pwl(0 0 100p 0 200p {vdd:g})",
+                  f"xp L GP L VDD sg13_lv_pmos w={2 * width_um:g}u l=0.13u ng={max(1, int(width_um))}"]
+        traces.append("i(vgp)")
+    elif kind != "share":
+        raise StageError(f"no share device known for the variant '{kind}'")
+    lines += [f".option {OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale", "tran 1p 1n",
+              f"wrdata gate.txt {' '.join(traces)}", f"echo {DONE}", "quit", ".endc", ".end"]
+    data = os.path.join(folder, "gate.txt")
+    if os.path.exists(data):
+        os.remove(data)
+    run(lines, folder, f"gate_{kind}_{width_um:g}")
+    time_axis, values = measure.read_wrdata(data, traces)
+    measure.require_span(data, time_axis, 1e-9)
+
+    # A source's current is into its positive node, so charge delivered is its negative
+    charge = sum(-measure.integrate(time_axis, values[trace], 0.0, 1e-9) for trace in traces)
+    return {"gate_charge_fc": 1e15 * charge, "gate_energy_fj": 1e15 * charge * vdd}

@@ -370,9 +370,9 @@ def test_baseline_choice_of_the_plan_settings(tmp_path):
     assert sizingtables.baseline_choice(baseline_rows(tmp_path, losses)) == {ONE_POINT: "wn=8u wp=16u"}
 
 
-def energies(total, wire, cells, static, error=""):
+def energies(total, wire, cells, static, error="", lost=0.0):
     return {"energy_fj": total, "energy_wire_fj": wire, "energy_cells_fj": cells, "energy_static_fj": static,
-            "error": error}
+            "error": error, "lost_bits": lost}
 
 
 def test_share_split_both_senses():
@@ -380,25 +380,53 @@ def test_share_split_both_senses():
     low = energies(1000.0, 700.0, 250.0, 50.0)
     cut = energies(1060.0, 700.0, 310.0, 50.0)
 
-    # Cheaper: recovered 700 - 480 = 220, gates 370 - 310 = 60, control 1060 - 1000 = 60, net 100
-    share = energies(900.0, 480.0, 370.0, 50.0)
-    split = sizingtables.share_split(share, cut, low)
-    assert split == {"recovered": 220.0, "gates": 60.0, "control": 60.0, "net": 100.0}
+    # A 25.4 fJ pulse on each of 64 edges in 127 bits in 4 cells: 25.4 * 64 / 127 * 4 = 51.2 fJ per bit
+    gate = 25.4
 
-    # Dearer: recovered 700 - 680 = 20, gates 400 - 310 = 90, control 60, net 1000 - 1130 = -130
-    share = energies(1130.0, 680.0, 400.0, 50.0)
-    split = sizingtables.share_split(share, cut, low)
-    assert split == {"recovered": 20.0, "gates": 90.0, "control": 60.0, "net": -130.0}
-    assert split["net"] == split["recovered"] - split["gates"] - split["control"]
+    # Cheaper: recovered 1060 - 900 + 51.2 = 211.2, control 1060 - 1000 = 60, net 100
+    split = sizingtables.share_split(energies(900.0, 480.0, 370.0, 50.0), cut, low, gate)
+    assert split["gates"] == pytest.approx(51.2, abs=1e-9)
+    assert split["recovered"] == pytest.approx(211.2, abs=1e-9)
+    assert split["control"] == 60.0 and split["net"] == 100.0
+
+    # Dearer: recovered 1060 - 1130 + 51.2 = -18.8, net 1000 - 1130 = -130
+    split = sizingtables.share_split(energies(1130.0, 680.0, 400.0, 50.0), cut, low, gate)
+    assert split["recovered"] == pytest.approx(-18.8, abs=1e-9)
+    assert split["net"] == -130.0
+    assert split["net"] == pytest.approx(split["recovered"] - split["gates"] - split["control"])
 
 
-def test_share_split_with_an_error_is_none():
-    print("share_split: an error in the share, cut or low row gives no split")
+def test_share_split_with_an_error_or_lost_bits_is_none():
+    print("share_split: an error or a lost bit in the share, cut or low row gives no split")
     good = energies(1000.0, 700.0, 250.0, 50.0)
     broken = energies(None, None, None, None, "ngspice reported 'aborted'")
-    assert sizingtables.share_split(broken, good, good) is None
-    assert sizingtables.share_split(good, broken, good) is None
-    assert sizingtables.share_split(good, good, broken) is None
+    losing = energies(900.0, 600.0, 250.0, 50.0, lost=1.0)
+    for bad in (broken, losing):
+        assert sizingtables.share_split(bad, good, good, 20.0) is None
+        assert sizingtables.share_split(good, bad, good, 20.0) is None
+        assert sizingtables.share_split(good, good, bad, 20.0) is None
+
+
+def test_gate_energy_against_operating_capacitance(tmp_path):
+    print("gate_energy: a 16 um share NMOS's gate charge against its small-signal capacitance at both gate levels")
+    corner = corners.corner("typ_1p20V_25C")
+    header = link.own_header(corner, 25.0, str(tmp_path))
+    figures = stages.gate_energy(header, "share", 16.0, corner.vdd, 0.55, str(tmp_path))
+    assert figures["gate_energy_fj"] == pytest.approx(figures["gate_charge_fc"] * corner.vdd)
+
+    # The charge lies between the gate's capacitance at its low and its high level, times VDD
+    # PSP's own cgg leaves out part of the device's gate capacitance, so an ac run gives it
+    capacitances = []
+    for gate in (0.0, corner.vdd):
+        lines = ["* gate capacitance", f'.include "{header}"', f"vg G 0 dc {gate:g} ac 1", "vl L 0 0.55",
+                 "xn L G L 0 sg13_lv_nmos w=16u l=0.13u ng=8", ".control", "ac lin 1 1meg 1meg",
+                 "let capacitance = -imag(i(vg)) / (2 * pi * 1e6)", "print capacitance",
+                 f"echo {stages.DONE}", "quit", ".endc", ".end"]
+        output = stages.run(lines, str(tmp_path), f"gate_{gate:g}")
+        capacitances.append(stages.printed(output, "capacitance", "gate capacitance"))
+    low, high = sorted(capacitances)
+    assert low * corner.vdd * 1e15 < figures["gate_charge_fc"] < high * corner.vdd * 1e15
+    assert figures["gate_charge_fc"] > 0.5 * high * corner.vdd * 1e15
 
 
 def test_energy_equations_by_hand(tmp_path):
@@ -475,7 +503,9 @@ def test_break_even_by_hand():
             rows.append(sweep_row("low", corner, temp, spacing, energy_wire_fj=40.0, energy_cells_fj=20.0,
                                   energy_static_fj=9.6))
         kit_rows.append({"cell": link.KIT_CELL, "case": "prbs", "corner": corner, "temp_c": temp,
-                         "segment_um": 1000.0, "gbps": 1.0, "energy_fj": 100.0 if corner == TT else 50.0})
+                         "segment_um": 1000.0, "gbps": 1.0, "energy_fj": 100.0 if corner == TT else 50.0,
+                         "lost_bits": 0.0 if temp > 0 else 3.0})
+    rows[-2]["lost_bits"] = 5.0
     lines = sizingtables.break_even_table(sizingtables.Rows(rows), kit_rows)
 
     # At tt, 4 repeaters * 1.2 V * 1 ns = 4.8 fJ per uA: (100 - 60) / 4.8 = 8.3 uA, static 9.6 / 4.8 = 2.0 uA
@@ -484,6 +514,9 @@ def test_break_even_by_hand():
     assert "   * - tt 25 C\n     - 1 mm, 1 Gb/s\n     - 100\n     - 60\n     - 8.3\n     - 2.0" in text
     assert "   * - ss 125 C\n     - 1 mm, 1 Gb/s\n     - 50\n     - 60\n     - none\n     - 2.2" in text
     assert "wide" not in text
+
+    # A link that loses bits has no break-even, and a kit chain that loses bits says so
+    assert "   * - ss -40 C\n     - 1 mm, 1 Gb/s\n     - 50 (3 lost)\n     - loses 5 bits\n     - -\n     - -" in text
 
 
 def share_waves(pulse_on, pulse_off, enable_off, enable_on, tau, start_difference=0.3, vdd=1.2, drift=0.0):

@@ -91,6 +91,8 @@ The fault `half_drive_baseline` draws and describes `jl_rep_full_1` at 2 um NMOS
 
 `make linkstudy` sweeps the full-swing link and four kit buffers over segment length, bit rate and temperature, writes `doc/study/link_sweep.csv` and the tables of the study, and prints which buffer is nearest. It is not part of `make test`.
 
+`make sizing` runs the sizing study of the low-swing repeaters on their schematics in `study/`. The plan `study/sizing.toml` names each variant's nominal sizes and the sweeps that change one group of them, over segment length, bit rate, the pair's spacing and temperature. `jibeline.sizing sweep` runs every point on the link bench and writes `doc/study/sizing_sweep.csv`. `jibeline.sizing stages` runs the small benches of the front end over common mode, the operating point with the drop devices' threshold voltages, and the share pulse's timing, into `doc/study/sizing_stages.csv`. `jibeline.sizingtables` then writes the tables of the document Study. The study takes about an hour and a half on 7 cores and is not part of `make test`. A run that ngspice did not finish stops the sweep with an error after the table is written, and `python -m jibeline.sizing sweep --retry` runs only those rows again.
+
 ## Block
 
 `make block` places and routes `jl_lanes`, a block of four lanes of `jl_rep_full_1`, with OpenROAD-flow-scripts, and writes `build/block/6_final.odb`, `6_final.def`, `6_final.gds` and a picture, `jl_lanes.png`. `signoff` judges the block through its routed check, with DRC and LVS on the GDS. Each central cell adds its own lanes here as it is drawn.
