@@ -311,22 +311,32 @@ def equation_table(rows, stages, wire_path):
                        "energy per bit", header, body)
 
 
-def temperature_table(rows, stages):
-    temps = sorted({key[3] for key in rows.rows if key[0] == "temperature"} | {125.0, -40.0}, reverse=True)
+def temperature_table(rows, stages, point=("min", 1000.0, 1.0), suffix=""):
+    temps = sorted({key[3] for key in rows.rows if key[0] == "temperature" + suffix} | {125.0, -40.0},
+                   reverse=True)
     header = ["Cell", "Temperature at ss", "Static swing (mV)", "Worst swing (mV)", "Delay (ps)", "Energy (fJ)",
               "Bits lost"]
     body = []
-    point = ("min", 1000.0, 1.0)
-    for variant, sweep, nominal in (("low", "temperature", "low"), ("half", "half_temperature", "half"),
-                                    ("half_p", "half_p_temperature", "half_p")):
+    variants = (("low", "temperature", "low"), ("half", "half_temperature", "half"),
+                ("half_p", "half_p_temperature", "half_p"))
+    for variant, sweep, nominal in variants:
+        sweep += suffix
+        if not any(key[0] == sweep for key in rows.rows):
+            continue
         for temp in temps:
             source = nominal if temp in (125.0, -40.0) else sweep
             row = rows.get(source, NOMINAL, "slow_1p08V_125C", temp, *point)
             static = (stage_value(stages, "operating", variant, "slow_1p08V_125C", temp, variant, "far_high_v") -
                       stage_value(stages, "operating", variant, "slow_1p08V_125C", temp, variant, "far_low_v"))
+            losses = ", ".join(f"{lost(rows.get(source, NOMINAL, 'slow_1p08V_125C', temp, *point, case)):.0f}"
+                               for case in link.CASES if ("slow_1p08V_125C", temp, point, case) in cases(rows, source))
             body.append([variant, f"{temp:g} C", f"{1000 * static:.0f}", text(row, "swing_mv"),
-                         text(row, "delay_ps"), text(row, "energy_fj"), f"{lost(row):.0f}"])
-    return study.table("Double and single drop at ss over temperature, 1 mm at 1 Gb/s", header, body)
+                         text(row, "delay_ps"), text(row, "energy_fj"), losses])
+    return study.table(f"Double and single drop at ss over temperature, {point_label(*point)}", header, body)
+
+
+def cases(rows, sweep):
+    return {(key[2], key[3], key[4:7], key[7]) for key in rows.rows if key[0] == sweep}
 
 
 def break_even_table(rows, kit_rows):
@@ -381,6 +391,7 @@ def write(sweep_path, stages_path, link_path, wire_path, out):
         ("half_drops", one_factor_table(rows, "half_drops", "half", "Drop device of jl_rep_half_1")),
         ("half_p_tail", one_factor_table(rows, "half_p_tail", "half_p", "Tail of the PMOS-input front end")),
         ("temperature", temperature_table(rows, stages)),
+        ("temperature_point", temperature_table(rows, stages, ("min", 2000.0, 0.5), "_point")),
         ("share_timing", share_timing_table(stages)),
         ("share", share_table(rows, stages)),
         ("equations", equation_table(rows, stages, wire_path)),
