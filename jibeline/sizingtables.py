@@ -315,7 +315,7 @@ def temperature_table(rows, stages, point=("min", 1000.0, 1.0), suffix=""):
     temps = sorted({key[3] for key in rows.rows if key[0] == "temperature" + suffix} | {125.0, -40.0},
                    reverse=True)
     header = ["Cell", "Temperature at ss", "Static swing (mV)", "Worst swing (mV)", "Delay (ps)", "Energy (fJ)",
-              "Bits lost"]
+              "Bits lost (PRBS, idle 0, idle 1 where run)"]
     body = []
     variants = (("low", "temperature", "low"), ("half", "half_temperature", "half"),
                 ("half_p", "half_p_temperature", "half_p"))
