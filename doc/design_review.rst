@@ -16,32 +16,32 @@ This table carries the findings of the architecture's design review into the pro
      - The first low-swing output stage gives almost no far-end swing at ss 125 C on 1 mm at 1 Gb/s, and wider drop devices reach only 55 mV to 76 mV behind a real front end.
      - high
      - No low-swing layout before the sizing study fixes length, bit rate and sizes. The swing rows take their limits from the study.
-     - The sizing study. Not covered yet (``plan:row:low_swing``).
+     - The sizing study (document Study, section Sizing of the low-swing repeaters) sets drops of 64/128 um, which keep 135 mV at ss 125 C on 2 mm at 0.5 Gb/s, and proposes a 60 mV minimum. The row itself waits for the cell (``plan:row:low_swing``).
    * - DR2
      - The share device between lines near 0.6 V saves about what its gate charge costs, so the share gate fault would lower energy.
      - high
      - The study must show a net saving at both corners, with the pulse set by an explicit delay of at least 2.5 share time constants at ss.
-     - The sizing study and the share gate fault. Not covered yet (``plan:fault:share_gate_cut``).
+     - The sizing study found no share path with a net saving at either corner. At tt the control alone costs 318 fJ to 343 fJ per bit against 64 fJ to 135 fJ recovered, at ss every share cell loses bits, and the pulse reaches only 1.1 to 1.7 share time constants at ss 125 C. The share cell is not drawn, and the share gate fault can't be caught by energy (``plan:fault:share_gate_cut``).
    * - DR3
      - The output stage drives the new value before the share pulse disables it.
      - high
      - Break before make: stages are disabled before the share device turns on and enabled after its pulse falls.
-     - A share-cell bench that prints the overlap at both corners. Not covered yet (``plan:cell:jl_rep_share_1``).
+     - The study's share-timing bench prints how long the stage is off before and after each pulse. Its schematic keeps 55 ps to 320 ps on both sides, and a 64 um share device breaks the order by 13 ps to 24 ps. The bench on the drawn cell is not written, because the cell is not drawn (``plan:bench:share_overlap``).
    * - DR4
      - With 10 uA tails a low-swing segment is three times slower than full swing and drops isolated bits.
      - high
      - Tails are sized in the study, and lost bits must be 0 for every link.
-     - The study's delay table and the lost-bits row. Not covered yet (``plan:row:lost_bits``).
+     - The study's tables. With the sized front end the low-swing link loses no bit at tt and ss 125 C up to 2 mm at 0.5 Gb/s and 1 mm at 1 Gb/s, at 1.32 to 1.99 times the baseline's delay. The lost-bits row of the low-swing links waits for the cells (``plan:row:lost_bits``).
    * - DR5
      - The low swing collapses when cold at ss, and the kit's slow corner is hot.
      - high
      - The low-swing rows are also held at ss at the lowest datasheet temperature, with -40 C as the target.
-     - The low-swing row with its temperatures. Not covered yet (``plan:row:low_swing``).
+     - The study's temperature tables. The double drop keeps 73 mV at ss 85 C and loses bits from 50 C down, so its datasheet states ss from 85 C to 125 C. The single drop with a PMOS-input front end keeps 428 mV or more from -40 C to 125 C and is added as the robust cell (``plan:cell:jl_rep_half_1``). The rows wait for the cells (``plan:row:low_swing``, ``plan:row:half_swing``).
    * - DR6
      - Lines with only gate loads drift after an idle run, so the first edge after it swings about 0.8 V and arrives late, unlike a running link.
      - medium
      - A DC termination or bleed in the input of every cell that receives a low-swing pair holds the levels. Benches are preconditioned with a PRBS. Characterisation starts from DC, which the termination makes the running state (DR20).
-     - The idle cases of the link bench, a single bit after an idle run at each level started from ``.op``, on the full-swing link in the ``full_lost_bits`` rows. The low-swing links are not covered yet (``plan:row:lost_bits``).
+     - The idle cases of the link bench, a single bit after an idle run at each level started from ``.op``, on the full-swing link in the ``full_lost_bits`` rows. In the sizing study a 20 kohm termination in each receiving cell loses no idle bit wherever the PRBS loses none, and without it the first bit after idle is lost at ss 125 C. The low-swing links' rows wait for the cells (``plan:row:lost_bits``).
    * - DR7
      - The technology LEF understates the wire capacitance by about 2.8 times because it has no neighbour term.
      - medium
@@ -56,7 +56,7 @@ This table carries the findings of the architecture's design review into the pro
      - The bias current falls to about half at ss, and a mirrored tail loses current at low headroom.
      - medium
      - The tail stays saturated at 50 mV from a replica bias, and the bias cell's current must hold at ss.
-     - The bias rows and the study's tail table. Not covered yet (``plan:row:bias``).
+     - Neither front end chosen by the sizing study uses a mirrored tail or ``VBN``. The complementary amplifier biases itself, and the PMOS-input tail's gate is at ``VSS``, so its current follows the corner (about 40 uA per cell at ss, 60 uA at tt). The bias rows stay open (``plan:row:bias``).
    * - DR10
      - The drop-width fault can pass LVS, because the kit's PCell rounds W/ng down and a 1% change matches.
      - medium
@@ -76,7 +76,7 @@ This table carries the findings of the architecture's design review into the pro
      - The input pair's tail has no headroom at ss for common modes near 0.55 V.
      - medium
      - The front end must hold its gain from 0.4 V to 0.75 V at both corners.
-     - The study's front-end table. Not covered yet (``plan:cell:jl_rep_low_1``).
+     - The study's front-end table shows that no front end of the study holds its gain from 0.4 V to 0.75 V at both corners. The complementary amplifier has none at 0.3 V and barely switches at ss -40 C, and the PMOS-input amplifier does not switch from 0.6 V up at ss. Each cell takes the front end that suits its own levels, and the requirement stays open (``plan:study:front_end_range``).
    * - DR14
      - The receiver offset of about 25 mV worst in 30 samples was judged to resolve a 100 mV pair.
      - none

@@ -104,3 +104,243 @@ Kit buffer chain
 The kit's nearest buffer is chosen by the sweep. Of the points at which the full-swing link loses no bit, a buffer is left out if its chain loses a bit at any of them, and the others are ranked by the mean magnitude of the log of their delay per segment over that of the full-swing link. ``sg13g2_buf_2`` loses bits at those points. ``sg13g2_buf_4`` is nearest, with its delay off by a factor of 1.13 on average (slower at 0.5 mm, faster at 1 mm), against 1.44 for ``sg13g2_buf_8`` and 1.89 for ``sg13g2_buf_16``. Its output stage (2.96 um NMOS, 4.48 um PMOS) is smaller than each inverter of ``jl_rep_full_1`` (4 um and 8 um), because one line between shields is 1.44 times lighter than a line of the pair. ``python -m jibeline.link nearest doc/study/link_sweep.csv`` prints the ranking.
 
 On one line of the same ladder, the ``sg13g2_buf_4`` chain takes 235 fJ per bit at tt and 189 fJ at ss on 0.5 mm at 1 Gb/s, against 657 fJ and 530 fJ for the full-swing pair, a ratio of 2.8. The pair pays for two lines and for a coupling capacitance that its partner doubles, which is the charge that a low-swing link must save.
+
+Sizing of the low-swing repeaters
+---------------------------------
+
+No low-swing cell is drawn before its operating point and sizes are fixed. The sizing study runs schematics of the repeaters on the link bench and the reference ladder, at tt, at ss 125 C and at ss -40 C, over segment length (0.5 mm, 1 mm and 2 mm), bit rate (0.5 Gb/s and 1 Gb/s) and the pair's spacing (minimum and twice minimum). The schematics are kept with the study in ``study/`` and are not yet the cells' schematics.
+
+``make sizing`` runs the whole study from the plan ``study/sizing.toml``. The plan gives each variant's nominal sizes and the sweeps that change one group of them. Nothing in it is random, because the PRBS7 is fixed. The figures below come from these runs on 7 or 8 workers:
+
+* the sweep of 788 runs at commit a737299, which took 2165 s, with 7 rows that ngspice had not finished run again with ``--retry`` at commit b17dcc7;
+* the sweeps of the single drop with a PMOS-input front end (``--only half_p`` and its tail and temperature sweeps, 130 runs on one worker) at commit d846b5e;
+* the temperature sweeps at 2 mm and 0.5 Gb/s at commit 09702c1;
+* the stage benches (``jibeline.sizing stages``, 192 runs) at commit da86cdf.
+
+Every run of a study schematic starts its operating point with gmin stepping and has a conductance of 1 pS from each node to ground, because the first Newton step of the share cell meets a singular matrix. A run that ngspice does not finish stops the sweep. A link that is too slow for its far-end crossings to be matched is kept in the table as "not measured" and counts as losing every bit.
+
+Schematics
+~~~~~~~~~~
+
+Every study cell has the pins ``A A_N Z Z_N VBN VDD VSS`` of ``jl_rep_full_1`` and the same sense (``Z`` follows ``A``). None of them uses ``VBN``.
+
+.. list-table:: Study schematics
+   :header-rows: 1
+
+   * - Schematic
+     - Front end
+     - Output stage
+   * - ``jl_rep_low_1``
+     - two self-biased complementary amplifiers (NMOS and PMOS input pairs, both tails driven from the amplifier's own bias node) with swapped inputs, then a restoring inverter per line
+     - the DesignCon paper's low-voltage inverter, with the NMOS drop (gate at ``VDD``) and the PMOS drop (gate at ``VSS``) between the switching devices and the output
+   * - ``jl_rep_half_1``
+     - as ``jl_rep_low_1``
+     - NMOS drop on the pull-up only
+   * - ``jl_rep_half_p_1``
+     - two PMOS-input amplifiers with an NMOS mirror load and a tail whose gate is at ``VSS``
+     - NMOS drop on the pull-up only
+   * - ``jl_rep_share_1``
+     - as ``jl_rep_low_1``
+     - as ``jl_rep_low_1``, each stage gated by an enable through a NAND and a NOR, with two NMOS share devices between ``Z`` and ``Z_N``
+   * - ``jl_rep_share_tg_1``
+     - as ``jl_rep_low_1``
+     - as ``jl_rep_share_1`` with transmission gates (PMOS twice the NMOS) as share devices
+   * - ``jl_rep_share_cut_1``
+     - as ``jl_rep_low_1``
+     - as ``jl_rep_share_1`` with the share devices' gates tied to ``VSS``, which gives the energy of the control alone
+   * - ``jl_rep_full``
+     - none
+     - the full-swing baseline at any drive, two crossed inverters as in ``jl_rep_full_1``
+
+Every receiving cell carries a resistor between ``A`` and ``A_N`` as its DC termination. In the study it is an ideal resistor with the temperature coefficients of the kit's ``rhigh``, because the ``rhigh`` model's internal nodes stopped the operating point of the share cell. The cell will draw it in ``rhigh``, whose corner spread the study does not include.
+
+In the share cell, the data of each line passes a guard delay, a share delay and a second guard delay, each a chain of four inverters. The share delay uses a channel length ``ldly`` to set the pulse. The enable falls on the first data edge and rises only after the second guard delay has passed the delayed data, so each output stage is off before a share device opens and stays off until after it closes. The two NOR gates of the DesignCon paper make the pulses, one for each sense. The data that the stages drive changes while they are off.
+
+Full-swing baseline
+~~~~~~~~~~~~~~~~~~~
+
+For each point the study takes the smallest full-swing drive of x1 (4/8 um), x2 (8/16 um) and x4 (16/32 um) that loses no bit in any case at any of the three conditions. The schematic x1 matches the extracted ``jl_rep_full_1`` (1192 fJ against 1200 fJ per bit at tt on 1 mm at 1 Gb/s, and 59 bits lost at ss on the same point in both). x1 serves 0.5 mm at both rates and 1 mm at 0.5 Gb/s. x2 is needed on 1 mm at 1 Gb/s and on 2 mm at 0.5 Gb/s. No drive up to x4 serves 2 mm at 1 Gb/s on the pair at minimum spacing, so that point has no ratios. On the wide pair x1 serves every point but 2 mm at 1 Gb/s, where x4 is needed.
+
+Front end
+~~~~~~~~~
+
+The front-end bench drives one amplifier and its restoring inverter from a pair at a given common mode. It reports the DC gain at zero difference, the delay from a 100 mV step of the difference to the restoring inverter's output, and the supply current.
+
+The self-biased complementary amplifier holds a gain of 14 to 16 for common modes from 0.45 V to 0.6 V at tt and at ss 125 C, with step delays of 290 ps to 710 ps. At 0.3 V it has no gain at any condition. Its NMOS pair is off there, so the bias node rises to ``VDD`` and turns its own PMOS tail off. At ss -40 C its step does not pass at most common modes, because ``VT,n`` plus ``abs(VT,p)`` (1.17 V at the operating point) exceeds 1.08 V and every device of the amplifier sits below threshold at mid-rail. The PMOS-input amplifier has a gain of 6.6 to 11 from 0.3 V to 0.5 V at all three conditions, with step delays of 650 ps to 1.7 ns. It does not switch at 0.75 V at tt or from 0.6 V up at ss.
+
+No front end of the study holds its gain for common modes from 0.4 V to 0.75 V at both corners, so the requirement is not met. Each cell therefore takes the front end that suits its own levels. The double drop sits near 0.54 V at ss 125 C and takes the complementary amplifier, and the single drop sits near 0.3 V and takes the PMOS-input amplifier. A replica-biased NMOS pair was not built. At a 0.4 V common mode its input pair would sit below threshold, because ``VT,n`` at the operating point is 0.52 V to 0.57 V at ss.
+
+Output stage and equation 6
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The operating-point bench holds one cell at one level on a 1 mm segment into a second cell and reads the far-end levels and the drop devices' threshold voltages at that operating point. Equation 6 of the DesignCon paper, recomputed with those thresholds, gives 157 mV at tt, 45 mV at ss 125 C and no swing at ss below about 75 C. The static swing that the cell holds is larger (312 mV, 248 mV and 85 mV at tt, ss 125 C and ss -40 C), because the 64 um and 128 um drop devices carry the termination's 4 uA to 16 uA below threshold. The worst swing half a bit after a crossing is smaller again, because the last part of each transition runs through a drop device near cut-off.
+
+The drop devices set the swing at ss. On 1 mm at 1 Gb/s at ss 125 C, drops of 16/32 um lose 16 bits, 32/64 um keep 34 mV, 64/128 um keep 126 mV and 128/256 um keep 159 mV for 40% more energy. The review's finding that the drops must be about 8 times the first estimate (DR1) holds. The switching devices matter less. 4/8 um keep 105 mV and 16/32 um keep 132 mV for 17% more energy than 8/16 um. A smaller front end (2/4/4/8 um) keeps 139 mV with 22% less static current, but it is slower and the margin at other points is not known beyond this sweep, so the nominal front end stays at 4/8/8/16 um.
+
+Most of a low-swing cell's energy is its own. At tt on 2 mm at 0.5 Gb/s, the wire takes 514 fJ of the link's 1584 fJ per bit, the cells' switching 730 fJ and the static current 340 fJ. The node between each switching device and its drop device swings almost rail to rail on each edge with the diffusion of a 64 um or 128 um device on it, and each restoring inverter drives 24 um of switch gates.
+
+Termination
+~~~~~~~~~~~
+
+Without a termination (10 Mohm in the table) the first bit after an idle run is lost at ss 125 C on every length and at tt on 2 mm, because the lines creep apart and the first edge starts from a larger difference. With 20 kohm (about 16 uA per cell at tt) no idle bit is lost wherever the PRBS loses none. 40 kohm and 80 kohm hold the idle bit up to 1 mm too, but the swing at ss 125 C on 1 mm falls to 90 mV and 50 mV. 10 kohm keeps about the same swing for 53% more static current. The termination stays at 20 kohm.
+
+Temperature and the single drop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss the double drop holds its swing only when hot. On 2 mm at 0.5 Gb/s its worst swing is 135 mV at 125 C and 73 mV at 85 C, and it loses bits from 50 C down. On 1 mm at 1 Gb/s it keeps 20 mV at 85 C and loses bits from 50 C down. The review's probe saw the same collapse (DR5).
+
+The single drop with the complementary front end loses bits from 50 C down too, although its static swing stays above 530 mV, because that front end fails at its 0.3 V common mode when cold. With the PMOS-input front end the single drop loses no bit in any case from -40 C to 125 C, on every point but 2 mm at 1 Gb/s at ss, and its worst swing stays at 428 mV or more on 2 mm at 0.5 Gb/s. A single-drop variant is therefore needed as the robust cell, and it takes the PMOS-input front end.
+
+Charge recycling
+~~~~~~~~~~~~~~~~
+
+The share-timing bench drives one share cell on one segment into a low-swing cell and sends one edge after the DC state. It reports the pulse width, the share time constant (the pulse width over the log of the near-end difference's fall across the pulse), how much of the difference was equalised, and how long the stage is off before the pulse opens and after it closes.
+
+With a 16 um NMOS share device and ``ldly`` of 0.5 um, the time constant at ss 125 C is 0.80 ns on 0.5 mm and 1.0 ns on 1 mm, and the 1.1 ns pulse covers only 1.1 to 1.4 time constants. A pulse of 2.5 time constants would take 2 ns to 2.5 ns, a whole bit at 0.5 Gb/s. The transmission gate does a little better (0.63 ns to 0.78 ns at ss 125 C). At ss -40 C no share device conducts (6% equalised for the NMOS, 15% to 18% for the transmission gate), because the lines sit near 0.55 V and the devices are below threshold. Widening the NMOS to 64 um loads the NOR gates so much that the stage's enable returns 13 ps to 24 ps before the pulse closes, which breaks the order of disable, pulse and enable. Every other setting keeps the stage off for 55 ps to 320 ps on both sides of the pulse.
+
+The share energy table compares each share cell with the low-swing cell and with the same share cell with its share gates tied off. The energy recovered is what the cut cell draws beyond the share cell, plus the share gates' own charge from the gate bench (17 fJ to 23 fJ per 16 um pulse). The wire part of the bench can't give it, because it counts the charge that the share device moves between the lines as charge into the wire. At tt the share devices recover 64 fJ to 135 fJ per bit, close to half the low-swing wire energy (143 fJ on 1 mm), and their gates cost 46 fJ to 90 fJ. The control gates and delay chains cost 318 fJ to 343 fJ per bit, so every share cell takes 1.18 to 1.30 times the low-swing link's energy. At ss 125 C every share cell loses bits on 1 mm at 0.5 Gb/s, and at ss -40 C every one loses more than 60 bits. At 1 Gb/s the share cell loses 64 bits at tt.
+
+No share path of the study saves energy at either corner. Its pulse can't reach 2.5 time constants inside a bit at ss, and its control costs more than the wire energy that a perfect share would recover. ``jl_rep_share_1`` is not drawn, and the share gate fault can't be caught by energy. Both stay open in ``signoff/pending``.
+
+Equations 7 and 9
+~~~~~~~~~~~~~~~~~
+
+Equation 7 charges the lines from a supply equal to the swing. Here the charge comes from ``VDD``, so each transition draws C Vswing VDD, and equation 9 halves it. C is one line of the pair with its partner switching the other way (0.385 pF per millimetre of the ladder), and the swing is the static swing from the operating-point bench. With 64 transitions in 127 bits over four segments, C Vswing VDD gives 146 fJ and 291 fJ per bit at tt on 0.5 mm and 1 mm at 0.5 Gb/s, against 149 fJ and 285 fJ measured in the low-swing link's wire part. At ss 125 C it gives 104 fJ and 208 fJ against 105 fJ and 200 fJ. The table below gives both equations per transition beside the measured wire energy.
+
+Against the baseline and the kit chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The low-swing link saves energy only where the wire dominates. On 0.5 mm it takes 1.27 to 1.75 times the baseline's energy. On 2 mm at 0.5 Gb/s it takes 0.66 times the baseline's energy at tt and 0.56 times at ss 125 C, at 1.32 and 1.37 times its delay. The single drop with the PMOS-input front end takes 0.96, 0.88 and 0.83 times the baseline's energy at tt, ss 125 C and ss -40 C on that point, at 1.04 to 1.18 times its delay, because its 0.6 V swing charges the wire with about half the full-swing charge while its front end draws 40 uA to 60 uA per cell.
+
+No low-swing link of the study breaks even with the ``sg13g2_buf_4`` chain on one line of the same ladder. The low-swing link's switching energy without any static current already exceeds the kit chain's whole energy at every point where it loses no bit (1244 fJ against 807 fJ per bit at tt on 2 mm at 0.5 Gb/s), so there is no static current per repeater at which it breaks even. The low-swing link's own static current is 28 uA to 35 uA per repeater. The kit energy ratio of the low-swing link is 1.96 at tt and 1.77 at ss 125 C on 2 mm at 0.5 Gb/s.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+The library's operating point is a 2 mm segment at 0.5 Gb/s on the shielded pair at minimum spacing, with ``jl_rep_full_2`` as the full-swing baseline. It is the point at which the low-swing link saves most against the baseline (0.56 to 0.66 times its energy) at the least delay penalty (1.32 to 1.37 times), and the double drop keeps its swing at ss from 85 C to 125 C there. On 1 mm at 1 Gb/s it saves less (0.71 to 0.83) at a larger delay penalty (1.77 to 1.99), on 0.5 mm it saves nothing, and no link of the study serves 2 mm at 1 Gb/s at ss. The wide pair lowers the wire's share of the energy, so its ratios are worse at every point but 2 mm at 1 Gb/s, and it takes about 44% more routing width. The minimum spacing stays.
+
+``jl_rep_low_1`` keeps the DesignCon paper's double drop. Its datasheet states ss only from 85 C to 125 C. The robust cell is the single drop with the PMOS-input front end, built as ``jl_rep_half_1`` (``jl_rep_half_p_1`` in the study), which holds more than 400 mV of swing from -40 C to 125 C. Charge recycling is not built.
+
+.. list-table:: Sizes at the operating point (W/L in um), after Table II of the DesignCon paper
+   :header-rows: 1
+
+   * - Cell
+     - Section
+     - Transistor
+     - Size
+   * - ``jl_rep_full_2``
+     - inverter
+     - NMOS, PMOS
+     - 8/0.13, 16/0.13
+   * - ``jl_rep_low_1``
+     - termination
+     - resistor ``A`` to ``A_N``
+     - 20 kohm
+   * -
+     - amplifier (two)
+     - NMOS pair, PMOS pair
+     - 4/0.13, 8/0.13
+   * -
+     -
+     - NMOS tail, PMOS tail
+     - 8/0.13, 16/0.13
+   * -
+     - restoring inverter
+     - NMOS, PMOS
+     - 1/0.13, 2/0.13
+   * -
+     - switching devices
+     - NMOS, PMOS
+     - 8/0.13, 16/0.13
+   * -
+     - drop devices
+     - NMOS, PMOS
+     - 64/0.13, 128/0.13
+   * - ``jl_rep_half_1``
+     - termination
+     - resistor ``A`` to ``A_N``
+     - 40 kohm
+   * -
+     - amplifier (two)
+     - PMOS pair, NMOS mirror
+     - 4/0.13, 2/0.13
+   * -
+     -
+     - PMOS tail, gate at ``VSS``
+     - 2/1
+   * -
+     - restoring inverter
+     - NMOS, PMOS
+     - 1/0.13, 2/0.13
+   * -
+     - switching devices
+     - NMOS, PMOS
+     - 8/0.13, 16/0.13
+   * -
+     - drop device
+     - NMOS
+     - 32/0.13
+
+Proposed specification
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each number below is proposed for the architecture's sign-off table at the operating point (2 mm, 0.5 Gb/s, minimum spacing) and is locked into the specification afterwards. Each limit leaves a margin below the worst figure measured by the study, because the cells' extracted layout will add wiring capacitance. The runs are those listed at the top of this section.
+
+.. list-table:: Proposed rows
+   :header-rows: 1
+
+   * - Row
+     - Proposed limit
+     - Measured in the study
+   * - low swing, ``link.low_swing_mv``
+     - at least 60 mV at tt, at ss 125 C and at ss 85 C, the lowest temperature of ``jl_rep_low_1``'s datasheet
+     - 201 mV, 135 mV and 73 mV
+   * - half swing, ``link.half_swing_mv`` (a new row for ``jl_rep_half_1``)
+     - at least 350 mV at tt, at ss 125 C and at ss -40 C
+     - 608 mV, 486 mV and 428 mV
+   * - share swing, ``link.share_swing_mv``
+     - no row, because the share cell is not built
+     - every share cell loses bits at ss
+   * - low energy, ``link.low_energy_ratio``
+     - at most 0.75 over ``jl_rep_full_2``
+     - 0.66 at tt, 0.56 at ss 125 C
+   * - half energy, ``link.half_energy_ratio``
+     - at most 1.05 over ``jl_rep_full_2``
+     - 0.96 at tt, 0.88 at ss 125 C, 0.83 at ss -40 C
+   * - share energy, ``link.share_energy_ratio``
+     - no row
+     - 1.18 to 1.30 over the low-swing link at tt
+   * - low delay, ``link.low_delay_ratio``
+     - at most 1.5 over ``jl_rep_full_2``
+     - 1.32 at tt, 1.37 at ss 125 C
+   * - half delay, ``link.half_delay_ratio``
+     - at most 1.3 over ``jl_rep_full_2``
+     - 1.15 at tt, 1.18 at ss 125 C, 1.04 at ss -40 C
+   * - share delay, ``link.share_delay_ratio``
+     - no row
+     - 2.2 to 3.0 times the low-swing link's delay at tt
+   * - lost bits, ``link.lost_bits``
+     - 0 for each link in the PRBS and both idle cases
+     - 0 for ``jl_rep_full_2``, ``jl_rep_low_1`` (tt, ss 125 C, ss 85 C) and ``jl_rep_half_1`` (tt, ss 125 C to -40 C)
+   * - kit energy, ``link.low_kit_energy_ratio``
+     - stretch, no limit
+     - 1.96 at tt, 1.77 at ss 125 C
+   * - receiver offset, ``rx.offset_mv`` and ``rep.offset_mv``
+     - mean plus and minus three standard deviations within 36 mV for the front end of ``jl_rep_low_1`` and within 210 mV for ``jl_rx_1`` and the front end of ``jl_rep_half_1``, at ss 125 C and at each cell's lowest datasheet temperature
+     - not measured, the 200-sample bench does not exist yet
+   * - offset lost bits, ``link.offset_lost_bits``
+     - 0
+     - not measured
+   * - shields, ``block.unshielded_um``
+     - 0
+     - not measured, no block draws shielded routes yet
+   * - bias, ``bias.vbn_v`` and ``bias.tail_ua``
+     - no number, because neither chosen front end uses ``VBN``
+     - the complementary amplifier biases itself, and the PMOS-input tail's gate is at ``VSS``
+
+The offset limits are 0.6 times the proposed minimum swings. Note that the front end of ``jl_rep_low_1`` then has only 36 mV for its offset, which the 200-sample bench must show before the cell is used.
+
+Sweep tables
+~~~~~~~~~~~~
+
+.. include:: study/sizing_tables.rst
