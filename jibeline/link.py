@@ -8,7 +8,7 @@ import sys
 import time
 from dataclasses import dataclass
 
-from . import characterise, corners, ladder, linkmeasure, measure
+from . import characterise, corners, csvtable, ladder, linkmeasure, measure
 
 WIRE = "build/wire/m5_pair.toml"
 EXTRACTED = "build/extracted/{cell}.spice"
@@ -403,27 +403,18 @@ COLUMNS = ("energy_fj", "energy_wire_fj", "energy_cells_fj", "energy_static_fj",
 
 
 def write_table(rows, path):
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    with open(path, "w") as handle:
-        handle.write("# written by python -m jibeline.link sweep\n")
-        handle.write("corner,temp_c,cell,case,segment_um,gbps," + ",".join(COLUMNS) + "\n")
-        for corner, temp, cell, case, length_um, gbps, figures in sorted(rows, key=lambda row: row[:6]):
-            values = [f"{figures[key]:.6g}" if key in figures else "" for key in COLUMNS]
-            handle.write(f"{corner},{temp:g},{cell},{case},{length_um:g},{gbps:g}," + ",".join(values) + "\n")
-    print(f"  wrote {path}", flush=True)
+    lines = []
+    for corner, temp, cell, case, length_um, gbps, figures in sorted(rows, key=lambda row: row[:6]):
+        values = [f"{figures[key]:.6g}" if key in figures else "" for key in COLUMNS]
+        lines.append(f"{corner},{temp:g},{cell},{case},{length_um:g},{gbps:g}," + ",".join(values))
+    csvtable.write(path, "python -m jibeline.link sweep", ("corner", "temp_c", "cell", "case", "segment_um", "gbps")
+                   + COLUMNS, lines)
 
 
 def read_table(path):
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line and not line.startswith("#")]
-    except FileNotFoundError:
-        raise LinkError(f"{path}: the sweep table is missing") from None
-    if not lines:
-        raise LinkError(f"{path}: the sweep table is empty")
-    header = lines[0].split(",")
+    header, lines = csvtable.read(path, "sweep table", LinkError)
     rows = []
-    for number, line in enumerate(lines[1:], 2):
+    for number, line in enumerate(lines, 2):
         fields = line.split(",")
         if len(fields) != len(header):
             raise LinkError(f"{path}: row {number} has {len(fields)} fields where the header has {len(header)}")

@@ -8,7 +8,7 @@ import time
 import tomllib
 import zlib
 
-from . import characterise, corners, ladder, link, measure, stages
+from . import characterise, corners, csvtable, ladder, link, measure, stages
 
 PLAN = "study/sizing.toml"
 TABLE = "doc/study/sizing_sweep.csv"
@@ -187,26 +187,17 @@ def write_table(rows, path, merge=False):
         key = row_key(point)
         numbers = [f"{figures[name]:.6g}" if name in figures else "" for name in link.COLUMNS]
         lines[key] = ",".join(list(key) + numbers + [error.replace(",", ";")])
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    with open(path, "w") as handle:
-        handle.write("# written by python -m jibeline.sizing sweep\n")
-        handle.write(",".join(KEYS + link.COLUMNS + ("error",)) + "\n")
-        for key in sorted(lines):
-            handle.write(lines[key] + "\n")
-    print(f"  wrote {path}", flush=True)
+    csvtable.write(path, "python -m jibeline.sizing sweep", KEYS + link.COLUMNS + ("error",),
+                   [lines[key] for key in sorted(lines)])
 
 
 def read_table(path):
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line and not line.startswith("#")]
-    except FileNotFoundError:
-        raise SizingError(f"{path}: the sizing table is missing") from None
-    header = tuple(lines[0].split(",")) if lines else ()
+    header, lines = csvtable.read(path, "sizing table", SizingError)
+    header = tuple(header)
     if header != KEYS + link.COLUMNS + ("error",):
         raise SizingError(f"{path}: the header is not the sizing table's")
     rows = []
-    for number, line in enumerate(lines[1:], 2):
+    for number, line in enumerate(lines, 2):
         fields = line.split(",")
         if len(fields) != len(header):
             raise SizingError(f"{path}: row {number} has {len(fields)} fields where the header has {len(header)}")
@@ -310,25 +301,16 @@ def run_stages(args):
             for key, number in figures.items():
                 rows.append((bench, setting, corner.name, f"{temp:g}", point, key,
                              "" if number is None else f"{number:.6g}"))
-    os.makedirs(os.path.dirname(args.table) or ".", exist_ok=True)
-    with open(args.table, "w") as handle:
-        handle.write("# written by python -m jibeline.sizing stages\n")
-        handle.write(",".join(STAGE_KEYS) + "\n")
-        for row in sorted(rows):
-            handle.write(",".join(row) + "\n")
-    print(f"  wrote {args.table}", flush=True)
+    csvtable.write(args.table, "python -m jibeline.sizing stages", STAGE_KEYS,
+                   [",".join(row) for row in sorted(rows)])
 
 
 def read_stages(path):
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line and not line.startswith("#")]
-    except FileNotFoundError:
-        raise SizingError(f"{path}: the stage table is missing") from None
-    if not lines or tuple(lines[0].split(",")) != STAGE_KEYS:
+    header, lines = csvtable.read(path, "stage table", SizingError)
+    if tuple(header) != STAGE_KEYS:
         raise SizingError(f"{path}: the header is not the stage table's")
     found = {}
-    for number, line in enumerate(lines[1:], 2):
+    for number, line in enumerate(lines, 2):
         fields = line.split(",")
         if len(fields) != len(STAGE_KEYS):
             raise SizingError(f"{path}: row {number} has {len(fields)} fields where the header has {len(STAGE_KEYS)}")

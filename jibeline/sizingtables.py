@@ -217,7 +217,7 @@ def stage_value(stages, bench, setting, corner, temp, point, figure):
 
 
 def front_end_table(stages):
-    settings = sorted({key[1] for key in stages if key[0] == "front_end"}, key=lambda name: name != NOMINAL)
+    settings = sorted({key[1] for key in stages if key[0] == "front_end"}, key=lambda name: (not name.endswith(NOMINAL), name))
     modes = sorted({key[4] for key in stages if key[0] == "front_end"}, key=float)
     header = ["Front end", "Condition"] + [f"{mode} V" for mode in modes]
     body = []
