@@ -150,7 +150,7 @@ def test_points_count_and_contents(tmp_path):
     table = corners.read()
     found = sizing.points(plan, table)
 
-    # Count by hand
+    # Count the runs as a product of the plan's lists
     drops = 3 * 2 * 2 * 3 * 2 * 2
     termination = 1 * 2 * 2 * 3 * 2 * 1
     hot = 1 * 1 * 1 * 1 * 1 * 1
@@ -376,7 +376,7 @@ def energies(total, wire, cells, static, error="", lost=0.0):
 
 
 def test_share_split_both_senses():
-    print("share_split: recovered, gates, control and net by hand, share cheaper and dearer than low")
+    print("share_split: recovered, gates, control and net against a hand calculation, share cheaper and dearer than low")
     low = energies(1000.0, 700.0, 250.0, 50.0)
     cut = energies(1060.0, 700.0, 310.0, 50.0)
 
@@ -429,7 +429,7 @@ def test_gate_energy_against_operating_capacitance(tmp_path):
     assert figures["gate_charge_fc"] > 0.5 * high * corner.vdd * 1e15
 
 
-def test_energy_equations_by_hand(tmp_path):
+def test_energy_equations_hand_calculation(tmp_path):
     print("energy_equations: 1 mm at 0.3 V swing and 1.2 V against the hand figures")
     path = tmp_path / "wire.toml"
     path.write_text("ohm_per_um = 0.44\nohm_per_um_wcs = 0.515\nground_ff_per_um = 0.03\n"
@@ -495,7 +495,7 @@ def test_ratio_both_ways():
     assert sizingtables.ratio(rows, {ONE_POINT: "wn=8u wp=16u"}, row, "energy_fj", ONE_POINT, TT, 25.0) == "-"
 
 
-def test_break_even_by_hand():
+def test_break_even_hand_calculation():
     print("break_even_table: static current per repeater at which the low-swing link costs the kit chain's")
     rows, kit_rows = [], []
     for corner, temp in sizingtables.CONDITIONS:
@@ -753,7 +753,7 @@ def test_front_end_against_small_signal(bench):
 
 
 def test_operating_point_against_second_deck(bench):
-    print("operating: low cell on 1 mm at tt, levels and supply against a second op deck, equation 6 by hand")
+    print("operating: low cell on 1 mm at tt, levels and supply against a second op deck, equation 6 against its terms")
     folder, plan, corner, cells, header, jobs = bench
     instance = job_of(jobs, "operating", "low", corner, "low")[5]
     wire = ladder.read_wire(link.WIRE, corner.res)
