@@ -173,13 +173,17 @@ def run_ngspice(path, folder, stepping=False):
     except characterise.CharacteriseError as error:
         raise LinkError(str(error)) from None
     log = os.path.splitext(path)[0] + ".log"
-    if DONE not in output:
-        raise LinkError(f"{log}: ngspice stopped before the end of the run")
-    text = STEPPING.sub("", output) if stepping else output
+    check_run(output, log, DONE, LinkError, STEPPING.sub("", output) if stepping else output)
+    return output
+
+
+def check_run(output, source, done, error, text):
+    """Fail a run without its end marker, or whose text names an ngspice failure."""
+    if done not in output:
+        raise error(f"{source}: ngspice stopped before the end of the run")
     for marker in ("error", "singular matrix", "timestep too small", "aborted"):
         if marker in text.lower():
-            raise LinkError(f"{log}: ngspice reported '{marker}'")
-    return output
+            raise error(f"{source}: ngspice reported '{marker}'")
 
 
 def signal(link, traces, prefix, tap, vdd):

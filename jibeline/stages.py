@@ -27,15 +27,11 @@ def run(lines, folder, name, may_fail=()):
         output = characterise.run_ngspice(path, folder)
     except characterise.CharacteriseError as error:
         raise StageError(str(error)) from None
-    if DONE not in output:
-        raise StageError(f"{path}: ngspice stopped before the end of the run")
     # A measure that finds no crossing is a result only where the bench says so
     text = output
     for measure_name in may_fail:
         text = re.sub(rf"^Error: measure\s+{measure_name}\s.*$", "", text, flags=re.MULTILINE)
-    for marker in ("error", "singular matrix", "timestep too small", "aborted"):
-        if marker in text.lower():
-            raise StageError(f"{path}: ngspice reported '{marker}'")
+    link.check_run(output, path, DONE, StageError, text)
     return output
 
 
