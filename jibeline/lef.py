@@ -7,7 +7,8 @@ import sys
 import klayout.db as db
 
 from . import logic, template
-from .layers import BOUNDARY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL3, METAL3_TEXT
+from .layers import (ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL3,
+                     METAL3_TEXT, VIA1, VIA2)
 
 ROUTING = [("Metal1", METAL1, METAL1_TEXT), ("Metal2", METAL2, METAL2_TEXT), ("Metal3", METAL3, METAL3_TEXT)]
 
@@ -26,8 +27,7 @@ def _boxes(region):
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
-def abstract(gds_path, cell_name):
-    """Size, pins (net: [(layer, box)]) and obstructions of a drawn cell, in nm."""
+def _read(gds_path, cell_name):
     if not os.path.isfile(gds_path):
         raise FileNotFoundError(f"layout {gds_path} is missing")
     layout = db.Layout()
@@ -38,6 +38,12 @@ def abstract(gds_path, cell_name):
     cell = layout.cell(cell_name)
     if cell is None:
         raise ValueError(f"layout {gds_path} has no cell {cell_name}")
+    return layout, cell
+
+
+def abstract(gds_path, cell_name):
+    """Size, pins (net: [(layer, box)]) and obstructions of a drawn cell, in nm."""
+    layout, cell = _read(gds_path, cell_name)
 
     # Take the size from the boundary
     boundary = db.Region(cell.begin_shapes_rec(layout.layer(*BOUNDARY)))
@@ -69,6 +75,47 @@ def abstract(gds_path, cell_name):
     return size, pins, obstructions
 
 
+def antennas(gds_path, cell_name):
+    """Gate area and drain diffusion area (um2) that each labelled net reaches inside the cell.
+
+    The nets are traced from the labels down through Via2, Via1 and Cont. The
+    gate area is the net's GatPoly over Activ; the diffusion area is the net's
+    Activ outside GatPoly, which is the drain area of the devices it touches.
+    """
+    layout, cell = _read(gds_path, cell_name)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    make = lambda layer, name: l2n.make_layer(layout.layer(*layer), name)
+    activ = make(ACTIV, "activ")
+    poly = make(GATPOLY, "poly")
+    diffusion = activ - poly
+    l2n.register(diffusion, "diffusion")
+    stack = [diffusion, make(CONT, "cont"), make(METAL1, "metal1"), make(VIA1, "via1"),
+             make(METAL2, "metal2"), make(VIA2, "via2"), make(METAL3, "metal3")]
+    for layer in stack + [poly]:
+        l2n.connect(layer)
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(poly, stack[1])
+    for metal, text, name in ((stack[2], METAL1_TEXT, "m1text"), (stack[4], METAL2_TEXT, "m2text"),
+                              (stack[6], METAL3_TEXT, "m3text")):
+        label = l2n.make_text_layer(layout.layer(*text), name)
+        l2n.connect(metal, label)
+    l2n.extract_netlist()
+
+    top = l2n.netlist().circuit_by_name(cell_name)
+    all_activ = db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV)))
+    areas = {}
+    for net in top.each_net():
+        name = net.name
+        if not name:
+            continue
+        gate = l2n.shapes_of_net(net, poly, True).merged() & all_activ
+        drain = l2n.shapes_of_net(net, diffusion, True).merged()
+        um2 = template.DBU_UM ** 2
+        areas[name] = (gate.area() * um2, drain.area() * um2)
+    return areas
+
+
 def _um(value):
     text = f"{value * template.DBU_UM:.3f}".rstrip("0").rstrip(".")
     return text if text not in ("-0", "") else "0"
@@ -85,6 +132,33 @@ def _rects(pieces, indent):
     return lines
 
 
+def _area(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def _antenna_lines(net, direction, pieces, areas):
+    """ANTENNADIFFAREA and ANTENNAGATEAREA of a signal pin, in the kit's LEF style."""
+    if net in ("VDD", "VSS"):
+        return []
+    if net not in areas:
+        raise ValueError(f"pin {net} is not one net of its own inside the cell")
+    gate, drain = areas[net]
+    if direction == "INPUT" and gate <= 0:
+        raise ValueError(f"input {net} reaches no gate inside the cell")
+    if direction == "OUTPUT" and drain <= 0:
+        raise ValueError(f"output {net} touches no drain diffusion inside the cell")
+    layers = sorted({layer for layer, _ in pieces})
+    if len(layers) != 1 and (gate > 0 or drain > 0):
+        raise ValueError(f"pin {net} lies on {', '.join(layers)}; its antenna areas need one layer")
+    lines = []
+    if drain > 0:
+        lines.append(f"    ANTENNADIFFAREA {_area(drain)} LAYER {layers[0]} ;")
+    if gate > 0:
+        lines.append("    ANTENNAMODEL OXIDE1 ;")
+        lines.append(f"      ANTENNAGATEAREA {_area(gate)} LAYER {layers[0]} ;")
+    return lines
+
+
 def write_lef(gds_path, cell_name):
     size, pins, obstructions = abstract(gds_path, cell_name)
     if cell_name not in logic.CELLS:
@@ -94,6 +168,7 @@ def write_lef(gds_path, cell_name):
     missing = [net for net in list(directions) + list(USES) if net not in pins]
     if missing:
         raise ValueError(f"{cell_name} has no label for {', '.join(missing)}")
+    areas = antennas(gds_path, cell_name)
     lines = [
         "# Generated by jibeline.lef from the cell's layout; do not edit.",
         'VERSION 5.8 ;',
@@ -114,6 +189,7 @@ def write_lef(gds_path, cell_name):
         lines.append(f"    USE {USES.get(net, 'SIGNAL')} ;")
         if net in ABUTMENT:
             lines.append("    SHAPE ABUTMENT ;")
+        lines.extend(_antenna_lines(net, directions.get(net), pins[net], areas))
         lines.append("    PORT")
         lines.extend(_rects(pins[net], "      "))
         lines.append("    END")

@@ -68,3 +68,107 @@ def test_garbled_lef_fails(built, tmp_path):
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         lef.read_lef(str(tmp_path / "none.lef"))
+
+
+# Hand calculation of the antenna areas of jl_rep_full_1 (eight fingers per device,
+# NMOS 4 um and PMOS 8 um wide, all 0.13 um long):
+# - A and A_N each drive one inverter's gates: (4 + 8) um * 0.13 um = 1.56 um2.
+# - Z and Z_N each touch one inverter's drains. With eight fingers, the four inner
+#   source/drain strips of odd index are drains; each is the gate pitch 0.51 um less
+#   the gate length 0.13 um, so 0.38 um long, and one finger wide: 4 um / 8 = 0.5 um
+#   for the NMOS and 8 um / 8 = 1.0 um for the PMOS. 4 * 0.38 um * (0.5 + 1.0) um = 2.28 um2.
+HAND_GATE = 1.56
+HAND_DRAIN = 2.28
+
+
+def _antenna_values(text):
+    """Antenna lines of each pin of one LEF text: {net: {keyword: value}}."""
+    values = {}
+    net = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            net = words[1]
+            values[net] = {}
+        elif words[:1] == ["END"] and words[1:] == [net]:
+            net = None
+        elif net and words and words[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+            assert words[2:] == ["LAYER", "Metal2", ";"], line
+            values[net][words[0]] = float(words[1])
+    return values
+
+
+def _check_hand(text):
+    values = _antenna_values(text)
+    for net in ("A", "A_N"):
+        assert values[net] == {"ANTENNAGATEAREA": pytest.approx(HAND_GATE, rel=0.01)}, net
+    for net in ("Z", "Z_N"):
+        assert values[net] == {"ANTENNADIFFAREA": pytest.approx(HAND_DRAIN, rel=0.01)}, net
+    for net in ("VBN", "VDD", "VSS"):
+        assert values[net] == {}, net
+
+
+def test_antenna_areas_match_hand_calculation(built):
+    gds, _ = built
+    areas = lef.antennas(gds, "jl_rep_full_1")
+    for net in ("A", "A_N"):
+        assert areas[net] == pytest.approx((HAND_GATE, 0.0), rel=0.01)
+    for net in ("Z", "Z_N"):
+        assert areas[net] == pytest.approx((0.0, HAND_DRAIN), rel=0.01)
+    _check_hand(lef.write_lef(gds, "jl_rep_full_1"))
+
+
+def _double_gate(text):
+    return text.replace("ANTENNAGATEAREA 1.56", "ANTENNAGATEAREA 3.12")
+
+
+def _halve_drain(text):
+    return text.replace("ANTENNADIFFAREA 2.28", "ANTENNADIFFAREA 1.14")
+
+
+def _swap_sides(text):
+    text = text.replace("ANTENNAGATEAREA", "SWAP").replace("ANTENNADIFFAREA", "ANTENNAGATEAREA")
+    return text.replace("SWAP", "ANTENNADIFFAREA")
+
+
+@pytest.mark.parametrize("spoil", [_double_gate, _halve_drain, _swap_sides])
+def test_hand_check_catches_a_factor_of_two_and_a_swap(built, spoil):
+    gds, _ = built
+    text = lef.write_lef(gds, "jl_rep_full_1")
+    spoilt = spoil(text)
+    assert spoilt != text
+    with pytest.raises(AssertionError):
+        _check_hand(spoilt)
+
+
+def test_antennas_of_missing_or_garbled_layout_fail(tmp_path):
+    with pytest.raises(FileNotFoundError, match="is missing"):
+        lef.antennas(str(tmp_path / "none.gds"), "jl_rep_full_1")
+    path = tmp_path / "jl_rep_full_1.gds"
+    path.write_bytes(b"not a layout at all")
+    with pytest.raises(ValueError, match="can not be read"):
+        lef.antennas(str(path), "jl_rep_full_1")
+
+
+def test_input_without_gate_fails(built, tmp_path):
+    import klayout.db as db
+
+    from jibeline.layers import CONT
+
+    # Take every contact away, so no pin reaches a gate or a drain
+    gds, _ = built
+    layout = db.Layout()
+    layout.read(gds)
+    layout.clear_layer(layout.layer(*CONT))
+    path = tmp_path / "jl_rep_full_1.gds"
+    layout.write(str(path))
+    with pytest.raises(ValueError, match="input A reaches no gate"):
+        lef.write_lef(str(path), "jl_rep_full_1")
+
+
+def test_output_without_drain_fails():
+    pieces = [("Metal2", None)]
+    with pytest.raises(ValueError, match="output Z touches no drain"):
+        lef._antenna_lines("Z", "OUTPUT", pieces, {"Z": (0.0, 0.0)})
+    with pytest.raises(ValueError, match="not one net"):
+        lef._antenna_lines("Z", "OUTPUT", pieces, {"A,Z": (1.56, 2.28)})
