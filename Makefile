@@ -84,7 +84,16 @@ $(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES) $(GDS) lef/*.lef lib/*.lib
 	$(ORFS) synth > $(BLOCK_DIR)/flow.log 2>&1 || { tail -40 $(BLOCK_DIR)/flow.log; exit 1; }
 	@start=$$(date +%s); \
 	$(ORFS) finish >> $(BLOCK_DIR)/flow.log 2>&1 || { tail -60 $(BLOCK_DIR)/flow.log; exit 1; }; \
-	echo "block: jl_lanes from floorplan to GDS took $$(( $$(date +%s) - start )) s (architecture's budget 600 s)"
+	took=$$(( $$(date +%s) - start )); \
+	ODB=$(BLOCK_RESULTS)/6_final.odb REPORT=$(BLOCK_DIR)/antennas.rpt \
+		openroad -no_init -exit block/antennas.tcl > $(BLOCK_DIR)/antennas.log 2>&1; \
+	status=$$?; \
+	count=$$(sed -n 's/^check_antennas found \([0-9]*\) violating nets$$/\1/p' $(BLOCK_DIR)/antennas.log); \
+	echo "block: jl_lanes from floorplan to GDS took $$took s (architecture's budget 600 s); check_antennas: $${count:-no count} violating nets"; \
+	if [ $$status -ne 0 ] || [ "$$count" != 0 ]; then \
+		cat $(BLOCK_DIR)/antennas.log; cat $(BLOCK_DIR)/antennas.rpt 2>/dev/null; \
+		echo "block: check_antennas failed on the routed jl_lanes"; exit 1; \
+	fi
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.def $(BLOCK_DIR)/
 	klayout -zz -rd gds=$(BLOCK_RESULTS)/6_final.gds -rd lyp=$(BLOCK_DIR)/platform/sg13g2.lyp \
 		-rd png=$(BLOCK_DIR)/jl_lanes.png -rd width=2400 -r block/picture.py

@@ -114,11 +114,15 @@ jibeline fill cells do not exist yet. When they do, they must be placed before g
 
 Note that pdngen cuts each strip back to its outermost via. The first run had its straps inside the core, and the strips stopped short of six of the twelve repeaters. Because `VBN` reaches no device of `jl_rep_full_1`, the routed check still passed, DRC and LVS included. `make blockcheck` therefore reads the final DEF and fails unless `VBN` is special wiring only and the strip of every jibeline cell, as placed and flipped, lies wholly on Metal3 wiring of `VBN`. `make test` runs it before `signoff`, and the fault `vbn_strips_cut` moves the straps back into the core to show that it fails.
 
-The routed check does not judge the block's timing, antennas or metal density. The block's SDC times the lanes from pin to pin against a virtual clock of 2 ns, but no figure of it is signed off.
+The routed check does not judge the block's timing or metal density. `make block` runs OpenROAD's `check_antennas` on the routed database with `block/antennas.tcl` after the flow, prints the count of violating nets beside the flow's time, and fails on any violation. The check sees a jibeline pin's gate and diffusion only through the areas in its LEF (section LEF views below). `tests/test_block_antennas.py` runs the same script on `jl_rep_full_1` with one Metal2 wire on `A` and nothing else on the net: 1540 um passes and 1580 um fails, on either side of the limit of 200 times the gate area of 1.56 um2 over a wire 0.2 um wide (1560 um). The script's own fails (no database, a garbled one, an unset name) are tested there too. The block's SDC times the lanes from pin to pin against a virtual clock of 2 ns, but no figure of it is signed off.
 
 `make block` prints its time from floorplan to GDS, against the architecture's budget of 10 minutes. In the clean-clone CI run of commit 8ff1556 on 22 December 2026, on 2 cores, it took 68 s, and the whole `make` stage took 107 s. An earlier clean-clone run of the same day, at commit d1320bd, took 55 s.
 
 `doc/jl_lanes_ci_8ff1556.png` shows that run's GDS at 1000 pixels wide, drawn by `block/picture.py` with only the active, poly and metal layers. The four green Metal4 lines are the `VBN` straps, and every row carries its red Metal3 strip.
+
+## LEF views
+
+`jibeline.lef` writes each cell's LEF from its layout: the size from the boundary, each pin from the metal under its label, and the rest of the metal as obstructions. It traces each pin's net from the label down through Via2, Via1 and Cont, and writes the antenna areas in the kit's style: `ANTENNAGATEAREA` is the net's GatPoly over Activ, under `ANTENNAMODEL OXIDE1`, and `ANTENNADIFFAREA` is the net's Activ outside GatPoly, the drains it touches. An input that reaches no gate, an output that touches no drain, a pin shorted to another label's net, or a missing or unreadable layout stops the writer with a message. For `jl_rep_full_1` each input reaches (4 + 8) um x 0.13 um = 1.56 um2 of gate, and each output touches four drains 0.38 um long on fingers of 0.5 um and 1.0 um, 2.28 um2; `tests/test_lef.py` holds the LEF to these hand calculations.
 
 ## Using the PCells in KLayout
 
