@@ -38,8 +38,9 @@ def test_specify_is_the_typical_entry():
         assert abs(rise - slow_rise[i][j]) > 1e-3
 
 
-def second_simulation(folder, slew_ns, load_pf):
-    corner = corners.corner("typ_1p20V_25C", LIMITS)
+def second_simulation(folder, corner_name, slew_ns, load_pf):
+    corner = corners.corner(corner_name, LIMITS)
+    half = corner.vdd / 2
     ramp = slew_ns / 0.6
     lines = ["* jl_rep_full_1 one table point measured by ngspice"]
     lines += corners.model_lines(corner)
@@ -57,11 +58,11 @@ def second_simulation(folder, slew_ns, load_pf):
         ".control",
         "set num_threads=1",
         "op",
-        "let leak = -i(vvdd) * 1.2",
+        f"let leak = -i(vvdd) * {corner.vdd}",
         "echo leak_w = $&leak",
         "tran 2p 9n",
-        "meas tran delay trig v(A_N) val=0.6 fall=1 targ v(Z) val=0.6 rise=1",
-        "let power = -i(vvdd) * 1.2",
+        f"meas tran delay trig v(A_N) val={half} fall=1 targ v(Z) val={half} rise=1",
+        f"let power = -i(vvdd) * {corner.vdd}",
         "meas tran energy integ power from=1n to=9n",
         "echo delay_s = $&delay",
         "echo energy_j = $&energy",
@@ -79,23 +80,26 @@ def second_simulation(folder, slew_ns, load_pf):
     return {name: float(value) for name, value in figures.items()}
 
 
-def test_pair_against_second_simulation(tmp_path):
+# Both Liberty files, so a factor in either file's energies is caught
+@pytest.mark.parametrize("corner_name, path", [("typ_1p20V_25C", TYPICAL), ("slow_1p08V_125C", SLOW)])
+def test_pair_against_second_simulation(tmp_path, corner_name, path):
     if not os.path.isfile(EXTRACTED):
         pytest.fail(f"{EXTRACTED} is missing; run make first")
     i, j = 2, 3
     grid = logic.CELLS[CELL].grid
     slew, load = grid.slews_ns[i], grid.loads_pf[j]
-    print(f"simulate {CELL} once at slew {slew} ns and load {load} pF with ngspice's own measures")
-    figures = second_simulation(str(tmp_path), slew, load)
+    print(f"simulate {CELL} once at {corner_name}, slew {slew} ns and load {load} pF with ngspice's own measures")
+    figures = second_simulation(str(tmp_path), corner_name, slew, load)
+    vdd = corners.corner(corner_name, LIMITS).vdd
 
-    _, _, delay = liberty.read_table(TYPICAL, CELL, "Z", "A_N", "cell_rise")
+    _, _, delay = liberty.read_table(path, CELL, "Z", "A_N", "cell_rise")
     print(f"delay {figures['delay_s'] * 1e12:.1f} ps against the table's {delay[i][j] * 1e3:.1f} ps")
     assert figures["delay_s"] * 1e9 == pytest.approx(delay[i][j], rel=0.02)
 
     # Both arcs fire on one edge of the pair, so their energies add to the edge's
-    _, _, rise = liberty.read_table(TYPICAL, CELL, "Z", "A_N", "rise_power", "internal_power")
-    _, _, fall = liberty.read_table(TYPICAL, CELL, "Z_N", "A", "fall_power", "internal_power")
-    internal = figures["energy_j"] - figures["leak_w"] * 8e-9 - load * 1e-12 * 1.2 * 1.2
+    _, _, rise = liberty.read_table(path, CELL, "Z", "A_N", "rise_power", "internal_power")
+    _, _, fall = liberty.read_table(path, CELL, "Z_N", "A", "fall_power", "internal_power")
+    internal = figures["energy_j"] - figures["leak_w"] * 8e-9 - load * 1e-12 * vdd * vdd
     print(f"edge energy beyond the load {internal * 1e15:.2f} fJ against rise_power plus fall_power "
           f"{(rise[i][j] + fall[i][j]) * 1e3:.2f} fJ")
     assert (rise[i][j] + fall[i][j]) * 1e-12 == pytest.approx(internal, rel=0.05)
