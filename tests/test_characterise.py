@@ -11,7 +11,9 @@ GARBLED = os.path.join(ROOT, "tests", "cases", "garbled_standin.spice")
 LIMITS = os.path.join(ROOT, "signoff", "jibeline.limits.toml")
 PORTS = ("A", "A_N", "Z", "Z_N", "VBN", "VDD", "VSS")
 
-# Stand-in values, as drawn in tests/cases/rc_standin.spice
+# Stand-in values, as drawn in tests/cases/rc_standin.spice. Energies and capacitances are
+# compared in fJ and fF, because pytest.approx's absolute tolerance of 1e-12 would pass any
+# value in joules or farads.
 RON = 2e3
 C_INPUT = 10e-15
 C_INNER = 20e-15
@@ -65,7 +67,7 @@ def test_energy_into_load_is_cv2(standin):
         assert (output, True) in switching
         print(f"edge {edge}: {(supply - leak * window) * 1e15:.2f} fJ against C V^2 = "
               f"{capacitance * vdd * vdd * 1e15:.2f} fJ")
-        assert supply - leak * window == pytest.approx(capacitance * vdd * vdd, rel=0.02)
+        assert (supply - leak * window) * 1e15 == pytest.approx(capacitance * vdd * vdd * 1e15, rel=0.02)
 
 
 def test_pair_energy_split(standin):
@@ -76,15 +78,15 @@ def test_pair_energy_split(standin):
     expected = C_INNER * vdd * vdd
     print(f"the two arcs of the first edge hold {(rise + fall) * 1e15:.2f} fJ against "
           f"{expected * 1e15:.2f} fJ beyond the load")
-    assert rise + fall == pytest.approx(expected, rel=0.03)
-    assert rise == pytest.approx(fall)
+    assert (rise + fall) * 1e15 == pytest.approx(expected * 1e15, rel=0.03)
+    assert rise * 1e15 == pytest.approx(fall * 1e15)
 
 
 def test_input_capacitance(standin):
     figures = characterise.assemble([standin], LOGIC, ENTRY, 1.2)
     for (pin, edge), value in sorted(figures["capacitance"].items()):
         print(f"{pin} {edge}: {value * 1e15:.3f} fF against {C_INPUT * 1e15:.0f} fF")
-        assert value == pytest.approx(C_INPUT, rel=0.02)
+        assert value * 1e15 == pytest.approx(C_INPUT * 1e15, rel=0.02)
 
 
 def test_leakage_is_v2_over_r(standin):
@@ -198,7 +200,7 @@ def test_low_swing_capacitance_over_its_swing(low_standin):
     figures = characterise.assemble([low_standin], LOW_LOGIC, LOW_ENTRY, 1.2)
     for (pin, edge), value in sorted(figures["capacitance"].items()):
         print(f"{pin} {edge}: {value * 1e15:.3f} fF over a 0.4 V swing")
-        assert value == pytest.approx(C_INPUT, rel=0.02)
+        assert value * 1e15 == pytest.approx(C_INPUT * 1e15, rel=0.02)
 
 
 def test_low_swing_cell_goes_to_its_own_file(low_standin, tmp_path, monkeypatch):

@@ -81,7 +81,8 @@ def second_simulation(folder, corner_name, slew_ns, load_pf):
 
 
 # Both Liberty files, so a factor in either file's energies is caught
-@pytest.mark.parametrize("corner_name, path", [("typ_1p20V_25C", TYPICAL), ("slow_1p08V_125C", SLOW)])
+@pytest.mark.parametrize("corner_name, path", [("typ_1p20V_25C", TYPICAL), ("slow_1p08V_125C", SLOW)],
+                         ids=["typical", "slow"])
 def test_pair_against_second_simulation(tmp_path, corner_name, path):
     if not os.path.isfile(EXTRACTED):
         pytest.fail(f"{EXTRACTED} is missing; run make first")
@@ -102,5 +103,6 @@ def test_pair_against_second_simulation(tmp_path, corner_name, path):
     internal = figures["energy_j"] - figures["leak_w"] * 8e-9 - load * 1e-12 * vdd * vdd
     print(f"edge energy beyond the load {internal * 1e15:.2f} fJ against rise_power plus fall_power "
           f"{(rise[i][j] + fall[i][j]) * 1e3:.2f} fJ")
-    assert (rise[i][j] + fall[i][j]) * 1e-12 == pytest.approx(internal, rel=0.05)
+    # In fJ, so that pytest.approx's absolute tolerance of 1e-12 can't swallow the comparison
+    assert (rise[i][j] + fall[i][j]) * 1e3 == pytest.approx(internal * 1e15, rel=0.05)
 
