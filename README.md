@@ -79,7 +79,7 @@ The fault `swapped_delay_edges` plants a Liberty writer that exchanges the risin
 
 The `signoff` energy item for a pair accepts both one arc's energy and the sum of both arcs against the whole edge, so it can't tell a factor of 2 in that split. The unit tests hold it instead, against an ideal switched-RC stand-in (`tests/cases/rc_standin.spice`) and against a second ngspice simulation of `jl_rep_full_1` at both corners that uses ngspice's own measurements, and the item stays open in `signoff/pending` as a `tool:` row. A probe that doubled every `rise_power` and `fall_power` in both Liberty files still passed all 74 items of `signoff run --only arcs`. The fault `whole_edge_per_arc` plants a characteriser that gives each arc of a pair the whole edge's energy, and the stand-in test and both corners of the second simulation must fail on it.
 
-These tests compare energies in fJ and capacitances in fF. `pytest.approx` adds an absolute tolerance of 1e-12 unless it is told otherwise, so a comparison in joules or farads passes whatever the value; until issue 14 the stand-in's energy and capacitance tests and the second simulation's energy test compared in joules and farads and would have passed the doubled files.
+These tests compare energies in fJ and capacitances in fF. `pytest.approx` adds an absolute tolerance of 1e-12 unless it is told otherwise, so a comparison in joules or farads passes whatever the value.
 
 ## Reference wire and link bench
 
