@@ -104,15 +104,14 @@ def antennas(gds_path, cell_name):
 
     top = l2n.netlist().circuit_by_name(cell_name)
     all_activ = db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV)))
+    um2 = template.DBU_UM ** 2
     areas = {}
     for net in top.each_net():
-        name = net.name
-        if not name:
+        if not net.name:
             continue
         gate = l2n.shapes_of_net(net, poly, True).merged() & all_activ
         drain = l2n.shapes_of_net(net, diffusion, True).merged()
-        um2 = template.DBU_UM ** 2
-        areas[name] = (gate.area() * um2, drain.area() * um2)
+        areas[net.name] = (gate.area() * um2, drain.area() * um2)
     return areas
 
 
@@ -138,7 +137,7 @@ def _area(value):
 
 def _antenna_lines(net, direction, pieces, areas):
     """ANTENNADIFFAREA and ANTENNAGATEAREA of a signal pin, in the kit's LEF style."""
-    if net in ("VDD", "VSS"):
+    if USES.get(net) in ("POWER", "GROUND"):
         return []
     if net not in areas:
         raise ValueError(f"pin {net} is not one net of its own inside the cell")
