@@ -2,7 +2,7 @@
 PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-CELLS := jl_rep_full_1
+CELLS := jl_rep_full_1 jl_rep_full_2
 CONFIG := signoff/jibeline.toml
 LIMITS := signoff/jibeline.limits.toml
 TYPICAL := typ_1p20V_25C

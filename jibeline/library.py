@@ -9,6 +9,7 @@ LIBRARY_NAME = "jibeline"
 # Cell name, geometry class and its fixed parameters
 CELLS = {
     "jl_rep_full_1": (RepFull, {"nmos_width": 4000, "pmos_width": 8000, "fingers": 8}),
+    "jl_rep_full_2": (RepFull, {"nmos_width": 8000, "pmos_width": 16000, "fingers": 16}),
 }
 
 

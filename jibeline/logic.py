@@ -54,6 +54,12 @@ CELLS = {
         outputs={"Z": "!A_N", "Z_N": "!A"},
         grid=REPEATER_GRID,
     ),
+    "jl_rep_full_2": Logic(
+        title="full-swing differential repeater",
+        inputs=("A", "A_N"),
+        outputs={"Z": "!A_N", "Z_N": "!A"},
+        grid=REPEATER_GRID,
+    ),
 }
 
 
