@@ -13,11 +13,12 @@ export PLATFORM = ihp-sg13g2
 export SYNTH_NETLIST_FILES = $(JL_ROOT)/block/jl_lanes.v
 export SDC_FILE = $(JL_ROOT)/block/jl_lanes.sdc
 
-# Add the jibeline views
-export ADDITIONAL_LEFS = $(JL_ROOT)/lef/jl_rep_full_1.lef
+# Add the jibeline views of the block's cells
+JL_CELLS = jl_rep_full_1 jl_rep_full_2
+export ADDITIONAL_LEFS = $(foreach cell,$(JL_CELLS),$(JL_ROOT)/lef/$(cell).lef)
 export ADDITIONAL_TYP_LIBS = $(JL_ROOT)/lib/jibeline_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(JL_ROOT)/lib/jibeline_slow_1p08V_125C.lib
-export ADDITIONAL_GDS = $(JL_ROOT)/build/gds/jl_rep_full_1.gds
+export ADDITIONAL_GDS = $(foreach cell,$(JL_CELLS),$(JL_ROOT)/build/gds/$(cell).gds)
 
 # Size the die for the longest lane and the power ring
 export DIE_AREA = 0 0 500 160

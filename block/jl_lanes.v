@@ -1,4 +1,4 @@
-// jl_lanes: four lanes of jl_rep_full_1
+// jl_lanes: four lanes of jl_rep_full_1 and one of jl_rep_full_2
 
 // VBN, VDD and VSS are left out on purpose. The power grid script joins them
 // with add_global_connection, so the router never sees VBN.
@@ -7,16 +7,18 @@ module jl_lanes (
   in0_p, in0_n, out0_p, out0_n,
   in1_p, in1_n, out1_p, out1_n,
   in2_p, in2_n, out2_p, out2_n,
-  in3_p, in3_n, out3_p, out3_n
+  in3_p, in3_n, out3_p, out3_n,
+  in4_p, in4_n, out4_p, out4_n
 );
-  input in0_p, in0_n, in1_p, in1_n, in2_p, in2_n, in3_p, in3_n;
-  output out0_p, out0_n, out1_p, out1_n, out2_p, out2_n, out3_p, out3_n;
+  input in0_p, in0_n, in1_p, in1_n, in2_p, in2_n, in3_p, in3_n, in4_p, in4_n;
+  output out0_p, out0_n, out1_p, out1_n, out2_p, out2_n, out3_p, out3_n, out4_p, out4_n;
 
   // Pair nets into repeater K of lane N
   wire l0_s1_p, l0_s1_n, l0_s2_p, l0_s2_n;
   wire l1_s1_p, l1_s1_n, l1_s2_p, l1_s2_n;
   wire l2_s1_p, l2_s1_n, l2_s2_p, l2_s2_n;
   wire l3_s1_p, l3_s1_n, l3_s2_p, l3_s2_n;
+  wire l4_s1_p, l4_s1_n, l4_s2_p, l4_s2_n;
 
   // Lane 0
   jl_rep_full_1 l0_r0 (.A(in0_p),   .A_N(in0_n),   .Z(l0_s1_p), .Z_N(l0_s1_n));
@@ -37,4 +39,9 @@ module jl_lanes (
   jl_rep_full_1 l3_r0 (.A(in3_p),   .A_N(in3_n),   .Z(l3_s1_p), .Z_N(l3_s1_n));
   jl_rep_full_1 l3_r1 (.A(l3_s1_p), .A_N(l3_s1_n), .Z(l3_s2_p), .Z_N(l3_s2_n));
   jl_rep_full_1 l3_r2 (.A(l3_s2_p), .A_N(l3_s2_n), .Z(out3_p),  .Z_N(out3_n));
+
+  // Lane 4
+  jl_rep_full_2 l4_r0 (.A(in4_p),   .A_N(in4_n),   .Z(l4_s1_p), .Z_N(l4_s1_n));
+  jl_rep_full_2 l4_r1 (.A(l4_s1_p), .A_N(l4_s1_n), .Z(l4_s2_p), .Z_N(l4_s2_n));
+  jl_rep_full_2 l4_r2 (.A(l4_s2_p), .A_N(l4_s2_n), .Z(out4_p),  .Z_N(out4_n));
 endmodule
