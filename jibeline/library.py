@@ -3,6 +3,7 @@ import klayout.db as db
 
 from . import template
 from .cells.rep_full import RepFull
+from .cells.rep_low import RepLow
 
 LIBRARY_NAME = "jibeline"
 
@@ -10,6 +11,7 @@ LIBRARY_NAME = "jibeline"
 CELLS = {
     "jl_rep_full_1": (RepFull, {"nmos_width": 4000, "pmos_width": 8000, "fingers": 8}),
     "jl_rep_full_2": (RepFull, {"nmos_width": 8000, "pmos_width": 16000, "fingers": 16}),
+    "jl_rep_low_1": (RepLow, {}),
 }
 
 
