@@ -2,7 +2,7 @@
 PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-CELLS := jl_rep_full_1 jl_rep_full_2
+CELLS := jl_rep_full_1 jl_rep_low_1 jl_rep_full_2
 CONFIG := signoff/jibeline.toml
 LIMITS := signoff/jibeline.limits.toml
 TYPICAL := typ_1p20V_25C
@@ -64,7 +64,7 @@ lib: $(LIBS)
 $(LIBS): $(EXTRACTED) $(LEFS) $(SOURCES) $(CONFIG) $(LIMITS)
 	$(PY) -m jibeline.characterise --jobs $(JOBS) --out build/lib \
 		$(addprefix --corner ,$(CORNERS)) $(CELLS)
-	$(PY) -m jibeline.verilog --lib build/lib/jibeline_$(TYPICAL).lib --out build/verilog $(CELLS)
+	$(PY) -m jibeline.verilog --lib build/lib/jibeline_$(TYPICAL).lib --lib build/lib/jibeline_low_$(TYPICAL).lib --out build/verilog $(CELLS)
 	touch $@
 
 # The routed block: OpenROAD-flow-scripts on a copy of the kit's platform.

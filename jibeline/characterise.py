@@ -1,6 +1,8 @@
 """Cell characteriser"""
 import argparse
+import ast
 import multiprocessing
+import operator
 import os
 import re
 import shutil
@@ -22,6 +24,8 @@ DONE = "characterise done"
 PROJECTED_CELLS = 20
 PROJECTED_CORES = 2
 BUDGET_S = 720
+ARITHMETIC = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+SIGNS = {ast.UAdd: operator.pos, ast.USub: operator.neg}
 
 
 class CharacteriseError(Exception):
@@ -68,18 +72,40 @@ def read_entry(cell, config=CONFIG):
         raise CharacteriseError(f"{config}: no [[cell]] entry for {cell}")
     if "ports" not in entry:
         raise CharacteriseError(f"{config}: [[cell]] {cell} has no ports")
+    ports = tuple(entry["ports"].split())
+
+    # Refuse the configuration's corner params
+    for corner in table.get("corner", []):
+        if "params" in corner:
+            raise CharacteriseError(f"{config}: corner {corner.get('name', '')} has params here; corners and "
+                                    f"their params are read from the specification only")
 
     def setting(key, default):
         return entry.get(key, library.get(key, default))
 
     bias = setting("bias", {})
-    levels = setting("levels", {})
     try:
         pairs = logic.pairs_from_legal(setting("legal", ""))
     except logic.LogicError as error:
         raise CharacteriseError(f"{config}: {cell}: {error}") from None
-    return CellEntry(cell, tuple(entry["ports"].split()), tuple(pairs), tuple(sorted(bias.items())),
-                     setting("fixture", ""), tuple(sorted((pin, tuple(pair)) for pin, pair in levels.items())))
+    return CellEntry(cell, ports, tuple(pairs), tuple(sorted(bias.items())), setting("fixture", ""),
+                     read_levels(setting("levels", {}), ports, f"{config}: {cell}"))
+
+
+def read_levels(levels, ports, source):
+    # Each pin's levels are [low, high], each a number or arithmetic on vdd and the corner's params
+    if not isinstance(levels, dict):
+        raise CharacteriseError(f"{source}: levels must be a table of pins")
+    found = []
+    for pin, pair in sorted(levels.items()):
+        if pin not in ports:
+            raise CharacteriseError(f"{source}: levels name {pin}, which is not among the ports {' '.join(ports)}")
+        if not isinstance(pair, list) or len(pair) != 2 or \
+                not all(isinstance(value, (int, float, str)) and not isinstance(value, bool) for value in pair):
+            raise CharacteriseError(f"{source}: levels of {pin} must be [low, high], each a number or "
+                                    f"arithmetic on vdd and the corner's params, not {pair!r}")
+        found.append((pin, tuple(pair)))
+    return tuple(found)
 
 
 def plan(cell, corner, netlist, entry):
@@ -89,6 +115,7 @@ def plan(cell, corner, netlist, entry):
     for name in list(cell_logic.inputs) + list(cell_logic.outputs):
         if name not in entry.ports:
             raise CharacteriseError(f"{cell}: pin {name} is not among the ports {' '.join(entry.ports)}")
+    check_levels(cell, entry, cell_logic, corner)
     jobs = {}
     for arc in logic.arcs(cell_logic, entry.pairs):
         key = (arc.group, arc.side)
@@ -106,31 +133,82 @@ def thresholds(job):
     return logic.THRESHOLDS[job.logic.swing]
 
 
-def level(value, vdd):
-    # A level is a number or an expression in vdd, as in the [[cell]] entry
+def level(value, vdd, params=()):
+    # A level is a number, or arithmetic on vdd and the corner's params, as signoff reads it
+    if isinstance(value, bool):
+        raise CharacteriseError(f"level '{value}' is not a voltage")
     if isinstance(value, (int, float)):
         return float(value)
-    if not re.fullmatch(r"(\s|vdd|\d+\.?\d*(e[+-]?\d+)?|[-+*/()])+", str(value)):
-        raise CharacteriseError(f"level '{value}' is neither a number nor an expression in vdd")
+    names = dict(params, vdd=vdd)
+
+    def evaluate(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) \
+                and not isinstance(node.value, bool):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in names:
+                raise CharacteriseError(f"level '{value}' names {node.id}, which is neither vdd nor a param "
+                                        f"of the corner ({', '.join(sorted(names))})")
+            return names[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in ARITHMETIC:
+            return ARITHMETIC[type(node.op)](evaluate(node.left), evaluate(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in SIGNS:
+            return SIGNS[type(node.op)](evaluate(node.operand))
+        raise CharacteriseError(f"level '{value}' is neither a number nor arithmetic on vdd and the corner's params")
+
     try:
-        return float(eval(str(value), {"__builtins__": {}}, {"vdd": vdd}))
-    except (SyntaxError, ZeroDivisionError):
+        return evaluate(ast.parse(str(value).strip(), mode="eval").body)
+    except (SyntaxError, ValueError):
         raise CharacteriseError(f"level '{value}' can't be read") from None
+    except ZeroDivisionError:
+        raise CharacteriseError(f"level '{value}' divides by zero") from None
+
+
+def corner_levels(cell, entry, corner):
+    # Each pin's two levels at one corner
+    found = {}
+    for pin, pair in entry.levels:
+        if len(pair) != 2:
+            raise CharacteriseError(f"{cell}: levels of {pin} must be two values")
+        try:
+            low, high = (level(value, corner.vdd, corner.params) for value in pair)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{cell}: levels of {pin} at {corner.name}: {error}") from None
+        if not 0 <= low < high <= corner.vdd:
+            raise CharacteriseError(f"{cell}: levels of {pin} at {corner.name} ({low:.4g} V, {high:.4g} V) are "
+                                    f"not two rising values within the rails")
+        found[pin] = (low, high)
+    return found
 
 
 def pin_levels(job, pin):
-    # Low and high level of an input, or highest 0 and lowest 1 of an output
-    vdd = job.corner.vdd
-    levels = dict(job.entry.levels)
-    if pin not in levels:
-        return 0.0, vdd
-    pair = levels[pin]
-    if len(pair) != 2:
-        raise CharacteriseError(f"{job.cell}: levels of {pin} must be two values")
-    low, high = (level(value, vdd) for value in pair)
-    if not 0 <= low < high <= vdd:
-        raise CharacteriseError(f"{job.cell}: levels of {pin} are not two rising values within the rails")
-    return low, high
+    # Low and high level of an input, or highest 0 and lowest 1 of an output, at the job's corner
+    return corner_levels(job.cell, job.entry, job.corner).get(pin, (0.0, job.corner.vdd))
+
+
+def check_levels(cell, entry, cell_logic, corner):
+    # Output thresholds are shares of VDD, so they must lie between an output's levels
+    levels = corner_levels(cell, entry, corner)
+    limits = logic.THRESHOLDS[cell_logic.swing]
+    for first, second in entry.pairs:
+        if levels.get(first) != levels.get(second):
+            raise CharacteriseError(f"{cell}: the pair {first} and {second} has unequal levels at {corner.name}")
+    for pin in cell_logic.outputs:
+        if pin not in levels:
+            continue
+        low, high = levels[pin]
+        for share in (limits.delay_pct, limits.slew_low_pct, limits.slew_high_pct):
+            threshold = corner.vdd * share / 100
+            if not low < threshold < high:
+                raise CharacteriseError(f"{cell}: the threshold at {share:g}% of VDD ({threshold:.4g} V) lies "
+                                        f"outside the levels of {pin} at {corner.name} ({low:.4g} V to {high:.4g} V)")
+    return levels
+
+
+def input_threshold(job, pin, share):
+    # signoff takes an input's thresholds as shares of its own swing
+    low, high = pin_levels(job, pin)
+    return low + share / 100 * (high - low)
 
 
 def settle_bounds(job, pin):
@@ -142,15 +220,11 @@ def settle_bounds(job, pin):
 
 
 def ramp_ns(job, slew_ns):
-    # The table's slew is measured between the slew thresholds of a straight ramp
+    # A straight ramp between the input's levels, whose slew spans the thresholds' share of that swing
     limits = thresholds(job)
-    low, high = pin_levels(job, job.group[0])
-    if len(job.group) == 2 and pin_levels(job, job.group[1]) != (low, high):
+    if len(job.group) == 2 and pin_levels(job, job.group[1]) != pin_levels(job, job.group[0]):
         raise CharacteriseError(f"{job.cell}: the pair {' and '.join(job.group)} has unequal levels")
-    share = (limits.slew_high_pct - limits.slew_low_pct) / 100 * job.corner.vdd / (high - low)
-    if share >= 1:
-        raise CharacteriseError(f"{job.cell}: the slew thresholds lie outside the swing of {job.group[0]}")
-    return slew_ns / share
+    return slew_ns * 100 / (limits.slew_high_pct - limits.slew_low_pct)
 
 
 def timing(job, slew_ns):
@@ -189,6 +263,7 @@ def deck(job, folder):
     lines += corners.model_lines(corner)
     lines.append(f".temp {corner.temp:g}")
     lines.append(f".param vdd={corner.vdd:g}")
+    lines += [f".param {name}={value:.9g}" for name, value in corner.params]
     for name, (start, after) in group_levels(job, 0).items():
         lines.append(f".param s0_{name}={start:.9g} s1_{name}={after:.9g}")
     lines.append(f".param ramp={ramp_ns(job, first_slew):.9g}n cl={grid.loads_pf[0]:.9g}p "
@@ -310,7 +385,17 @@ def edge_directions(job, first_rising):
     return directions
 
 
-def measure_point(job, waveform, slew, load, vdd):
+def standing_current(job, leakage, pin):
+    # The DC current of a pin at each voltage, straight between its two DC states, as a termination draws it
+    points = []
+    for state in ("0", "1"):
+        voltage = group_levels(job, int(state))[pin][0]
+        points.append((voltage, leakage[(state, pin)]))
+    (v0, i0), (v1, i1) = points
+    return lambda voltage: i0 + (i1 - i0) * (voltage - v0) / (v1 - v0)
+
+
+def measure_point(job, waveform, slew, load, vdd, leakage):
     time_axis, traces = waveform
     limits = thresholds(job)
     delay_level = vdd * limits.delay_pct / 100
@@ -342,7 +427,8 @@ def measure_point(job, waveform, slew, load, vdd):
             for related in job.group:
                 if related not in logic.names_in(function):
                     continue
-                in_time = measure.crossing(time_axis, traces[f"v({related})"], delay_level,
+                in_time = measure.crossing(time_axis, traces[f"v({related})"],
+                                           input_threshold(job, related, limits.delay_pct),
                                            directions[related], start)
                 results[(related, output, "rise" if rising else "fall")] = {
                     "delay": out_time - in_time, "transition": out_slew}
@@ -357,8 +443,10 @@ def measure_point(job, waveform, slew, load, vdd):
                 into_loads += load * 1e-12 * swing * vdd
         energies[edge] = (measure.integrate(time_axis, supply, start, end), end - start, switching, into_loads)
 
+        # Charge less the standing current, which a termination would add over the whole window
         for pin in job.group:
-            current = traces[f"i(v{pin})"]
+            standing = standing_current(job, leakage, pin)
+            current = [amperes - standing(volts) for amperes, volts in zip(traces[f"i(v{pin})"], traces[f"v({pin})"])]
             charge = -measure.integrate(time_axis, current, start, end)
             low, high = pin_levels(job, pin)
             results[("capacitance", pin, "rise" if directions[pin] else "fall")] = {
@@ -390,7 +478,7 @@ def characterise_job(job, folder):
         try:
             waveform = measure.read_wrdata(file, saved_names(job))
             measure.require_span(file, waveform[0], timing(job, slew)[2] * 1e-9)
-            table[(i, j)] = measure_point(job, waveform, slew, load, vdd)
+            table[(i, j)] = measure_point(job, waveform, slew, load, vdd, leakage)
         except measure.MeasureError as error:
             raise CharacteriseError(f"{job.label} point {index} (slew {slew} ns, load {load} pF): {error}") \
                 from None

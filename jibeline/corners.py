@@ -1,7 +1,7 @@
 """Corners and model sections"""
 import os
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from . import kit
 
@@ -28,6 +28,7 @@ class Corner:
     temp: float
     res: str = "typ"
     cap: str = "typ"
+    params: tuple = ()
 
 
 def read(path=LIMITS):
@@ -46,6 +47,7 @@ def read(path=LIMITS):
                             entry.get("res", "typ"), entry.get("cap", "typ"))
         except KeyError as error:
             raise CornerError(f"{path}: a corner has no {error.args[0]}") from None
+        corner = replace(corner, params=read_params(path, corner.name, entry.get("params", {})))
         if corner.process not in PROCESS_SECTIONS:
             raise CornerError(f"{path}: corner {corner.name} has process '{corner.process}', "
                               f"which has no model section here")
@@ -56,6 +58,18 @@ def read(path=LIMITS):
     if not found:
         raise CornerError(f"{path}: the specification names no corner")
     return found
+
+
+def read_params(path, name, params):
+    # Corner params are numbers that levels and bias expressions may name
+    if not isinstance(params, dict):
+        raise CornerError(f"{path}: params of corner {name} are not a table")
+    found = []
+    for key, value in sorted(params.items()):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise CornerError(f"{path}: param {key} of corner {name} is '{value}', not a number")
+        found.append((key, float(value)))
+    return tuple(found)
 
 
 def corner(name, path=LIMITS):

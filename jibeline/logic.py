@@ -60,6 +60,13 @@ CELLS = {
         outputs={"Z": "!A_N", "Z_N": "!A"},
         grid=REPEATER_GRID,
     ),
+    "jl_rep_low_1": Logic(
+        title="low-swing differential repeater",
+        inputs=("A", "A_N"),
+        outputs={"Z": "A", "Z_N": "A_N"},
+        grid=REPEATER_GRID,
+        swing="low",
+    ),
 }
 
 

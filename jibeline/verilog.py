@@ -53,6 +53,23 @@ def module_lines(cell, entry, cell_logic, lib_path):
     return lines
 
 
+def library_of(cell, lib_paths):
+    """The one Liberty file among lib_paths that holds the cell."""
+    found = []
+    for path in lib_paths:
+        try:
+            with open(path) as handle:
+                text = handle.read()
+        except FileNotFoundError:
+            raise VerilogError(f"{path}: the Liberty file is missing") from None
+        if re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", text, re.MULTILINE):
+            found.append(path)
+    if len(found) != 1:
+        where = ", ".join(found) if found else "none of " + ", ".join(lib_paths)
+        raise VerilogError(f"{cell} must be in exactly one typical Liberty file, and is in {where}")
+    return found[0]
+
+
 def write(cell, lib_path, out, config=characterise.CONFIG):
     if cell not in logic.CELLS:
         raise VerilogError(f"{cell} has no logic table in jibeline.logic")
@@ -67,13 +84,13 @@ def write(cell, lib_path, out, config=characterise.CONFIG):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write Verilog models with delays from the typical Liberty")
-    parser.add_argument("--lib", required=True)
+    parser.add_argument("--lib", action="append", required=True, help="a typical Liberty file; repeat for each")
     parser.add_argument("--out", default="build/verilog")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     try:
         for cell in args.cells:
-            print(f"  wrote {write(cell, args.lib, args.out)}", flush=True)
+            print(f"  wrote {write(cell, library_of(cell, args.lib), args.out)}", flush=True)
     except (VerilogError, liberty.LibertyError, characterise.CharacteriseError, logic.LogicError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -5,15 +5,15 @@ from jibeline import build, kit, template
 from jibeline.cells.rep_full import RepFull
 
 
-def test_size_on_site_grid(built):
-    _, (size, pins, _) = built
-    print(f"size {size}")
+def test_size_on_site_grid(each_cell):
+    name, _, (size, pins, _) = each_cell
+    print(f"{name} size {size}")
     assert size.width() % template.SITE_WIDTH == 0
     assert size.height() == template.SITE_HEIGHT
 
 
-def test_pins_on_metal2_grid_in_pairs(built):
-    _, (_, pins, _) = built
+def test_pins_on_metal2_grid_in_pairs(each_cell):
+    _, _, (_, pins, _) = each_cell
     columns = {}
     for net in ("A", "A_N", "Z", "Z_N"):
         bars = [box for layer, box in pins[net] if layer == "Metal2" and box.height() > box.width()]
@@ -26,8 +26,8 @@ def test_pins_on_metal2_grid_in_pairs(built):
             f"{true} is not on the column left of {complement}"
 
 
-def test_bias_strip_full_width(built):
-    _, (size, pins, _) = built
+def test_bias_strip_full_width(each_cell):
+    _, _, (size, pins, _) = each_cell
     strips = [box for layer, box in pins["VBN"] if layer == "Metal3"]
     assert len(strips) == 1
     strip = strips[0]
@@ -35,8 +35,8 @@ def test_bias_strip_full_width(built):
     assert strip.center().y == template.BIAS_CENTRE and strip.height() == template.BIAS_WIDTH
 
 
-def test_rails(built):
-    _, (size, pins, _) = built
+def test_rails(each_cell):
+    _, _, (size, pins, _) = each_cell
     for net, y in (("VSS", 0), ("VDD", template.SITE_HEIGHT)):
         rail = db.Box(0, y - template.RAIL_HALF, size.width(), y + template.RAIL_HALF)
         assert ("Metal1", rail) in pins[net]

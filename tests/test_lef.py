@@ -22,10 +22,10 @@ def test_lef_reads_back_as_layout(built, tmp_path):
         assert [piece[1:] for piece in got] == pytest.approx([piece[1:] for piece in drawn]), net
 
 
-def test_committed_lef_matches(built, tmp_path):
-    gds, _ = built
-    with open(os.path.join(ROOT, "lef", "jl_rep_full_1.lef")) as handle:
-        assert handle.read() == lef.write_lef(gds, "jl_rep_full_1")
+def test_committed_lef_matches(each_cell):
+    name, gds, _ = each_cell
+    with open(os.path.join(ROOT, "lef", f"{name}.lef")) as handle:
+        assert handle.read() == lef.write_lef(gds, name)
 
 
 def test_missing_layout_fails(tmp_path):
@@ -172,3 +172,31 @@ def test_output_without_drain_fails():
         lef._antenna_lines("Z", "OUTPUT", pieces, {"Z": (0.0, 0.0)})
     with pytest.raises(ValueError, match="not one net"):
         lef._antenna_lines("Z", "OUTPUT", pieces, {"A,Z": (1.56, 2.28)})
+
+
+# Hand calculation of the antenna areas of jl_rep_low_1 (all devices 0.13 um long):
+# - A drives the first input pair of the true line's amplifier (PMOS 8 um, NMOS 4 um) and
+#   the second input pair of the complement line's (the same sizes), so 24 um * 0.13 um =
+#   3.12 um2. A_N drives the other two pairs, the same area.
+# - Z touches the drains of its line's two drops, one PCell each of 128 fingers. The 64
+#   strips of odd index are drains, all inner, each 0.38 um long: 64 * 0.38 um * (0.5 +
+#   1.0) um = 36.48 um2.
+LOW_HAND_GATE = 3.12
+LOW_HAND_DRAIN = 36.48
+
+
+@pytest.fixture(scope="module")
+def low_gds(tmp_path_factory):
+    from jibeline import build
+
+    return build.build_cell("jl_rep_low_1", str(tmp_path_factory.mktemp("low")))
+
+
+def test_low_antenna_areas_match_hand_calculation(low_gds):
+    areas = lef.antennas(low_gds, "jl_rep_low_1")
+    for net in ("A", "A_N"):
+        print(f"{net}: {areas[net][0]:.3f} um2 of gate against {LOW_HAND_GATE} by hand")
+        assert areas[net] == pytest.approx((LOW_HAND_GATE, 0.0), rel=0.01)
+    for net in ("Z", "Z_N"):
+        print(f"{net}: {areas[net][1]:.3f} um2 of drain against {LOW_HAND_DRAIN} by hand")
+        assert areas[net] == pytest.approx((0.0, LOW_HAND_DRAIN), rel=0.01)

@@ -59,19 +59,19 @@ The design names lclayout for the control gates. No cell uses it yet, so it is n
 
 The characteriser simulates the netlist that `signoff extract` writes, `build/extracted/<cell>.spice`, with the kit's model sections for each corner. It runs one ngspice process for each group of inputs that switch together (a pair declared by `legal` in the cell's `[[cell]]` entry, or a single pin) and each state of the other inputs. Each process loops over a fixed table of 5 input slews by 5 loads with `alterparam`, so the models load once. Every ngspice run has one thread, and the processes are spread over the cores (`make lib JOBS=2`), each worker in its own folder under `build/characterise/`.
 
-Each table point is one transient from the DC state, with a straight input ramp, the same load on every output, one rising and one falling edge of the group, and a settling time after each. Delays are taken at 50% of VDD and slews between the library's thresholds. The characteriser reads the waveforms itself and stops with a message when a crossing is missing, an output has not settled within 2% of its rail before the next edge, or the ngspice output is cut short or garbled.
+Each table point is one transient from the DC state, with a straight input ramp between the input's levels, the same load on every output, one rising and one falling edge of the group, and a settling time after each. An input's thresholds are shares of its own swing, as in the driver of `signoff`, so the table's slew is the time that the ramp takes from 45% to 55% of a low-swing input's swing. An output's thresholds are shares of VDD. The characteriser reads the waveforms itself and stops with a message when a crossing is missing, an output has not settled within 2% of its rail (or past its stated level) before the next edge, or the ngspice output is cut short or garbled.
 
 | Figure | Measured as |
 |---|---|
 | delay and transition | from the input's delay threshold to the output's, and between the slew thresholds |
-| input capacitance | charge drawn by the pin over its edge, divided by VDD, at the table's middle slew and 0.2 pF |
+| input capacitance | charge drawn by the pin over its edge, less the DC current that a termination draws at each voltage, divided by the pin's swing, at the table's middle slew and 0.2 pF |
 | leakage | supply current times VDD at the DC operating point of each state |
 | internal energy | energy from VDD over the edge and its settling time, less leakage and the C V squared of each output load that the edge charges |
 | `max_capacitance` | the load at which the slowest output transition reaches the largest table slew, interpolated in the table, at most its largest load |
 
 Both outputs of a pair switch on every edge, and a timing tool adds the arcs of both. Each arc therefore carries half of the edge's internal energy. The Verilog delays are the typical table's entry at 0.2 ns slew and 0.2 pF, about the load of 1 mm of the reference wire.
 
-A cell's functions and table grid are kept in `jibeline/logic.py`, and its ports, pairs, bias pins and fixture in its `[[cell]]` entry of `signoff/jibeline.toml`. A cell chooses its Liberty file by the `swing` of its logic table. Full-swing cells go into `jibeline_<corner>.lib`, with the kit's slew thresholds of 20% and 80%. A cell with any low-swing pin goes whole into `jibeline_low_<corner>.lib`, whose slew thresholds are 45% and 55% of VDD, so that every threshold lies inside the swing. Low-swing arcs also start from DC, with the receiving cell's termination as the cell's `fixture`, because `signoff` re-simulates every arc from DC. No arc is preconditioned with a bit pattern.
+A cell's functions and table grid are kept in `jibeline/logic.py`, and its ports, pairs, bias pins and fixture in its `[[cell]]` entry of `signoff/jibeline.toml`. A cell chooses its Liberty file by the `swing` of its logic table. Full-swing cells go into `jibeline_<corner>.lib`, with the kit's slew thresholds of 20% and 80%. A cell with any low-swing pin goes whole into `jibeline_low_<corner>.lib`, whose slew thresholds are 45% and 55%, so that every output threshold lies inside the swing. The `levels` of a `[[cell]]` entry give each low-swing input its drive levels and each output its highest 0 and lowest 1. Each level is a number, or arithmetic on `vdd` and the corner's `params`, which `signoff` takes only from the `[[corner]]` tables of the specification. The characteriser reads them the same way at each corner, and stops when a level can't be read, when the two pins of a pair differ, or when an output threshold lies outside the output's levels. Low-swing arcs also start from DC, with the receiving cell's termination as the cell's `fixture`, because `signoff` re-simulates every arc from DC. No arc is preconditioned with a bit pattern.
 
 The characteriser prints its time and a projection for the library. In the two clean-clone CI runs of 22 December 2026 on 2 cores, `jl_rep_full_1` took 12 s and 16 s at both corners, with 22 s and 31 s of ngspice time in all. Twenty such cells would take 223 s to 306 s on 2 cores, within the 12 minutes that the architecture allows. A cell with more input groups or side states runs one process for each, so its cost grows with their number.
 
