@@ -20,11 +20,12 @@ LINK_TABLE := doc/study/link_sweep.csv
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LIBS := build/lib/.done
 
-.PHONY: all cells lef extract wire lib block blockcheck linkstudy sizing signoff test unit venv clean
+.PHONY: all cells lef extract netlist wire lib block blockcheck linkstudy sizing signoff test unit venv clean
 
-all: cells lef extract wire lib block
+all: cells lef extract netlist wire lib block
 
 venv: $(VENV)/.done
 
@@ -46,11 +47,17 @@ build/lef/%.lef: build/gds/%.gds
 extract: $(EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds $(CONFIG)
-	signoff extract $(CONFIG) $*
+	signoff extract -D netlist= $(CONFIG) $*
+
+# The extracted netlists with identical fingers joined, which signoff and the characteriser simulate
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: build/extracted/%.spice | $(VENV)/.done
+	$(PY) -m jibeline.parallel $< --out $@
 
 # Kit cells, extracted the same way as our own
 build/extracted/sg13g2_%.spice: $(CONFIG)
-	signoff extract $(CONFIG) sg13g2_$*
+	signoff extract -D netlist= $(CONFIG) sg13g2_$*
 
 # The reference wire's figures per micrometre
 wire: $(WIRE)
@@ -61,7 +68,7 @@ $(WIRE): jibeline/wire.py jibeline/wire_extract.tcl | $(VENV)/.done
 # Liberty at every corner, then Verilog from the typical file
 lib: $(LIBS)
 
-$(LIBS): $(EXTRACTED) $(LEFS) $(SOURCES) $(CONFIG) $(LIMITS)
+$(LIBS): $(NETLISTS) $(LEFS) $(SOURCES) $(CONFIG) $(LIMITS)
 	$(PY) -m jibeline.characterise --jobs $(JOBS) --out build/lib \
 		$(addprefix --corner ,$(CORNERS)) $(CELLS)
 	$(PY) -m jibeline.verilog --lib build/lib/jibeline_$(TYPICAL).lib --lib build/lib/jibeline_low_$(TYPICAL).lib --out build/verilog $(CELLS)

@@ -15,7 +15,7 @@ module jl_rep_full_1 (A, A_N, Z, Z_N, VBN, VDD, VSS);
   not (Z_N, A);
 
   specify
-    (A_N => Z) = (0.1717, 0.1834);
+    (A_N => Z) = (0.1716, 0.1833);
     (A => Z_N) = (0.1718, 0.1835);
   endspecify
 endmodule

@@ -15,8 +15,8 @@ module jl_rep_low_1 (A, A_N, Z, Z_N, VBN, VDD, VSS);
   buf (Z_N, A_N);
 
   specify
-    (A => Z) = (0.4970, 0.4640);
-    (A_N => Z_N) = (0.4991, 0.4651);
+    (A => Z) = (0.4977, 0.4644);
+    (A_N => Z_N) = (0.4999, 0.4655);
   endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from . import corners, kit, logic, measure, template
 
 CONFIG = "signoff/jibeline.toml"
-EXTRACTED = "build/extracted/{cell}.spice"
+NETLIST = "build/netlist/{cell}.spice"
 RUNS = "build/characterise"
 START_NS = 0.2
 STEP_NS = 0.05
@@ -458,7 +458,7 @@ def measure_point(job, waveform, slew, load, vdd, leakage):
 def characterise_job(job, folder):
     netlist = job.netlist
     if not os.path.isfile(netlist):
-        raise CharacteriseError(f"{netlist}: the extracted netlist is missing; run signoff extract first")
+        raise CharacteriseError(f"{netlist}: the netlist is missing; run make netlist first")
     path = deck(job, folder)
     for index in range(len(points(job.logic.grid))):
         stale = os.path.join(folder, point_file(index))
@@ -562,9 +562,9 @@ def characterise(cells, corner_names, workers, config=CONFIG, limits=corners.LIM
     entries = {}
     for cell in cells:
         entries[cell] = read_entry(cell, config)
-        netlist = EXTRACTED.format(cell=cell)
+        netlist = NETLIST.format(cell=cell)
         if not os.path.isfile(netlist):
-            raise CharacteriseError(f"{netlist}: the extracted netlist is missing; run signoff extract first")
+            raise CharacteriseError(f"{netlist}: the netlist is missing; run make netlist first")
         for corner in chosen:
             jobs += plan(cell, corner, netlist, entries[cell])
 
