@@ -61,7 +61,7 @@ This table carries the findings of the architecture's design review into the pro
      - The drop-width fault can pass LVS, because the kit's PCell rounds W/ng down and a 1% change matches.
      - medium
      - Each finger of the faulty device is widened by about 1.5%, and the fault's build checks the drawn width. The template's finger rule (multiples of 10 nm, at least 0.3 um) is enforced by ``jibeline.template.finger_width``, which the unit tests exercise.
-     - The finger rule by ``tests/test_template.py``. The fault itself is not covered yet (``plan:fault:drop_device_width``).
+     - The fault ``drop_device_width`` draws every finger of ``XDPN`` of ``jl_rep_low_1`` at 1.015 um, 1.5% over its schematic width. Its build step runs ``jibeline.drawn``, which printed 129.92 um against 128 um (1.50% over), and ``signoff``'s lvs failed on it. A drawing at 1.01 um a finger measured 1.00% over and passed lvs, as the finding says. ``tests/test_drawn.py`` holds the measurement just past 1% and at exactly 1%, and ``tests/test_template.py`` the finger rule.
    * - DR11
      - jibeline fill placed after routing would drop its bias strip onto router wires on Metal3.
      - medium
@@ -91,7 +91,7 @@ This table carries the findings of the architecture's design review into the pro
      - The DC termination belongs to no cell, so a shipped cell could have none and the first bit after a long idle starts from about 0.8 V of difference.
      - high
      - The termination is part of the input of ``jl_rep_low_*``, ``jl_rep_share_*`` and ``jl_rx_*``, and no bench adds one. The link bench sends single bits after a long idle at each level.
-     - The idle cases of the link bench on the full-swing link. The low-swing cells and their termination are not covered yet (``plan:row:lost_bits``).
+     - ``jl_rep_low_1`` carries a 20 kohm ``rhigh`` termination between ``A`` and ``A_N`` in its schematic and layout, and ``signoff``'s lvs matches it. The link bench's idle cases run on the full-swing link. Those of the ``jl_rep_low_1`` link wait for the link rows (``jibeline:spec:low_lost_bits``).
    * - DR17
      - The flow's repair steps can put a kit buffer on one line of a low-swing pair, where it draws static current and may not switch, and DRC, LVS and timing all pass.
      - high
@@ -111,7 +111,7 @@ This table carries the findings of the architecture's design review into the pro
      - Preconditioned low-swing arcs differ from ``signoff``'s re-simulation from DC by 36% to 109%, against an allowed 5%.
      - high
      - Low-swing arcs are characterised from DC with the receiving cell's termination as the cell's ``fixture``, and preconditioning is for benches only.
-     - The arcs check on ``jl_rep_low_1``. Not covered yet (``plan:cell:jl_rep_low_1``).
+     - The arcs check on ``jl_rep_low_1`` at both corners. Its arcs are characterised from DC with the next cell's termination (``rhigh``, 20 kohm) as the ``fixture``, and every delay, slew, energy and leakage item passes. The input capacitance items can't be judged by ``signoff`` on a terminated input and stand as a ``tool:`` row, with ``tests/test_characterise.py`` holding the characteriser's figure on a terminated stand-in.
    * - DR21
      - A shield with no vias of its own is ``VSS`` by name only, so it floats and passes about 0.22 V of differential to the pair.
      - high

@@ -1,7 +1,7 @@
 Template
 ========
 
-Every jibeline cell is drawn on this template. The numbers are held in the Python module ``jibeline.template`` and in the cell geometry modules, and a change needs a new design review.
+Every jibeline cell is drawn on this template. The numbers are held in the Python module ``jibeline.template`` and in the shared drawing module ``jibeline.cells.draw``, which every cell draws its frame, rails, ties, pins and gate band with, and a change needs a new design review.
 
 Site and rails
 --------------

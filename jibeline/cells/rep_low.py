@@ -126,12 +126,9 @@ class RepLow:
 
     def draw(self, layout, cell):
         draw.frame(layout, cell, self.width)
-        left = Side(False, self.width)
-        right = Side(True, self.width)
 
         # True line on the left, complement line mirrored on the right
-        for side, names in ((left, {"in": "A", "inb": "A_N", "amp": "OP", "rail": "RP", "out": "Z"}),
-                            (right, {"in": "A_N", "inb": "A", "amp": "ON", "rail": "RN", "out": "Z_N"})):
+        for side in (Side(False, self.width), Side(True, self.width)):
             self._stage(layout, cell, side)
             self._inverter(layout, cell, side)
             self._amplifier(layout, cell, side)

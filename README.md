@@ -6,14 +6,44 @@ Every cell is a KLayout PCell written in Python on `klayout.db`, built from the 
 
 The low-swing repeaters (`jl_rep_low_*`) and the charge-recycling repeaters (`jl_rep_share_*`) follow the DesignCon 2005 paper on low-voltage differential repeaters, changed for 1.2 V. Each starts with a differential front end that restores full swing, and drives the next segment through NMOS and PMOS drop devices. The input termination that holds the pair's levels is part of every cell that receives a low-swing pair. These cells are drawn only after a sizing study on the reference wire has fixed their operating point, and each cell or check that does not exist yet is listed in `signoff/pending`.
 
-The first cell is `jl_rep_full_1`, the full-swing baseline. It contains two static inverters with crossed outputs, so `Z = !A_N` and `Z_N = !A`, each with Wn = 4 um and Wp = 8 um at L = 0.13 um on eight fingers.
+Three cells are drawn so far. Each sits on one row of `CoreSite` and has the same pins.
+
+| Cell | Circuit | Devices (W/L in um) | Size (um) |
+|---|---|---|---|
+| `jl_rep_full_1` | two static inverters with crossed outputs, so `Z = !A_N` and `Z_N = !A` | NMOS 4/0.13, PMOS 8/0.13, eight fingers each | 10.56 by 3.78 |
+| `jl_rep_full_2` | as `jl_rep_full_1`, the full-swing baseline at the operating point (2 mm at 0.5 Gb/s) | NMOS 8/0.13, PMOS 16/0.13, sixteen fingers each | 19.20 by 3.78 |
+| `jl_rep_low_1` | the DesignCon paper's low-voltage repeater behind a differential front end, so `Z = A` at a swing of about 0.3 V | the sizes of the document Study, section Operating point | 205.92 by 3.78 |
 
 | Port | Direction | Description |
 |---|---|---|
 | `A`, `A_N` | input | pair in, Metal2 bars on neighbouring columns, true on the left |
 | `Z`, `Z_N` | output | pair out, Metal2 bars on neighbouring columns, true on the left |
-| `VBN` | inout | bias track on Metal3, a feedthrough in this cell |
+| `VBN` | inout | bias track on Metal3, a feedthrough in these cells |
 | `VDD`, `VSS` | supply | Metal1 rails at the top and bottom edge |
+
+### jl_rep_low_1
+
+`jl_rep_low_1` receives a low-swing pair and drives the next segment at low swing. A 20 kohm `rhigh` resistor (0.5 um by 6.05 um, 20.0 kohm at tt and 25 C in the kit's model) terminates `A` to `A_N`, so the pair holds its levels through a long idle. Two self-biased complementary amplifiers with swapped inputs restore full swing, one for each line, and a small inverter follows each. Each line ends in the paper's low-voltage output stage. Its PMOS switch pulls up through an NMOS drop device with its gate at `VDD`, and its NMOS switch pulls down through a PMOS drop device with its gate at `VSS`.
+
+| Section | Devices (W/L in um, fingers) |
+|---|---|
+| amplifier, each line | input pairs NMOS 4/0.13 (8) and PMOS 8/0.13 (8), tails NMOS 8/0.13 (16) and PMOS 16/0.13 (16) |
+| restoring inverter, each line | NMOS 1/0.13 (2), PMOS 2/0.13 (2) |
+| switches, each line | NMOS 8/0.13 (16), PMOS 16/0.13 (16) |
+| drops, each line | NMOS 64/0.13 (128), PMOS 128/0.13 (128) |
+
+The true line is drawn on the left half of the cell and the complement line, mirrored, on the right half. The drops take 65.6 um of each half. The four pins lie in the middle, above the termination, with `A` and `Z` in the upper part of the row and `A_N` in the lower part, so a via stack can reach each of them clear of the `VBN` strip. Wires in the band between the device rows carry the inputs, the amplifier outputs and the stage outputs along the cell on Metal1 and Metal2. Nothing but the bias strip is drawn on Metal3.
+
+Its datasheet states tt and ss from 85 C to 125 C, because the double drop loses its swing at ss when cold (document Study, section Temperature and the single drop). The next cell's termination sets the levels, so the Liberty file describes the cell driving such a termination.
+
+| Corner | Output levels, DC, into the next termination (V) | Swing (mV) |
+|---|---|---|
+| `typ_1p20V_25C` | 0.442 and 0.748 | 306 |
+| `slow_1p08V_125C` | 0.403 and 0.656 | 253 |
+
+These levels come from a run of the schematic with a driving `jl_rep_low_1` and the next termination. Its `[[cell]]` entry states them as the inputs' drive levels, and states 0.47 V and 0.72 V at tt (0.43 V and 0.63 V at ss) as the outputs' highest 0 and lowest 1. `signoff` takes corner `params` only from the locked specification, whose corners have none, so each level is written as a straight line in `vdd` through its two corner values. The lines hold at these two corners only.
+
+The cells' layouts share one drawing module, `jibeline/cells/draw.py`, which holds the frame (boundary, NWell, rail ties and implants), the rails and the bias strip, the pins, the device rows, the rail ties of the strips and the gate band. `jibeline/cells/rep_full.py` and `jibeline/cells/rep_low.py` place and wire the devices of each family on it.
 
 ## Set-up
 
@@ -44,7 +74,7 @@ The design names lclayout for the control gates. No cell uses it yet, so it is n
 
 | Path | Contents |
 |---|---|
-| `jibeline/` | template numbers, kit device wrappers, PCells, the LEF writer and the build step |
+| `jibeline/` | template numbers, kit device wrappers, PCells (`jibeline/cells/`), the LEF writer, the build step, the characteriser and the benches and study |
 | `cells/` | schematics (`.spice`, written apart from the layout) and Verilog models generated by `jibeline.verilog` |
 | `lef/` | LEF views generated from the layouts by `jibeline.lef` |
 | `lib/` | Liberty files generated by `jibeline.characterise` |
@@ -57,7 +87,7 @@ The design names lclayout for the control gates. No cell uses it yet, so it is n
 
 `make lib` characterises every cell at both corners of the specification (`typ_1p20V_25C` and `slow_1p08V_125C`) and writes `build/lib/jibeline_<corner>.lib`. It then writes each cell's Verilog model into `build/verilog/` with `specify` delays taken from the typical file. The committed copies in `lib/` and `cells/` must equal these, and `signoff` compares them. After a change to a cell, run `make lib` and copy both folders back.
 
-The characteriser simulates the netlist that `signoff extract` writes, `build/extracted/<cell>.spice`, with the kit's model sections for each corner. It runs one ngspice process for each group of inputs that switch together (a pair declared by `legal` in the cell's `[[cell]]` entry, or a single pin) and each state of the other inputs. Each process loops over a fixed table of 5 input slews by 5 loads with `alterparam`, so the models load once. Every ngspice run has one thread, and the processes are spread over the cores (`make lib JOBS=2`), each worker in its own folder under `build/characterise/`.
+The characteriser simulates `build/netlist/<cell>.spice`, with the kit's model sections for each corner. That file is the netlist that `signoff extract` writes to `build/extracted/<cell>.spice`, with every set of identical MOS fingers (the same nodes in the same order, model and parameters) joined into one instance with `m`. `make netlist` writes it with `jibeline.parallel`, and `signoff` simulates the same file, because the configuration names it as the cells' `extracted` netlist. It is the same circuit as Magic's. Magic writes the 256 drop fingers of `jl_rep_low_1` as 256 instances, and the joined netlist ran a table in 27 s where Magic's took 257 s. `tests/test_parallel.py` holds the joined netlist of `jl_rep_full_1` within 0.5% of Magic's in each delay at the typical specify point. Joining the fingers into one instance with `ng` instead made `jl_rep_low_1` 8% to 13% slower, so that form is not used. It runs one ngspice process for each group of inputs that switch together (a pair declared by `legal` in the cell's `[[cell]]` entry, or a single pin) and each state of the other inputs. Each process loops over a fixed table of 5 input slews by 5 loads with `alterparam`, so the models load once. Every ngspice run has one thread, and the processes are spread over the cores (`make lib JOBS=2`), each worker in its own folder under `build/characterise/`.
 
 Each table point is one transient from the DC state, with a straight input ramp between the input's levels, the same load on every output, one rising and one falling edge of the group, and a settling time after each. An input's thresholds are shares of its own swing, as in the driver of `signoff`, so the table's slew is the time that the ramp takes from 45% to 55% of a low-swing input's swing. An output's thresholds are shares of VDD. The characteriser reads the waveforms itself and stops with a message when a crossing is missing, an output has not settled within 2% of its rail (or past its stated level) before the next edge, or the ngspice output is cut short or garbled.
 
@@ -73,7 +103,9 @@ Both outputs of a pair switch on every edge, and a timing tool adds the arcs of 
 
 A cell's functions and table grid are kept in `jibeline/logic.py`, and its ports, pairs, bias pins and fixture in its `[[cell]]` entry of `signoff/jibeline.toml`. A cell chooses its Liberty file by the `swing` of its logic table. Full-swing cells go into `jibeline_<corner>.lib`, with the kit's slew thresholds of 20% and 80%. A cell with any low-swing pin goes whole into `jibeline_low_<corner>.lib`, whose slew thresholds are 45% and 55%, so that every output threshold lies inside the swing. The `levels` of a `[[cell]]` entry give each low-swing input its drive levels and each output its highest 0 and lowest 1. Each level is a number, or arithmetic on `vdd` and the corner's `params`, which `signoff` takes only from the `[[corner]]` tables of the specification. The characteriser reads them the same way at each corner, and stops when a level can't be read, when the two pins of a pair differ, or when an output threshold lies outside the output's levels. Low-swing arcs also start from DC, with the receiving cell's termination as the cell's `fixture`, because `signoff` re-simulates every arc from DC. No arc is preconditioned with a bit pattern.
 
-The characteriser prints its time and a projection for the library. In the two clean-clone CI runs of 22 December 2026 on 2 cores, `jl_rep_full_1` took 12 s and 16 s at both corners, with 22 s and 31 s of ngspice time in all. Twenty such cells would take 223 s to 306 s on 2 cores, within the 12 minutes that the architecture allows. A cell with more input groups or side states runs one process for each, so its cost grows with their number.
+The characteriser prints its time and a projection for the library. In the two clean-clone CI runs of 22 December 2026 on 2 cores, `jl_rep_full_1` took 12 s and 16 s at both corners, with 22 s and 31 s of ngspice time in all. With the joined netlists, `make lib JOBS=2` took 35 s for `jl_rep_full_1`, `jl_rep_low_1` and `jl_rep_full_2` at both corners, with 66 s of ngspice time, of which `jl_rep_low_1` took 51 s. A cell with more input groups or side states runs one process for each, so its cost grows with their number.
+
+`signoff`'s capacitance item can't judge a terminated input. It takes the charge that the pin's source delivers over the edge less the source's standing current after the edge, and the termination's current reverses at the edge, so the item gave 24.2 fF for `A` of `jl_rep_low_1` at tt where Liberty holds 78.6 fF. An ngspice AC run at the DC levels gives 55 fF for the same pin, more than the item's figure. The item stays open in `signoff/pending` as a `tool:` row, and `tests/test_characterise.py` holds the characteriser's figure on a stand-in with a 20 kohm termination and a known input capacitance (`tests/cases/terminated_standin.spice`).
 
 The fault `swapped_delay_edges` plants a Liberty writer that exchanges the rising and falling delay tables, and `signoff`'s arcs check must fail on it.
 
@@ -128,7 +160,11 @@ The routed check does not judge the block's timing or metal density. `make block
 
 ## LEF views
 
-`jibeline.lef` writes each cell's LEF from its layout: the size from the boundary, each pin from the metal under its label, and the rest of the metal as obstructions. It traces each pin's net from the label down through Via2, Via1 and Cont, and writes the antenna areas in the kit's style: `ANTENNAGATEAREA` is the net's GatPoly over Activ, under `ANTENNAMODEL OXIDE1`, and `ANTENNADIFFAREA` is the net's Activ outside GatPoly, the drains it touches. An input that reaches no gate, an output that touches no drain, a pin shorted to another label's net, or a missing or unreadable layout stops the writer with a message. For `jl_rep_full_1` each input reaches (4 + 8) um x 0.13 um = 1.56 um2 of gate, and each output touches four drains 0.38 um long on fingers of 0.5 um and 1.0 um, 2.28 um2; `tests/test_lef.py` holds the LEF to these hand calculations.
+`jibeline.lef` writes each cell's LEF from its layout: the size from the boundary, each pin from the metal under its label, and the rest of the metal as obstructions. It traces each pin's net from the label down through Via2, Via1 and Cont, and writes the antenna areas in the kit's style: `ANTENNAGATEAREA` is the net's GatPoly over Activ, under `ANTENNAMODEL OXIDE1`, and `ANTENNADIFFAREA` is the net's Activ outside GatPoly, the drains it touches. An input that reaches no gate, an output that touches no drain, a pin shorted to another label's net, or a missing or unreadable layout stops the writer with a message. For `jl_rep_full_1` each input reaches (4 + 8) um x 0.13 um = 1.56 um2 of gate, and each output touches four drains 0.38 um long on fingers of 0.5 um and 1.0 um, 2.28 um2. For `jl_rep_low_1` each input reaches two input pairs of (8 + 4) um x 0.13 um, 3.12 um2, and each output touches the 64 drains of its two drops, 64 x 0.38 um x (0.5 + 1.0) um = 36.48 um2. `tests/test_lef.py` holds the LEF to these hand calculations.
+
+## Layout faults
+
+The fault `drop_device_width` draws every finger of the PMOS drop of `Z_N` (`XDPN`) at 1.015 um instead of 1.0 um, 1.5% over its schematic width, and `signoff`'s lvs must fail on it. `signoff` matches sizes within 1%, and the kit's PCell rounds W/ng down to its 5 nm grid, so a widening meant to be 1% can be drawn at exactly 1% and pass. The fault's build step therefore runs `python -m jibeline.drawn jl_rep_low_1 XDPN`, which measures the device's gate fingers (GatPoly over Activ) in the built GDS, prints the drawn width against the schematic's, and fails unless it is more than 1% over. In its run it printed 129.92 um against 128 um, 1.50% over, and lvs failed with `XDPN is sg13_lv_pmos W=128 L=0.13 in the schematic and W=129.92 L=0.13 in the layout`. Drawn at 1.01 um a finger, the same device measured 1.00% over and passed `signoff`'s lvs. `tests/test_drawn.py` holds the measurement on the clean cell (0% over), just past 1% and at exactly 1%.
 
 ## Using the PCells in KLayout
 
