@@ -7,7 +7,7 @@ from decimal import Decimal, InvalidOperation
 
 import klayout.db as db
 
-from . import library, template
+from . import lef, library, template
 from .cells import draw
 from .cells.rep_low import RepLow
 from .layers import ACTIV, GATPOLY
@@ -56,18 +56,12 @@ def cell_geometry(cell_name):
 
 def fingers(gds_path, cell_name, region):
     """Gate fingers (GatPoly over Activ) inside the region, as boxes in nm, left to right."""
-    if not os.path.isfile(gds_path):
-        raise DrawnError(f"GDS {gds_path} is missing")
-    layout = db.Layout()
     try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        raise DrawnError(f"GDS {gds_path} can't be read: {error}") from None
-    if not layout.has_cell(cell_name):
-        raise DrawnError(f"GDS {gds_path} has no cell {cell_name}")
+        layout, cell = lef.read_layout(gds_path, cell_name)
+    except (FileNotFoundError, ValueError) as error:
+        raise DrawnError(str(error)) from None
     if abs(layout.dbu - template.DBU_UM) > 1e-12:
         raise DrawnError(f"GDS {gds_path} has a unit of {layout.dbu} um, not {template.DBU_UM} um")
-    cell = layout.cell(cell_name)
 
     # Flatten both layers and cut the gates out of the region
     found = {}

@@ -27,7 +27,7 @@ def _boxes(region):
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
-def _read(gds_path, cell_name):
+def read_layout(gds_path, cell_name):
     if not os.path.isfile(gds_path):
         raise FileNotFoundError(f"layout {gds_path} is missing")
     layout = db.Layout()
@@ -43,7 +43,7 @@ def _read(gds_path, cell_name):
 
 def abstract(gds_path, cell_name):
     """Size, pins (net: [(layer, box)]) and obstructions of a drawn cell, in nm."""
-    layout, cell = _read(gds_path, cell_name)
+    layout, cell = read_layout(gds_path, cell_name)
 
     # Take the size from the boundary
     boundary = db.Region(cell.begin_shapes_rec(layout.layer(*BOUNDARY)))
@@ -82,7 +82,7 @@ def antennas(gds_path, cell_name):
     gate area is the net's GatPoly over Activ; the diffusion area is the net's
     Activ outside GatPoly, which is the drain area of the devices it touches.
     """
-    layout, cell = _read(gds_path, cell_name)
+    layout, cell = read_layout(gds_path, cell_name)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     make = lambda layer, name: l2n.make_layer(layout.layer(*layer), name)
     activ = make(ACTIV, "activ")

@@ -81,7 +81,7 @@ def test_missing_gds_fails(tmp_path, capsys):
 def test_garbled_gds_fails(tmp_path, capsys):
     (tmp_path / f"{CELL}.gds").write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream file")
     assert run(tmp_path) == 1
-    assert "can't be read" in capsys.readouterr().err
+    assert "can not be read" in capsys.readouterr().err
 
 
 def test_gds_without_the_cell_fails(clean, tmp_path):
