@@ -14,15 +14,17 @@ export SYNTH_NETLIST_FILES = $(JL_ROOT)/block/jl_lanes.v
 export SDC_FILE = $(JL_ROOT)/block/jl_lanes.sdc
 
 # Add the jibeline views of the block's cells
-JL_CELLS = jl_rep_full_1 jl_rep_full_2
+JL_CELLS = jl_rep_full_1 jl_rep_full_2 jl_rep_low_1
 export ADDITIONAL_LEFS = $(foreach cell,$(JL_CELLS),$(JL_ROOT)/lef/$(cell).lef)
-export ADDITIONAL_TYP_LIBS = $(JL_ROOT)/lib/jibeline_typ_1p20V_25C.lib
-export ADDITIONAL_SLOW_LIBS = $(JL_ROOT)/lib/jibeline_slow_1p08V_125C.lib
+export ADDITIONAL_TYP_LIBS = $(JL_ROOT)/lib/jibeline_typ_1p20V_25C.lib \
+  $(JL_ROOT)/lib/jibeline_low_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(JL_ROOT)/lib/jibeline_slow_1p08V_125C.lib \
+  $(JL_ROOT)/lib/jibeline_low_slow_1p08V_125C.lib
 export ADDITIONAL_GDS = $(foreach cell,$(JL_CELLS),$(JL_ROOT)/build/gds/$(cell).gds)
 
-# Size the die for the longest lane and the power ring
-export DIE_AREA = 0 0 500 160
-export CORE_AREA = 20 20 480 140
+# Size the die for the longest lane, the power ring and 32 rows
+export DIE_AREA = 0 0 500 164
+export CORE_AREA = 20 20 480 144
 
 # Add VBN, place the repeaters and protect the pair nets
 export PDN_TCL = $(JL_ROOT)/block/pdn.tcl

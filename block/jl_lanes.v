@@ -1,4 +1,4 @@
-// jl_lanes: four lanes of jl_rep_full_1 and one of jl_rep_full_2
+// jl_lanes: lanes of jl_rep_full_1, jl_rep_full_2 and jl_rep_low_1
 
 // VBN, VDD and VSS are left out on purpose. The power grid script joins them
 // with add_global_connection, so the router never sees VBN.
@@ -8,10 +8,13 @@ module jl_lanes (
   in1_p, in1_n, out1_p, out1_n,
   in2_p, in2_n, out2_p, out2_n,
   in3_p, in3_n, out3_p, out3_n,
-  in4_p, in4_n, out4_p, out4_n
+  in4_p, in4_n, out4_p, out4_n,
+  in5_p, in5_n, out5_p, out5_n
 );
   input in0_p, in0_n, in1_p, in1_n, in2_p, in2_n, in3_p, in3_n, in4_p, in4_n;
+  input in5_p, in5_n;
   output out0_p, out0_n, out1_p, out1_n, out2_p, out2_n, out3_p, out3_n, out4_p, out4_n;
+  output out5_p, out5_n;
 
   // Pair nets into repeater K of lane N
   wire l0_s1_p, l0_s1_n, l0_s2_p, l0_s2_n;
@@ -19,6 +22,7 @@ module jl_lanes (
   wire l2_s1_p, l2_s1_n, l2_s2_p, l2_s2_n;
   wire l3_s1_p, l3_s1_n, l3_s2_p, l3_s2_n;
   wire l4_s1_p, l4_s1_n, l4_s2_p, l4_s2_n;
+  wire l5_s1_p, l5_s1_n;
 
   // Lane 0
   jl_rep_full_1 l0_r0 (.A(in0_p),   .A_N(in0_n),   .Z(l0_s1_p), .Z_N(l0_s1_n));
@@ -44,4 +48,9 @@ module jl_lanes (
   jl_rep_full_2 l4_r0 (.A(in4_p),   .A_N(in4_n),   .Z(l4_s1_p), .Z_N(l4_s1_n));
   jl_rep_full_2 l4_r1 (.A(l4_s1_p), .A_N(l4_s1_n), .Z(l4_s2_p), .Z_N(l4_s2_n));
   jl_rep_full_2 l4_r2 (.A(l4_s2_p), .A_N(l4_s2_n), .Z(out4_p),  .Z_N(out4_n));
+
+  // Lane 5: a full-swing pair into the low-swing repeater, whose pair out is
+  // routed as two ordinary nets until the shielded routes exist
+  jl_rep_full_1 l5_r0 (.A(in5_p),   .A_N(in5_n),   .Z(l5_s1_p), .Z_N(l5_s1_n));
+  jl_rep_low_1  l5_r1 (.A(l5_s1_p), .A_N(l5_s1_n), .Z(out5_p),  .Z_N(out5_n));
 endmodule

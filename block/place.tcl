@@ -4,21 +4,41 @@ source [file join [file dirname [info script]] lanes.tcl]
 
 set block [ord::get_db_block]
 set rows [$block getRows]
-# Place FIRM in the row's orientation
+
+# Place lN_r0, lN_r1 and on FIRM in the row's orientation
 foreach {lane row_index pitch} $jl_lanes {
+  if { $row_index >= [llength $rows] } {
+    error "place.tcl: lane $lane needs row $row_index, and the core has [llength $rows] rows"
+  }
   set row [lindex $rows $row_index]
   set origin [$row getOrigin]
   set site_width [[$row getSite] getWidth]
-  for {set rep 0} {$rep < 3} {incr rep} {
-    set name "l${lane}_r${rep}"
-    set inst [$block findInst $name]
-    if { $inst == "NULL" } {
-      error "place.tcl: no instance $name"
-    }
+  set row_end [[$row getBBox] xMax]
+  set previous_end 0
+  for {set rep 0} {[set inst [$block findInst "l${lane}_r${rep}"]] != "NULL"} {incr rep} {
+    set name [$inst getName]
     set x [expr { [lindex $origin 0] + ($jl_first_site + $rep * $pitch) * $site_width }]
+    set width [[$inst getMaster] getWidth]
+    if { $x < $previous_end } {
+      error "place.tcl: $name would overlap the repeater before it"
+    }
+    if { $x + $width > $row_end } {
+      error "place.tcl: $name would end past row $row_index"
+    }
     $inst setOrient [$row getOrient]
     $inst setLocation $x [lindex $origin 1]
     $inst setPlacementStatus FIRM
-    puts "place.tcl: $name at [expr { $x / 1000.0 }] [expr { [lindex $origin 1] / 1000.0 }] [$row getOrient]"
+    set previous_end [expr { $x + $width }]
+    puts "place.tcl: $name ([[$inst getMaster] getName]) at [expr { $x / 1000.0 }] [expr { [lindex $origin 1] / 1000.0 }] [$row getOrient]"
+  }
+  if { $rep == 0 } {
+    error "place.tcl: lane $lane has no instance l${lane}_r0"
+  }
+}
+
+# Check every jibeline cell is placed
+foreach inst [$block getInsts] {
+  if { [string match "jl_*" [[$inst getMaster] getName]] && [$inst getPlacementStatus] != "FIRM" } {
+    error "place.tcl: [$inst getName] is in no lane of lanes.tcl"
   }
 }

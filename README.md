@@ -129,9 +129,9 @@ The fault `half_drive_baseline` draws and describes `jl_rep_full_1` at 2 um NMOS
 
 ## Block
 
-`make block` places and routes `jl_lanes`, a block of four lanes of `jl_rep_full_1` and one lane of `jl_rep_full_2`, with OpenROAD-flow-scripts, and writes `build/block/6_final.odb`, `6_final.def`, `6_final.gds` and a picture, `jl_lanes.png`. `signoff` judges the block through its routed check, with DRC and LVS on the GDS. Each central cell adds its own lanes here as it is drawn.
+`make block` places and routes `jl_lanes`, a block of four lanes of `jl_rep_full_1`, one lane of `jl_rep_full_2` and one lane that ends in `jl_rep_low_1`, with OpenROAD-flow-scripts, and writes `build/block/6_final.odb`, `6_final.def`, `6_final.gds` and a picture, `jl_lanes.png`. `signoff` judges the block through its routed check, with DRC and LVS on the GDS. Each central cell adds its own lanes here as it is drawn.
 
-`block/platform.sh` copies the kit's ihp-sg13g2 platform from `$FLOW_HOME` to `build/block/platform` at every build, and nothing of it is committed. `block/config.mk` adds the jibeline LEF and Liberty from `lef/` and `lib/`, and the GDS from `build/gds/`. The gate-level netlist `block/jl_lanes.v` is written out instance by instance, not generated, and goes in without synthesis. Each lane is fed from an input pin pair on the left edge (`inN_p`, `inN_n`) and ends at an output pin pair on the right edge (`outN_p`, `outN_n`).
+`block/platform.sh` copies the kit's ihp-sg13g2 platform from `$FLOW_HOME` to `build/block/platform` at every build, and nothing of it is committed. `block/config.mk` adds the LEF of every jibeline cell in the block from `lef/`, both Liberty files of each corner (`jibeline_<corner>.lib` and `jibeline_low_<corner>.lib`) from `lib/`, and the GDS from `build/gds/`. The gate-level netlist `block/jl_lanes.v` is written out instance by instance, not generated, and goes in without synthesis. Each lane is fed from an input pin pair on the left edge (`inN_p`, `inN_n`) and ends at an output pin pair on the right edge (`outN_p`, `outN_n`).
 
 | Lane | Cell | Row | Repeater pitch |
 |---|---|---|---|
@@ -140,11 +140,15 @@ The fault `half_drive_baseline` draws and describes `jl_rep_full_1` at 2 um NMOS
 | 2 | `jl_rep_full_1` | 19 | 166.56 um |
 | 3 | `jl_rep_full_1` | 26 | 199.68 um |
 | 4 | `jl_rep_full_2` | 0 | 199.68 um |
+| 5 | `jl_rep_full_1`, then `jl_rep_low_1` | 31 | 102.24 um |
 
-Each lane has three repeaters, the first 20.16 um from the core's left edge. Lane 4 has the pitch of lane 3, so the two cells drive segments of equal length. It lies in row 0, below lane 0, because the pins of a lane are placed within 6 um below and 10 um above its row, and row 0 is the only free row where that region stays clear of the other lanes' regions. The pins of row 30 would overlap those of lane 3 by 0.88 um.
+Lanes 0 to 4 have three repeaters each, and lane 5 has two. The first repeater of every lane is placed 20.16 um from the core's left edge, and the pitch is taken from one cell's origin to the next. Lane 4 has the pitch of lane 3, so the two cells drive segments of equal length. The pins of a lane are placed within 6 um below and 10 um above its row, and that region must stay clear of the other lanes' regions. Lane 4 therefore lies in row 0, below lane 0.
 
+Lane 5 carries the low-swing repeater. Its input pins drive a `jl_rep_full_1`, whose full-swing pair the front end of `jl_rep_low_1` accepts, and `jl_rep_low_1` drives the output pins `out5_p` and `out5_n`. The input pins of `jl_rep_low_1` lie near the middle of the cell, so the pitch of 102.24 um puts them 199.68 um after those of `jl_rep_full_1`, the pitch of lanes 3 and 4. The low-swing pair of lane 5 is routed by the router as two ordinary nets until the shielded routes exist. It has no shields, and nothing checks yet that only jibeline cells receive it (`signoff/pending` lists both as `plan:block:low_swing_routes` and `plan:block:pair_nets`).
 
-The die is 500 um by 160 um, because the kit's power ring needs a core of at least 100 um, 20 um inside the die. The five lanes fit in it, and the last repeater of lane 4 ends 21.12 um inside the core's right edge. `block/lanes.tcl` holds this table, and `block/place.tcl` places the repeaters `FIRM` from it at the end of floorplanning, so every cell that carries a `VBN` strip is placed before global routing, and the global placer has nothing left to move. Every net on a pair pin is marked `dont_touch` by `block/dont_touch.tcl` before the flow's first repair step, so the resizer never buffers a pair. The cells themselves are not marked, because `global_connect` skips a `dont_touch` instance and would leave its supply and bias pins open. The kit's fill cells (`sg13g2_fill_1` to `sg13g2_fill_8`) fill the rows after routing. The decap cells are left out, because they break rule M1.b.
+The die is 500 um by 164 um, because the kit's power ring needs a core of at least 100 um, 20 um inside the die, and lane 5 needs a row of its own. The former die of 160 um held 31 rows, and none of them had a pin region clear of the other five lanes' regions, because the gaps between those regions are at most 10.46 um and a region is 16 um tall. The pins of row 30 would overlap those of lane 3 by 0.88 um. The core of the 164 um die holds 32 rows, and the pins of lane 5 in row 31 lie 2.9 um above those of lane 3. The last repeater of lane 4 ends 21.12 um inside the core's right edge, and `jl_rep_low_1` ends 131.52 um inside it.
+
+`block/lanes.tcl` holds the lane table, and `block/place.tcl` places the instances of lane N, `lN_r0`, `lN_r1` and on, `FIRM` from it at the end of floorplanning, so every cell that carries a `VBN` strip is placed before global routing, and the global placer has nothing left to move. The script stops with an error when a lane's row is missing, when a cell would overlap the cell before it or run past the end of its row, and when a jibeline cell belongs to no lane. Every net on a pair pin, the low-swing pair of lane 5 included, is marked `dont_touch` by `block/dont_touch.tcl` before the flow's first repair step, so the resizer never buffers a pair. The cells themselves are not marked, because `global_connect` skips a `dont_touch` instance and would leave its supply and bias pins open. The kit's fill cells (`sg13g2_fill_1` to `sg13g2_fill_8`) fill the rows after routing. The decap cells are left out, because they break rule M1.b.
 
 `VBN` is a special net, as the architecture asks. The netlist leaves it out, and `block/pdn.tcl` (the platform's power grid script with the marked lines added) joins every `VBN` pin with `add_global_connection`. It draws a Metal3 strip along every row, with the height and width that it reads from the `VBN` pin of the jibeline cells (0.2 um, in the middle of the row), so a cell connects by abutment wherever it is placed. Four Metal4 straps tie the strips together and end at the die's top and bottom edges as the block pins of `VBN`. The strips are drawn at the power grid step, before global placement and routing, so the router never routes `VBN` and treats its wires as obstructions. No routed Metal3 wire can then lie where a jibeline cell's strip lies. The other choice, letting the router join the strips as an ordinary net, was not taken, because the router would then cross and approach the strips like any other wire. Until the bias cell exists, `VBN` is driven from its block pins.
 
@@ -154,9 +158,9 @@ Note that pdngen cuts each strip back to its outermost via. The first run had it
 
 The routed check does not judge the block's timing or metal density. `make block` runs OpenROAD's `check_antennas` on the routed database with `block/antennas.tcl` after the flow, prints the count of violating nets beside the flow's time, and fails on any violation. The check sees a jibeline pin's gate and diffusion only through the areas in its LEF (section LEF views below). `tests/test_block_antennas.py` runs the same script on `jl_rep_full_1` with one Metal2 wire on `A` and nothing else on the net: 1540 um passes and 1580 um fails, on either side of the limit of 200 times the gate area of 1.56 um2 over a wire 0.2 um wide (1560 um). The script's own fails (no database, a garbled one, an unset name) are tested there too. The block's SDC times the lanes from pin to pin against a virtual clock of 2 ns, but no figure of it is signed off.
 
-`make block` prints its time from floorplan to GDS, against the architecture's budget of 10 minutes. In the clean-clone CI run of commit 8ff1556 on 22 December 2026, on 2 cores, it took 68 s, and the whole `make` stage took 107 s. An earlier clean-clone run of the same day, at commit d1320bd, took 55 s. With lane 4 added, a local run of `make block JOBS=4` took 44 s.
+`make block` prints its time from floorplan to GDS, against the architecture's budget of 10 minutes. In the clean-clone CI run of commit 8ff1556 on 22 December 2026, on 2 cores, it took 68 s, and the whole `make` stage took 107 s. An earlier clean-clone run of the same day, at commit d1320bd, took 55 s. With lane 4 added, a local run of `make block JOBS=4` took 44 s, and with lane 5 added, a local run of `make block JOBS=3` took 65 s.
 
-`doc/jl_lanes_ci_8ff1556.png` shows that run's GDS at 1000 pixels wide, drawn by `block/picture.py` with only the active, poly and metal layers. The four green Metal4 lines are the `VBN` straps, and every row carries its red Metal3 strip. The picture predates lane 4, so it shows only the four lanes of `jl_rep_full_1`.
+`doc/jl_lanes_ci_8ff1556.png` shows that run's GDS at 1000 pixels wide, drawn by `block/picture.py` with only the active, poly and metal layers. The four green Metal4 lines are the `VBN` straps, and every row carries its red Metal3 strip. The picture predates lanes 4 and 5 and the taller die, so it shows only the four lanes of `jl_rep_full_1`.
 
 ## LEF views
 
