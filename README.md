@@ -41,7 +41,7 @@ Its datasheet states tt and ss from 85 C to 125 C, because the double drop loses
 | `typ_1p20V_25C` | 0.442 and 0.748 | 306 |
 | `slow_1p08V_125C` | 0.403 and 0.656 | 253 |
 
-These levels come from a run of the schematic with a driving `jl_rep_low_1` and the next termination. Its `[[cell]]` entry states them as the inputs' drive levels, and states 0.47 V and 0.72 V at tt (0.43 V and 0.63 V at ss) as the outputs' highest 0 and lowest 1. `signoff` takes corner `params` only from the locked specification, whose corners have none, so each level is written as a straight line in `vdd` through its two corner values. The lines hold at these two corners only.
+These levels come from a run of the schematic with a driving `jl_rep_low_1` and the next termination, and an operating point of two extracted cells in a row into a termination gave the same levels to the millivolt. The sizing study measured 312 mV and 248 mV of static swing at tt and ss 125 C on its schematic (document Study, section Output stage and equation 6). At the operating point one cell draws 37 uA from `VDD` at tt and 26 uA at ss 125 C. Its `[[cell]]` entry states them as the inputs' drive levels, and states 0.47 V and 0.72 V at tt (0.43 V and 0.63 V at ss) as the outputs' highest 0 and lowest 1. `signoff` takes corner `params` only from the locked specification, whose corners have none, so each level is written as a straight line in `vdd` through its two corner values. The lines hold at these two corners only.
 
 The cells' layouts share one drawing module, `jibeline/cells/draw.py`, which holds the frame (boundary, NWell, rail ties and implants), the rails and the bias strip, the pins, the device rows, the rail ties of the strips and the gate band. `jibeline/cells/rep_full.py` and `jibeline/cells/rep_low.py` place and wire the devices of each family on it.
 
