@@ -195,8 +195,8 @@ def low_gds(tmp_path_factory):
 def test_low_antenna_areas_match_hand_calculation(low_gds):
     areas = lef.antennas(low_gds, "jl_rep_low_1")
     for net in ("A", "A_N"):
-        print(f"{net}: {areas[net][0]:.3f} um2 of gate against {LOW_HAND_GATE} by hand")
+        print(f"{net}: {areas[net][0]:.3f} um2 of gate against {LOW_HAND_GATE} in the hand calculation")
         assert areas[net] == pytest.approx((LOW_HAND_GATE, 0.0), rel=0.01)
     for net in ("Z", "Z_N"):
-        print(f"{net}: {areas[net][1]:.3f} um2 of drain against {LOW_HAND_DRAIN} by hand")
+        print(f"{net}: {areas[net][1]:.3f} um2 of drain against {LOW_HAND_DRAIN} in the hand calculation")
         assert areas[net] == pytest.approx((0.0, LOW_HAND_DRAIN), rel=0.01)
