@@ -222,8 +222,6 @@ def settle_bounds(job, pin):
 def ramp_ns(job, slew_ns):
     # A straight ramp between the input's levels, whose slew spans the thresholds' share of that swing
     limits = thresholds(job)
-    if len(job.group) == 2 and pin_levels(job, job.group[1]) != pin_levels(job, job.group[0]):
-        raise CharacteriseError(f"{job.cell}: the pair {' and '.join(job.group)} has unequal levels")
     return slew_ns * 100 / (limits.slew_high_pct - limits.slew_low_pct)
 
 

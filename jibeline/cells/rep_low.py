@@ -57,6 +57,10 @@ class Side:
     def x(self, local):
         return self.width - local if self.mirror else local
 
+    def left(self, x, width):
+        """Left edge of the span from local x to x + width."""
+        return self.x(x + width) if self.mirror else x
+
     def box(self, x1, y1, x2, y2):
         a, b = self.x(x1), self.x(x2)
         return db.Box(min(a, b), y1, max(a, b), y2)
@@ -182,9 +186,14 @@ class RepLow:
         self._m1(layout, cell, side, strip, draw.NMOS_Y + 490, strip + draw.STRIP_WIDTH, draw.PMOS_Y + 10)
 
     def _gate_column(self, layout, cell, side, gate_lefts):
-        for gate in gate_lefts:
-            self._poly(layout, cell, side, gate, draw.NMOS_Y + 500 + draw.ENDCAP - 10, gate + draw.GATE_LENGTH,
-                       draw.PMOS_Y - draw.ENDCAP + 10)
+        draw.gate_fingers(layout, cell, [side.left(gate, draw.GATE_LENGTH) for gate in gate_lefts],
+                          draw.NMOS_Y + template.NMOS_FINGER_MAX + draw.ENDCAP - 10, draw.PMOS_Y - draw.ENDCAP + 10)
+
+    def _tie(self, layout, cell, side, strip, pmos_top):
+        """A source strip tied to both rails, VSS below and VDD above."""
+        left = side.left(strip, draw.STRIP_WIDTH)
+        draw.tie_nmos(layout, cell, left)
+        draw.tie_pmos(layout, cell, left, pmos_top)
 
     def _gate_bar(self, layout, cell, side, gate_lefts, level, contacts):
         """Poly across a group of fingers at a level, with contacts at the given x."""
@@ -254,8 +263,7 @@ class RepLow:
         self._gate_bar(layout, cell, side, switch_gates, "rail", contacts)
         switch_pmos_top = draw.PMOS_Y + template.finger_width(switch_p, self.switch_fingers)
         for strip in switch_strips[0::2]:
-            draw.tie_nmos(layout, cell, side.x(strip + draw.STRIP_WIDTH) if side.mirror else strip)
-            draw.tie_pmos(layout, cell, side.x(strip + draw.STRIP_WIDTH) if side.mirror else strip, switch_pmos_top)
+            self._tie(layout, cell, side, strip, switch_pmos_top)
 
         # Switch drains: PMOS to the U channel, NMOS up to the D track
         u_centres = [self._strip_via(layout, cell, side, strip, PMOS_CHANNEL) for strip in switch_strips[1::2]]
@@ -282,8 +290,7 @@ class RepLow:
         pmos_top = draw.PMOS_Y + template.finger_width(pmos_width, fingers)
         strips = draw.strips(self.inverter_x, fingers)
         for strip in strips[0::2]:
-            draw.tie_nmos(layout, cell, side.x(strip + draw.STRIP_WIDTH) if side.mirror else strip)
-            draw.tie_pmos(layout, cell, side.x(strip + draw.STRIP_WIDTH) if side.mirror else strip, pmos_top)
+            self._tie(layout, cell, side, strip, pmos_top)
         for strip in strips[1::2]:
             self._through(layout, cell, side, strip)
 
@@ -319,8 +326,7 @@ class RepLow:
         # Tails' sources on the rails, every even strip on the tail channels
         for k in range(2 * pair + 1, fingers + 1, 2):
             strip = strips[k]
-            draw.tie_nmos(layout, cell, side.x(strip + draw.STRIP_WIDTH) if side.mirror else strip)
-            draw.tie_pmos(layout, cell, side.x(strip + draw.STRIP_WIDTH) if side.mirror else strip, pmos_top)
+            self._tie(layout, cell, side, strip, pmos_top)
         evens = strips[0:2 * pair + 1:2] + strips[2 * pair::2]
         evens = sorted(set(evens))
         centres = [self._strip_via(layout, cell, side, strip, NMOS_CHANNEL) for strip in evens]
