@@ -110,12 +110,16 @@ $(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES) $(GDS) lef/*.lef lib/*.lib
 blockcheck: $(BLOCK_DIR)/6_final.gds
 	$(PY) -m jibeline.blockcheck --def $(BLOCK_DIR)/6_final.def $(wildcard lef/*.lef)
 
-# The full-swing link and the kit buffers over lengths, rates and temperatures
-linkstudy: $(WIRE) $(EXTRACTED) $(KIT_BUFFERS:%=build/extracted/%.spice)
-	$(PY) -m jibeline.link sweep --jobs $(JOBS) $(addprefix --kit-cell ,$(KIT_BUFFERS)) \
-		--at typ_1p20V_25C --at slow_1p08V_125C --at slow_1p08V_125C@-40 \
+# Our links and the kit buffers over lengths, rates and temperatures, on the
+# extracted netlists; the kit chain of the 2 mm ratio rows is chosen at 2 mm
+LINKSTUDY_LINKS := full full2 low $(KIT_BUFFERS)
+
+linkstudy: $(WIRE) $(NETLISTS) $(KIT_BUFFERS:%=build/extracted/%.spice)
+	$(PY) -m jibeline.link sweep --jobs $(JOBS) $(addprefix --link ,$(LINKSTUDY_LINKS)) \
+		--at typ_1p20V_25C --at slow_1p08V_125C --at slow_1p08V_125C@85 --at slow_1p08V_125C@-40 \
 		--seg-mm 0.5 --seg-mm 1 --seg-mm 2 --gbps 0.5 --gbps 1 --out build/link --table $(LINK_TABLE)
 	$(PY) -m jibeline.link nearest $(LINK_TABLE)
+	$(PY) -m jibeline.link nearest $(LINK_TABLE) --baseline jl_rep_full_2 --seg-mm 2 --gbps 0.5
 	$(PY) -m jibeline.study $(LINK_TABLE) --out doc/study/link_tables.rst
 
 # The sizing study of the low-swing and charge-recycling repeaters on their schematics

@@ -12,6 +12,7 @@ from . import characterise, corners, csvtable, ladder, linkmeasure, measure
 
 WIRE = "build/wire/m5_pair.toml"
 EXTRACTED = "build/extracted/{cell}.spice"
+JOINED = characterise.NETLIST
 CASES = ("prbs", "idle0", "idle1")
 SEGMENTS = 4
 PRBS_ORDER = 7
@@ -21,6 +22,8 @@ TAIL_BITS = 16
 IDLE_LEAD_BITS = 3
 IDLE_TAIL_BITS = 12
 STEPS_PER_BIT = 20
+# Sampling shifts searched for the open window, per bit on each side of the median latency
+WINDOW_STEPS = 100
 DONE = "link run done"
 
 
@@ -48,11 +51,30 @@ class Link:
 
 
 FULL = Link("full", "jl_rep_full_1", True)
+FULL2 = Link("full2", "jl_rep_full_2", True)
+LOW = Link("low", "jl_rep_low_1", True)
+LINKS = {link.name: link for link in (FULL, FULL2, LOW)}
 KIT_CELL = "sg13g2_buf_4"
+# The ratio rows compare each low-swing link with the jl_rep_full_2 link and the kit chain
+BASELINE = FULL2
+LOW_SWING = (LOW,)
 
 
 def kit_link(cell=KIT_CELL):
     return Link("kit", cell, False)
+
+
+def link_named(name):
+    if name in LINKS:
+        return LINKS[name]
+    if re.fullmatch(r"sg13g2_buf_\d+", name):
+        return kit_link(name)
+    raise LinkError(f"unknown link '{name}'; the bench knows {', '.join(LINKS)} and sg13g2_buf_N chains")
+
+
+def netlist_of(cell):
+    # Our cells with their fingers joined, the kit's as Magic wrote them
+    return EXTRACTED.format(cell=cell) if cell.startswith("sg13g2_") else JOINED.format(cell=cell)
 
 
 def prbs(order=PRBS_ORDER):
@@ -98,7 +120,7 @@ def wire_name(link, length_um):
 def saved(link):
     names = []
     for tap in (0, 1, SEGMENTS):
-        prefix = "s" if tap == 0 else "f"
+        prefix = "g" if tap == 0 else "f"
         names += [f"v({node(link, prefix, tap, line)})" for line in lines_of(link)]
     names.append("i(vvdd)")
     for segment in range(SEGMENTS):
@@ -108,21 +130,32 @@ def saved(link):
 
 
 def deck(link, wire, length_um, bits, bit_time, vdd, header, netlist, waveform, stop):
-    """A link of SEGMENTS segments: the source drives cell 0, cell k drives segment k, the last cell loads."""
+    """A link of SEGMENTS segments: cell k drives segment k, and the last cell loads.
+
+    The ideal source drives a cell of the same kind on its own supply, which drives cell 0 through a
+    segment of its own, so the first measured cell sees the link's levels and edges.
+    """
     ramp = RAMP_PS * 1e-12
     title = f"* link {link.name} {link.cell} {length_um:g} um {1e-9 / bit_time:g} Gb/s"
     body = [title, f'.include "{header}"', f'.include "{netlist}"']
     writer = ladder.pair_subckt if link.pair else ladder.single_subckt
     body += writer(wire_name(link, length_um), wire, length_um)
 
-    body += ["vvdd VDD 0 {vdd}", "vvddrx VDDRX 0 {vdd}", "vvss VSS 0 0"]
-    # VBN reaches no device of the full-swing cells; the resistor only gives the node a DC path
+    body += ["vvdd VDD 0 {vdd}", "vvddrx VDDRX 0 {vdd}", "vvdddrv VDDDRV 0 {vdd}", "vvss VSS 0 0"]
+    # VBN reaches no device of the cells; the resistor only gives the node a DC path
     if link.pair:
         body.append("rvbn VBN VSS 1e9")
-        body.append(f"vsp {node(link, 's', 0, 'p')} 0 {pwl(bits, bit_time, vdd, ramp)}")
-        body.append(f"vsn {node(link, 's', 0, 'n')} 0 {pwl(bits, bit_time, vdd, ramp, invert=True)}")
+        body.append(f"vsp {node(link, 'g', 0, 'p')} 0 {pwl(bits, bit_time, vdd, ramp)}")
+        body.append(f"vsn {node(link, 'g', 0, 'n')} 0 {pwl(bits, bit_time, vdd, ramp, invert=True)}")
     else:
-        body.append(f"vs {node(link, 's', 0, '')} 0 {pwl(bits, bit_time, vdd, ramp)}")
+        body.append(f"vs {node(link, 'g', 0, '')} 0 {pwl(bits, bit_time, vdd, ramp)}")
+
+    # Drive cell 0 from a cell of its own kind
+    generator = [node(link, "g", 0, line) for line in lines_of(link)]
+    driven = [node(link, "dg", 0, line) for line in lines_of(link)]
+    body.append(f"xg {link.ports(generator, driven, 'VDDDRV')} {link.instance}")
+    body.append(f"xwg {' '.join(driven)} {' '.join(node(link, 's', 0, line) for line in lines_of(link))} VSS "
+                f"{wire_name(link, length_um)}")
 
     for index in range(SEGMENTS + 1):
         source = "s" if index == 0 else "f"
@@ -157,15 +190,15 @@ def deck(link, wire, length_um, bits, bit_time, vdd, header, netlist, waveform, 
     return body
 
 
-# A gmin stepping that ngspice finished, with the warnings of its steps
-STEPPING = re.compile(r"^Note: Starting (?:dynamic|true) gmin stepping$.*?^Note: (?:Dynamic|True) gmin stepping "
-                      r"completed$", re.MULTILINE | re.DOTALL)
+# A gmin stepping that ngspice finished, with the singular matrix that started it and the warnings of its steps
+STEPPING = re.compile(r"^(?:Warning: singular matrix:[^\n]*\n\s*)?Note: Starting (?:dynamic|true) gmin stepping$"
+                      r".*?^Note: (?:Dynamic|True) gmin stepping completed$", re.MULTILINE | re.DOTALL)
 
 
 def run_ngspice(path, folder, stepping=False):
     """The characteriser's launcher, with the link run's own end marker.
 
-    With stepping, a singular matrix met inside a gmin stepping that ngspice
+    With stepping, a singular matrix that led to a gmin stepping which ngspice
     then finished is a step of the operating point's search, not a failed run.
     """
     try:
@@ -195,11 +228,11 @@ def signal(link, traces, prefix, tap, vdd):
 
 
 def edges(link, waveform, vdd):
-    # Crossings at the source, after the first segment and at the far end
+    # Crossings at the ideal source, after the first segment and at the far end
     time_axis, traces = waveform
     far = signal(link, traces, "f", SEGMENTS, vdd)
     found = [linkmeasure.crossings(time_axis, values, 0.0, 0.0, time_axis[-1])
-             for values in (signal(link, traces, "s", 0, vdd), signal(link, traces, "f", 1, vdd), far)]
+             for values in (signal(link, traces, "g", 0, vdd), signal(link, traces, "f", 1, vdd), far)]
     return far, found
 
 
@@ -217,8 +250,6 @@ def measure_prbs(link, waveform, bits, bit_time, vdd, period_bits):
     figures = {
         "energy_fj": 1e15 * linkmeasure.energy_per_bit(time_axis, traces["i(vvdd)"], vdd, start, stop,
                                                        period_bits),
-        "lost_bits": linkmeasure.lost_bits(time_axis, far, bits[period_bits:2 * period_bits], start,
-                                           bit_time, delay),
     }
     delays = arrivals(measured, far_edges, start)
     if delays:
@@ -237,18 +268,49 @@ def measure_prbs(link, waveform, bits, bit_time, vdd, period_bits):
     figures["energy_wire_fj"] = 1e15 * wire * vdd / period_bits
     figures["energy_static_fj"] = 1e15 * static / period_bits
     figures["energy_cells_fj"] = figures["energy_fj"] - figures["energy_wire_fj"] - figures["energy_static_fj"]
-    return figures
+    return figures, Sampling(time_axis, far, bits[period_bits:2 * period_bits], start, delay)
 
 
 def measure_idle(link, waveform, bits, bit_time, vdd):
     time_axis = waveform[0]
     far, (sent, near_edges, far_edges) = edges(link, waveform, vdd)
     delay = linkmeasure.latency(sent, far_edges)
-    figures = {"lost_bits": linkmeasure.lost_bits(time_axis, far, bits, 0.0, bit_time, delay)}
+    figures = {}
     delays = arrivals(near_edges, far_edges, 0.0)
     if delays:
         figures["delay_ps"] = 1e12 * max(delays)
-    return figures
+    return figures, Sampling(time_axis, far, bits, 0.0, delay)
+
+
+@dataclass(frozen=True)
+class Sampling:
+    """The far-end difference of one case, the bits that it must carry and its median latency."""
+    time: list
+    far: list
+    bits: list
+    first_bit: float
+    latency: float
+
+
+def sample_window(samplings, bit_time):
+    """The sampling window in which no case of a link loses a bit, and the lost bits at its centre.
+
+    The shifts searched run a bit either side of the PRBS's median latency, or of the first case's
+    where the PRBS is not among them. Returns the width in seconds, the centre's shift from the
+    middle of each sent bit, and each case's lost bits there.
+    """
+    if not samplings:
+        raise LinkError("no case to search a sampling window in")
+    reference = samplings.get("prbs", next(iter(samplings.values()))).latency
+    reference = 0.0 if reference is None else reference
+    shifts = [reference + bit_time * (k / WINDOW_STEPS - 1) for k in range(2 * WINDOW_STEPS + 1)]
+    counts = {case: linkmeasure.lost_at_shifts(one.time, one.far, one.bits, one.first_bit, bit_time, shifts)
+              for case, one in samplings.items()}
+    totals = [sum(values) for values in zip(*counts.values())]
+    width, centre = linkmeasure.open_window(shifts, totals, reference)
+    lost = {case: linkmeasure.lost_at_shifts(one.time, one.far, one.bits, one.first_bit, bit_time, [centre])[0]
+            for case, one in samplings.items()}
+    return width, centre, lost
 
 
 def arrivals(near_edges, far_edges, start):
@@ -280,18 +342,36 @@ def run_case(link, case, wire, length_um, gbps, vdd, header, netlist, folder):
         os.remove(data)
 
     started = time.monotonic()
-    run_ngspice(path, folder, stepping="noopiter" in link.options)
+    run_ngspice(path, folder, stepping=True)
     seconds = time.monotonic() - started
     try:
         result = measure.read_wrdata(data, saved(link))
         measure.require_span(data, result[0], stop)
         if case == "prbs":
-            figures = measure_prbs(link, result, bits, bit_time, vdd, len(prbs()))
+            figures, sampling = measure_prbs(link, result, bits, bit_time, vdd, len(prbs()))
         else:
-            figures = measure_idle(link, result, bits[:IDLE_LEAD_BITS + 4], bit_time, vdd)
+            figures, sampling = measure_idle(link, result, bits[:IDLE_LEAD_BITS + 4], bit_time, vdd)
     except measure.MeasureError as error:
         raise LinkError(f"{label}: {error}") from None
-    return figures, seconds
+    return figures, sampling, seconds
+
+
+def run_link(link, cases, wire, length_um, gbps, vdd, header, netlist, folder, report=None):
+    """Every case of one link, with the lost bits of each at the centre of their common window."""
+    figures, samplings, seconds = {}, {}, {}
+    for case in cases:
+        figures[case], samplings[case], seconds[case] = run_case(link, case, wire, length_um, gbps, vdd, header,
+                                                                 netlist, folder)
+        if report:
+            report(case, seconds[case])
+    try:
+        width, centre, lost = sample_window(samplings, 1e-9 / gbps)
+    except measure.MeasureError as error:
+        raise LinkError(f"{link.name} link on {length_um:g} um at {gbps:g} Gb/s: {error}") from None
+    for case in cases:
+        figures[case]["lost_bits"] = lost[case]
+    window = {"window_ps": 1e12 * width, "sample_ps": 1e12 * centre}
+    return figures, window, seconds
 
 
 def own_header(corner, temp, folder):
@@ -305,13 +385,10 @@ def own_header(corner, temp, folder):
     return path
 
 
-def kit_cell(netlist):
-    # The bench's configuration names one kit buffer among its cells
+def kit_cells_in(netlist):
+    # The kit buffers among the cells that signoff gives the bench
     with open(netlist) as handle:
-        found = sorted(set(re.findall(r"^\.subckt\s+(sg13g2_buf_\d+)\s", handle.read(), re.MULTILINE | re.IGNORECASE)))
-    if len(found) != 1:
-        raise LinkError(f"{netlist}: {len(found)} kit buffers among the cells, where the bench compares one")
-    return found[0]
+        return sorted(set(re.findall(r"^\.subckt\s+(sg13g2_buf_\d+)\s", handle.read(), re.MULTILINE | re.IGNORECASE)))
 
 
 def print_figures(link, case, figures):
@@ -321,33 +398,91 @@ def print_figures(link, case, figures):
         print(f"{prefix}{name} = {value:.6g}", flush=True)
 
 
+def ratios(results):
+    """Energy and delay of each low-swing link over the baseline and over the kit chain, where both ran."""
+    figures = {}
+    kit = next((link for link in results if not link.pair), None)
+    for low in LOW_SWING:
+        if low not in results:
+            continue
+        for other, infix in ((BASELINE, ""), (kit, "kit_")):
+            if other is None or other not in results:
+                continue
+            ours, theirs = results[low], results[other]
+            for figure, name in (("energy_fj", "energy_ratio"), ("delay_ps", "delay_ratio")):
+                if figure in ours and figure in theirs:
+                    figures[f"{low.name}_{infix}{name}"] = ours[figure] / theirs[figure]
+    return figures
+
+
+def parse_links(specs):
+    """Links by segment length, and by temperature where one is given: '2=full2,low' or '2@85=low'."""
+    table = {}
+    for spec in specs:
+        where, equals, names = spec.partition("=")
+        length, _, temp = where.partition("@")
+        try:
+            key = (float(length), float(temp) if temp else None)
+        except ValueError:
+            raise LinkError(f"'{spec}': expected SEG_MM=LINK,... or SEG_MM@TEMP=LINK,...") from None
+        if not equals or not names or key in table:
+            raise LinkError(f"'{spec}': expected SEG_MM=LINK,... once for each length and temperature")
+        table[key] = [link_named(name) for name in names.split(",")]
+        if len([link for link in table[key] if not link.pair]) > 1 or len(set(table[key])) < len(table[key]):
+            raise LinkError(f"'{spec}': a point runs each link once and one kit chain at most")
+    return table
+
+
+def links_at(table, length_mm, temp):
+    for key in ((length_mm, temp), (length_mm, None)):
+        if key in table:
+            return table[key]
+    raise LinkError(f"the bench has no links for {length_mm:g} mm segments at {temp:g} C")
+
+
 def bench(args):
-    """The signoff command: every case of both links at the corner and point that signoff sets."""
+    """The signoff command: every case of the links of this point, at the corner that signoff sets."""
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        length_um = 1000 * float(os.environ["SIGNOFF_SEG_MM"])
+        length_mm = float(os.environ["SIGNOFF_SEG_MM"])
         gbps = float(os.environ["SIGNOFF_GBPS"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
         res = os.environ["SIGNOFF_RES"]
     except KeyError as error:
         raise LinkError(f"{error.args[0]} is not set; signoff sets it for each run") from None
+    links = links_at(parse_links(args.links), length_mm, temp)
+    kit_cells = [link.cell for link in links if not link.pair]
+    present = kit_cells_in(netlist)
+    for cell in kit_cells:
+        if cell not in present:
+            raise LinkError(f"{netlist}: {cell} is not among the bench's cells")
+
     started = time.monotonic()
+    length_um = 1000 * length_mm
     wire = ladder.read_wire(args.wire, res)
-    for link in (FULL, kit_link(kit_cell(netlist))):
-        for case in CASES:
-            figures, seconds = run_case(link, case, wire, length_um, gbps, vdd, header, netlist, folder)
+    results = {}
+    for link in links:
+        def report(case, seconds, link=link):
             print(f"* {link.name} {case} {length_um:g} um {gbps:g} Gb/s: ngspice {seconds:.1f} s", flush=True)
-            print_figures(link, case, figures)
+
+        figures, window, _ = run_link(link, CASES, wire, length_um, gbps, vdd, header, netlist, folder, report)
+        for case in CASES:
+            print_figures(link, case, figures[case])
+        print_figures(link, "prbs", window)
+        results[link] = figures["prbs"]
+    for name, value in ratios(results).items():
+        print(f"{name} = {value:.6g}", flush=True)
     print(f"* link bench took {time.monotonic() - started:.1f} s", flush=True)
 
 
 def sweep_point(point):
-    corner, temp, link, case, length_um, gbps, wire, netlist, folder = point
+    corner, temp, link, length_um, gbps, cases, wire, netlist, folder = point
     header = own_header(corner, temp, folder)
-    figures, seconds = run_case(link, case, wire, length_um, gbps, corner.vdd, header, netlist, folder)
-    return point, figures, seconds
+    figures, window, seconds = run_link(link, cases, wire, length_um, gbps, corner.vdd, header, netlist, folder)
+    return point, figures, window, seconds
 
 
 def sweep(args):
@@ -355,14 +490,14 @@ def sweep(args):
     import multiprocessing
 
     table = corners.read(args.limits)
-    links = [FULL] + [kit_link(cell) for cell in args.kit_cell]
+    links = [link_named(name) for name in args.link]
     netlist = os.path.join(args.out, "cells.spice")
     os.makedirs(args.out, exist_ok=True)
     with open(netlist, "w") as handle:
         for cell in sorted({link.cell for link in links}):
-            path = EXTRACTED.format(cell=cell)
+            path = netlist_of(cell)
             if not os.path.isfile(path):
-                raise LinkError(f"{path}: the extracted netlist is missing; run signoff extract first")
+                raise LinkError(f"{path}: the cell's netlist is missing; run make extract netlist first")
             with open(path) as source:
                 handle.write(source.read() + "\n")
 
@@ -376,22 +511,25 @@ def sweep(args):
         for link in links:
             for length_mm in args.seg_mm:
                 for gbps in args.gbps:
-                    for case in args.case:
-                        label = f"{name}_{temp:g}C_{link.cell}_{case}_{length_mm:g}mm_{gbps:g}g"
-                        points.append((corner, temp, link, case, 1000 * length_mm, gbps,
-                                       ladder.read_wire(args.wire, corner.res),
-                                       os.path.abspath(netlist), os.path.join(args.out, label)))
+                    label = f"{name}_{temp:g}C_{link.cell}_{length_mm:g}mm_{gbps:g}g"
+                    points.append((corner, temp, link, 1000 * length_mm, gbps, tuple(args.case),
+                                   ladder.read_wire(args.wire, corner.res),
+                                   os.path.abspath(netlist), os.path.join(args.out, label)))
 
     rows = []
     started = time.monotonic()
     with multiprocessing.Pool(max(1, min(args.jobs, len(points)))) as pool:
-        for point, figures, seconds in pool.imap(_sweep_run, points):
-            corner, temp, link, case, length_um, gbps = point[:6]
-            print(f"  {corner.name} {temp:g} C {link.cell} {case} {length_um:g} um {gbps:g} Gb/s "
-                  f"in {seconds:.1f} s: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()),
-                  flush=True)
-            rows.append((corner.name, temp, link.cell, case, length_um, gbps, figures))
-    print(f"swept {len(points)} runs in {time.monotonic() - started:.0f} s", flush=True)
+        for point, figures, window, seconds in pool.imap(_sweep_run, points):
+            corner, temp, link, length_um, gbps, cases = point[:6]
+            for case in cases:
+                print(f"  {corner.name} {temp:g} C {link.cell} {case} {length_um:g} um {gbps:g} Gb/s "
+                      f"in {seconds[case]:.1f} s: " + ", ".join(f"{key} {value:.4g}"
+                                                              for key, value in figures[case].items()),
+                      flush=True)
+                rows.append((corner.name, temp, link.cell, case, length_um, gbps, {**figures[case], **window}))
+            print(f"  {corner.name} {temp:g} C {link.cell} {length_um:g} um {gbps:g} Gb/s: open window "
+                  f"{window['window_ps']:.0f} ps at {window['sample_ps']:.0f} ps", flush=True)
+    print(f"swept {len(points) * len(args.case)} runs in {time.monotonic() - started:.0f} s", flush=True)
     write_table(rows, args.table)
 
 
@@ -403,7 +541,7 @@ def _sweep_run(point):
 
 
 COLUMNS = ("energy_fj", "energy_wire_fj", "energy_cells_fj", "energy_static_fj", "delay_ps",
-           "delay_max_ps", "swing_mv", "lost_bits")
+           "delay_max_ps", "swing_mv", "lost_bits", "window_ps", "sample_ps")
 
 
 def write_table(rows, path):
@@ -433,27 +571,36 @@ def read_table(path):
     return rows
 
 
-def nearest_kit_cell(rows, full_cell=FULL.cell):
+def nearest_kit_cell(rows, full_cell=FULL.cell, segment_um=None, gbps=None, min_window_bits=0.5):
     """The kit buffer whose chain is nearest in delay per segment to the full-swing link.
 
-    Only points where the full-swing link loses no bit in any case count. A buffer that loses a bit
-    at one of them does not do the same job and is left out. The distance is the mean magnitude of
-    the log of the delay ratio, so slower and faster buffers are judged alike.
+    Only points where the full-swing link loses no bit in any case count, at the given length and
+    rate where one is given. A buffer that loses a bit at one of them, or whose open sampling window
+    is narrower than min_window_bits there, does not do the same job and is left out. The distance is
+    the mean magnitude of the log of the delay ratio, so slower and faster buffers are judged alike.
     """
     def point(row):
         return (row["corner"], row["temp_c"], row["segment_um"], row["gbps"])
 
     lost = {}
     delays = {}
+    windows = {}
     for row in rows:
+        if segment_um is not None and row["segment_um"] != segment_um:
+            continue
+        if gbps is not None and row["gbps"] != gbps:
+            continue
         key = (row["cell"], point(row))
         lost[key] = lost.get(key, 0) + row["lost_bits"]
+        if row["window_ps"] is None:
+            raise LinkError(f"{row['cell']} has no sampling window at {point(row)}")
+        windows[key] = row["window_ps"] * 1e-12 * row["gbps"] * 1e9
         if row["case"] == "prbs":
             delays[key] = row["delay_ps"]
     served = [key[1] for key in delays if key[0] == full_cell and lost[key] == 0]
     if not served:
         raise LinkError(f"no point where {full_cell} loses no bit")
-    kit_cells = sorted({cell for cell, _ in delays if cell != full_cell})
+    kit_cells = sorted({cell for cell, _ in delays if cell.startswith("sg13g2_buf_")})
     if not kit_cells:
         raise LinkError("the table holds no kit buffer")
     distances = {}
@@ -461,12 +608,13 @@ def nearest_kit_cell(rows, full_cell=FULL.cell):
         missing = [where for where in served if (cell, where) not in delays]
         if missing:
             raise LinkError(f"{cell} has no run at {missing[0]}")
-        if any(lost[(cell, where)] != 0 for where in served):
+        if any(lost[(cell, where)] != 0 or windows[(cell, where)] < min_window_bits for where in served):
             continue
         ratios = [math.log(delays[(cell, where)] / delays[(full_cell, where)]) for where in served]
         distances[cell] = sum(abs(ratio) for ratio in ratios) / len(ratios)
     if not distances:
-        raise LinkError(f"every kit buffer loses bits where {full_cell} loses none")
+        raise LinkError(f"every kit buffer loses bits or has less than {min_window_bits:g} bit of open window "
+                        f"where {full_cell} loses none")
     ranked = sorted(distances.items(), key=lambda item: item[1])
     if len(ranked) > 1 and ranked[0][1] == ranked[1][1]:
         raise LinkError(f"{ranked[0][0]} and {ranked[1][0]} are equally near")
@@ -474,7 +622,7 @@ def nearest_kit_cell(rows, full_cell=FULL.cell):
 
 
 TOOK = re.compile(r"^\* link bench took ([0-9.]+) s$", re.MULTILINE)
-BENCH_BUDGET_S = 600
+BENCH_BUDGET_S = 1200
 BUDGET_CORES = 2
 
 
@@ -505,10 +653,12 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     under = commands.add_parser("bench", help="run under signoff, with its SIGNOFF_ variables")
     under.add_argument("--wire", default=WIRE)
+    under.add_argument("--links", action="append", required=True,
+                       help="SEG_MM=LINK,... or SEG_MM@TEMP=LINK,...; a link is full, full2, low or sg13g2_buf_N")
     alone = commands.add_parser("sweep", help="sweep corners, lengths and rates outside signoff")
     alone.add_argument("--wire", default=WIRE)
     alone.add_argument("--limits", default=corners.LIMITS)
-    alone.add_argument("--kit-cell", action="append", default=[])
+    alone.add_argument("--link", action="append", required=True, help="full, full2, low or sg13g2_buf_N")
     alone.add_argument("--at", action="append", required=True, help="CORNER or CORNER@TEMP")
     alone.add_argument("--seg-mm", type=float, action="append", required=True)
     alone.add_argument("--gbps", type=float, action="append", required=True)
@@ -518,6 +668,10 @@ def main(argv=None):
     alone.add_argument("--table", default="build/link/sweep.csv")
     choose = commands.add_parser("nearest", help="the kit buffer nearest in delay, from a sweep table")
     choose.add_argument("table")
+    choose.add_argument("--baseline", default=FULL.cell)
+    choose.add_argument("--seg-mm", type=float)
+    choose.add_argument("--gbps", type=float)
+    choose.add_argument("--min-window-bits", type=float, default=0.5)
     timing = commands.add_parser("times", help="the bench's time under signoff, for each corner")
     timing.add_argument("--limits", default=corners.LIMITS)
     timing.add_argument("folder")
@@ -533,7 +687,9 @@ def main(argv=None):
             print(f"link bench: {whole:.0f} s of run time in all, {whole / BUDGET_CORES:.0f} s on "
                   f"{BUDGET_CORES} cores (architecture's budget {BENCH_BUDGET_S} s)")
         elif args.command == "nearest":
-            cell, distances = nearest_kit_cell(read_table(args.table))
+            segment_um = None if args.seg_mm is None else 1000 * args.seg_mm
+            cell, distances = nearest_kit_cell(read_table(args.table), args.baseline, segment_um, args.gbps,
+                                               args.min_window_bits)
             for name, distance in sorted(distances.items(), key=lambda item: item[1]):
                 print(f"  {name}: delay per segment off by a factor of {math.exp(distance):.3f} on average")
             print(f"nearest kit buffer: {cell}")

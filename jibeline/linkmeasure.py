@@ -96,3 +96,69 @@ def lost_bits(time, signal, bits, first_bit, bit_time, delay):
         if (value > 0) != bool(bit):
             lost += 1
     return lost
+
+
+def sampler(time, signal):
+    """Linear interpolation of a waveform by bisection, for the many samples of a window search."""
+    import bisect
+
+    def at(when):
+        if not inside(time, when):
+            raise MeasureError(f"{when:.4g} s lies outside the waveform ({time[0]:.4g} s to {time[-1]:.4g} s)")
+        k = bisect.bisect_left(time, when)
+        if k <= 0:
+            return signal[0]
+        if k >= len(time):
+            return signal[-1]
+        share = (when - time[k - 1]) / (time[k] - time[k - 1])
+        return signal[k - 1] + share * (signal[k] - signal[k - 1])
+
+    return at
+
+
+def lost_at_shifts(time, signal, bits, first_bit, bit_time, shifts):
+    """Lost bits for each sampling shift, the shift counted from the middle of each sent bit."""
+    value = sampler(time, signal)
+    counts = []
+    for shift in shifts:
+        lost = 0
+        for k, bit in enumerate(bits):
+            if (value(first_bit + (k + 0.5) * bit_time + shift) > 0) != bool(bit):
+                lost += 1
+        counts.append(lost)
+    return counts
+
+
+def open_window(shifts, lost, reference):
+    """The widest run of sampling shifts at which no bit is lost, as (width, centre).
+
+    Without such a run the width is 0 and the centre is that of the widest run of the least loss,
+    so its count stands for the link. Of equally wide runs, the one nearest the reference wins. A run
+    that reaches either end of the searched shifts is undecided, because the window may go on beyond.
+    """
+    if not shifts or len(shifts) != len(lost):
+        raise MeasureError(f"{len(shifts)} sampling shifts for {len(lost)} counts of lost bits")
+    least = min(lost)
+    runs = []
+    start = None
+    for k, count in enumerate(lost + [None]):
+        if count == least and start is None:
+            start = k
+        elif count != least and start is not None:
+            runs.append((start, k - 1))
+            start = None
+    if least == 0 and any(first == 0 or last == len(shifts) - 1 for first, last in runs):
+        raise MeasureError(f"the open window reaches the end of the searched shifts "
+                           f"({shifts[0]:.4g} s to {shifts[-1]:.4g} s)")
+
+    def rank(run):
+        first, last = run
+        centre = (shifts[first] + shifts[last]) / 2
+        return (-(shifts[last] - shifts[first]), abs(centre - reference))
+
+    ranked = sorted(runs, key=rank)
+    if len(ranked) > 1 and rank(ranked[0]) == rank(ranked[1]):
+        raise MeasureError(f"two sampling windows are equally wide and equally near {reference:.4g} s")
+    first, last = ranked[0]
+    width = shifts[last] - shifts[first] if least == 0 else 0.0
+    return width, (shifts[first] + shifts[last]) / 2
