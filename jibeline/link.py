@@ -279,7 +279,8 @@ def measure_idle(link, waveform, bits, bit_time, vdd):
     delays = arrivals(near_edges, far_edges, 0.0)
     if delays:
         figures["delay_ps"] = 1e12 * max(delays)
-    return figures, Sampling(time_axis, far, bits, 0.0, delay)
+    # Sample from the second bit, so a window searched a bit early stays inside the run
+    return figures, Sampling(time_axis, far, bits[1:], bit_time, delay)
 
 
 @dataclass(frozen=True)
