@@ -1,4 +1,5 @@
 """Link waveform measurements"""
+import bisect
 import statistics
 
 from .measure import MeasureError, inside, integrate, sample
@@ -79,29 +80,27 @@ def latency(sent, received):
     return statistics.median(received - at for at, received, _ in pairs)
 
 
-def lost_bits(time, signal, bits, first_bit, bit_time, delay):
+def lost_bits(time, signal, bits, first_bit, bit_time, delay, value=None):
     """Bits whose received signal has the wrong sign at the middle of the bit, delayed by the latency.
 
     A link that never switches has no latency; it is sampled without one, so every bit that differs
     from its stuck level counts as lost.
     """
     shift = 0.0 if delay is None else delay
+    value = value or sampler(time, signal)
     lost = 0
     for k, bit in enumerate(bits):
         at = first_bit + (k + 0.5) * bit_time + shift
         if not inside(time, at):
             raise MeasureError(f"bit {k} is sampled at {at:.4g} s, outside the waveform "
                                f"({time[0]:.4g} s to {time[-1]:.4g} s)")
-        value = sample(time, signal, at)
-        if (value > 0) != bool(bit):
+        if (value(at) > 0) != bool(bit):
             lost += 1
     return lost
 
 
 def sampler(time, signal):
     """Linear interpolation of a waveform by bisection, for the many samples of a window search."""
-    import bisect
-
     def at(when):
         if not inside(time, when):
             raise MeasureError(f"{when:.4g} s lies outside the waveform ({time[0]:.4g} s to {time[-1]:.4g} s)")
@@ -119,14 +118,7 @@ def sampler(time, signal):
 def lost_at_shifts(time, signal, bits, first_bit, bit_time, shifts):
     """Lost bits for each sampling shift, the shift counted from the middle of each sent bit."""
     value = sampler(time, signal)
-    counts = []
-    for shift in shifts:
-        lost = 0
-        for k, bit in enumerate(bits):
-            if (value(first_bit + (k + 0.5) * bit_time + shift) > 0) != bool(bit):
-                lost += 1
-        counts.append(lost)
-    return counts
+    return [lost_bits(time, signal, bits, first_bit, bit_time, shift, value) for shift in shifts]
 
 
 def open_window(shifts, lost, reference):

@@ -20,8 +20,8 @@ def setup(tmp_path_factory):
     netlist = folder / "cells.spice"
     texts = []
     for cell in (link.FULL.cell, link.KIT_CELL):
-        path = link.EXTRACTED.format(cell=cell)
-        assert os.path.isfile(path), f"{path} is missing; make extract writes it"
+        path = link.netlist_of(cell)
+        assert os.path.isfile(path), f"{path} is missing; make extract netlist writes it"
         with open(path) as handle:
             texts.append(handle.read())
     netlist.write_text("\n".join(texts))
@@ -32,11 +32,13 @@ RESULTS = {}
 
 
 def run(setup, chosen, case="prbs"):
+    # Every case of the link at once, because its lost bits come from their common window
     folder, corner, header, netlist, wire = setup
-    if (chosen, case) not in RESULTS:
-        RESULTS[(chosen, case)] = link.run_case(chosen, case, wire, LENGTH_UM, GBPS, corner.vdd, header, netlist,
-                                                str(folder / f"{chosen.name}_{case}"))[0]
-    return RESULTS[(chosen, case)]
+    if chosen not in RESULTS:
+        RESULTS[chosen] = link.run_link(chosen, link.CASES, wire, LENGTH_UM, GBPS, corner.vdd, header, netlist,
+                                        str(folder / chosen.name))[:2]
+    figures, window = RESULTS[chosen]
+    return {**figures[case], **window}
 
 
 def test_full_link_energy_against_hand(setup):
@@ -157,11 +159,13 @@ def test_source_ramps_centre_on_the_boundary():
     assert text == "pwl(0n 1.2 0.975n 1.2 1.025n 0)"
 
 
-def sweep_rows(delays, lost=None):
-    # One point at tt, 1 mm and 1 Gb/s for each cell
+def sweep_rows(delays, lost=None, windows=None, segment_um=1000.0):
+    # One point at tt and 1 Gb/s for each cell, its window 800 ps unless given
     lost = lost or {}
-    return [{"corner": "typ_1p20V_25C", "temp_c": 25.0, "cell": cell, "case": "prbs", "segment_um": 1000.0,
-             "gbps": 1.0, "delay_ps": delay, "lost_bits": lost.get(cell, 0)} for cell, delay in delays.items()]
+    windows = windows or {}
+    return [{"corner": "typ_1p20V_25C", "temp_c": 25.0, "cell": cell, "case": "prbs", "segment_um": segment_um,
+             "gbps": 1.0, "delay_ps": delay, "lost_bits": lost.get(cell, 0), "window_ps": windows.get(cell, 800.0)}
+            for cell, delay in delays.items()]
 
 
 def test_nearest_buffer_in_both_orders():
@@ -182,6 +186,24 @@ def test_nearest_buffer_must_not_lose_bits():
         link.nearest_kit_cell(sweep_rows({"jl_rep_full_1": 500.0, "sg13g2_buf_2": 510.0}, {"sg13g2_buf_2": 2}))
     with pytest.raises(link.LinkError, match="loses no bit"):
         link.nearest_kit_cell(sweep_rows({"jl_rep_full_1": 500.0, "sg13g2_buf_2": 510.0}, {"jl_rep_full_1": 1}))
+
+
+def test_nearest_buffer_needs_half_a_bit_of_window():
+    print("a buffer whose open window is just under half a bit is left out; just over, it counts")
+    delays = {"jl_rep_full_2": 500.0, "sg13g2_buf_8": 510.0, "sg13g2_buf_16": 300.0}
+    for window, chosen in ((499.0, "sg13g2_buf_16"), (501.0, "sg13g2_buf_8")):
+        rows = sweep_rows(delays, windows={"sg13g2_buf_8": window})
+        assert link.nearest_kit_cell(rows, "jl_rep_full_2")[0] == chosen
+
+
+def test_nearest_buffer_at_one_length():
+    print("the choice at one length ignores the buffers' runs at another")
+    rows = (sweep_rows({"jl_rep_full_2": 500.0, "sg13g2_buf_8": 510.0, "sg13g2_buf_16": 300.0}, segment_um=2000.0) +
+            sweep_rows({"jl_rep_full_2": 100.0, "sg13g2_buf_8": 500.0, "sg13g2_buf_16": 110.0}, segment_um=500.0))
+    assert link.nearest_kit_cell(rows, "jl_rep_full_2", segment_um=2000.0)[0] == "sg13g2_buf_8"
+    assert link.nearest_kit_cell(rows, "jl_rep_full_2", segment_um=500.0)[0] == "sg13g2_buf_16"
+    with pytest.raises(link.LinkError, match="no point"):
+        link.nearest_kit_cell(rows, "jl_rep_full_2", segment_um=1000.0)
 
 
 def test_sweep_table_garbled(tmp_path):
@@ -213,14 +235,43 @@ def test_bench_times(tmp_path):
         link.bench_times(str(tmp_path / "none"), ["typ_1p20V_25C"])
 
 
-def test_kit_cell_from_the_netlist(tmp_path):
-    print("the bench finds its one kit buffer among the cells; none or two fail")
+def test_kit_cells_from_the_netlist(tmp_path):
+    print("the bench lists the kit buffers among its cells")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt jl_rep_full_1 A A_N Z Z_N VBN VDD VSS\n.ends\n.subckt sg13g2_buf_4 X A VDD VSS\n.ends\n")
-    assert link.kit_cell(str(netlist)) == "sg13g2_buf_4"
+    netlist.write_text(".subckt jl_rep_full_1 A A_N Z Z_N VBN VDD VSS\n.ends\n.subckt sg13g2_buf_8 X A VDD VSS\n"
+                       ".ends\n.subckt sg13g2_buf_4 X A VDD VSS\n.ends\n")
+    assert link.kit_cells_in(str(netlist)) == ["sg13g2_buf_4", "sg13g2_buf_8"]
     netlist.write_text(".subckt jl_rep_full_1 A A_N Z Z_N VBN VDD VSS\n.ends\n")
-    with pytest.raises(link.LinkError, match="0 kit buffers"):
-        link.kit_cell(str(netlist))
-    netlist.write_text(".subckt sg13g2_buf_4 X A VDD VSS\n.ends\n.subckt sg13g2_buf_8 X A VDD VSS\n.ends\n")
-    with pytest.raises(link.LinkError, match="2 kit buffers"):
-        link.kit_cell(str(netlist))
+    assert link.kit_cells_in(str(netlist)) == []
+
+
+def test_links_by_length_and_temperature():
+    print("a point's links come from its length, or from its length and temperature where given")
+    table = link.parse_links(["0.5=full,sg13g2_buf_4", "2=full2,low,sg13g2_buf_8", "2@85=low"])
+    assert link.links_at(table, 0.5, 125.0) == [link.FULL, link.kit_link("sg13g2_buf_4")]
+    assert link.links_at(table, 2.0, 25.0) == [link.FULL2, link.LOW, link.kit_link("sg13g2_buf_8")]
+    assert link.links_at(table, 2.0, 85.0) == [link.LOW]
+    with pytest.raises(link.LinkError, match="no links for 1 mm"):
+        link.links_at(table, 1.0, 25.0)
+
+
+@pytest.mark.parametrize("spec, message", [
+    ("2=full2,nokit_buf_4", "unknown link"), ("2", "expected"), ("two=low", "expected"),
+    ("2=low,low", "each link once"), ("2=sg13g2_buf_4,sg13g2_buf_8", "one kit chain")])
+def test_links_garbled(spec, message):
+    print(f"a garbled list of links fails: {spec}")
+    with pytest.raises(link.LinkError, match=message):
+        link.parse_links([spec])
+
+
+def test_ratio_of_low_swing_to_baseline_and_kit():
+    print("each ratio is the low-swing figure over the other link's, and needs both links")
+    kit = link.kit_link("sg13g2_buf_8")
+    results = {link.FULL2: {"energy_fj": 2000.0, "delay_ps": 600.0},
+               link.LOW: {"energy_fj": 1500.0, "delay_ps": 900.0},
+               kit: {"energy_fj": 750.0, "delay_ps": 450.0}}
+    assert link.ratios(results) == {"low_energy_ratio": 0.75, "low_delay_ratio": 1.5,
+                                    "low_kit_energy_ratio": 2.0, "low_kit_delay_ratio": 2.0}
+    del results[kit]
+    assert set(link.ratios(results)) == {"low_energy_ratio", "low_delay_ratio"}
+    assert link.ratios({link.FULL2: results[link.FULL2]}) == {}

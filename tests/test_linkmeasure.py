@@ -152,3 +152,68 @@ def test_garbled_waveform_fails(tmp_path):
         measure.read_wrdata(str(garbled), ["v(a)", "v(b)"])
     with pytest.raises(measure.MeasureError, match="wrote no waveform"):
         measure.read_wrdata(str(tmp_path / "missing.txt"), ["v(a)"])
+
+
+def test_sampler_agrees_with_the_linear_sample():
+    print("the bisecting sampler gives the same value as the linear scan, and fails outside")
+    time, values = [0.0, 1 * NS, 1.5 * NS, 4 * NS], [0.0, 1.0, -0.5, 0.25]
+    value = linkmeasure.sampler(time, values)
+    for at in (0.0, 0.3 * NS, 1 * NS, 1.2 * NS, 3.9 * NS, 4 * NS):
+        assert value(at) == pytest.approx(measure.sample(time, values, at), abs=1e-12)
+    with pytest.raises(measure.MeasureError, match="outside the waveform"):
+        value(4.1 * NS)
+
+
+def test_open_window_of_known_edges():
+    print("rising edges 100 ps later than falling ones leave a window of a bit less 100 ps")
+    bit_time, delay, late = 1 * NS, 200 * PS, 100 * PS
+    bits = [0, 0, 1, 0, 1, 1, 0, 0, 1, 0]
+    time, far = [0.0], [-1.0]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            at = k * bit_time + delay + (late if bits[k] else 0.0)
+            time += [at - 5 * PS, at + 5 * PS]
+            far += [far[-1], 1.0 if bits[k] else -1.0]
+    time.append((len(bits) + 2) * bit_time)
+    far.append(far[-1])
+    shifts = [delay + bit_time * (k / 100 - 1) for k in range(201)]
+    # From the second bit, as the bench samples its idle cases
+    lost = linkmeasure.lost_at_shifts(time, far, bits[1:], bit_time, bit_time, shifts)
+    width, centre = linkmeasure.open_window(shifts, lost, delay)
+    # The grid's 10 ps step can lose one step at each side
+    assert bit_time - late - 20 * PS <= width <= bit_time - late
+    assert centre == pytest.approx(delay + late / 2, abs=10 * PS)
+    assert linkmeasure.lost_bits(time, far, bits[1:], bit_time, bit_time, centre) == 0
+
+
+def test_widest_window_in_both_orders():
+    print("of two open runs of unequal width the wider wins, whichever comes first")
+    shifts = [float(k) for k in range(12)]
+    for lost, centre in (([3, 0, 0, 1, 0, 0, 0, 0, 2, 0, 0, 3], 5.5), ([3, 0, 0, 0, 0, 1, 0, 0, 2, 0, 0, 3], 2.5)):
+        assert linkmeasure.open_window(shifts, lost, 6.0) == (3.0, centre)
+
+
+def test_equal_windows_nearest_the_reference():
+    print("of two equally wide open runs the one nearer the latency wins; a tie fails")
+    shifts = [float(k) for k in range(9)]
+    lost = [2, 0, 0, 1, 1, 1, 0, 0, 2]
+    assert linkmeasure.open_window(shifts, lost, 1.0) == (1.0, 1.5)
+    assert linkmeasure.open_window(shifts, lost, 7.0) == (1.0, 6.5)
+    with pytest.raises(measure.MeasureError, match="equally wide"):
+        linkmeasure.open_window(shifts, lost, 4.0)
+
+
+def test_closed_window_counts_the_least_loss():
+    print("with no open shift the width is 0 and the centre lies in the widest run of the least loss")
+    shifts = [float(k) for k in range(8)]
+    assert linkmeasure.open_window(shifts, [5, 2, 2, 2, 3, 2, 4, 5], 3.0) == (0.0, 2.0)
+
+
+def test_window_at_the_search_end_is_undecided():
+    print("an open run that reaches either end of the searched shifts fails")
+    shifts = [float(k) for k in range(6)]
+    for lost in ([0, 0, 1, 2, 2, 2], [2, 2, 2, 1, 0, 0]):
+        with pytest.raises(measure.MeasureError, match="reaches the end"):
+            linkmeasure.open_window(shifts, lost, 2.5)
+    with pytest.raises(measure.MeasureError, match="sampling shifts"):
+        linkmeasure.open_window(shifts, [0, 0], 2.5)
