@@ -6,6 +6,8 @@ import sys
 from . import link
 
 FULL = link.FULL.cell
+OURS = (link.FULL.cell, link.FULL2.cell, link.LOW.cell)
+OPERATING = (2000.0, 0.5)
 
 
 def conditions(rows):
@@ -43,54 +45,101 @@ def points(rows):
     return sorted({(row["segment_um"], row["gbps"]) for row in rows})
 
 
-def full_table(rows):
+def link_table(rows, cell, title):
     header = ["Condition", "Segment", "Rate", "Energy per bit (fJ)", "Wire", "Cells", "Static",
-              "Delay per segment (ps)", "Worst swing (mV)", "Bits lost (PRBS, idle 0, idle 1)"]
+              "Delay per segment (ps)", "Worst swing (mV)", "Open window (ps)", "Bits lost (PRBS, idle 0, idle 1)"]
     body = []
     for corner, temp in conditions(rows):
         for segment, gbps in points(rows):
-            prbs = pick(rows, FULL, "prbs", corner, temp, segment, gbps)
-            lost = [pick(rows, FULL, case, corner, temp, segment, gbps)["lost_bits"] for case in link.CASES]
+            prbs = pick(rows, cell, "prbs", corner, temp, segment, gbps)
+            lost = [pick(rows, cell, case, corner, temp, segment, gbps)["lost_bits"] for case in link.CASES]
             body.append([label(corner, temp), f"{segment / 1000:g} mm", f"{gbps:g} Gb/s",
                          f"{prbs['energy_fj']:.0f}", f"{prbs['energy_wire_fj']:.0f}",
                          f"{prbs['energy_cells_fj']:.0f}", f"{prbs['energy_static_fj']:.2g}",
-                         f"{prbs['delay_ps']:.0f}", f"{prbs['swing_mv']:.0f}",
+                         number(prbs, "delay_ps"), number(prbs, "swing_mv"), f"{prbs['window_ps']:.0f}",
                          ", ".join(f"{value:.0f}" for value in lost)])
-    return table("Full-swing link of jl_rep_full_1, four segments", header, body)
+    return table(title, header, body)
+
+
+def number(row, figure, digits=0):
+    # A link too slow to match its crossings has no delay or swing
+    return "not measured" if row[figure] is None else f"{row[figure]:.{digits}f}"
+
+
+def kit_cells(rows):
+    return sorted({row["cell"] for row in rows if row["cell"].startswith("sg13g2_buf_")},
+                  key=lambda name: int(name.rsplit("_", 1)[1]))
 
 
 def kit_table(rows, figure, title, digits=0):
-    cells = sorted({row["cell"] for row in rows if row["cell"] != FULL},
-                   key=lambda name: int(name.rsplit("_", 1)[1]))
-    header = ["Condition", "Segment", "Rate", FULL] + cells
+    ours = [cell for cell in OURS if any(row["cell"] == cell for row in rows)]
+    cells = ours + kit_cells(rows)
+    header = ["Condition", "Segment", "Rate"] + cells
     body = []
     for corner, temp in conditions(rows):
         for segment, gbps in points(rows):
             values = []
-            for cell in [FULL] + cells:
+            for cell in cells:
                 row = pick(rows, cell, "prbs", corner, temp, segment, gbps)
                 lost = sum(pick(rows, cell, case, corner, temp, segment, gbps)["lost_bits"] for case in link.CASES)
-                text = f"{row[figure]:.{digits}f}"
+                text = number(row, figure, digits)
                 values.append(text if lost == 0 else f"{text} ({lost:.0f} lost)")
             body.append([label(corner, temp), f"{segment / 1000:g} mm", f"{gbps:g} Gb/s"] + values)
     return table(title, header, body)
 
 
-def nearest_table(rows):
-    cell, distances = link.nearest_kit_cell(rows)
+def nearest_table(rows, baseline=FULL, segment_um=None, gbps=None):
+    cell, distances = link.nearest_kit_cell(rows, baseline, segment_um, gbps)
     body = [[name, f"{math.exp(distance):.3f}", "nearest" if name == cell else ""]
             for name, distance in sorted(distances.items(), key=lambda item: item[1])]
-    return table("Kit buffers that lose no bit where the full-swing link loses none",
-                 ["Buffer", "Mean delay factor against the full-swing link", ""], body)
+    where = "" if segment_um is None else f" on {segment_um / 1000:g} mm at {gbps:g} Gb/s"
+    return table(f"Kit buffers that lose no bit, with at least half a bit of open window, where {baseline} "
+                 f"loses none{where}", ["Buffer", f"Mean delay factor against {baseline}", ""], body)
+
+
+def operating_table(rows, segment_um=OPERATING[0], gbps=OPERATING[1]):
+    """The low-swing link at the operating point against the jl_rep_full_2 link and the chosen kit chain."""
+    kit, _ = link.nearest_kit_cell(rows, link.BASELINE.cell, segment_um, gbps)
+    header = ["Condition", "Link", "Energy per bit (fJ)", "Wire", "Cells", "Static", "Delay per segment (ps)",
+              "Worst swing (mV)", "Open window (ps)", "Bits lost", "Energy over jl_rep_full_2",
+              "Delay over jl_rep_full_2", f"Energy over {kit}", f"Delay over {kit}"]
+    body = []
+    for corner, temp in conditions(rows):
+        found = {cell: pick(rows, cell, "prbs", corner, temp, segment_um, gbps)
+                 for cell in (link.LOW.cell, link.BASELINE.cell, kit)}
+        base, chain = found[link.BASELINE.cell], found[kit]
+        for cell, row in found.items():
+            lost = sum(pick(rows, cell, case, corner, temp, segment_um, gbps)["lost_bits"] for case in link.CASES)
+            ratios = ["", "", "", ""]
+            if cell == link.LOW.cell:
+                ratios = [ratio(row, base, "energy_fj"), ratio(row, base, "delay_ps"),
+                          ratio(row, chain, "energy_fj"), ratio(row, chain, "delay_ps")]
+            body.append([label(corner, temp), cell, f"{row['energy_fj']:.0f}", f"{row['energy_wire_fj']:.0f}",
+                         f"{row['energy_cells_fj']:.0f}", f"{row['energy_static_fj']:.0f}",
+                         number(row, "delay_ps"), number(row, "swing_mv"), f"{row['window_ps']:.0f}",
+                         f"{lost:.0f}"] + ratios)
+    return table(f"Links at the operating point, {segment_um / 1000:g} mm segments at {gbps:g} Gb/s", header, body)
+
+
+def ratio(row, other, figure):
+    if row[figure] is None or other[figure] is None:
+        return "not measured"
+    return f"{row[figure] / other[figure]:.2f}"
 
 
 def write(table_path, out):
     rows = link.read_table(table_path)
     lines = [f".. Generated by python -m jibeline.study from {table_path}; do not edit.", ""]
-    lines += full_table(rows)
-    lines += kit_table(rows, "delay_ps", "Delay per segment (ps), full-swing link and kit buffer chains")
-    lines += kit_table(rows, "energy_fj", "Energy per bit (fJ), full-swing link and kit buffer chains")
+    lines += operating_table(rows)
+    for cell, title in ((link.FULL.cell, "Full-swing link of jl_rep_full_1, four segments"),
+                        (link.FULL2.cell, "Full-swing link of jl_rep_full_2, four segments"),
+                        (link.LOW.cell, "Low-swing link of jl_rep_low_1, four segments")):
+        if any(row["cell"] == cell for row in rows):
+            lines += link_table(rows, cell, title)
+    lines += kit_table(rows, "delay_ps", "Delay per segment (ps), our links and kit buffer chains")
+    lines += kit_table(rows, "energy_fj", "Energy per bit (fJ), our links and kit buffer chains")
     lines += nearest_table(rows)
+    lines += nearest_table(rows, link.BASELINE.cell, *OPERATING)
     with open(out, "w") as handle:
         handle.write("\n".join(lines))
     print(f"  wrote {out}", flush=True)

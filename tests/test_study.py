@@ -5,8 +5,20 @@ from jibeline import link, study
 COLUMNS = "corner,temp_c,cell,case,segment_um,gbps," + ",".join(link.COLUMNS)
 
 
-def row(cell, case, delay, lost=0, corner="typ_1p20V_25C", temp=25):
-    return f"{corner},{temp},{cell},{case},500,1,800,700,90,0.01,{delay},{delay},1200,{lost}"
+def row(cell, case, delay, lost=0, corner="typ_1p20V_25C", temp=25, segment=500, gbps=1, energy=800):
+    # An open window of 0.8 bit
+    window = 800 / gbps
+    return (f"{corner},{temp},{cell},{case},{segment},{gbps},{energy},700,90,0.01,{delay},{delay},1200,{lost},"
+            f"{window:g},300")
+
+
+def operating(lines):
+    # The operating point's three links, 2 mm at 0.5 Gb/s
+    for case in link.CASES:
+        lines.append(row("jl_rep_full_2", case, 600, segment=2000, gbps=0.5, energy=2000))
+        lines.append(row("jl_rep_low_1", case, 900, segment=2000, gbps=0.5, energy=1500))
+        lines.append(row("sg13g2_buf_8", case, 450, segment=2000, gbps=0.5, energy=750))
+    return lines
 
 
 def write(tmp_path, lines):
@@ -22,7 +34,7 @@ def test_tables_mark_lost_bits(tmp_path):
         lines.append(row("jl_rep_full_1", case, 240))
         lines.append(row("sg13g2_buf_4", case, 270))
         lines.append(row("sg13g2_buf_2", case, 250, lost=1 if case == "idle1" else 0))
-    path = write(tmp_path, lines)
+    path = write(tmp_path, operating(lines))
     out = tmp_path / "tables.rst"
     study.write(path, str(out))
     text = out.read_text()
@@ -31,11 +43,20 @@ def test_tables_mark_lost_bits(tmp_path):
     assert "   * - sg13g2_buf_4\n     - 1.125\n     - nearest" in text
 
 
+def test_operating_point_ratios(tmp_path):
+    print("the operating point's table gives the low-swing link over jl_rep_full_2 and over the kit chain")
+    rows = link.read_table(write(tmp_path, operating([])))
+    text = "\n".join(study.operating_table(rows))
+    assert "Energy over sg13g2_buf_8" in text
+    # 1500 over 2000 and 900 over 600, then 1500 over 750 and 900 over 450
+    assert "     - 0.75\n     - 1.50\n     - 2.00\n     - 2.00" in text
+
+
 def test_duplicate_or_missing_row_fails(tmp_path):
     print("a point with two rows or none fails")
     lines = [row("jl_rep_full_1", case, 240) for case in link.CASES] + [row("jl_rep_full_1", "prbs", 241)]
     with pytest.raises(link.LinkError, match="2 rows"):
-        study.full_table(link.read_table(write(tmp_path, lines)))
+        study.link_table(link.read_table(write(tmp_path, lines)), "jl_rep_full_1", "full")
     lines = [row("jl_rep_full_1", "prbs", 240)]
     with pytest.raises(link.LinkError, match="0 rows"):
-        study.full_table(link.read_table(write(tmp_path, lines)))
+        study.link_table(link.read_table(write(tmp_path, lines)), "jl_rep_full_1", "full")
