@@ -13,11 +13,17 @@ def row(cell, case, delay, lost=0, corner="typ_1p20V_25C", temp=25, segment=500,
 
 
 def operating(lines):
-    # The operating point's three links, 2 mm at 0.5 Gb/s
-    for case in link.CASES:
-        lines.append(row("jl_rep_full_2", case, 600, segment=2000, gbps=0.5, energy=2000))
-        lines.append(row("jl_rep_low_1", case, 900, segment=2000, gbps=0.5, energy=1500))
-        lines.append(row("sg13g2_buf_8", case, 450, segment=2000, gbps=0.5, energy=750))
+    # Every link at both points, the figures of the operating point (2 mm at 0.5 Gb/s) apart
+    cells = {line.split(",")[2] for line in lines} | {"jl_rep_full_2", "jl_rep_low_1", "sg13g2_buf_8"}
+    given = {(line.split(",")[2], line.split(",")[3]) for line in lines}
+    delays = {line.split(",")[2]: float(line.split(",")[10]) for line in lines}
+    figures = {"jl_rep_full_2": (600, 2000), "jl_rep_low_1": (900, 1500), "sg13g2_buf_8": (450, 750)}
+    for cell in sorted(cells):
+        for case in link.CASES:
+            delay, energy = figures.get(cell, (delays.get(cell, 700), 800))
+            lines.append(row(cell, case, delay, segment=2000, gbps=0.5, energy=energy))
+            if (cell, case) not in given:
+                lines.append(row(cell, case, 700))
     return lines
 
 
