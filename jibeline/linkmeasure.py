@@ -116,9 +116,19 @@ def sampler(time, signal):
 
 
 def lost_at_shifts(time, signal, bits, first_bit, bit_time, shifts):
-    """Lost bits for each sampling shift, the shift counted from the middle of each sent bit."""
+    """Lost bits for each sampling shift, the shift counted from the middle of each sent bit.
+
+    A shift that samples a bit outside the waveform is undecided, and every bit counts as lost there.
+    """
     value = sampler(time, signal)
-    return [lost_bits(time, signal, bits, first_bit, bit_time, shift, value) for shift in shifts]
+    counts = []
+    for shift in shifts:
+        ends = (first_bit + 0.5 * bit_time + shift, first_bit + (len(bits) - 0.5) * bit_time + shift)
+        if not all(inside(time, at) for at in ends):
+            counts.append(len(bits))
+            continue
+        counts.append(lost_bits(time, signal, bits, first_bit, bit_time, shift, value))
+    return counts
 
 
 def open_window(shifts, lost, reference):

@@ -217,3 +217,11 @@ def test_window_at_the_search_end_is_undecided():
             linkmeasure.open_window(shifts, lost, 2.5)
     with pytest.raises(measure.MeasureError, match="sampling shifts"):
         linkmeasure.open_window(shifts, [0, 0], 2.5)
+
+
+def test_shift_outside_the_waveform_loses_every_bit():
+    print("a shift that samples outside the waveform counts every bit as lost")
+    time, values = [0.0, 4 * NS], [1.0, 1.0]
+    bits = [1, 1, 1]
+    counts = linkmeasure.lost_at_shifts(time, values, bits, 0.0, 1 * NS, [-0.6 * NS, 0.0, 1.4 * NS, 1.6 * NS])
+    assert counts == [3, 0, 0, 3]
