@@ -623,12 +623,13 @@ def nearest_kit_cell(rows, full_cell=FULL.cell, segment_um=None, gbps=None, min_
 
 
 TOOK = re.compile(r"^\* link bench took ([0-9.]+) s$", re.MULTILINE)
+SIMULATED = re.compile(r"^\* \S+ \S+ \S+ um \S+ Gb/s: ngspice [0-9.]+ s$", re.MULTILINE)
 BENCH_BUDGET_S = 1200
 BUDGET_CORES = 2
 
 
 def bench_times(folder, corner_names):
-    """Seconds of each run of the bench under signoff, summed for each corner and temperature."""
+    """Runs of the bench under signoff, their ngspice runs and seconds, summed for each corner and temperature."""
     runs = sorted(glob.glob(os.path.join(folder, "*", "command.log")))
     if not runs:
         raise LinkError(f"{folder}: no run of the link bench")
@@ -641,11 +642,15 @@ def bench_times(folder, corner_names):
         temp = re.search(r"_temp_(-?[0-9.]+)$", run)
         key = corner if temp is None else f"{corner} at {temp.group(1)} C"
         with open(log) as handle:
-            found = TOOK.findall(handle.read())
+            text = handle.read()
+        found = TOOK.findall(text)
         if len(found) != 1:
             raise LinkError(f"{log}: the run printed {len(found)} times where one was expected")
-        count, seconds = totals.get(key, (0, 0.0))
-        totals[key] = (count + 1, seconds + float(found[0]))
+        simulations = len(SIMULATED.findall(text))
+        if simulations == 0:
+            raise LinkError(f"{log}: the run names no ngspice run")
+        count, runs_of_ngspice, seconds = totals.get(key, (0, 0, 0.0))
+        totals[key] = (count + 1, runs_of_ngspice + simulations, seconds + float(found[0]))
     return totals
 
 
@@ -682,9 +687,9 @@ def main(argv=None):
             bench(args)
         elif args.command == "times":
             totals = bench_times(args.folder, list(corners.read(args.limits)))
-            for key, (count, seconds) in totals.items():
-                print(f"link bench at {key}: {count} runs, {seconds:.0f} s of run time")
-            whole = sum(seconds for _, seconds in totals.values())
+            for key, (count, simulations, seconds) in totals.items():
+                print(f"link bench at {key}: {count} runs, {simulations} ngspice runs, {seconds:.0f} s of run time")
+            whole = sum(seconds for _, _, seconds in totals.values())
             print(f"link bench: {whole:.0f} s of run time in all, {whole / BUDGET_CORES:.0f} s on "
                   f"{BUDGET_CORES} cores (architecture's budget {BENCH_BUDGET_S} s)")
         elif args.command == "nearest":

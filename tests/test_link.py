@@ -224,15 +224,20 @@ def test_bench_times(tmp_path):
     for run, seconds in (("typ_1p20V_25C_gbps_1_seg_mm_0.5", 10), ("typ_1p20V_25C_gbps_0.5_seg_mm_0.5", 12),
                          ("slow_1p08V_125C_gbps_1_seg_mm_0.5_temp_-40", 7)):
         (tmp_path / run).mkdir()
-        (tmp_path / run / "command.log").write_text(f"full_lost_bits = 0\n* link bench took {seconds}.0 s\n")
+        (tmp_path / run / "command.log").write_text(
+            "* full prbs 500 um 1 Gb/s: ngspice 3.1 s\n* full idle0 500 um 1 Gb/s: ngspice 0.4 s\n"
+            f"full_lost_bits = 0\n* link bench took {seconds}.0 s\n")
     totals = link.bench_times(str(tmp_path), ["typ_1p20V_25C", "slow_1p08V_125C"])
-    assert totals == {"typ_1p20V_25C": (2, 22.0), "slow_1p08V_125C at -40 C": (1, 7.0)}
+    assert totals == {"typ_1p20V_25C": (2, 4, 22.0), "slow_1p08V_125C at -40 C": (1, 2, 7.0)}
     (tmp_path / "slow_1p08V_125C_gbps_1_seg_mm_1").mkdir()
     (tmp_path / "slow_1p08V_125C_gbps_1_seg_mm_1" / "command.log").write_text("error: ngspice stopped\n")
     with pytest.raises(link.LinkError, match="printed 0 times"):
         link.bench_times(str(tmp_path), ["typ_1p20V_25C", "slow_1p08V_125C"])
     with pytest.raises(link.LinkError, match="no run"):
         link.bench_times(str(tmp_path / "none"), ["typ_1p20V_25C"])
+    (tmp_path / "slow_1p08V_125C_gbps_1_seg_mm_1" / "command.log").write_text("* link bench took 1.0 s\n")
+    with pytest.raises(link.LinkError, match="names no ngspice run"):
+        link.bench_times(str(tmp_path), ["typ_1p20V_25C", "slow_1p08V_125C"])
 
 
 def test_kit_cells_from_the_netlist(tmp_path):
