@@ -69,6 +69,19 @@ def written(chosen, run):
     return names if run.max_step is None else [name for name in names if name.startswith("v(")]
 
 
+def pwl(bits, bit_time, vdd, invert=False):
+    """The bench's source, with its times to a hundredth of a femtosecond.
+
+    The bench writes six digits, which after 10 us rounds both corners of a 50 ps ramp to one time.
+    """
+    ramp = link.RAMP_PS * 1e-12
+    points = [(0.0, bits[0])]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            points += [(k * bit_time - ramp / 2, bits[k - 1]), (k * bit_time + ramp / 2, bits[k])]
+    return "pwl(" + " ".join(f"{at * 1e9:.12g}n {vdd * (bit ^ invert):.6g}" for at, bit in points) + ")"
+
+
 def deck(chosen, run, wire, length_um, bit_time, vdd, header, netlist, waveform):
     """The bench's deck for the run's bits, with a largest internal step where the run has one."""
     bits = run.bits
@@ -82,18 +95,24 @@ def deck(chosen, run, wire, length_um, bit_time, vdd, header, netlist, waveform)
     step, stop_text = TRAN.match(lines[found[0]]).groups()
     lines[found[0]] = f"tran {step} {stop_text} 0 {run.max_step * 1e9:.6g}n"
 
-    # Write fewer vectors, which leaves the solution as it is
+    # Write the sources to the femtosecond, and fewer vectors, which leaves the solution as it is
+    sources = {"vsp": False, "vsn": True} if chosen.pair else {"vs": False}
     names = " ".join(written(chosen, run))
     replaced = 0
     for index, line in enumerate(lines):
-        if line.startswith("save "):
+        words = line.split()
+        if words and words[0] in sources:
+            lines[index] = f"{words[0]} {words[1]} 0 {pwl(bits, bit_time, vdd, sources[words[0]])}"
+        elif line.startswith("save "):
             lines[index] = f"save {names}"
-            replaced += 1
         elif line.startswith(f"wrdata {waveform} "):
             lines[index] = f"wrdata {waveform} {names}"
-            replaced += 1
-    if replaced != 2:
-        raise IdleError(f"the bench's deck has {replaced} save and wrdata lines where two were expected")
+        else:
+            continue
+        replaced += 1
+    if replaced != len(sources) + 2:
+        raise IdleError(f"the bench's deck has {replaced} source, save and wrdata lines where "
+                        f"{len(sources) + 2} were expected")
     return lines, stop
 
 
