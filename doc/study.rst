@@ -61,7 +61,7 @@ Ladder and link bench
 
 ``jibeline.ladder`` writes a segment as 20 pi sections per millimetre, with the coupling capacitor between the two lines in every section. The single-line ladder of the kit chain puts the partner's capacitance to ``VSS``, because in its place lies a third shield.
 
-``jibeline.link`` builds a link of four segments. An ideal source with 50 ps edges drives the first cell, each cell drives one segment, and a fifth cell on its own supply loads the last segment. The source sends three periods of a PRBS7 (127 bits). The first period warms the link up, the second is measured and the third carries the last measured bits to the far end.
+``jibeline.link`` builds a link of four segments. An ideal source with 50 ps edges drives a driver cell of the link's own kind on its own supply, which drives the first measured cell through a segment of its own, so every measured cell sees the link's levels and edges. Each measured cell drives one segment, and a fifth cell on its own supply loads the last segment. The source sends three periods of a PRBS7 (127 bits). The first period warms the link up, the second is measured and the third carries the last measured bits to the far end.
 
 .. list-table:: Figures of the link bench
    :header-rows: 1
@@ -76,8 +76,10 @@ Ladder and link bench
      - the time from a pair crossing at the far end of the first segment to the same crossing at the far end of the fourth, divided by three, averaged over the measured period
    * - Worst swing
      - the least far-end difference half a bit after each crossing, in the sense of the new bit
+   * - Sampling window
+     - the widest run of sampling phases, in steps of a hundredth of a bit within one bit either side of the median latency from the source, at which no case of the link loses a bit
    * - Bits lost
-     - far-end samples at the middle of each bit, delayed by the median latency from the source, whose sign differs from the bit sent
+     - far-end samples whose sign differs from the bit sent, once a bit at the centre of the sampling window (at the phase with the fewest lost bits where no phase loses none), counted in the PRBS period and in each idle case
    * - Idle cases
      - a single bit after three bits at each level, started from the DC operating point, with its own lost bits and delay
 
