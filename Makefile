@@ -23,7 +23,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LIBS := build/lib/.done
 
-.PHONY: all cells lef extract netlist wire lib block blockcheck linkstudy sizing signoff test unit venv clean
+.PHONY: all cells lef extract netlist wire lib block blockcheck linkstudy idle sizing signoff test unit venv clean
 
 all: cells lef extract netlist wire lib block
 
@@ -121,6 +121,12 @@ linkstudy: $(WIRE) $(NETLISTS) $(KIT_BUFFERS:%=build/extracted/%.spice)
 	$(PY) -m jibeline.link nearest $(LINK_TABLE)
 	$(PY) -m jibeline.link nearest $(LINK_TABLE) --baseline jl_rep_full_2 --seg-mm 2 --gbps 0.5
 	$(PY) -m jibeline.study $(LINK_TABLE) --out doc/study/link_tables.rst
+	$(PY) -m jibeline.equations $(LINK_TABLE) --out doc/study/equation_tables.rst
+
+# The 10 us idle at each level, then the bench's single bit, against the bench's start from .op
+idle: $(WIRE) $(NETLISTS)
+	$(PY) -m jibeline.idle --at typ_1p20V_25C --at slow_1p08V_125C --link low --seg-mm 2 --gbps 0.5 \
+		--jobs $(JOBS) --out build/idle_run
 
 # The sizing study of the low-swing and charge-recycling repeaters on their schematics
 sizing: $(WIRE) | $(VENV)/.done
