@@ -190,21 +190,14 @@ def wire_capacitance(wire, length_um=SEGMENT_UM):
 
 
 def run(lines, folder, name):
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
     try:
-        output = characterise.run_ngspice(path, folder)
-    except characterise.CharacteriseError as error:
+        output = stages.run(lines, folder, name, stepping=True, done=DONE)
+    except stages.StageError as error:
         raise EquationError(str(error)) from None
-    # A gmin stepping that ngspice finished is a step of the operating point's search
-    log = os.path.join(folder, f"{name}.log")
-    link.check_run(output, log, DONE, EquationError, link.STEPPING.sub("", output))
     # ngspice only warns of a vector that it cannot print
     missing = re.search(r"^Warning from checkvalid: (.*)$", output, re.MULTILINE)
     if missing:
-        raise EquationError(f"{log}: {missing.group(1)}")
+        raise EquationError(f"{os.path.join(folder, name)}.sp: {missing.group(1)}")
     return output
 
 

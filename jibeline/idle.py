@@ -205,11 +205,8 @@ def runs_of(start, level, bit_time, idle_us, check_us, max_step_bits):
 def plan(args, table, netlist):
     tasks = []
     for condition in args.at:
-        name, _, temp = condition.partition("@")
-        if name not in table:
-            raise IdleError(f"unknown corner '{name}'; the specification has {', '.join(table)}")
-        corner = table[name]
-        temp = float(temp) if temp else corner.temp
+        corner, temp = link.condition_at(table, condition)
+        name = corner.name
         wire = ladder.read_wire(args.wire, corner.res)
         for chosen in args.links:
             bit_time = 1e-9 / args.gbps

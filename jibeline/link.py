@@ -210,6 +210,18 @@ def run_ngspice(path, folder, stepping=False):
     return output
 
 
+def condition_at(table, condition):
+    """The corner and temperature of 'CORNER' or 'CORNER@TEMP'; a corner alone keeps its own temperature."""
+    name, _, temp = condition.partition("@")
+    if name not in table:
+        raise LinkError(f"unknown corner '{name}'; the specification has {', '.join(table)}")
+    corner = table[name]
+    try:
+        return corner, float(temp) if temp else corner.temp
+    except ValueError:
+        raise LinkError(f"'{condition}': the temperature is not a number") from None
+
+
 def check_run(output, source, done, error, text):
     """Fail a run without its end marker, or whose text names an ngspice failure."""
     if done not in output:
@@ -504,11 +516,8 @@ def sweep(args):
 
     points = []
     for condition in args.at:
-        name, _, temp = condition.partition("@")
-        if name not in table:
-            raise LinkError(f"unknown corner '{name}'; the specification has {', '.join(table)}")
-        corner = table[name]
-        temp = float(temp) if temp else corner.temp
+        corner, temp = condition_at(table, condition)
+        name = corner.name
         for link in links:
             for length_mm in args.seg_mm:
                 for gbps in args.gbps:

@@ -74,14 +74,10 @@ def label(setting):
 
 
 def condition(text, table):
-    name, _, temp = text.partition("@")
-    if name not in table:
-        raise SizingError(f"unknown corner '{name}'; the specification has {', '.join(table)}")
-    corner = table[name]
     try:
-        return corner, float(temp) if temp else corner.temp
-    except ValueError:
-        raise SizingError(f"'{text}' gives no temperature in C after its '@'") from None
+        return link.condition_at(table, text)
+    except link.LinkError as error:
+        raise SizingError(str(error)) from None
 
 
 def points(plan, table, only=None):

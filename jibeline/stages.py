@@ -18,7 +18,7 @@ class StageError(Exception):
     pass
 
 
-def run(lines, folder, name, may_fail=()):
+def run(lines, folder, name, may_fail=(), stepping=False, done=None):
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -27,11 +27,12 @@ def run(lines, folder, name, may_fail=()):
         output = characterise.run_ngspice(path, folder)
     except characterise.CharacteriseError as error:
         raise StageError(str(error)) from None
-    # A measure that finds no crossing is a result only where the bench says so
-    text = output
+    # A measure that finds no crossing is a result only where the bench says so, and a gmin
+    # stepping that ngspice finished is a step of the operating point's search where it asks for one
+    text = link.STEPPING.sub("", output) if stepping else output
     for measure_name in may_fail:
         text = re.sub(rf"^Error: measure\s+{measure_name}\s.*$", "", text, flags=re.MULTILINE)
-    link.check_run(output, path, DONE, StageError, text)
+    link.check_run(output, path, done or DONE, StageError, text)
     return output
 
 

@@ -280,3 +280,15 @@ def test_ratio_of_low_swing_to_baseline_and_kit():
     del results[kit]
     assert set(link.ratios(results)) == {"low_energy_ratio", "low_delay_ratio"}
     assert link.ratios({link.FULL2: results[link.FULL2]}) == {}
+
+
+def test_condition_at():
+    print("a corner alone keeps its temperature, CORNER@TEMP sets one, and an unknown corner or a garbled temperature fails")
+    table = corners.read(corners.LIMITS)
+    corner, temp = link.condition_at(table, "slow_1p08V_125C")
+    assert (corner.name, temp) == ("slow_1p08V_125C", 125)
+    assert link.condition_at(table, "slow_1p08V_125C@-40")[1] == -40
+    with pytest.raises(link.LinkError, match="unknown corner 'nokit'"):
+        link.condition_at(table, "nokit@25")
+    with pytest.raises(link.LinkError, match="not a number"):
+        link.condition_at(table, "slow_1p08V_125C@cold")
