@@ -16,7 +16,7 @@ This table carries the findings of the architecture's design review into the pro
      - The first low-swing output stage gives almost no far-end swing at ss 125 C on 1 mm at 1 Gb/s, and wider drop devices reach only 55 mV to 76 mV behind a real front end.
      - high
      - No low-swing layout before the sizing study fixes length, bit rate and sizes. The swing rows take their limits from the study.
-     - The sizing study (document Study, section Sizing of the low-swing repeaters) sets drops of 64/128 um, which keep 135 mV at ss 125 C on 2 mm at 0.5 Gb/s, and proposes a 60 mV minimum. The row itself waits for the cell (``plan:row:low_swing``).
+     - The sizing study (document Study, section Sizing of the low-swing repeaters) set drops of 64/128 um, which kept 135 mV at ss 125 C on 2 mm at 0.5 Gb/s on the schematic, and the locked row ``low_swing`` asks for 60 mV. On the extracted ``jl_rep_low_1`` link at commit e9dd79f the row gave 180 mV at tt and -11 mV at ss 125 C, where the slowest edge narrows an isolated bit below half a bit, so it fails at ss 125 C and stands in ``signoff/pending`` (``jibeline:spec:low_swing``). The document Study, section Low-swing link on extracted layout, sets both beside each other.
    * - DR2
      - The share device between lines near 0.6 V saves about what its gate charge costs, so the share gate fault would lower energy.
      - high
@@ -31,17 +31,17 @@ This table carries the findings of the architecture's design review into the pro
      - With 10 uA tails a low-swing segment is three times slower than full swing and drops isolated bits.
      - high
      - Tails are sized in the study, and lost bits must be 0 for every link.
-     - The study's tables. With the sized front end the low-swing link loses no bit at tt and ss 125 C up to 2 mm at 0.5 Gb/s and 1 mm at 1 Gb/s, at 1.32 to 1.99 times the baseline's delay. The lost-bits row of the low-swing links waits for the cells (``plan:row:lost_bits``).
+     - The rows ``low_lost_bits`` and ``full2_lost_bits`` on the extracted links, which count the PRBS period and both idle cases at the centre of the open sampling window, and ``low_delay_ratio``. At commit e9dd79f the ``jl_rep_low_1`` link lost no bit at tt and ss 125 C, with 1580 ps and 900 ps of open window, at 1.44 and 1.28 times the delay of ``jl_rep_full_2``. At ss 85 C it lost 9 bits (``jibeline:spec:low_lost_bits_85``). The half link's row waits for its cell (``plan:row:lost_bits``).
    * - DR5
      - The low swing collapses when cold at ss, and the kit's slow corner is hot.
      - high
      - The low-swing rows are also held at ss at the lowest datasheet temperature, with -40 C as the target.
-     - The study's temperature tables. The double drop keeps 73 mV at ss 85 C and loses bits from 50 C down, so its datasheet states ss from 85 C to 125 C. The single drop with a PMOS-input front end keeps 428 mV or more from -40 C to 125 C and is added as the robust cell (``plan:cell:jl_rep_half_1``). The rows wait for the cells (``plan:row:low_swing``, ``plan:row:half_swing``).
+     - The rows ``low_swing_85`` and ``low_lost_bits_85`` at ss 85 C, the lowest slow temperature of the datasheet of ``jl_rep_low_1``, and ``full2_lost_bits_cold`` at ss -40 C. On the schematic the double drop kept 73 mV at ss 85 C. On the extracted link at commit e9dd79f it gave -60 mV and lost 9 bits there, so both rows stand in ``signoff/pending`` and the datasheet's range from 85 C does not hold yet. ``jl_rep_full_2`` lost no bit at ss -40 C. The single drop with a PMOS-input front end kept 428 mV or more from -40 C to 125 C in the study and is added as the robust cell (``plan:cell:jl_rep_half_1``, ``plan:row:half_swing``).
    * - DR6
      - Lines with only gate loads drift after an idle run, so the first edge after it swings about 0.8 V and arrives late, unlike a running link.
      - medium
      - A DC termination or bleed in the input of every cell that receives a low-swing pair holds the levels. Benches are preconditioned with a PRBS. Characterisation starts from DC, which the termination makes the running state (DR20).
-     - The idle cases of the link bench, a single bit after an idle run at each level started from ``.op``, on the full-swing link in the ``full_lost_bits`` rows. In the sizing study a 20 kohm termination in each receiving cell loses no idle bit wherever the PRBS loses none, and without it the first bit after idle is lost at ss 125 C. The low-swing links' rows wait for the cells (``plan:row:lost_bits``).
+     - The idle cases of the link bench, a single bit after an idle run at each level started from ``.op``, which every lost-bits row counts. On the extracted ``jl_rep_low_1`` link, whose receiving cells carry the termination, they lost no bit at tt and ss 125 C at commit e9dd79f (``low_lost_bits``) and one bit each at ss 85 C, where the PRBS lost 9. The 10 us run of DR22 gave the same delay and swing as the start from ``.op``.
    * - DR7
      - The technology LEF understates the wire capacitance by about 2.8 times because it has no neighbour term.
      - medium
@@ -91,7 +91,7 @@ This table carries the findings of the architecture's design review into the pro
      - The DC termination belongs to no cell, so a shipped cell could have none and the first bit after a long idle starts from about 0.8 V of difference.
      - high
      - The termination is part of the input of ``jl_rep_low_*``, ``jl_rep_share_*`` and ``jl_rx_*``, and no bench adds one. The link bench sends single bits after a long idle at each level.
-     - ``jl_rep_low_1`` carries a 20 kohm ``rhigh`` termination between ``A`` and ``A_N`` in its schematic and layout, and ``signoff``'s lvs matches it. The link bench's idle cases run on the full-swing link. Those of the ``jl_rep_low_1`` link wait for the link rows (``jibeline:spec:low_lost_bits``).
+     - ``jl_rep_low_1`` carries a 20 kohm ``rhigh`` termination between ``A`` and ``A_N`` in its schematic and layout, and ``signoff``'s lvs matches it. The idle cases of the ``jl_rep_low_1`` link count in ``low_lost_bits``, which passes at tt and ss 125 C, and the 10 us run of DR22 holds the levels of a long idle.
    * - DR17
      - The flow's repair steps can put a kit buffer on one line of a low-swing pair, where it draws static current and may not switch, and DRC, LVS and timing all pass.
      - high
@@ -121,9 +121,29 @@ This table carries the findings of the architecture's design review into the pro
      - An idle case simulated over 10 us takes minutes per segment, so twelve of them do not fit CI.
      - medium
      - Idle cases start from ``.op``, which the in-cell termination makes the idle state, and run a short transient. One 10 us run outside CI confirms the two agree.
-     - The idle cases of the link bench start from ``.op`` and run 16 bits. The 10 us run that confirms the equivalence waits for a cell with a termination (``plan:bench:idle``).
+     - The idle cases of the link bench start from ``.op`` and run 16 bits. ``make idle`` at commit e9dd79f held each level for 10 us before the single bit on the extracted ``jl_rep_low_1`` link on 2 mm at 0.5 Gb/s, at tt and ss 125 C. Delay, swing, the level before the bit and the lost bits agreed with the start from ``.op`` to 0.1 ps and 0.1 mV (document Study, section Long idle). ``tests/test_idle.py`` holds the idle decks, and a 0.2 us idle of ``jl_rep_full_1`` against its start from ``.op``, in CI.
    * - DR23
      - ``signoff`` can't judge the mean plus five sigma, and an offset inserted at the pins reaches the front end only in part because the termination sits between.
      - medium
      - The offset rows print each sample's offset with ``samples = 200`` and ``statistic = "3sigma"``, limited to 0.6 times the minimum swing. The offset link run searches the inserted source until the front end's own inputs show the offset.
      - The receiver offset and offset lost-bits rows. Not covered yet (``plan:row:receiver_offset``, ``plan:row:offset_lost_bits``).
+   * - DR24
+     - One low-swing Liberty file can't serve both level classes, because its thresholds lie above the whole swing of ``jl_rep_half_1``.
+     - high
+     - One Liberty file per level class, each with its thresholds inside its own swing.
+     - The full-swing and double-drop classes have their own files (``jibeline_<corner>.lib`` and ``jibeline_low_<corner>.lib``). The arcs check on ``jl_rep_half_1`` and ``jl_rep_share_1`` waits for those cells (``plan:cell:jl_rep_half_1``, ``plan:cell:jl_rep_share_1``).
+   * - DR25
+     - A lane of ``jl_rep_half_1`` into a double-drop receiver signs off dead, because the complementary front end never switches on the single drop's levels.
+     - medium
+     - Each pin has a level class, and the pair-net check fails when a receiver does not accept its driver's class.
+     - A pair-net check case with a single-drop driver into a double-drop receiver. Not covered yet (``plan:block:pair_nets``).
+   * - DR26
+     - The bench budget does not hold the rows of the low, half and share links with their aggressor and offset cases.
+     - medium
+     - The bench stage gets 20 minutes on 2 cores, and the runs are counted before each row is added.
+     - The document Study, section Bench runs and time, counts the link bench's runs of each condition. ``make signoff`` prints each condition's run time after the verdict, and ``.ci/run`` prints every stage's time.
+   * - DR27
+     - The bias-set swing needs a termination that the plan did not give the half cell, because with no current in the drop the high level rises at ss -40 C.
+     - medium
+     - ``jl_rep_half_*`` carries the termination, and the replica's resistor equals it in type and value.
+     - The half link with ``jl_rep_half_1`` as its receiving cell and ``VBN`` from ``jl_bias_1``. Not covered yet (``plan:cell:jl_rep_half_1``, ``plan:cell:jl_bias_1``, ``plan:row:bias``).

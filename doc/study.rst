@@ -85,27 +85,27 @@ Ladder and link bench
 
 A single line is compared with an ideal complement, so its difference is twice its voltage less ``VDD`` and full swing reads as ``VDD`` for either kind of link.
 
-``signoff run`` runs the bench as ``[[bench]] link`` on the extracted netlists of ``jl_rep_full_1`` and ``sg13g2_buf_4``. It runs the three points at which x1 loses no bit at ss (0.5 mm at 0.5 and 1 Gb/s, 1 mm at 0.5 Gb/s) at both corners, and at ss at -40 C as an extra temperature. The rows ``full_lost_bits`` hold the lost bits of the full-swing link at 0 there. The energy, delay and swing of both links are stretch rows. After the verdict, ``make signoff`` prints the bench's run time for each corner. In the clean-clone run of ``.ci/run`` at commit 888fb98 on 2 cores, the nine runs took 75 s at tt, 69 s at ss 125 C and 71 s at ss -40 C, 216 s of run time in all, and the ``spec`` check took 150 s against the architecture's 10 minutes.
+``signoff run`` runs the bench as ``[[bench]] link`` on the extracted netlists. On 0.5 mm and 1 mm segments it runs ``jl_rep_full_1`` and ``sg13g2_buf_4`` at the three points at which x1 loses no bit at ss (0.5 mm at 0.5 and 1 Gb/s, 1 mm at 0.5 Gb/s), at both corners and at ss at -40 C as an extra temperature. The rows ``full_lost_bits`` hold the lost bits of the full-swing link at 0 there, and the energy, delay and swing of both links are stretch rows. At the operating point, 2 mm at 0.5 Gb/s, it runs ``jl_rep_full_2``, ``jl_rep_low_1`` and the ``sg13g2_buf_8`` chain at both corners, ``jl_rep_low_1`` alone at ss 85 C and ``jl_rep_full_2`` alone at ss -40 C, as the locked rows ask. Section Low-swing link on extracted layout gives their figures and the bench's runs. After the verdict, ``make signoff`` prints the bench's run time for each corner and temperature.
 
-``make linkstudy`` runs the whole sweep outside ``signoff``: the full-swing link and chains of ``sg13g2_buf_2``, ``_4``, ``_8`` and ``_16`` at 0.5 mm, 1 mm and 2 mm and at 0.5 Gb/s and 1 Gb/s, at tt, ss 125 C and ss -40 C. It writes ``doc/study/link_sweep.csv`` and the tables below. The tables come from the run of ``make linkstudy JOBS=7`` on the tree of commit a194c30, which took 191 s for 270 runs on 8 cores. A second run at commit ea571d8 wrote the same table to the last digit.
+``make linkstudy`` runs the whole sweep outside ``signoff``: the links of ``jl_rep_full_1``, ``jl_rep_full_2`` and ``jl_rep_low_1`` and chains of ``sg13g2_buf_2``, ``_4``, ``_8`` and ``_16`` at 0.5 mm, 1 mm and 2 mm and at 0.5 Gb/s and 1 Gb/s, at tt, ss 125 C, ss 85 C and ss -40 C. It writes ``doc/study/link_sweep.csv``, the tables below and the table of equations 6, 7 and 9. The tables come from the sweep of ``make linkstudy``'s links and conditions with six workers on the tree of commit e9dd79f, which took 789 s for 504 runs on 8 cores.
 
 .. include:: study/link_tables.rst
 
 Full-swing baseline
 -------------------
 
-At ss, ``jl_rep_full_1`` loses no bit on 0.5 mm segments at either rate and on 1 mm segments at 0.5 Gb/s, at 125 C and at -40 C. On 1 mm at 1 Gb/s it loses 59 of 127 bits, and on 2 mm it loses 56 to 60 at either rate. The lost bits start as short bits. Each stage passes an isolated bit a little narrower, because its first edge starts from the rail and its second from a partial swing, and by the fourth segment the bit is gone. At tt the link works up to 2 mm at 0.5 Gb/s and loses 53 bits on 2 mm at 1 Gb/s.
+At ss, ``jl_rep_full_1`` loses no bit on 0.5 mm segments at either rate and on 1 mm segments at 0.5 Gb/s, at 125 C and at -40 C. On 1 mm at 1 Gb/s it loses 53 to 54 of 127 bits, and on 2 mm it loses 37 at 0.5 Gb/s and 47 to 52 at 1 Gb/s. The lost bits start as short bits. Each stage passes an isolated bit a little narrower, because its first edge starts from the rail and its second from a partial swing, and by the fourth segment the bit is gone. At tt the link works up to 2 mm at 0.5 Gb/s and loses 40 bits on 2 mm at 1 Gb/s.
 
 x1 is therefore meant for segments up to 0.5 mm at 1 Gb/s and up to 1 mm at 0.5 Gb/s. The drive variants ``jl_rep_full_2`` and ``jl_rep_full_4`` must take over on 1 mm at 1 Gb/s and on 2 mm. Note that this differs from the architecture's review, which found 4/8 um working on 1 mm at 1 Gb/s at ss. That probe did not use this extracted wire, and the ratios of the sizing study at 1 mm and 1 Gb/s need the x2 baseline.
 
-The energy follows the wire. At 0.5 mm and 1 Gb/s the wire takes 86% of the link's 657 fJ per bit at tt, and the static part is below 0.01 fJ. The hand figure for the wire is 64 transitions in 127 bits, each charging one line of each of the four segments by 0.193 pF to ``VDD``, which gives 559 fJ per bit at tt against 564 fJ measured. ``tests/test_link.py`` holds this within 5% at tt on 0.5 mm, and holds the delay per segment within 5% of ngspice's own measure of a single step.
+The energy follows the wire. At 0.5 mm and 1 Gb/s the wire takes 86% of the link's 661 fJ per bit at tt, and the static part is below 0.01 fJ. The hand figure for the wire is 64 transitions in 127 bits, each charging one line of each of the four segments by 0.193 pF to ``VDD``, which gives 559 fJ per bit at tt against 567 fJ measured. ``tests/test_link.py`` holds this within 5% at tt on 0.5 mm, and holds the delay per segment within 5% of ngspice's own measure of a single step.
 
 Kit buffer chain
 ----------------
 
-The kit's nearest buffer is chosen by the sweep. Of the points at which the full-swing link loses no bit, a buffer is left out if its chain loses a bit at any of them, and the others are ranked by the mean magnitude of the log of their delay per segment over that of the full-swing link. ``sg13g2_buf_2`` loses bits at those points. ``sg13g2_buf_4`` is nearest, with its delay off by a factor of 1.13 on average (slower at 0.5 mm, faster at 1 mm), against 1.44 for ``sg13g2_buf_8`` and 1.89 for ``sg13g2_buf_16``. Its output stage (2.96 um NMOS, 4.48 um PMOS) is smaller than each inverter of ``jl_rep_full_1`` (4 um and 8 um), because one line between shields is 1.44 times lighter than a line of the pair. ``python -m jibeline.link nearest doc/study/link_sweep.csv`` prints the ranking.
+The kit's nearest buffer is chosen by the sweep. Of the points at which the full-swing link loses no bit, a buffer is left out if its chain loses a bit at any of them, and the others are ranked by the mean magnitude of the log of their delay per segment over that of the full-swing link. ``sg13g2_buf_2`` loses bits at those points. ``sg13g2_buf_4`` is nearest, with its delay off by a factor of 1.13 on average (slower at 0.5 mm, faster at 1 mm), against 1.44 for ``sg13g2_buf_8`` and 1.9 for ``sg13g2_buf_16``. Its output stage (2.96 um NMOS, 4.48 um PMOS) is smaller than each inverter of ``jl_rep_full_1`` (4 um and 8 um), because one line between shields is 1.44 times lighter than a line of the pair. ``python -m jibeline.link nearest doc/study/link_sweep.csv`` prints the ranking.
 
-On one line of the same ladder, the ``sg13g2_buf_4`` chain takes 235 fJ per bit at tt and 189 fJ at ss on 0.5 mm at 1 Gb/s, against 657 fJ and 530 fJ for the full-swing pair, a ratio of 2.8. The pair pays for two lines and for a coupling capacitance that its partner doubles, which is the charge that a low-swing link must save.
+On one line of the same ladder, the ``sg13g2_buf_4`` chain takes 235 fJ per bit at tt and 189 fJ at ss on 0.5 mm at 1 Gb/s, against 661 fJ and 531 fJ for the full-swing pair, a ratio of 2.8. The pair pays for two lines and for a coupling capacitance that its partner doubles, which is the charge that a low-swing link must save.
 
 Sizing of the low-swing repeaters
 ---------------------------------
@@ -214,7 +214,7 @@ Against the baseline and the kit chain
 
 The low-swing link saves energy only where the wire dominates. On 0.5 mm it takes 1.27 to 1.75 times the baseline's energy. On 2 mm at 0.5 Gb/s it takes 0.66 times the baseline's energy at tt and 0.56 times at ss 125 C, at 1.32 and 1.37 times its delay. The single drop with the PMOS-input front end takes 0.96, 0.88 and 0.83 times the baseline's energy at tt, ss 125 C and ss -40 C on that point, at 1.04 to 1.18 times its delay, because its 0.6 V swing charges the wire with about half the full-swing charge while its front end draws 40 uA to 60 uA per cell.
 
-No low-swing link of the study breaks even with the ``sg13g2_buf_4`` chain on one line of the same ladder. The low-swing link's switching energy without any static current already exceeds the kit chain's whole energy at every point where it loses no bit (1244 fJ against 807 fJ per bit at tt on 2 mm at 0.5 Gb/s), so there is no static current per repeater at which it breaks even. The low-swing link's own static current is 28 uA to 35 uA per repeater. The kit energy ratio of the low-swing link is 1.96 at tt and 1.77 at ss 125 C on 2 mm at 0.5 Gb/s.
+No low-swing link of the study breaks even with the ``sg13g2_buf_4`` chain on one line of the same ladder. The low-swing link's switching energy without any static current already exceeds the kit chain's whole energy at every point where it loses no bit (1244 fJ against 807 fJ per bit at tt on 2 mm at 0.5 Gb/s), so there is no static current per repeater at which it breaks even. The low-swing link's own static current is 28 uA to 35 uA per repeater. The kit energy ratio of the low-swing link is 1.96 at tt and 1.77 at ss 125 C on 2 mm at 0.5 Gb/s. Section Low-swing link on extracted layout gives the figures of the drawn cells.
 
 Operating point
 ~~~~~~~~~~~~~~~
@@ -346,3 +346,240 @@ Sweep tables
 ~~~~~~~~~~~~
 
 .. include:: study/sizing_tables.rst
+
+Low-swing link on extracted layout
+----------------------------------
+
+This section repeats the operating point of the sizing study (2 mm segments at 0.5 Gb/s) on the drawn cells. Every cell of a link is its extracted netlist with identical fingers joined, the kit buffers are extracted the same way, and a driver cell of the link's own kind stands between the ideal source and the first measured cell. The sizing study's schematic links had no driver cell, so their first repeater was driven by the ideal source.
+
+The extracted figures come from ``python -m jibeline.link sweep --jobs 6`` with the links and conditions of ``make linkstudy``, run on the tree of commit e9dd79f (504 runs in 789 s). ``signoff run --only spec -j 6`` at the same commit printed the same values for the rows of the operating point. The schematic figures are those of the sizing study's sweep at commit a737299 and of its temperature sweep at commit 09702c1.
+
+.. list-table:: jl_rep_low_1 link on 2 mm at 0.5 Gb/s, extracted against the schematic of the sizing study
+   :header-rows: 1
+
+   * - Figure
+     - tt, extracted
+     - tt, schematic
+     - ss 125 C, extracted
+     - ss 125 C, schematic
+     - ss 85 C, extracted
+     - ss 85 C, schematic
+   * - Energy per bit (fJ)
+     - 1616
+     - 1584
+     - 1023
+     - 1052
+     - 802
+     - 872
+   * - Wire (fJ)
+     - 471
+     - 514
+     - 304
+     - 343
+     - 215
+     - 268
+   * - Cells' switching (fJ)
+     - 759
+     - 730
+     - 489
+     - 466
+     - 415
+     - 419
+   * - Static (fJ)
+     - 387
+     - 340
+     - 230
+     - 243
+     - 172
+     - 185
+   * - Delay per segment (ps)
+     - 939
+     - 856
+     - 1151
+     - 1216
+     - 2212
+     - 1145
+   * - Slowest edge per segment (ps)
+     - 983
+     - 882
+     - 1566
+     - 1313
+     - 6614
+     - 1541
+   * - Worst swing (mV)
+     - 180
+     - 201
+     - -11
+     - 135
+     - -60
+     - 73
+   * - Open sampling window (ps)
+     - 1580
+     - not measured
+     - 900
+     - not measured
+     - 0
+     - not measured
+   * - Bits lost, PRBS and each idle case
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 9, 1, 1
+     - 0, 0, 0
+
+At tt the extracted link takes 2% more energy than the schematic and is 10% slower. Its static part is 14% higher (40 uA per repeater), and its wire part is 8% lower, because the far-end swing is smaller. At ss 125 C the mean delay is close to the schematic's, but the slowest edge takes 1566 ps a segment against 1151 ps on average. An isolated bit therefore arrives narrower than half a bit, the far end is back across zero half a bit after the bit's crossing, and the worst swing reads -11 mV. No bit is lost at the centre of a 900 ps window. At ss 85 C the link loses 9 bits of the PRBS and one bit in each idle case, where the schematic kept 73 mV.
+
+The rows ``low_swing`` (ss 125 C), ``low_swing_85`` and ``low_lost_bits_85`` therefore fail and stand in ``signoff/pending`` with these values. The rows ``full2_lost_bits``, ``full2_lost_bits_cold``, ``low_lost_bits``, ``low_energy_ratio`` and ``low_delay_ratio`` pass.
+
+Against the baseline, the kit chain and the paper
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: jl_rep_low_1 link over jl_rep_full_2 and over kit chains on 2 mm at 0.5 Gb/s, beside Table I of the DesignCon paper
+   :header-rows: 1
+
+   * - Link and condition
+     - Energy over jl_rep_full_2
+     - Delay over jl_rep_full_2
+     - Energy over sg13g2_buf_8
+     - Delay over sg13g2_buf_8
+     - Energy over sg13g2_buf_4
+     - Delay over sg13g2_buf_4
+   * - extracted, tt
+     - 0.67
+     - 1.44
+     - 1.89
+     - 1.94
+     - 2.02
+     - 1.38
+   * - extracted, ss 125 C
+     - 0.55
+     - 1.28
+     - 1.48
+     - 1.63
+     - 1.97 (the buf_4 chain loses 16 bits)
+     - 0.39 (the buf_4 chain loses 16 bits)
+   * - schematic, tt
+     - 0.66
+     - 1.32
+     - not run
+     - not run
+     - 1.96
+     - not tabulated
+   * - schematic, ss 125 C
+     - 0.56
+     - 1.37
+     - not run
+     - not run
+     - 1.77
+     - not tabulated
+   * - paper, low-voltage repeater
+     - 0.63 (7.54 over 12.06)
+     - 1.09 (699 ps over 639 ps)
+     -
+     -
+     -
+     -
+   * - paper, low-voltage repeater with charge recycling
+     - 0.57 (6.92 over 12.06)
+     - 1.21 (774 ps over 639 ps)
+     -
+     -
+     -
+     -
+
+The paper's figures are power and delay of a 1 cm line on metal 3 in a 0.1 um process at 3.3 V (Design of a Low-Power Differential Repeater, Section IV and Table I). Its low-voltage repeater saves 37% of the full-swing power at 9% more delay. The extracted ``jl_rep_low_1`` link saves 33% at tt and 45% at ss 125 C, at 44% and 28% more delay. The paper's table has no static part, and its repeaters have no front end or termination. Here the static current alone takes 24% of the low-swing link's energy at tt.
+
+No kit chain is beaten. The ``sg13g2_buf_8`` chain on one line of the same wire takes 856 fJ per bit at tt and 691 fJ at ss 125 C. The low-swing link's switching energy without its static part (1230 fJ at tt, 793 fJ at ss 125 C) already exceeds it, so there is no static current per repeater at which the low-swing link breaks even with the kit chain at the operating point.
+
+The kit chain of the ratio rows is chosen by the sweep, as at the shorter segments. At 2 mm and 0.5 Gb/s a buffer counts only if its chain loses no bit at tt, ss 125 C, ss 85 C and ss -40 C and keeps at least half a bit of open window at each. ``sg13g2_buf_2`` and ``sg13g2_buf_4`` lose 16 to 27 bits at ss. ``sg13g2_buf_8`` is nearest to ``jl_rep_full_2``, with its delay off by a factor of 1.29 on average and at least 1620 ps of open window, against 1.61 for ``sg13g2_buf_16``. ``python -m jibeline.link nearest doc/study/link_sweep.csv --baseline jl_rep_full_2 --seg-mm 2 --gbps 0.5`` prints the ranking, and the bench runs the ``sg13g2_buf_8`` chain at the operating point.
+
+Equations 6, 7 and 9 on extracted layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m jibeline.equations doc/study/link_sweep.csv`` recomputes the equations of the DesignCon paper on the extracted cell. It finds the drop devices of ``jl_rep_low_1`` by their connections in the joined netlist (the NMOS with its gate at ``VDD`` and the PMOS with its gate at ``VSS``, each with a channel end on ``Z`` or ``Z_N``). An operating point of a driving cell, a 2 mm segment and a receiving cell gives each drop's threshold voltage, weighted by its current, and the static swing at the far end. The capacitance per line is the ladder's (to ground plus twice the partner, 771 fF on 2 mm), with or without the 88 fF that Magic's raw netlist puts on ``Z`` of the driving cell and ``A`` of the receiving cell. The run at commit e9dd79f took 34 s for 12 benches.
+
+Equation 6 gives 143 mV at tt, 25 mV at ss 125 C and none at ss 85 C, against static far-end swings of 286 mV, 234 mV and 193 mV. At the operating point the drops carry only the termination's 14 uA, and each drop's gate-source voltage (0.45 V at tt) lies about 0.08 V below its threshold, so they conduct well below threshold and equation 6 is no guide to the swing.
+
+With the static swing, C Vswing VDD per bit (64 transitions in 127 bits over four segments) on the ladder alone gives 533 fJ at tt and 393 fJ at ss 125 C, against 471 fJ and 304 fJ of wire energy in the link, whose running swing is smaller than the static one. ``tests/test_equations.py`` holds the figure at tt within 30% of the link's.
+
+For equation 9 a second simulation places an ideal share switch (a conductance of 0.1 S) between ``Z`` and ``Z_N`` of the driving cell for six differential time constants of the segment, with the output switches' supplies cut while it conducts. At tt the share saves 246 fJ a transition from the driving cell's supplies, against 147 fJ from equation 9's VDD-fed half on 859 fF. Without a share the output stage draws 398 fC a transition where the lines' capacitance takes 245 fC, and the share halves the stage's whole charge (205 fC with the share), as if each line held 1438 fF. With the output stage left driving while the share conducts, the transition costs 882 fJ more at tt and 359 fJ more at ss 125 C, which is why a share cell must disable its stage first (review finding DR3). The equation 6 and equation 9 comparisons are listed misses in ``tests/test_equations.py`` and in ``signoff/pending`` (``plan:study:equation6``, ``plan:study:equation9``).
+
+.. include:: study/equation_tables.rst
+
+Long idle
+~~~~~~~~~
+
+The bench starts each idle case from ``.op``, which the cell's termination makes the idle state (review finding DR22). ``make idle`` checks this once outside CI. It holds each level for 10 us, then sends the bench's single bit, on the extracted ``jl_rep_low_1`` link on 2 mm at 0.5 Gb/s at tt and ss 125 C. The largest time step is a twentieth of a bit. A short idle of 0.05 us under the same step control is run beside it, so a change from the step control alone would show. The run of ``python -m jibeline.idle`` at commit e9dd79f on two workers took 926 s for 12 runs, of which each 10 us run took 435 s to 461 s.
+
+.. list-table:: Single bit after a 10 us idle against the start from .op, jl_rep_low_1 on 2 mm at 0.5 Gb/s
+   :header-rows: 1
+
+   * - Condition and idle level
+     - Delay from .op (ps)
+     - Delay after 10 us (ps)
+     - Swing from .op (mV)
+     - Swing after 10 us (mV)
+     - Lost bits, both starts
+     - Open window from .op and after 10 us (ps)
+   * - tt, 0
+     - 978.6
+     - 978.6
+     - 180.3
+     - 180.3
+     - 0
+     - 1580, 1600
+   * - tt, 1
+     - 981.1
+     - 981.1
+     - 180.7
+     - 180.7
+     - 0
+     - 1580, 1600
+   * - ss 125 C, 0
+     - 1566.8
+     - 1566.8
+     - -1.6
+     - -1.6
+     - 0
+     - 940, 940
+   * - ss 125 C, 1
+     - 1567.4
+     - 1567.4
+     - -9.1
+     - -9.1
+     - 0
+     - 940, 940
+
+Delay, swing and the level before the bit (285.7 mV at tt, 234.4 mV at ss 125 C) agree to 0.1 ps and 0.1 mV, and the short idle gives the start from ``.op`` exactly. The start from ``.op`` therefore stands for a long idle, and the idle cases stay in CI at 16 bits each.
+
+Bench runs and time
+~~~~~~~~~~~~~~~~~~~
+
+The bench runs, for each corner and temperature, only the links that its rows hold. Each link point runs one PRBS case of three periods and two idle cases of 16 bits. The operating point adds three link points at tt and at ss 125 C, one at ss 85 C and one at ss -40 C. ``python -m jibeline.link times`` reads the runs that ``signoff`` left.
+
+.. list-table:: Link bench runs, signoff run --only spec -j 6 at commit e9dd79f
+   :header-rows: 1
+
+   * - Condition
+     - Bench runs
+     - ngspice runs
+     - ngspice time (s)
+   * - tt
+     - 4
+     - 27
+     - 214
+   * - ss 125 C
+     - 4
+     - 27
+     - 199
+   * - ss 85 C
+     - 1
+     - 3
+     - 98
+   * - ss -40 C
+     - 4
+     - 21
+     - 71
+
+The ``jl_rep_low_1`` link is the costly one. At ss 85 C, where it runs alone, its three cases took 98 s, and in the sweep its PRBS case alone took 105 s to 137 s at tt, ss 125 C and ss 85 C. The bench's 582 s of ngspice time in all come to about 291 s on 2 cores, against the budget of 20 minutes (review finding DR26).

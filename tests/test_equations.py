@@ -42,7 +42,7 @@ def test_vdd_fed_energy_against_link_wire_energy(tt):
 
 @pytest.mark.xfail(strict=True, reason="the ideal share with the stage isolated saves 246 fJ at tt against 147 fJ "
                                        "from equations 7 and 9 on 859 fF of wire and pins; without a share the output "
-                                       "stage draws 398 fC a transition where the C elements of the lines take 246 fC, "
+                                       "stage draws 398 fC a transition where the C elements of the lines take 245 fC, "
                                        "and the isolated share halves the stage's charge to 205 fC, so it saves half of "
                                        "a charge that the lines' C elements do not all hold (1438 fF a line)")
 def test_equation9_saving_against_ideal_share(tt):

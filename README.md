@@ -34,7 +34,7 @@ Three cells are drawn so far. Each sits on one row of `CoreSite` and has the sam
 
 The true line is drawn on the left half of the cell and the complement line, mirrored, on the right half. The drops take 65.6 um of each half. The four pins lie in the middle, above the termination, with `A` and `Z` in the upper part of the row and `A_N` in the lower part, so a via stack can reach each of them clear of the `VBN` strip. Wires in the band between the device rows carry the inputs, the amplifier outputs and the stage outputs along the cell on Metal1 and Metal2. Nothing but the bias strip is drawn on Metal3.
 
-Its datasheet states tt and ss from 85 C to 125 C, because the double drop loses its swing at ss when cold (document Study, section Temperature and the single drop). The next cell's termination sets the levels, so the Liberty file describes the cell driving such a termination.
+Its datasheet states tt and ss from 85 C to 125 C, because the double drop loses its swing at ss when cold (document Study, section Temperature and the single drop). The next cell's termination sets the levels, so the Liberty file describes the cell driving such a termination. On the extracted link the cell does not meet that range yet. Its worst far-end swing at ss 125 C is below the locked 60 mV, and at ss 85 C it loses bits, so those rows stand in `signoff/pending` with their measured values (document Study, section Low-swing link on extracted layout).
 
 | Corner | Output levels, DC, into the next termination (V) | Swing (mV) |
 |---|---|---|
@@ -123,7 +123,9 @@ Every bench drives the reference wire, a pair on Metal5 at minimum width and spa
 
 The fault `half_drive_baseline` draws and describes `jl_rep_full_1` at 2 um NMOS and 4 um PMOS, the first sizes of the design review, and the row `full_lost_bits` must fail on it at ss.
 
-`make linkstudy` sweeps the links of `jl_rep_full_1`, `jl_rep_full_2` and `jl_rep_low_1` and chains of four kit buffers over segment length, bit rate and temperature, writes `doc/study/link_sweep.csv` and the tables of the study, and prints which buffer is nearest to `jl_rep_full_1` and which to `jl_rep_full_2` at the operating point. A buffer counts only where it loses no bit and keeps at least half a bit of open sampling window. It is not part of `make test`.
+`make linkstudy` sweeps the links of `jl_rep_full_1`, `jl_rep_full_2` and `jl_rep_low_1` and chains of four kit buffers over segment length, bit rate and temperature, writes `doc/study/link_sweep.csv` and the tables of the study, and prints which buffer is nearest to `jl_rep_full_1` and which to `jl_rep_full_2` at the operating point. A buffer counts only where it loses no bit and keeps at least half a bit of open sampling window. Then `python -m jibeline.equations` recomputes equations 6, 7 and 9 of the DesignCon paper on the extracted `jl_rep_low_1`, with the drop devices' threshold voltages at the operating point, the capacitance of the ladder and of the extracted pins, and an ideal share switch as a second simulation, and writes `doc/study/equation_tables.rst`. Neither is part of `make test`.
+
+`make idle` holds each level for 10 us before the bench's single bit on the extracted `jl_rep_low_1` link (2 mm, 0.5 Gb/s, tt and ss 125 C) and prints its delay, swing and lost bits beside those of the bench's start from `.op`. Its four long runs took 435 s to 461 s each at commit e9dd79f, so it runs outside CI. The document Study, section Long idle, gives its result.
 
 `make sizing` runs the sizing study of the low-swing repeaters on their schematics in `study/`. The plan `study/sizing.toml` names each variant's nominal sizes and the sweeps that change one group of them, over segment length, bit rate, the pair's spacing and temperature. `jibeline.sizing sweep` runs every point on the link bench and writes `doc/study/sizing_sweep.csv`. `jibeline.sizing stages` runs the small benches of the front end over common mode, the operating point with the drop devices' threshold voltages, and the share pulse's timing, into `doc/study/sizing_stages.csv`. `jibeline.sizingtables` then writes the tables of the document Study. The study takes about an hour and a half on 7 cores and is not part of `make test`. A run that ngspice did not finish stops the sweep with an error after the table is written, and `python -m jibeline.sizing sweep --retry` runs only those rows again.
 
