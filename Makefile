@@ -62,8 +62,8 @@ build/extracted/sg13g2_%.spice: $(CONFIG)
 # The reference wire's figures per micrometre
 wire: $(WIRE)
 
-$(WIRE): jibeline/wire.py jibeline/wire_extract.tcl | $(VENV)/.done
-	$(PY) -m jibeline.wire --out build/wire
+$(WIRE): jibeline/bench/wire.py jibeline/bench/wire_extract.tcl | $(VENV)/.done
+	$(PY) -m jibeline.bench.wire --out build/wire
 
 # Liberty at every corner, then Verilog from the typical file
 lib: $(LIBS)
@@ -115,24 +115,24 @@ blockcheck: $(BLOCK_DIR)/6_final.gds
 LINKSTUDY_LINKS := full full2 low $(KIT_BUFFERS)
 
 linkstudy: $(WIRE) $(NETLISTS) $(KIT_BUFFERS:%=build/extracted/%.spice)
-	$(PY) -m jibeline.link sweep --jobs $(JOBS) $(addprefix --link ,$(LINKSTUDY_LINKS)) \
+	$(PY) -m jibeline.bench.link sweep --jobs $(JOBS) $(addprefix --link ,$(LINKSTUDY_LINKS)) \
 		--at typ_1p20V_25C --at slow_1p08V_125C --at slow_1p08V_125C@85 --at slow_1p08V_125C@-40 \
 		--seg-mm 0.5 --seg-mm 1 --seg-mm 2 --gbps 0.5 --gbps 1 --out build/link --table $(LINK_TABLE)
-	$(PY) -m jibeline.link nearest $(LINK_TABLE)
-	$(PY) -m jibeline.link nearest $(LINK_TABLE) --baseline jl_rep_full_2 --seg-mm 2 --gbps 0.5
-	$(PY) -m jibeline.study $(LINK_TABLE) --out doc/study/link_tables.rst
-	$(PY) -m jibeline.equations $(LINK_TABLE) --out doc/study/equation_tables.rst
+	$(PY) -m jibeline.bench.link nearest $(LINK_TABLE)
+	$(PY) -m jibeline.bench.link nearest $(LINK_TABLE) --baseline jl_rep_full_2 --seg-mm 2 --gbps 0.5
+	$(PY) -m jibeline.study.tables $(LINK_TABLE) --out doc/study/link_tables.rst
+	$(PY) -m jibeline.study.equations $(LINK_TABLE) --out doc/study/equation_tables.rst
 
 # The 10 us idle at each level, then the bench's single bit, against the bench's start from .op
 idle: $(WIRE) $(NETLISTS)
-	$(PY) -m jibeline.idle --at typ_1p20V_25C --at slow_1p08V_125C --link low --seg-mm 2 --gbps 0.5 \
+	$(PY) -m jibeline.bench.idle --at typ_1p20V_25C --at slow_1p08V_125C --link low --seg-mm 2 --gbps 0.5 \
 		--jobs $(JOBS) --out build/idle_run
 
 # The sizing study of the low-swing and charge-recycling repeaters on their schematics
 sizing: $(WIRE) | $(VENV)/.done
-	$(PY) -m jibeline.sizing sweep --jobs $(JOBS)
-	$(PY) -m jibeline.sizing stages --jobs $(JOBS)
-	$(PY) -m jibeline.sizingtables
+	$(PY) -m jibeline.study.sizing sweep --jobs $(JOBS)
+	$(PY) -m jibeline.study.sizing stages --jobs $(JOBS)
+	$(PY) -m jibeline.study.sizingtables
 
 unit: $(EXTRACTED) $(WIRE) $(KIT_BUFFERS:%=build/extracted/%.spice)
 	$(PY) -m pytest -q tests
@@ -140,7 +140,7 @@ unit: $(EXTRACTED) $(WIRE) $(KIT_BUFFERS:%=build/extracted/%.spice)
 # The link bench's time follows the verdict, read from the runs that signoff left
 signoff: all
 	signoff run $(CONFIG)
-	$(PY) -m jibeline.link times build/signoff/jibeline/spec/link
+	$(PY) -m jibeline.bench.link times build/signoff/jibeline/spec/link
 
 test: unit blockcheck signoff
 

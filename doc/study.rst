@@ -8,7 +8,7 @@ Reference wire
 
 The reference wire is a shielded pair on Metal5. From bottom to top it holds a ``VSS`` shield, the true line, the complement line and a second ``VSS`` shield, all 0.20 um wide at 0.21 um spacing, which are the minimum width and the first spacing of the technology LEF. Nothing is drawn under the pair.
 
-``make wire`` runs ``python -m jibeline.wire``, which draws the four lines at 100 um and 200 um, extracts both with the kit's Magic set-up and takes the difference, so the end effects cancel. It then writes ``build/wire/m5_pair.toml``. Magic was chosen because ``signoff extract`` uses the same set-up for the cells, so the wire and the cells are extracted alike. klayout-pex would not add an independent figure here, because its engines are a wrapper around Magic, FasterCap (which this machine does not have) and a 2.5D engine that its authors describe as under development.
+``make wire`` runs ``python -m jibeline.bench.wire``, which draws the four lines at 100 um and 200 um, extracts both with the kit's Magic set-up and takes the difference, so the end effects cancel. It then writes ``build/wire/m5_pair.toml``. Magic was chosen because ``signoff extract`` uses the same set-up for the cells, so the wire and the cells are extracted alike. klayout-pex would not add an independent figure here, because its engines are a wrapper around Magic, FasterCap (which this machine does not have) and a 2.5D engine that its authors describe as under development.
 
 The hand estimate takes the resistance from the LEF's 0.103 ohm per square. Coupling is a sidewall plate over 0.21 um plus a half-circle fringe from each face, with a relative permittivity of 4.1 around Metal5. Capacitance to the substrate uses Sakurai's formula for the four lines taken together as one strip, 5.49 um above the substrate, and shares it out by the charge on a thin strip. The stack comes from the kit's ITF file. The OpenRCX pattern table of the platform (``Metal 5 OVER 0``, width 0.2 um, distance 0.21 um) gives the second method for the coupling.
 
@@ -59,9 +59,9 @@ The sizing study also uses the pair at twice the minimum spacing, with all three
 Ladder and link bench
 ---------------------
 
-``jibeline.ladder`` writes a segment as 20 pi sections per millimetre, with the coupling capacitor between the two lines in every section. The single-line ladder of the kit chain puts the partner's capacitance to ``VSS``, because in its place lies a third shield.
+``jibeline.bench.ladder`` writes a segment as 20 pi sections per millimetre, with the coupling capacitor between the two lines in every section. The single-line ladder of the kit chain puts the partner's capacitance to ``VSS``, because in its place lies a third shield.
 
-``jibeline.link`` builds a link of four segments. An ideal source with 50 ps edges drives a driver cell of the link's own kind on its own supply, which drives the first measured cell through a segment of its own, so every measured cell sees the link's levels and edges. Each measured cell drives one segment, and a fifth cell on its own supply loads the last segment. The source sends three periods of a PRBS7 (127 bits). The first period warms the link up, the second is measured and the third carries the last measured bits to the far end.
+``jibeline.bench.link`` builds a link of four segments. An ideal source with 50 ps edges drives a driver cell of the link's own kind on its own supply, which drives the first measured cell through a segment of its own, so every measured cell sees the link's levels and edges. Each measured cell drives one segment, and a fifth cell on its own supply loads the last segment. The source sends three periods of a PRBS7 (127 bits). The first period warms the link up, the second is measured and the third carries the last measured bits to the far end.
 
 .. list-table:: Figures of the link bench
    :header-rows: 1
@@ -103,7 +103,7 @@ The energy follows the wire. At 0.5 mm and 1 Gb/s the wire takes 86% of the link
 Kit buffer chain
 ----------------
 
-The kit's nearest buffer is chosen by the sweep. Of the points at which the full-swing link loses no bit, a buffer is left out if its chain loses a bit at any of them, and the others are ranked by the mean magnitude of the log of their delay per segment over that of the full-swing link. ``sg13g2_buf_2`` loses bits at those points. ``sg13g2_buf_4`` is nearest, with its delay off by a factor of 1.13 on average (slower at 0.5 mm, faster at 1 mm), against 1.44 for ``sg13g2_buf_8`` and 1.9 for ``sg13g2_buf_16``. Its output stage (2.96 um NMOS, 4.48 um PMOS) is smaller than each inverter of ``jl_rep_full_1`` (4 um and 8 um), because one line between shields is 1.44 times lighter than a line of the pair. ``python -m jibeline.link nearest doc/study/link_sweep.csv`` prints the ranking.
+The kit's nearest buffer is chosen by the sweep. Of the points at which the full-swing link loses no bit, a buffer is left out if its chain loses a bit at any of them, and the others are ranked by the mean magnitude of the log of their delay per segment over that of the full-swing link. ``sg13g2_buf_2`` loses bits at those points. ``sg13g2_buf_4`` is nearest, with its delay off by a factor of 1.13 on average (slower at 0.5 mm, faster at 1 mm), against 1.44 for ``sg13g2_buf_8`` and 1.9 for ``sg13g2_buf_16``. Its output stage (2.96 um NMOS, 4.48 um PMOS) is smaller than each inverter of ``jl_rep_full_1`` (4 um and 8 um), because one line between shields is 1.44 times lighter than a line of the pair. ``python -m jibeline.bench.link nearest doc/study/link_sweep.csv`` prints the ranking.
 
 On one line of the same ladder, the ``sg13g2_buf_4`` chain takes 235 fJ per bit at tt and 189 fJ at ss on 0.5 mm at 1 Gb/s, against 661 fJ and 531 fJ for the full-swing pair, a ratio of 2.8. The pair pays for two lines and for a coupling capacitance that its partner doubles, which is the charge that a low-swing link must save.
 
@@ -117,9 +117,9 @@ No low-swing cell is drawn before its operating point and sizes are fixed. The s
 * the sweep of 788 runs at commit a737299, which took 2165 s, with 7 rows that ngspice had not finished run again with ``--retry`` at commit b17dcc7;
 * the sweeps of the single drop with a PMOS-input front end (``--only half_p`` and its tail and temperature sweeps, 130 runs on one worker) at commit d846b5e;
 * the temperature sweeps at 2 mm and 0.5 Gb/s at commit 09702c1;
-* the stage benches (``jibeline.sizing stages``, 192 runs) at commit da86cdf.
+* the stage benches (``jibeline.study.sizing stages``, 192 runs) at commit da86cdf.
 
-Every run of a study schematic starts its operating point with gmin stepping and has a conductance of 1 pS from each node to ground, because the first Newton step of the share cell meets a singular matrix. A run that ngspice does not finish stops the sweep. A link that is too slow for its far-end crossings to be matched is kept in the table as "not measured" and counts as losing every bit.
+Every run of a study schematic starts its operating point with gmin stepping and has a conductance of 1 pS from each node to ground, because the first Newton step of the share cell meets a singular matrix. A run that ngspice does not finish stops the sweep. A link that is too slow for its far-end crossings to be matched is kept in the table as "not measured" and counts as losing every bit. The study counts each case's lost bits on its own, at the middle of each bit delayed by the case's median latency, without the link bench's search for an open window.
 
 Schematics
 ~~~~~~~~~~
@@ -214,7 +214,7 @@ Against the baseline and the kit chain
 
 The low-swing link saves energy only where the wire dominates. On 0.5 mm it takes 1.27 to 1.75 times the baseline's energy. On 2 mm at 0.5 Gb/s it takes 0.66 times the baseline's energy at tt and 0.56 times at ss 125 C, at 1.32 and 1.37 times its delay. The single drop with the PMOS-input front end takes 0.96, 0.88 and 0.83 times the baseline's energy at tt, ss 125 C and ss -40 C on that point, at 1.04 to 1.18 times its delay, because its 0.6 V swing charges the wire with about half the full-swing charge while its front end draws 40 uA to 60 uA per cell.
 
-No low-swing link of the study breaks even with the ``sg13g2_buf_4`` chain on one line of the same ladder. The low-swing link's switching energy without any static current already exceeds the kit chain's whole energy at every point where it loses no bit (1244 fJ against 807 fJ per bit at tt on 2 mm at 0.5 Gb/s), so there is no static current per repeater at which it breaks even. The low-swing link's own static current is 28 uA to 35 uA per repeater. The kit energy ratio of the low-swing link is 1.96 at tt and 1.77 at ss 125 C on 2 mm at 0.5 Gb/s. Section Low-swing link on extracted layout gives the figures of the drawn cells.
+No low-swing link of the study breaks even with the ``sg13g2_buf_4`` chain on one line of the same ladder. The low-swing link's switching energy without any static current already exceeds the kit chain's whole energy at every point where it loses no bit (1244 fJ against 800 fJ per bit at tt on 2 mm at 0.5 Gb/s), so there is no static current per repeater at which it breaks even. The low-swing link's own static current is 28 uA to 35 uA per repeater. The break-even table takes the kit chain from the link sweep at commit e9dd79f, whose links have a driver cell, and there the ``sg13g2_buf_4`` chain loses 16 bits on 2 mm at ss. Against the kit chain of the earlier link sweep at commit a194c30, driven by the ideal source, the kit energy ratio of the low-swing link was 1.96 at tt and 1.77 at ss 125 C on 2 mm at 0.5 Gb/s. Section Low-swing link on extracted layout gives the figures of the drawn cells.
 
 Operating point
 ~~~~~~~~~~~~~~~
@@ -352,7 +352,7 @@ Low-swing link on extracted layout
 
 This section repeats the operating point of the sizing study (2 mm segments at 0.5 Gb/s) on the drawn cells. Every cell of a link is its extracted netlist with identical fingers joined, the kit buffers are extracted the same way, and a driver cell of the link's own kind stands between the ideal source and the first measured cell. The sizing study's schematic links had no driver cell, so their first repeater was driven by the ideal source.
 
-The extracted figures come from ``python -m jibeline.link sweep --jobs 6`` with the links and conditions of ``make linkstudy``, run on the tree of commit e9dd79f (504 runs in 789 s). ``signoff run --only spec -j 6`` at the same commit printed the same values for the rows of the operating point. The schematic figures are those of the sizing study's sweep at commit a737299 and of its temperature sweep at commit 09702c1.
+The extracted figures come from ``python -m jibeline.bench.link sweep --jobs 6`` with the links and conditions of ``make linkstudy``, run on the tree of commit e9dd79f (504 runs in 789 s). ``signoff run --only spec -j 6`` at the same commit printed the same values for the rows of the operating point. The schematic figures are those of the sizing study's sweep at commit a737299 and of its temperature sweep at commit 09702c1.
 
 .. list-table:: jl_rep_low_1 link on 2 mm at 0.5 Gb/s, extracted against the schematic of the sizing study
    :header-rows: 1
@@ -464,14 +464,14 @@ Against the baseline, the kit chain and the paper
      - 1.32
      - not run
      - not run
-     - 1.96
+     - 1.96 (the buf_4 chain of the sweep at commit a194c30)
      - not tabulated
    * - schematic, ss 125 C
      - 0.56
      - 1.37
      - not run
      - not run
-     - 1.77
+     - 1.77 (the buf_4 chain of the sweep at commit a194c30)
      - not tabulated
    * - paper, low-voltage repeater
      - 0.63 (7.54 over 12.06)
@@ -492,12 +492,12 @@ The paper's figures are power and delay of a 1 cm line on metal 3 in a 0.1 um pr
 
 No kit chain is beaten. The ``sg13g2_buf_8`` chain on one line of the same wire takes 856 fJ per bit at tt and 691 fJ at ss 125 C. The low-swing link's switching energy without its static part (1230 fJ at tt, 793 fJ at ss 125 C) already exceeds it, so there is no static current per repeater at which the low-swing link breaks even with the kit chain at the operating point.
 
-The kit chain of the ratio rows is chosen by the sweep, as at the shorter segments. At 2 mm and 0.5 Gb/s a buffer counts only if its chain loses no bit at tt, ss 125 C, ss 85 C and ss -40 C and keeps at least half a bit of open window at each. ``sg13g2_buf_2`` and ``sg13g2_buf_4`` lose 16 to 27 bits at ss. ``sg13g2_buf_8`` is nearest to ``jl_rep_full_2``, with its delay off by a factor of 1.29 on average and at least 1620 ps of open window, against 1.61 for ``sg13g2_buf_16``. ``python -m jibeline.link nearest doc/study/link_sweep.csv --baseline jl_rep_full_2 --seg-mm 2 --gbps 0.5`` prints the ranking, and the bench runs the ``sg13g2_buf_8`` chain at the operating point.
+The kit chain of the ratio rows is chosen by the sweep, as at the shorter segments. At 2 mm and 0.5 Gb/s a buffer counts only if its chain loses no bit at tt, ss 125 C, ss 85 C and ss -40 C and keeps at least half a bit of open window at each. ``sg13g2_buf_2`` and ``sg13g2_buf_4`` lose 16 to 27 bits at ss. ``sg13g2_buf_8`` is nearest to ``jl_rep_full_2``, with its delay off by a factor of 1.29 on average and at least 1620 ps of open window, against 1.61 for ``sg13g2_buf_16``. ``python -m jibeline.bench.link nearest doc/study/link_sweep.csv --baseline jl_rep_full_2 --seg-mm 2 --gbps 0.5`` prints the ranking, and the bench runs the ``sg13g2_buf_8`` chain at the operating point.
 
 Equations 6, 7 and 9 on extracted layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m jibeline.equations doc/study/link_sweep.csv`` recomputes the equations of the DesignCon paper on the extracted cell. It finds the drop devices of ``jl_rep_low_1`` by their connections in the joined netlist (the NMOS with its gate at ``VDD`` and the PMOS with its gate at ``VSS``, each with a channel end on ``Z`` or ``Z_N``). An operating point of a driving cell, a 2 mm segment and a receiving cell gives each drop's threshold voltage, weighted by its current, and the static swing at the far end. The capacitance per line is the ladder's (to ground plus twice the partner, 771 fF on 2 mm), with or without the 88 fF that Magic's raw netlist puts on ``Z`` of the driving cell and ``A`` of the receiving cell. The run at commit e9dd79f took 34 s for 12 benches.
+``python -m jibeline.study.equations doc/study/link_sweep.csv`` recomputes the equations of the DesignCon paper on the extracted cell. It finds the drop devices of ``jl_rep_low_1`` by their connections in the joined netlist (the NMOS with its gate at ``VDD`` and the PMOS with its gate at ``VSS``, each with a channel end on ``Z`` or ``Z_N``). An operating point of a driving cell, a 2 mm segment and a receiving cell gives each drop's threshold voltage, weighted by its current, and the static swing at the far end. The capacitance per line is the ladder's (to ground plus twice the partner, 771 fF on 2 mm), with or without the 88 fF that Magic's raw netlist puts on ``Z`` of the driving cell and ``A`` of the receiving cell. The run at commit e9dd79f took 34 s for 12 benches.
 
 Equation 6 gives 143 mV at tt, 25 mV at ss 125 C and none at ss 85 C, against static far-end swings of 286 mV, 234 mV and 193 mV. At the operating point the drops carry only the termination's 14 uA, and each drop's gate-source voltage (0.45 V at tt) lies about 0.08 V below its threshold, so they conduct well below threshold and equation 6 is no guide to the swing.
 
@@ -510,7 +510,7 @@ For equation 9 a second simulation places an ideal share switch (a conductance o
 Long idle
 ~~~~~~~~~
 
-The bench starts each idle case from ``.op``, which the cell's termination makes the idle state (review finding DR22). ``make idle`` checks this once outside CI. It holds each level for 10 us, then sends the bench's single bit, on the extracted ``jl_rep_low_1`` link on 2 mm at 0.5 Gb/s at tt and ss 125 C. The largest time step is a twentieth of a bit. A short idle of 0.05 us under the same step control is run beside it, so a change from the step control alone would show. The run of ``python -m jibeline.idle`` at commit e9dd79f on two workers took 926 s for 12 runs, of which each 10 us run took 435 s to 461 s.
+The bench starts each idle case from ``.op``, which the cell's termination makes the idle state (review finding DR22). ``make idle`` checks this once outside CI. It holds each level for 10 us, then sends the bench's single bit, on the extracted ``jl_rep_low_1`` link on 2 mm at 0.5 Gb/s at tt and ss 125 C. The largest time step is a twentieth of a bit. A short idle of 0.05 us under the same step control is run beside it, so a change from the step control alone would show. The run of ``python -m jibeline.bench.idle`` at commit e9dd79f on two workers took 926 s for 12 runs, of which each 10 us run took 435 s to 461 s.
 
 .. list-table:: Single bit after a 10 us idle against the start from .op, jl_rep_low_1 on 2 mm at 0.5 Gb/s
    :header-rows: 1
@@ -556,7 +556,7 @@ Delay, swing and the level before the bit (285.7 mV at tt, 234.4 mV at ss 125 C)
 Bench runs and time
 ~~~~~~~~~~~~~~~~~~~
 
-The bench runs, for each corner and temperature, only the links that its rows hold. Each link point runs one PRBS case of three periods and two idle cases of 16 bits. The operating point adds three link points at tt and at ss 125 C, one at ss 85 C and one at ss -40 C. ``python -m jibeline.link times`` reads the runs that ``signoff`` left.
+The bench runs, for each corner and temperature, only the links that its rows hold. Each link point runs one PRBS case of three periods and two idle cases of 16 bits. The operating point adds three link points at tt and at ss 125 C, one at ss 85 C and one at ss -40 C. ``python -m jibeline.bench.link times`` reads the runs that ``signoff`` left.
 
 .. list-table:: Link bench runs, signoff run --only spec -j 6 at commit e9dd79f
    :header-rows: 1

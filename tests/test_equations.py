@@ -2,7 +2,9 @@ import os
 
 import pytest
 
-from jibeline import corners, equations, ladder, link, stages
+from jibeline import corners
+from jibeline.bench import ladder, link
+from jibeline.study import equations, stages
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # The link sweep's table, which the project keeps beside the study

@@ -3,7 +3,8 @@ import re
 
 import pytest
 
-from jibeline import characterise, corners, idle, ladder, link
+from jibeline import characterise, corners
+from jibeline.bench import idle, ladder, link
 
 BIT = 2e-9
 GBPS = 0.5

@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from jibeline import ladder
+from jibeline.bench import ladder
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 WIRE = ladder.Wire(ohm_per_um=0.5, ground_ff_per_um=0.1, shield_ff_per_um=0.12, partner_ff_per_um=0.11)

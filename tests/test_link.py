@@ -3,7 +3,8 @@ import re
 
 import pytest
 
-from jibeline import corners, ladder, link
+from jibeline import corners
+from jibeline.bench import ladder, link
 
 LENGTH_UM = 500
 GBPS = 1.0

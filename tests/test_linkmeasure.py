@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from jibeline import linkmeasure, measure
+from jibeline import measure
+from jibeline.bench import linkmeasure
 
 PS = 1e-12
 NS = 1e-9

@@ -6,7 +6,9 @@ import tomllib
 
 import pytest
 
-from jibeline import characterise, corners, ladder, link, measure, sizing, sizingtables, stages
+from jibeline import characterise, corners, measure
+from jibeline.bench import ladder, link
+from jibeline.study import sizing, sizingtables, stages
 
 PS = 1e-12
 NS = 1e-9
@@ -225,7 +227,7 @@ def test_sweep_table_round_trip(tmp_path):
     assert (second["spacing"], second["segment_um"], second["gbps"]) == ("wide", 500.0, 0.5)
     broken = by_setting["wn=16u wp=32u"]
     assert broken["error"] == "low: ngspice reported 'timestep too small'"
-    assert all(broken[key] is None for key in link.COLUMNS)
+    assert all(broken[key] is None for key in sizing.COLUMNS)
 
     # Merge one new figure
     sizing.write_table([(point("baseline", X1, SS, -40.0, "idle1"), figures(lost=0), "")], path, merge=True)
@@ -792,3 +794,22 @@ def test_operating_unknown_variant_fails(bench, tmp_path):
     wire = ladder.read_wire(link.WIRE, corner.res)
     with pytest.raises(stages.StageError, match="no drop devices"):
         stages.operating(header, cells, "full", "jl_rep_full", wire, 1000.0, corner.vdd, str(tmp_path))
+
+
+def test_run_point_counts_lost_bits_at_the_latency(tmp_path, monkeypatch):
+    print("run_point takes the bench's figures and sampling, and counts each case's lost bits at its median latency")
+    bit = 1e-9
+    # A far end that carries 1, 0, 1 with 0.3 bit of latency, and a stand-in that sends 1, 1, 1
+    time_axis = [k * bit / 10 for k in range(41)]
+    sent = [1, 0, 1]
+    far = [0.1 if sent[min(max(int(at / bit - 0.3), 0), 2)] else -0.1 for at in time_axis]
+
+    def run_case(study_link, case, wire, length_um, gbps, vdd, header, cells, folder):
+        sampling = link.Sampling(time_axis, far, [1, 1, 1], 0.0, 0.3 * bit)
+        return {"delay_ps": 100.0}, sampling, 1.5
+
+    monkeypatch.setattr(link, "run_case", run_case)
+    job = (point("baseline", X1, SS, 125.0), link.WIRE, "cells.spice", str(tmp_path))
+    found, figures_found, seconds, error = sizing.run_point(job)
+    assert error == "" and seconds == 1.5
+    assert figures_found == {"delay_ps": 100.0, "lost_bits": 1}

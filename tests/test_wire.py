@@ -4,7 +4,8 @@ import tomllib
 
 import pytest
 
-from jibeline import kit, ladder, template, wire
+from jibeline import kit, template
+from jibeline.bench import ladder, wire
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -23,7 +24,7 @@ SAMPLE_RCX = {"distance_um": 0.21, "coupling_ff_per_um": 0.117766, "fringe_ff_pe
 @pytest.fixture(scope="session")
 def table(tmp_path_factory):
     folder = tmp_path_factory.mktemp("wire")
-    print(f"run python -m jibeline.wire --out {folder}")
+    print(f"run python -m jibeline.bench.wire --out {folder}")
     assert wire.main(["--out", str(folder)]) == 0
     with open(folder / "m5_pair.toml", "rb") as handle:
         return tomllib.load(handle)

@@ -8,13 +8,18 @@ import time
 import tomllib
 import zlib
 
-from . import characterise, corners, csvtable, ladder, link, measure, stages
+from .. import characterise, corners, csvtable, measure
+from ..bench import ladder, link, linkmeasure
+from . import stages
 
 PLAN = "study/sizing.toml"
 TABLE = "doc/study/sizing_sweep.csv"
 STAGES = "doc/study/sizing_stages.csv"
 STAGE_KEYS = ("bench", "setting", "corner", "temp_c", "point", "figure", "value")
 KEYS = ("sweep", "variant", "setting", "corner", "temp_c", "spacing", "segment_um", "gbps", "case")
+# Figures of each run, with its lost bits counted at the median latency
+COLUMNS = ("energy_fj", "energy_wire_fj", "energy_cells_fj", "energy_static_fj", "delay_ps", "delay_max_ps",
+           "swing_mv", "lost_bits")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
@@ -127,8 +132,12 @@ def run_point(job):
         wire = ladder.read_wire(wire_path, corner.res, spacing)
         header = link.own_header(corner, temp, folder)
         study_link = link.Link(variant, cell, True, params=sizes, options=stages.OPTIONS)
-        figures, seconds = link.run_case(study_link, case, wire, length_um, gbps, corner.vdd, header, cells,
-                                         folder)
+        figures, sampling, seconds = link.run_case(study_link, case, wire, length_um, gbps, corner.vdd, header,
+                                                   cells, folder)
+
+        # Sample each case on its own, as the study's table was made, without the bench's window search
+        figures["lost_bits"] = linkmeasure.lost_bits(sampling.time, sampling.far, sampling.bits, sampling.first_bit,
+                                                     1e-9 / gbps, sampling.latency)
         return point, figures, seconds, ""
     except (link.LinkError, ladder.LadderError, measure.MeasureError) as error:
         # A link too slow to measure is a result of the study, kept with its reason
@@ -181,16 +190,16 @@ def write_table(rows, path, merge=False):
             lines[key] = row["line"]
     for point, figures, error in rows:
         key = row_key(point)
-        numbers = [f"{figures[name]:.6g}" if name in figures else "" for name in link.COLUMNS]
+        numbers = [f"{figures[name]:.6g}" if name in figures else "" for name in COLUMNS]
         lines[key] = ",".join(list(key) + numbers + [error.replace(",", ";")])
-    csvtable.write(path, "python -m jibeline.sizing sweep", KEYS + link.COLUMNS + ("error",),
+    csvtable.write(path, "python -m jibeline.study.sizing sweep", KEYS + COLUMNS + ("error",),
                    [lines[key] for key in sorted(lines)])
 
 
 def read_table(path):
     header, lines = csvtable.read(path, "sizing table", SizingError)
     header = tuple(header)
-    if header != KEYS + link.COLUMNS + ("error",):
+    if header != KEYS + COLUMNS + ("error",):
         raise SizingError(f"{path}: the header is not the sizing table's")
     rows = []
     for number, line in enumerate(lines, 2):
@@ -202,7 +211,7 @@ def read_table(path):
         try:
             for key in ("temp_c", "segment_um", "gbps"):
                 row[key] = float(raw[key])
-            for key in link.COLUMNS:
+            for key in COLUMNS:
                 row[key] = float(raw[key]) if raw[key] else None
         except ValueError:
             raise SizingError(f"{path}: row {number} holds a field that is not a number") from None
@@ -297,7 +306,7 @@ def run_stages(args):
             for key, number in figures.items():
                 rows.append((bench, setting, corner.name, f"{temp:g}", point, key,
                              "" if number is None else f"{number:.6g}"))
-    csvtable.write(args.table, "python -m jibeline.sizing stages", STAGE_KEYS,
+    csvtable.write(args.table, "python -m jibeline.study.sizing stages", STAGE_KEYS,
                    [",".join(row) for row in sorted(rows)])
 
 

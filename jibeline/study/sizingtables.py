@@ -2,7 +2,8 @@
 import argparse
 import sys
 
-from . import ladder, link, sizing, study
+from ..bench import ladder, link
+from . import sizing, tables
 
 BITS = len(link.prbs())
 TRANSITIONS = sum(1 for k in range(BITS) if link.prbs()[k] != link.prbs()[k - 1])
@@ -56,7 +57,7 @@ def text(row, figure, digits=0):
 
 
 def condition_label(corner, temp):
-    return study.label(corner, temp)
+    return tables.label(corner, temp)
 
 
 def point_label(spacing, segment, gbps):
@@ -99,7 +100,7 @@ def baseline_table(rows, choice):
         energies = [text(rows.get("baseline", setting, corner, temp, *point), "energy_fj") for corner, temp in CONDITIONS]
         delays = [text(rows.get("baseline", setting, corner, temp, *point), "delay_ps") for corner, temp in CONDITIONS]
         body.append([point_label(*point), setting] + energies + delays + [f"{x1:.0f}"])
-    return study.table("Full-swing baseline, the smallest drive with no bit lost in any case", header, body)
+    return tables.table("Full-swing baseline, the smallest drive with no bit lost in any case", header, body)
 
 
 def ratio(rows, choice, row, figure, point, corner, temp):
@@ -126,7 +127,7 @@ def link_table(rows, choice, sweep, title):
                          text(row, "delay_ps"), text(row, "swing_mv"), losses,
                          ratio(rows, choice, row, "energy_fj", point, corner, temp),
                          ratio(rows, choice, row, "delay_ps", point, corner, temp)])
-    return study.table(title, header, body)
+    return tables.table(title, header, body)
 
 
 def one_factor_table(rows, sweep, nominal_sweep, title):
@@ -146,7 +147,7 @@ def one_factor_table(rows, sweep, nominal_sweep, title):
                              text(row, "energy_static_fj"), text(row, "delay_ps"), text(row, "swing_mv"), losses])
     note = " (PRBS, idle 0, idle 1)" if len(cases) > 1 else ""
     header[-1] += note
-    return study.table(title, header, body)
+    return tables.table(title, header, body)
 
 
 def share_rows(rows):
@@ -205,7 +206,7 @@ def share_table(rows, stages):
             f"{share['energy_fj'] / low['energy_fj']:.2f}"]
         body.append([name, condition_label(corner, temp), point_label(*point), text(share, "energy_fj"),
                      text(share, "delay_ps"), text(share, "swing_mv"), f"{lost(share):.0f}"] + figures)
-    return study.table("Charge recycling against the low-swing link, energies per bit in fJ, compared only where "
+    return tables.table("Charge recycling against the low-swing link, energies per bit in fJ, compared only where "
                        "the share, cut and low-swing links lose no bit", header, body)
 
 
@@ -230,7 +231,7 @@ def front_end_table(stages):
                 current = stage_value(stages, "front_end", setting, corner, temp, mode, "current_ua")
                 cells.append(f"{gain:.1f}, {'no switch' if delay is None else f'{delay:.0f} ps'}, {current:.0f} uA")
             body.append([setting, condition_label(corner, temp)] + cells)
-    return study.table("Front end over input common mode: gain, delay of a 100 mV step, supply current", header, body)
+    return tables.table("Front end over input common mode: gain, delay of a 100 mV step, supply current", header, body)
 
 
 def operating_table(stages):
@@ -247,7 +248,7 @@ def operating_table(stages):
                          f"{value['far_low_v']:.3f}", f"{1000 * (value['far_high_v'] - value['far_low_v']):.0f}",
                          f"{value['vtn_v']:.3f}", f"{value['vtp_v']:.3f}", f"{1000 * value['equation6_v']:.0f}",
                          f"{value['supply_ua'] / 2:.1f}"])
-    return study.table("Operating point of a cell holding one level on 1 mm, with the drop devices' thresholds",
+    return tables.table("Operating point of a cell holding one level on 1 mm, with the drop devices' thresholds",
                        header, body)
 
 
@@ -266,7 +267,7 @@ def share_timing_table(stages):
                          f"{value['tau_ps']:.0f}" if shared else "no sharing",
                          f"{value['pulse_over_tau']:.2f}" if shared else "-",
                          f"{100 * value['equalised']:.0f}%", f"{value['lead_ps']:.0f}", f"{value['lag_ps']:.0f}"])
-    return study.table("Share pulse and enable after one edge, share cell on one segment at 0.5 Gb/s", header, body)
+    return tables.table("Share pulse and enable after one edge, share cell on one segment at 0.5 Gb/s", header, body)
 
 
 def energy_equations(wire_path, length_um, swing, vdd, res="typ"):
@@ -307,7 +308,7 @@ def equation_table(rows, stages, wire_path):
                          f"{value['from_vdd_fj']:.1f}", f"{value['shared_from_vdd_fj']:.1f}",
                          f"{value['per_bit_from_vdd_fj']:.0f}", text(low, "energy_wire_fj"),
                          text(share, "energy_wire_fj")])
-    return study.table("Equations 7 and 9 per transition of one line on the ladder, beside the measured wire "
+    return tables.table("Equations 7 and 9 per transition of one line on the ladder, beside the measured wire "
                        "energy per bit", header, body)
 
 
@@ -332,7 +333,7 @@ def temperature_table(rows, stages, point=("min", 1000.0, 1.0), suffix=""):
                                for case in link.CASES if ("slow_1p08V_125C", temp, point, case) in cases(rows, source))
             body.append([variant, f"{temp:g} C", f"{1000 * static:.0f}", text(row, "swing_mv"),
                          text(row, "delay_ps"), text(row, "energy_fj"), losses])
-    return study.table(f"Double and single drop at ss over temperature, {point_label(*point)}", header, body)
+    return tables.table(f"Double and single drop at ss over temperature, {point_label(*point)}", header, body)
 
 
 def cases(rows, sweep):
@@ -349,7 +350,7 @@ def break_even_table(rows, kit_rows):
             spacing, segment, gbps = point
             if spacing != "min":
                 continue
-            kit = study.pick(kit_rows, link.KIT_CELL, "prbs", corner, temp, segment, gbps)
+            kit = tables.pick(kit_rows, link.KIT_CELL, "prbs", corner, temp, segment, gbps)
             kit_text = f"{kit['energy_fj']:.0f}" + (f" ({kit['lost_bits']:.0f} lost)" if kit["lost_bits"] else "")
             row = rows.get("low", NOMINAL, corner, temp, *point)
             if lost(row):
@@ -361,7 +362,7 @@ def break_even_table(rows, kit_rows):
             body.append([condition_label(corner, temp), point_label(*point), kit_text, f"{dynamic:.0f}",
                          f"{spare:.1f}" if spare > 0 else "none",
                          f"{row['energy_static_fj'] / static_fj_per_ua(corner, gbps):.1f}"])
-    return study.table("Static current per repeater at which the low-swing link breaks even with the "
+    return tables.table("Static current per repeater at which the low-swing link breaks even with the "
                        f"{link.KIT_CELL} chain", header, body)
 
 
@@ -375,7 +376,7 @@ def write(sweep_path, stages_path, link_path, wire_path, out):
     stages = sizing.read_stages(stages_path)
     kit_rows = link.read_table(link_path)
     choice = baseline_choice(rows)
-    lines = [f".. Generated by python -m jibeline.sizingtables from {sweep_path} and {stages_path}; do not edit.",
+    lines = [f".. Generated by python -m jibeline.study.sizingtables from {sweep_path} and {stages_path}; do not edit.",
              ""]
     sections = [
         ("baseline", baseline_table(rows, choice)),

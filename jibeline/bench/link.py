@@ -8,7 +8,8 @@ import sys
 import time
 from dataclasses import dataclass
 
-from . import characterise, corners, csvtable, ladder, linkmeasure, measure
+from .. import characterise, corners, csvtable, measure
+from . import ladder, linkmeasure
 
 WIRE = "build/wire/m5_pair.toml"
 EXTRACTED = "build/extracted/{cell}.spice"
@@ -559,7 +560,7 @@ def write_table(rows, path):
     for corner, temp, cell, case, length_um, gbps, figures in sorted(rows, key=lambda row: row[:6]):
         values = [f"{figures[key]:.6g}" if key in figures else "" for key in COLUMNS]
         lines.append(f"{corner},{temp:g},{cell},{case},{length_um:g},{gbps:g}," + ",".join(values))
-    csvtable.write(path, "python -m jibeline.link sweep", ("corner", "temp_c", "cell", "case", "segment_um", "gbps")
+    csvtable.write(path, "python -m jibeline.bench.link sweep", ("corner", "temp_c", "cell", "case", "segment_um", "gbps")
                    + COLUMNS, lines)
 
 

@@ -3,7 +3,8 @@ import math
 import os
 import re
 
-from . import characterise, ladder, link, measure
+from .. import characterise, measure
+from ..bench import ladder, link
 
 DONE = "stage run done"
 # Straight to gmin stepping, with 1 pA/V from every node, because the first

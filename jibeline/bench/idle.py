@@ -7,7 +7,8 @@ import sys
 import time
 from dataclasses import dataclass
 
-from . import corners, ladder, link, linkmeasure, measure
+from .. import corners, measure
+from . import ladder, link, linkmeasure
 
 IDLE_US = 10.0
 # A short idle under the long run's step control, which must give the operating point's figures

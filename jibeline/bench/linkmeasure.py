@@ -2,7 +2,7 @@
 import bisect
 import statistics
 
-from .measure import MeasureError, inside, integrate, sample
+from ..measure import MeasureError, inside, integrate, sample
 
 
 def crossings(time, values, level, start, stop):

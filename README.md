@@ -45,6 +45,8 @@ These levels come from a run of the schematic with a driving `jl_rep_low_1` and 
 
 The cells' layouts share one drawing module, `jibeline/cells/draw.py`, which holds the frame (boundary, NWell, rail ties and implants), the rails and the bias strip, the pins, the device rows, the rail ties of the strips and the gate band. `jibeline/cells/rep_full.py` and `jibeline/cells/rep_low.py` place and wire the devices of each family on it.
 
+The package `jibeline` holds what ships, the cells in `jibeline/cells/` with the build, the LEF, Liberty and Verilog views and the characteriser. The reference wire and the link benches are in `jibeline/bench/`, and the sizing study, its tables and the paper's equations are in `jibeline/study/`. The study's schematics stay in `study/` at the top.
+
 ## Set-up
 
 You need two commands on a fresh machine:
@@ -117,17 +119,17 @@ These tests compare energies in fJ and capacitances in fF. `pytest.approx` adds 
 
 Every bench drives the reference wire, a pair on Metal5 at minimum width and spacing between two `VSS` shields. `make wire` draws a test structure of it, extracts it with the kit's Magic set-up, and writes the figures per micrometre to `build/wire/m5_pair.toml` beside a hand estimate and the platform's OpenRCX table. The ladder takes its resistance from Magic and its capacitance from the OpenRCX table, because Magic's coupling at minimum spacing is about twice the other two. The document Study, section Reference wire, gives the figures.
 
-`jibeline.ladder` writes a segment as 20 pi sections per millimetre, with coupling capacitors between the two lines in every section. `jibeline.link` drives four segments with a PRBS7, runs one warm-up period and measures the next, and it also sends a single bit after an idle run at each level, started from the DC operating point. The ideal source drives a fifth cell of the same kind on its own supply, which drives the first measured cell through a segment of its own, so every measured cell sees the link's levels and edges. For each link it prints energy per bit (in wire, cell and static parts), delay per segment between pair crossings, the worst far-end difference half a bit after each crossing, the width of the sampling window in which no case loses a bit, and the bits lost by each case at the centre of that window. Where a point runs a low-swing link with `jl_rep_full_2` or a kit chain beside it, the bench also prints the ratios of energy and delay.
+`jibeline.bench.ladder` writes a segment as 20 pi sections per millimetre, with coupling capacitors between the two lines in every section. `jibeline.bench.link` drives four segments with a PRBS7, runs one warm-up period and measures the next, and it also sends a single bit after an idle run at each level, started from the DC operating point. The ideal source drives a fifth cell of the same kind on its own supply, which drives the first measured cell through a segment of its own, so every measured cell sees the link's levels and edges. For each link it prints energy per bit (in wire, cell and static parts), delay per segment between pair crossings, the worst far-end difference half a bit after each crossing, the width of the sampling window in which no case loses a bit, and the bits lost by each case at the centre of that window. Where a point runs a low-swing link with `jl_rep_full_2` or a kit chain beside it, the bench also prints the ratios of energy and delay.
 
 `signoff run` runs it as the bench `link` on the extracted netlists. The command names the links of each segment length. On 0.5 mm and 1 mm segments these are `jl_rep_full_1` and `sg13g2_buf_4`, the kit's nearest buffer there, on one line of the same ladder. The rows `full_lost_bits` hold the full-swing link's lost bits at 0 at both corners and at ss at -40 C, on 0.5 mm segments at 0.5 Gb/s and 1 Gb/s and on 1 mm segments at 0.5 Gb/s. Those are the points at which x1 loses no bit at ss. At the operating point, 2 mm segments at 0.5 Gb/s, the bench runs the `jl_rep_full_2` and `jl_rep_low_1` links and the `sg13g2_buf_8` chain, and prints the locked rows `full2_lost_bits`, `low_lost_bits`, `low_swing_mv`, `low_energy_ratio`, `low_delay_ratio` and the stretch rows `low_kit_energy_ratio` and `low_kit_delay_ratio`. At ss 85 C it runs only the `jl_rep_low_1` link and at ss -40 C only the `jl_rep_full_2` link, as their rows ask. `make signoff` prints the bench's run time for each corner after the verdict.
 
 The fault `half_drive_baseline` draws and describes `jl_rep_full_1` at 2 um NMOS and 4 um PMOS, the first sizes of the design review, and the row `full_lost_bits` must fail on it at ss.
 
-`make linkstudy` sweeps the links of `jl_rep_full_1`, `jl_rep_full_2` and `jl_rep_low_1` and chains of four kit buffers over segment length, bit rate and temperature, writes `doc/study/link_sweep.csv` and the tables of the study, and prints which buffer is nearest to `jl_rep_full_1` and which to `jl_rep_full_2` at the operating point. A buffer counts only where it loses no bit and keeps at least half a bit of open sampling window. Then `python -m jibeline.equations` recomputes equations 6, 7 and 9 of the DesignCon paper on the extracted `jl_rep_low_1`, with the drop devices' threshold voltages at the operating point, the capacitance of the ladder and of the extracted pins, and an ideal share switch as a second simulation, and writes `doc/study/equation_tables.rst`. Neither is part of `make test`.
+`make linkstudy` sweeps the links of `jl_rep_full_1`, `jl_rep_full_2` and `jl_rep_low_1` and chains of four kit buffers over segment length, bit rate and temperature, writes `doc/study/link_sweep.csv` and the tables of the study, and prints which buffer is nearest to `jl_rep_full_1` and which to `jl_rep_full_2` at the operating point. A buffer counts only where it loses no bit and keeps at least half a bit of open sampling window. Then `python -m jibeline.study.equations` recomputes equations 6, 7 and 9 of the DesignCon paper on the extracted `jl_rep_low_1`, with the drop devices' threshold voltages at the operating point, the capacitance of the ladder and of the extracted pins, and an ideal share switch as a second simulation, and writes `doc/study/equation_tables.rst`. Neither is part of `make test`.
 
 `make idle` holds each level for 10 us before the bench's single bit on the extracted `jl_rep_low_1` link (2 mm, 0.5 Gb/s, tt and ss 125 C) and prints its delay, swing and lost bits beside those of the bench's start from `.op`. Its four long runs took 435 s to 461 s each at commit e9dd79f, so it runs outside CI. The document Study, section Long idle, gives its result.
 
-`make sizing` runs the sizing study of the low-swing repeaters on their schematics in `study/`. The plan `study/sizing.toml` names each variant's nominal sizes and the sweeps that change one group of them, over segment length, bit rate, the pair's spacing and temperature. `jibeline.sizing sweep` runs every point on the link bench and writes `doc/study/sizing_sweep.csv`. `jibeline.sizing stages` runs the small benches of the front end over common mode, the operating point with the drop devices' threshold voltages, and the share pulse's timing, into `doc/study/sizing_stages.csv`. `jibeline.sizingtables` then writes the tables of the document Study. The study takes about an hour and a half on 7 cores and is not part of `make test`. A run that ngspice did not finish stops the sweep with an error after the table is written, and `python -m jibeline.sizing sweep --retry` runs only those rows again.
+`make sizing` runs the sizing study of the low-swing repeaters on their schematics in `study/`. The plan `study/sizing.toml` names each variant's nominal sizes and the sweeps that change one group of them, over segment length, bit rate, the pair's spacing and temperature. `jibeline.study.sizing sweep` runs every point on the link bench and writes `doc/study/sizing_sweep.csv`. `jibeline.study.sizing stages` runs the small benches of the front end over common mode, the operating point with the drop devices' threshold voltages, and the share pulse's timing, into `doc/study/sizing_stages.csv`. `jibeline.study.sizingtables` then writes the tables of the document Study. The study takes about an hour and a half on 7 cores and is not part of `make test`. A run that ngspice did not finish stops the sweep with an error after the table is written, and `python -m jibeline.study.sizing sweep --retry` runs only those rows again.
 
 ## Block
 
