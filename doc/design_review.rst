@@ -141,7 +141,7 @@ This table carries the findings of the architecture's design review into the pro
      - The bench budget does not hold the rows of the low, half and share links with their aggressor and offset cases.
      - medium
      - The bench stage gets 20 minutes on 2 cores, and the runs are counted before each row is added.
-     - The document Study, section Bench runs and time, counts the link bench's runs of each condition. ``make signoff`` prints each condition's run time after the verdict, and ``.ci/run`` prints every stage's time.
+     - The document Study, section Bench runs and time, counts the link bench's runs of each condition. ``make signoff`` prints each condition's run time after the verdict, and ``.ci/run`` prints every stage's time. In the clean-clone run of ``.ci/run`` at commit 9af1ee1 on 2 cores the bench's 78 ngspice runs took 544 s of run time, the ``spec`` check took 344 s against the 20 minutes, and the whole run took 12 minutes against 60.
    * - DR27
      - The bias-set swing needs a termination that the plan did not give the half cell, because with no current in the drop the high level rises at ss -40 C.
      - medium

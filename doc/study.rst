@@ -352,7 +352,7 @@ Low-swing link on extracted layout
 
 This section repeats the operating point of the sizing study (2 mm segments at 0.5 Gb/s) on the drawn cells. Every cell of a link is its extracted netlist with identical fingers joined, the kit buffers are extracted the same way, and a driver cell of the link's own kind stands between the ideal source and the first measured cell. The sizing study's schematic links had no driver cell, so their first repeater was driven by the ideal source.
 
-The extracted figures come from ``python -m jibeline.bench.link sweep --jobs 6`` with the links and conditions of ``make linkstudy``, run on the tree of commit e9dd79f (504 runs in 789 s). ``signoff run --only spec -j 6`` at the same commit printed the same values for the rows of the operating point. The schematic figures are those of the sizing study's sweep at commit a737299 and of its temperature sweep at commit 09702c1.
+The extracted figures come from the link sweep with the links and conditions of ``make linkstudy`` and six workers, run on the tree of commit e9dd79f (504 runs in 789 s), where the module was still ``jibeline.link``. ``signoff run --only spec -j 6`` at the same commit printed the same values for the rows of the operating point. The schematic figures are those of the sizing study's sweep at commit a737299 and of its temperature sweep at commit 09702c1.
 
 .. list-table:: jl_rep_low_1 link on 2 mm at 0.5 Gb/s, extracted against the schematic of the sizing study
    :header-rows: 1
@@ -558,7 +558,7 @@ Bench runs and time
 
 The bench runs, for each corner and temperature, only the links that its rows hold. Each link point runs one PRBS case of three periods and two idle cases of 16 bits. The operating point adds three link points at tt and at ss 125 C, one at ss 85 C and one at ss -40 C. ``python -m jibeline.bench.link times`` reads the runs that ``signoff`` left.
 
-.. list-table:: Link bench runs, signoff run --only spec -j 6 at commit e9dd79f
+.. list-table:: Link bench runs in the clean-clone run of .ci/run at commit 9af1ee1 on 2 cores
    :header-rows: 1
 
    * - Condition
@@ -568,18 +568,18 @@ The bench runs, for each corner and temperature, only the links that its rows ho
    * - tt
      - 4
      - 27
-     - 214
+     - 200
    * - ss 125 C
      - 4
      - 27
-     - 199
+     - 183
    * - ss 85 C
      - 1
      - 3
-     - 98
+     - 94
    * - ss -40 C
      - 4
      - 21
-     - 71
+     - 67
 
-The ``jl_rep_low_1`` link is the costly one. At ss 85 C, where it runs alone, its three cases took 98 s, and in the sweep its PRBS case alone took 105 s to 137 s at tt, ss 125 C and ss 85 C. The bench's 582 s of ngspice time in all come to about 291 s on 2 cores, against the budget of 20 minutes (review finding DR26).
+The ``jl_rep_low_1`` link is the costly one. At ss 85 C, where it runs alone, its three cases took 94 s. In that run the bench's 544 s of ngspice time took the ``spec`` check 344 s on the two cores, against the budget of 20 minutes (review finding DR26), and the whole of ``.ci/run`` took 12 minutes (109 s of build and 610 s of tests and sign-off).
