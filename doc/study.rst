@@ -488,11 +488,11 @@ Against the baseline, the kit chain and the paper
      -
      -
 
-The paper's figures are power and delay of a 1 cm line on metal 3 in a 0.1 um process at 3.3 V (Design of a Low-Power Differential Repeater, Section IV and Table I). Its low-voltage repeater saves 37% of the full-swing power at 9% more delay. The extracted ``jl_rep_low_1`` link saves 33% at tt and 45% at ss 125 C, at 44% and 28% more delay. The paper's table has no static part, and its repeaters have no front end or termination. Here the static current alone takes 24% of the low-swing link's energy at tt.
+The paper's figures are power and delay of a 1 cm line on metal 3 in a 0.1 um process at 3.3 V (Design of a Low-Power Differential Repeater Using Low Voltage and Charge Recycling, Section IV and Table I). Its low-voltage repeater saves 37% of the full-swing power at 9% more delay. The extracted ``jl_rep_low_1`` link saves 33% at tt and 45% at ss 125 C, at 44% and 28% more delay. The paper's repeaters are inverters with drop devices, with no front end or termination that draws a static current. Here the static current alone takes 24% of the low-swing link's energy at tt.
 
 No kit chain is beaten. The ``sg13g2_buf_8`` chain on one line of the same wire takes 856 fJ per bit at tt and 691 fJ at ss 125 C. The low-swing link's switching energy without its static part (1230 fJ at tt, 793 fJ at ss 125 C) already exceeds it, so there is no static current per repeater at which the low-swing link breaks even with the kit chain at the operating point.
 
-The kit chain of the ratio rows is chosen by the sweep, as at the shorter segments. At 2 mm and 0.5 Gb/s a buffer counts only if its chain loses no bit at tt, ss 125 C, ss 85 C and ss -40 C and keeps at least half a bit of open window at each. ``sg13g2_buf_2`` and ``sg13g2_buf_4`` lose 16 to 27 bits at ss. ``sg13g2_buf_8`` is nearest to ``jl_rep_full_2``, with its delay off by a factor of 1.29 on average and at least 1620 ps of open window, against 1.61 for ``sg13g2_buf_16``. ``python -m jibeline.bench.link nearest doc/study/link_sweep.csv --baseline jl_rep_full_2 --seg-mm 2 --gbps 0.5`` prints the ranking, and the bench runs the ``sg13g2_buf_8`` chain at the operating point.
+The kit chain of the ratio rows is chosen by the sweep, as at the shorter segments. At 2 mm and 0.5 Gb/s a buffer counts only if its chain loses no bit at tt, ss 125 C, ss 85 C and ss -40 C and keeps at least half a bit of open window at each. ``sg13g2_buf_2`` loses 16 to 27 bits at every condition, and ``sg13g2_buf_4`` loses 16 bits at every condition of ss. ``sg13g2_buf_8`` is nearest to ``jl_rep_full_2``, with its delay off by a factor of 1.29 on average and at least 1620 ps of open window, against 1.61 for ``sg13g2_buf_16``. ``python -m jibeline.bench.link nearest doc/study/link_sweep.csv --baseline jl_rep_full_2 --seg-mm 2 --gbps 0.5`` prints the ranking, and the bench runs the ``sg13g2_buf_8`` chain at the operating point.
 
 Equations 6, 7 and 9 on extracted layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
