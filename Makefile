@@ -79,6 +79,7 @@ $(LIBS): $(NETLISTS) $(LEFS) $(SOURCES) $(CONFIG) $(LIMITS)
 # GDS is printed against the architecture's 10 minutes.
 ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/block/config.mk JL_ROOT=$(CURDIR) \
+	JL_LOW_SWING_CELLS="$$($(PY) -m jibeline.library)" \
 	WORK_HOME=$(CURDIR)/$(BLOCK_DIR)/work PLATFORM_DIR=$(CURDIR)/$(BLOCK_DIR)/platform \
 	NUM_CORES=$(JOBS)
 BLOCK_RESULTS := $(BLOCK_DIR)/work/results/ihp-sg13g2/jl_lanes/base
@@ -108,7 +109,7 @@ $(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES) $(GDS) lef/*.lef lib/*.lib
 
 # Every jibeline cell of the block on a VBN strip, and VBN special wiring only
 blockcheck: $(BLOCK_DIR)/6_final.gds
-	$(PY) -m jibeline.blockcheck --def $(BLOCK_DIR)/6_final.def $(wildcard lef/*.lef)
+	$(PY) -m jibeline.blockcheck.strips --def $(BLOCK_DIR)/6_final.def $(wildcard lef/*.lef)
 
 # Our links and the kit buffers over lengths, rates and temperatures, on the
 # extracted netlists; the kit chain of the 2 mm ratio rows is chosen at 2 mm

@@ -1,10 +1,11 @@
 # jl_lanes block on ihp-sg13g2
 
-# JL_ROOT and PLATFORM_DIR come from the top Makefile
+# JL_ROOT, JL_LOW_SWING_CELLS and PLATFORM_DIR come from the top Makefile
 ifeq ($(JL_ROOT),)
   $(error JL_ROOT is not set; run `make block` from the project's root)
 endif
 
+export JL_LOW_SWING_CELLS
 export DESIGN_NAME = jl_lanes
 export DESIGN_NICKNAME = jl_lanes
 export PLATFORM = ihp-sg13g2
@@ -22,12 +23,13 @@ export ADDITIONAL_SLOW_LIBS = $(JL_ROOT)/lib/jibeline_slow_1p08V_125C.lib \
   $(JL_ROOT)/lib/jibeline_low_slow_1p08V_125C.lib
 export ADDITIONAL_GDS = $(foreach cell,$(JL_CELLS),$(JL_ROOT)/build/gds/$(cell).gds)
 
-# Size the die for the longest lane, the power ring and 32 rows
-export DIE_AREA = 0 0 500 164
-export CORE_AREA = 20 20 480 144
+# Size the die for the longest lane, the power ring and 37 rows
+export DIE_AREA = 0 0 1380 184
+export CORE_AREA = 20 20 1360 164
 
 # Add VBN, place the repeaters and protect the pair nets
 export PDN_TCL = $(JL_ROOT)/block/pdn.tcl
+export POST_PDN_TCL = $(JL_ROOT)/block/routes.tcl
 export PRE_FLOORPLAN_TCL = $(JL_ROOT)/block/dont_touch.tcl
 export POST_FLOORPLAN_TCL = $(JL_ROOT)/block/place.tcl
 export IO_CONSTRAINTS = $(JL_ROOT)/block/pins.tcl

@@ -9,12 +9,13 @@ module jl_lanes (
   in2_p, in2_n, out2_p, out2_n,
   in3_p, in3_n, out3_p, out3_n,
   in4_p, in4_n, out4_p, out4_n,
-  in5_p, in5_n, out5_p, out5_n
+  in5_p, in5_n, out5_p, out5_n,
+  in6_p, in6_n, out6_p, out6_n
 );
   input in0_p, in0_n, in1_p, in1_n, in2_p, in2_n, in3_p, in3_n, in4_p, in4_n;
-  input in5_p, in5_n;
+  input in5_p, in5_n, in6_p, in6_n;
   output out0_p, out0_n, out1_p, out1_n, out2_p, out2_n, out3_p, out3_n, out4_p, out4_n;
-  output out5_p, out5_n;
+  output out5_p, out5_n, out6_p, out6_n;
 
   // Pair nets into repeater K of lane N
   wire l0_s1_p, l0_s1_n, l0_s2_p, l0_s2_n;
@@ -22,7 +23,8 @@ module jl_lanes (
   wire l2_s1_p, l2_s1_n, l2_s2_p, l2_s2_n;
   wire l3_s1_p, l3_s1_n, l3_s2_p, l3_s2_n;
   wire l4_s1_p, l4_s1_n, l4_s2_p, l4_s2_n;
-  wire l5_s1_p, l5_s1_n;
+  wire l5_s1_p, l5_s1_n, l5_s2_p, l5_s2_n;
+  wire l6_s1_p, l6_s1_n, l6_s2_p, l6_s2_n;
 
   // Lane 0
   jl_rep_full_1 l0_r0 (.A(in0_p),   .A_N(in0_n),   .Z(l0_s1_p), .Z_N(l0_s1_n));
@@ -49,8 +51,13 @@ module jl_lanes (
   jl_rep_full_2 l4_r1 (.A(l4_s1_p), .A_N(l4_s1_n), .Z(l4_s2_p), .Z_N(l4_s2_n));
   jl_rep_full_2 l4_r2 (.A(l4_s2_p), .A_N(l4_s2_n), .Z(out4_p),  .Z_N(out4_n));
 
-  // Lane 5: a full-swing pair into the low-swing repeater, whose pair out is
-  // routed as two ordinary nets until the shielded routes exist
+  // Lanes 5 and 6: a full-swing pair into two low-swing repeaters, whose
+  // pairs run on shielded routes
   jl_rep_full_1 l5_r0 (.A(in5_p),   .A_N(in5_n),   .Z(l5_s1_p), .Z_N(l5_s1_n));
-  jl_rep_low_1  l5_r1 (.A(l5_s1_p), .A_N(l5_s1_n), .Z(out5_p),  .Z_N(out5_n));
+  jl_rep_low_1  l5_r1 (.A(l5_s1_p), .A_N(l5_s1_n), .Z(l5_s2_p), .Z_N(l5_s2_n));
+  jl_rep_low_1  l5_r2 (.A(l5_s2_p), .A_N(l5_s2_n), .Z(out5_p),  .Z_N(out5_n));
+
+  jl_rep_full_1 l6_r0 (.A(in6_p),   .A_N(in6_n),   .Z(l6_s1_p), .Z_N(l6_s1_n));
+  jl_rep_low_1  l6_r1 (.A(l6_s1_p), .A_N(l6_s1_n), .Z(l6_s2_p), .Z_N(l6_s2_n));
+  jl_rep_low_1  l6_r2 (.A(l6_s2_p), .A_N(l6_s2_n), .Z(out6_p),  .Z_N(out6_n));
 endmodule

@@ -12,7 +12,17 @@ add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 add_global_connection -net {VSS} -pin_pattern {^VSSE$}
 # jibeline: the bias strip of every jibeline cell
 add_global_connection -net {VBN} -pin_pattern {^VBN$} -power
+# jibeline: global_connect skips a dont_touch instance, so lift the lane
+# cells' dont_touch while their supply pins are joined
+set jl_lane_cells {}
+foreach jl_inst [[ord::get_db_block] getInsts] {
+  if { [string match "jl_*" [[$jl_inst getMaster] getName]] } {
+    lappend jl_lane_cells [$jl_inst getName]
+  }
+}
+unset_dont_touch [get_cells $jl_lane_cells]
 global_connect
+set_dont_touch [get_cells $jl_lane_cells]
 ####################################
 # voltage domains
 ####################################

@@ -6,7 +6,7 @@ set block [ord::get_db_block]
 set rows [$block getRows]
 
 # Place lN_r0, lN_r1 and on FIRM in the row's orientation
-foreach {lane row_index pitch} $jl_lanes {
+foreach {lane row_index pitches} $jl_lanes {
   if { $row_index >= [llength $rows] } {
     error "place.tcl: lane $lane needs row $row_index, and the core has [llength $rows] rows"
   }
@@ -15,9 +15,13 @@ foreach {lane row_index pitch} $jl_lanes {
   set site_width [[$row getSite] getWidth]
   set row_end [[$row getBBox] xMax]
   set previous_end 0
+  set site $jl_first_site
   for {set rep 0} {[set inst [$block findInst "l${lane}_r${rep}"]] != "NULL"} {incr rep} {
     set name [$inst getName]
-    set x [expr { [lindex $origin 0] + ($jl_first_site + $rep * $pitch) * $site_width }]
+    if { $rep > 0 } {
+      incr site [lindex $pitches [expr { min($rep, [llength $pitches]) - 1 }]]
+    }
+    set x [expr { [lindex $origin 0] + $site * $site_width }]
     set width [[$inst getMaster] getWidth]
     if { $x < $previous_end } {
       error "place.tcl: $name would overlap the repeater before it"

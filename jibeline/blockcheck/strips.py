@@ -1,4 +1,4 @@
-"""VBN check of a routed block."""
+"""VBN strip check of a routed block."""
 
 import argparse
 import re

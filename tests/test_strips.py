@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from jibeline import blockcheck
+from jibeline.blockcheck import strips as blockcheck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASE = os.path.join(ROOT, "tests", "cases", "block_vbn.def")
