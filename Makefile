@@ -97,19 +97,30 @@ $(BLOCK_DIR)/6_final.gds: $(BLOCK_SOURCES) $(GDS) lef/*.lef lib/*.lib
 		openroad -no_init -exit block/antennas.tcl > $(BLOCK_DIR)/antennas.log 2>&1; \
 	status=$$?; \
 	count=$$(sed -n 's/^check_antennas found \([0-9]*\) violating nets$$/\1/p' $(BLOCK_DIR)/antennas.log); \
-	echo "block: jl_lanes from floorplan to GDS took $$took s (architecture's budget 600 s); check_antennas: $${count:-no count} violating nets"; \
+	$(PY) -m jibeline.blockcheck.antennadeck --gds $(BLOCK_RESULTS)/6_final.gds --top jl_lanes \
+		--run-dir $(BLOCK_DIR)/antenna_deck > $(BLOCK_DIR)/antenna_deck.log 2>&1; \
+	deck_status=$$?; \
+	deck=$$(sed -n 's/^kit antenna deck found \([0-9]*\) violations$$/\1/p' $(BLOCK_DIR)/antenna_deck.log); \
+	echo "block: jl_lanes from floorplan to GDS took $$took s (architecture's budget 600 s); check_antennas: $${count:-no count} violating nets; kit antenna deck: $${deck:-no count} violations"; \
 	if [ $$status -ne 0 ] || [ "$$count" != 0 ]; then \
 		cat $(BLOCK_DIR)/antennas.log; cat $(BLOCK_DIR)/antennas.rpt 2>/dev/null; \
 		echo "block: check_antennas failed on the routed jl_lanes"; exit 1; \
+	fi; \
+	if [ $$deck_status -ne 0 ] || [ "$$deck" != 0 ]; then \
+		cat $(BLOCK_DIR)/antenna_deck.log; \
+		echo "block: the kit's antenna deck failed on the routed jl_lanes"; exit 1; \
 	fi
-	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.def $(BLOCK_DIR)/
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.def $(BLOCK_RESULTS)/6_final.v $(BLOCK_DIR)/
 	klayout -zz -rd gds=$(BLOCK_RESULTS)/6_final.gds -rd lyp=$(BLOCK_DIR)/platform/sg13g2.lyp \
 		-rd png=$(BLOCK_DIR)/jl_lanes.png -rd width=2400 -r block/picture.py
 	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/6_final.gds
 
-# Every jibeline cell of the block on a VBN strip, and VBN special wiring only
+# Every jibeline cell of the block on a VBN strip, with VBN special wiring
+# only, every low-swing net shielded and every pair net on jibeline pins
 blockcheck: $(BLOCK_DIR)/6_final.gds
 	$(PY) -m jibeline.blockcheck.strips --def $(BLOCK_DIR)/6_final.def $(wildcard lef/*.lef)
+	$(PY) -m jibeline.blockcheck.shields --def $(BLOCK_DIR)/6_final.def
+	$(PY) -m jibeline.blockcheck.pairnets --verilog $(BLOCK_DIR)/6_final.v
 
 # Our links and the kit buffers over lengths, rates and temperatures, on the
 # extracted netlists; the kit chain of the 2 mm ratio rows is chosen at 2 mm

@@ -8,7 +8,7 @@ from jibeline.blockcheck import pairnets
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SMALL = os.path.join(ROOT, "tests", "cases", "pairnets_small.v")
 # The flow's 6_final.v of jl_lanes, copied as a case
-LANES = os.path.join(ROOT, "tests", "cases", "pairnets_jl_lanes.v")
+LANES = os.path.join(ROOT, "tests", "fixtures", "pairnets_jl_lanes.v")
 
 R1 = " jl_rep_low_1 r1 (.A(mid_p),\n    .A_N(mid_n),\n"
 

@@ -255,6 +255,8 @@ def judge(def_text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--def", dest="def_path", required=True, help="the block's final DEF")
+    parser.add_argument("--figures", action="store_true",
+                        help="exit 0 once every net and shield is traced, and leave the figures to be judged")
     args = parser.parse_args(argv)
     try:
         print(f"shields: reading {args.def_path}")
@@ -268,10 +270,11 @@ def main(argv=None):
         print(f"shields: shield at y {y:.3f} um from {x1:.3f} to {x2:.3f} um has {reason}")
     worst = max(nets.values())
     print(f"unshielded_um = {worst:.3f}")
+    print(f"badly_tied = {len(faults)}")
     if worst > 0 or faults:
         print(f"shields: {sum(1 for v in nets.values() if v > 0)} of {len(nets)} low-swing nets run "
               f"unshielded and {len(faults)} shield pieces are badly tied", file=sys.stderr)
-        return 1
+        return 0 if args.figures else 1
     print(f"shields: all {len(nets)} low-swing nets are shielded and every shield is tied")
     return 0
 

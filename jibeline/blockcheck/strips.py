@@ -6,30 +6,8 @@ import sys
 from pathlib import Path
 
 from jibeline import lef, template
-
-
-class BlockError(Exception):
-    """A DEF or LEF that this check can't read."""
-
-
-def _section(text, name):
-    match = re.search(rf"^\s*{name}\s+(\d+)\s*;(.*?)^\s*END\s+{name}\b",
-                      text, re.S | re.M)
-    if not match:
-        raise BlockError(f"no {name} section")
-    return int(match.group(1)), match.group(2)
-
-
-def _statements(body):
-    """The '- NAME ...' statements of a DEF section, without their ';'."""
-    parts = [p.strip() for p in body.split(";")]
-    if parts[-1]:
-        raise BlockError(f"statement without ';': {parts[-1][:60]!r}")
-    statements = [" ".join(p.split()) for p in parts[:-1]]
-    for statement in statements:
-        if not statement.startswith("- "):
-            raise BlockError(f"unparsed statement: {statement[:60]!r}")
-    return statements
+from jibeline.blockcheck import deffile
+from jibeline.blockcheck.deffile import BlockError
 
 
 def read_strip(path):
@@ -68,13 +46,6 @@ def place(rect, size, origin, orient):
     return (box[0] + ox, box[1] + oy, box[2] + ox, box[3] + oy)
 
 
-_COMPONENT = re.compile(
-    r"^- (\S+) (\S+)(?: \+ SOURCE \w+)? \+ (?:PLACED|FIXED|FIRM|COVER) \( (-?\d+) (-?\d+) \) (\w+)"
-    r"(?: \+ SOURCE \w+)?$")
-_PATH = re.compile(r"^(\w+) (\d+)(?: \+ SHAPE \w+)? \( (-?\d+) (-?\d+) \) \( (-?\d+|\*) (-?\d+|\*) \)$")
-_VIA = re.compile(r"^(\w+) (\d+)(?: \+ SHAPE \w+)? \( (-?\d+) (-?\d+) \) \S+$")
-
-
 def read_def(text):
     """Components, the VBN wires and the router's net names of a DEF.
 
@@ -82,56 +53,22 @@ def read_def(text):
     (name, master, (x, y), orient) in DEF units; VBN wires as (layer, x1, y1,
     x2, y2) in DEF units; the names in NETS.
     """
-    units = re.search(r"^\s*UNITS DISTANCE MICRONS (\d+)\s*;", text, re.M)
-    if not units:
-        raise BlockError("no UNITS DISTANCE MICRONS")
-    count, body = _section(text, "COMPONENTS")
-    components = []
-    for statement in _statements(body):
-        match = _COMPONENT.match(statement)
-        if not match:
-            raise BlockError(f"unplaced or unparsed component: {statement[:80]!r}")
-        name, master, x, y, orient = match.groups()
-        components.append((name, master, (int(x), int(y)), orient))
-    if len(components) != count:
-        raise BlockError(f"COMPONENTS says {count} and holds {len(components)}")
+    units = deffile.units(text)
+    components = [(name, master, origin, orient)
+                  for name, (master, origin, orient) in deffile.components(text).items()]
 
-    _, pins = _section(text, "PINS")
+    _, pins = deffile.section(text, "PINS")
     if not any(s.startswith(f"- {template.BIAS_NET} ") and f"+ NET {template.BIAS_NET} " in s
-               and "+ SPECIAL" in s for s in _statements(pins)):
+               and "+ SPECIAL" in s for s in deffile.statements(pins)):
         raise BlockError(f"no special block pin of {template.BIAS_NET}")
 
-    _, special = _section(text, "SPECIALNETS")
-    wires = None
-    for statement in _statements(special):
-        if not statement.startswith(f"- {template.BIAS_NET} "):
-            continue
-        if "+ ROUTED " not in statement:
-            raise BlockError(f"{template.BIAS_NET} has no special wiring")
-        wires = []
-        routed = statement.split("+ ROUTED ", 1)[1]
-        for piece in routed.split(" NEW "):
-            piece = re.sub(r" \+ USE \w+$", "", piece.strip())
-            path = _PATH.match(piece)
-            if path:
-                layer, width, x1, y1, x2, y2 = path.groups()
-                x2 = x1 if x2 == "*" else x2
-                y2 = y1 if y2 == "*" else y2
-                x1, y1, x2, y2, half = int(x1), int(y1), int(x2), int(y2), int(width) // 2
-                if y1 == y2:
-                    wires.append((layer, min(x1, x2), y1 - half, max(x1, x2), y1 + half))
-                elif x1 == x2:
-                    wires.append((layer, x1 - half, min(y1, y2), x1 + half, max(y1, y2)))
-                else:
-                    raise BlockError(f"{template.BIAS_NET}: a diagonal wire: {piece!r}")
-            elif not _VIA.match(piece):
-                raise BlockError(f"{template.BIAS_NET}: unparsed wire: {piece[:80]!r}")
-    if wires is None:
+    special = deffile.special_nets(text)
+    if template.BIAS_NET not in special:
         raise BlockError(f"{template.BIAS_NET} is not in SPECIALNETS")
-
-    _, nets = _section(text, "NETS")
-    names = [s.split()[1] for s in _statements(nets)]
-    return int(units.group(1)), components, wires, names
+    wires, vias = special[template.BIAS_NET]
+    if not wires and not vias:
+        raise BlockError(f"{template.BIAS_NET} has no special wiring")
+    return units, components, wires, list(deffile.nets(text))
 
 
 def unreached(def_text, strips):
