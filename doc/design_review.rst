@@ -86,7 +86,7 @@ This table carries the findings of the architecture's design review into the pro
      - A full-swing net routed beside a low-swing line moves it by about 0.38 V, more than the static swing at tt, so the pair crosses falsely.
      - high
      - The reference wire is a pair between two ``VSS`` shields. The block draws every low-swing segment as a shielded bus, and a routed-shield check reads the final database. Low-swing benches add a full-swing aggressor beyond each shield, and the study keeps one unshielded case.
-     - The aggressor case of the link bench and the shields row of the routed block. Not covered yet (``plan:bench:aggressor``, ``plan:row:shields``).
+     - The row ``shields`` of the routed block. ``block/routes.tcl`` draws the pairs of lanes 5 and 6 of ``jl_lanes`` (segments of 1002.24 um and 500.64 um, and the runs to the output pins) between two ``VSS`` shields at minimum spacing, and the shield check reads the final DEF and gives 0 um unshielded beyond the 5 um escapes on all eight low-swing nets. ``tests/test_shields.py`` holds the check on a route cut just over 5 um short of its shield, on a shield at 0.215 um and 0.216 um, on the inner side only, and on two nets of unequal length in both orders. The aggressor case of the link bench is not written yet (``plan:bench:aggressor``).
    * - DR16
      - The DC termination belongs to no cell, so a shipped cell could have none and the first bit after a long idle starts from about 0.8 V of difference.
      - high
@@ -96,7 +96,7 @@ This table carries the findings of the architecture's design review into the pro
      - The flow's repair steps can put a kit buffer on one line of a low-swing pair, where it draws static current and may not switch, and DRC, LVS and timing all pass.
      - high
      - Every pair net is ``dont_touch`` before the first repair step, and a project check fails the block if a pair net reaches any cell but a jibeline repeater, receiver or split cell, or a block pin.
-     - ``jl_lanes`` marks its pair nets ``dont_touch`` before floorplanning. The pair-net check on the routed block is not covered yet (``plan:block:pair_nets``).
+     - ``jl_lanes`` marks its pair nets and lane cells ``dont_touch`` before floorplanning, and ``make blockcheck`` runs the pair-net check on the final netlist (56 pair nets, no fault). ``tests/test_pairnets.py`` fails a kit buffer on one line of a pair and passes the same buffer on a logic net.
    * - DR18
      - Thirty pass/fail samples at tt can't show that receivers work, and the repeater front end has the same exposure with no row.
      - high
@@ -106,7 +106,7 @@ This table carries the findings of the architecture's design review into the pro
      - OpenROAD's global router skips a net that already carries wires, so a pre-drawn bus leaves every low-swing pin open, and later steps can move cells under it.
      - high
      - A project script draws the whole route of each low-swing net as special wiring, after the end cells are placed ``FIRM`` and ``dont_touch``. Note that ``global_connect`` skips a ``dont_touch`` instance, so the end cells must be marked after the power grid step has joined their supply and bias pins.
-     - LVS of the routed block in ``signoff run``. Not covered yet (``plan:block:low_swing_routes``).
+     - LVS of the routed block in ``signoff run``, where the routed check matched 168 devices and found no DRC violation with the shielded routes drawn by ``block/routes.tcl`` as special wiring. The lane cells are ``dont_touch`` from the floorplan on, and ``block/pdn.tcl`` lifts it only around its ``global_connect``. The shield check fails a low-swing net that carries the router's wiring.
    * - DR20
      - Preconditioned low-swing arcs differ from ``signoff``'s re-simulation from DC by 36% to 109%, against an allowed 5%.
      - high
@@ -116,7 +116,7 @@ This table carries the findings of the architecture's design review into the pro
      - A shield with no vias of its own is ``VSS`` by name only, so it floats and passes about 0.22 V of differential to the pair.
      - high
      - Each shield is tied to ``VSS`` at both ends and at most every 50 um. The shield check fails on a piece with ties further apart, and the aggressor bench models the shield as a resistive line tied at that interval.
-     - The shields row and the aggressor case. Not covered yet (``plan:row:shields``, ``plan:bench:aggressor``).
+     - The row ``shield_ties`` of the routed block. The shield check traces each tie from the shield down to a ``VSS`` Metal1 rail and reports a shield piece with ties more than 50 um apart, fewer than two ties or an end more than 5 um from its tie. On ``jl_lanes`` the ties stand at most 45 um apart and none is reported. The fault ``shield_ties_removed`` keeps only the end ties of the 1 mm segment, and the row fails on it with two pieces. ``tests/test_shields.py`` holds ties 50 um and 51 um apart and a stack without its Via1. The aggressor case is not written yet (``plan:bench:aggressor``).
    * - DR22
      - An idle case simulated over 10 us takes minutes per segment, so twelve of them do not fit CI.
      - medium
@@ -136,7 +136,7 @@ This table carries the findings of the architecture's design review into the pro
      - A lane of ``jl_rep_half_1`` into a double-drop receiver signs off dead, because the complementary front end never switches on the single drop's levels.
      - medium
      - Each pin has a level class, and the pair-net check fails when a receiver does not accept its driver's class.
-     - A pair-net check case with a single-drop driver into a double-drop receiver. Not covered yet (``plan:block:pair_nets``).
+     - ``tests/test_pairnets.py``, where a single-drop driver (``jl_rep_half_1``) into ``jl_rep_low_1`` fails and into ``jl_rx_1`` passes, and a double-drop driver into ``jl_rep_full_1`` fails. The classes are the table ``LEVELS`` of ``jibeline/library.py``.
    * - DR26
      - The bench budget does not hold the rows of the low, half and share links with their aggressor and offset cases.
      - medium

@@ -88,7 +88,6 @@ def test_command_passes_the_clean_case(capsys):
 
 
 def test_case_nets_and_escapes(case):
-    # mid_p leaves r1 through 0.47 um of escape and reaches r2 through 0.21 um
     special = shields.deffile.special_nets(case)
     assert shields.trace("mid_p", *special["mid_p"], []) == (5775, 5975, 123600, 328560, 470, 210)
     assert shields.trace("mid_n", *special["mid_n"], []) == (5365, 5565, 124080, 329040, 1300, 850)
@@ -96,11 +95,11 @@ def test_case_nets_and_escapes(case):
     assert shields.trace("out_p", *special["out_p"], pins) == (5775, 5975, 329520, 450000, 470, 0)
 
 
-@pytest.mark.parametrize("top_start, tie_x, length", [(128130, 128275, 0.0), (128131, 128276, 0.001)])
-def test_shield_short_of_the_escape(case, top_start, tie_x, length):
+@pytest.mark.parametrize("above_start, tie_x, length", [(128130, 128275, 0.0), (128131, 128276, 0.001)])
+def test_shield_short_of_the_escape(case, above_start, tie_x, length):
+    # Shorten both shields at r1
     # The 0.47 um escape of mid_p lets its shield begin 4.53 um along the line.
-    # The lower shield begins within the 3.7 um that mid_n's 1.3 um escape leaves.
-    text = edited(case, (ABOVE_MID, f"( {top_start} 6285 ) ( 330605 6285 )"),
+    text = edited(case, (ABOVE_MID, f"( {above_start} 6285 ) ( 330605 6285 )"),
                   (BELOW_MID, "( 127500 5055 ) ( 330605 5055 )"))
 
     # Move the first tie in with the shields
@@ -118,20 +117,19 @@ def test_command_reports_a_net_just_over_its_escape(tmp_path, capsys, case):
     assert "unshielded_um = 0.001" in lines
 
 
-@pytest.mark.parametrize("top, bottom, lengths", [
+@pytest.mark.parametrize("above, below, lengths", [
     (6290, 5055, {}),
     (6291, 5055, {"mid_p": 195.64, "out_p": 110.95}),
     (6284, 5055, {"mid_p": 195.64, "out_p": 110.95}),
     (6285, 5050, {}),
     (6285, 5049, {"mid_n": 197.11, "out_n": 111.3}),
 ])
-def test_shield_spacing(case, top, bottom, lengths):
-    # A line edge at 0.210 to 0.215 um from its shield is at minimum spacing.
-    # Unshielded, mid_p runs 204.96 um between 0.47 and 0.21 um of escape.
-    text = edited(case, (ABOVE_MID, shield_moved(ABOVE_MID, top)),
-                  (ABOVE_OUT, shield_moved(ABOVE_OUT, top)),
-                  (BELOW_MID, shield_moved(BELOW_MID, bottom)),
-                  (BELOW_OUT, shield_moved(BELOW_OUT, bottom)))
+def test_shield_spacing(case, above, below, lengths):
+    # Move the shields of both pairs
+    text = edited(case, (ABOVE_MID, shield_moved(ABOVE_MID, above)),
+                  (ABOVE_OUT, shield_moved(ABOVE_OUT, above)),
+                  (BELOW_MID, shield_moved(BELOW_MID, below)),
+                  (BELOW_OUT, shield_moved(BELOW_OUT, below)))
     nets, faults = shields.judge(text)
     assert nets == pytest.approx({**CLEAN, **lengths}, abs=1e-3)
     assert [net for net, length in nets.items() if length > 0] == sorted(lengths)
@@ -178,14 +176,14 @@ def test_tie_cut_below_its_shield_is_not_a_tie(case):
     assert shields.judge(text) == (CLEAN, [(*ABOVE, "ties 69.300 um apart")])
 
 
-@pytest.mark.parametrize("top_end, bottom_end, tie_x, out_p, out_n, worst", [
+@pytest.mark.parametrize("above_end, below_end, tie_x, out_p, out_n, worst", [
     (442000, 443500, 441855, 3.0, 1.5, "3.000"),
     (443000, 441000, 440855, 2.0, 4.0, "4.000"),
 ])
-def test_each_net_has_its_own_figure(tmp_path, capsys, case, top_end, bottom_end, tie_x, out_p, out_n, worst):
+def test_each_net_has_its_own_figure(tmp_path, capsys, case, above_end, below_end, tie_x, out_p, out_n, worst):
     # Stop the shields short of the pins
-    text = edited(case, (ABOVE_OUT, f"( 327955 6285 ) ( {top_end} 6285 )"),
-                  (BELOW_OUT, f"( 327955 5055 ) ( {bottom_end} 5055 )"))
+    text = edited(case, (ABOVE_OUT, f"( 327955 6285 ) ( {above_end} 6285 )"),
+                  (BELOW_OUT, f"( 327955 5055 ) ( {below_end} 5055 )"))
 
     # Move the last tie in with them
     text = moved_tie(text, 446095, tie_x)
@@ -211,8 +209,11 @@ def test_shield_on_the_inner_side_does_not_count(case):
 def split_top_shield(case):
     """The case with a 1 um gap in the upper shield 1 to 2 um along mid_p, each
     side of the gap tied at 0.145 um from its end."""
+    # Split the upper shield
     text = edited(case, (ABOVE_MID, "( 122435 6285 ) ( 124600 6285 )\n"
                                     "      NEW Metal5 200 ( 125600 6285 ) ( 330605 6285 )"))
+
+    # Tie each side of the gap
     return edited(text, (tie(122580), "\n      NEW ".join([tie(122580), tie(124455), tie(125745)])))
 
 
@@ -223,19 +224,12 @@ def test_split_shield_is_tied(case):
         "mid_n": 0.0, "out_n": 0.0, "out_p": 0.0}
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "judge forgives the escape allowance only on an unshielded run that touches the line's end, "
-    "so a gap that lies wholly within 5 um of pin escape counts in full"))
 def test_gap_within_the_escape_is_forgiven(case):
     # The gap is 1.47 to 2.47 um from the pin of r1 along the route
     assert shields.judge(split_top_shield(case)) == (CLEAN, [])
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "judge drops the allowance at the far end once a shield covers the last bit of the line, "
-    "so mid_p reads 199.825 um instead of the 195.640 um it reads with no shield at all"))
 def test_shield_at_the_far_end_only_does_not_add_length(case):
-    # The upper shield of the second pair still covers mid_p from 327.955 um
     text = edited(case, (ABOVE_MID, shield_moved(ABOVE_MID, 6291)))
     assert shields.judge(text) == ({**CLEAN, "mid_p": 195.64}, [])
 

@@ -168,6 +168,20 @@ def _covered(span, spans):
     return sum(max(0, min(x2, b) - max(x1, a)) for a, b in spans)
 
 
+def _beyond_escapes(runs, start, end, escape_start, escape_end, allowed):
+    """The unshielded length of a route beyond the allowed length from each
+    pin, measured along the route: the escape at the start, the line from
+    start to end with its unshielded runs, and the escape at the end."""
+    total = escape_start + (end - start) + escape_end
+    pieces = [(0, escape_start)] + [(escape_start + a - start, escape_start + b - start) for a, b in runs]
+    pieces.append((total - escape_end, total))
+    counted = 0
+    for a, b in pieces:
+        a, b = max(a, allowed), min(b, total - allowed)
+        counted += max(0, b - a)
+    return counted
+
+
 def judge(def_text):
     """Per low-swing net the unshielded length beyond its escapes, and each
     shield piece whose ties are too far apart, both in um.
@@ -223,15 +237,8 @@ def judge(def_text):
             x = max(x, b)
         if x < end:
             runs.append((x, end))
-        allowed = ESCAPE_UM * unit
-        if runs == [(start, end)]:
-            excess = max(0, escape_start + end - start + escape_end - 2 * allowed)
-        else:
-            head = runs[0][1] - start if runs and runs[0][0] == start else 0
-            tail = end - runs[-1][0] if runs and runs[-1][1] == end else 0
-            middle = sum(b - a for a, b in runs) - head - tail
-            excess = max(0, escape_start + head - allowed) + middle + max(0, escape_end + tail - allowed)
-        unshielded[net] = excess / unit
+        unshielded[net] = _beyond_escapes(runs, start, end, escape_start, escape_end, ESCAPE_UM * unit)
+        unshielded[net] /= unit
 
     # Check the ties of every shield piece beside a line
     faults = []

@@ -133,26 +133,62 @@ The fault `half_drive_baseline` draws and describes `jl_rep_full_1` at 2 um NMOS
 
 ## Block
 
-`make block` places and routes `jl_lanes`, a block of four lanes of `jl_rep_full_1`, one lane of `jl_rep_full_2` and one lane that ends in `jl_rep_low_1`, with OpenROAD-flow-scripts, and writes `build/block/6_final.odb`, `6_final.def`, `6_final.gds` and a picture, `jl_lanes.png`. `signoff` judges the block through its routed check, with DRC and LVS on the GDS. Each central cell adds its own lanes here as it is drawn.
+`make block` places and routes `jl_lanes`, a block of four lanes of `jl_rep_full_1`, one lane of `jl_rep_full_2` and two lanes of `jl_rep_low_1`, with OpenROAD-flow-scripts, and writes `build/block/6_final.odb`, `6_final.def`, `6_final.v`, `6_final.gds` and a picture, `jl_lanes.png`. `signoff` judges the block through its routed check, with DRC and LVS on the GDS, and through the rows `shields` and `shield_ties` of the block bench. `make blockcheck` adds the `VBN` strip check, the shield check and the pair-net check. Each central cell adds its own lanes here as it is drawn.
 
 `block/platform.sh` copies the kit's ihp-sg13g2 platform from `$FLOW_HOME` to `build/block/platform` at every build, and nothing of it is committed. `block/config.mk` adds the LEF of every jibeline cell in the block from `lef/`, both Liberty files of each corner (`jibeline_<corner>.lib` and `jibeline_low_<corner>.lib`) from `lib/`, and the GDS from `build/gds/`. The gate-level netlist `block/jl_lanes.v` is written out instance by instance, not generated, and goes in without synthesis. Each lane is fed from an input pin pair on the left edge (`inN_p`, `inN_n`) and ends at an output pin pair on the right edge (`outN_p`, `outN_n`).
 
-| Lane | Cell | Row | Repeater pitch |
-|---|---|---|---|
-| 0 | `jl_rep_full_1` | 5 | 101.28 um |
-| 1 | `jl_rep_full_1` | 12 | 133.44 um |
-| 2 | `jl_rep_full_1` | 19 | 166.56 um |
-| 3 | `jl_rep_full_1` | 26 | 199.68 um |
-| 4 | `jl_rep_full_2` | 0 | 199.68 um |
-| 5 | `jl_rep_full_1`, then `jl_rep_low_1` | 31 | 102.24 um |
+| Lane | Cells | Row | Repeater pitch | Low-swing segments |
+|---|---|---|---|---|
+| 0 | `jl_rep_full_1` x 3 | 5 | 101.28 um | |
+| 1 | `jl_rep_full_1` x 3 | 12 | 133.44 um | |
+| 2 | `jl_rep_full_1` x 3 | 19 | 166.56 um | |
+| 3 | `jl_rep_full_1` x 3 | 26 | 199.68 um | |
+| 4 | `jl_rep_full_2` x 3 | 0 | 199.68 um | |
+| 5 | `jl_rep_full_1`, `jl_rep_low_1` x 2 | 31 | 102.24 um, 1003.2 um | 1002.24 um, then 130.47 um to the pins |
+| 6 | `jl_rep_full_1`, `jl_rep_low_1` x 2 | 36 | 102.24 um, 501.6 um | 500.64 um, then 632.07 um to the pins |
 
-Lanes 0 to 4 have three repeaters each, and lane 5 has two. The first repeater of every lane is placed 20.16 um from the core's left edge, and the pitch is taken from one cell's origin to the next. Lane 4 has the pitch of lane 3, so the two cells drive segments of equal length. The pins of a lane are placed within 6 um below and 10 um above its row, and that region must stay clear of the other lanes' regions. Lane 4 therefore lies in row 0, below lane 0.
+The first repeater of every lane is placed 20.16 um from the core's left edge, and each pitch is taken from one cell's origin to the next. Lane 4 has the pitch of lane 3, so the two cells drive segments of equal length. The input pins of a lane are placed within 6 um below and 10 um above its row, and that region must stay clear of the other lanes' regions. Lane 4 therefore lies in row 0, below lane 0, and lane 6 in row 36, above lane 5.
 
-Lane 5 carries the low-swing repeater. Its input pins drive a `jl_rep_full_1`, whose full-swing pair the front end of `jl_rep_low_1` accepts, and `jl_rep_low_1` drives the output pins `out5_p` and `out5_n`. The input pins of `jl_rep_low_1` lie near the middle of the cell, so the pitch of 102.24 um puts them 199.68 um after those of `jl_rep_full_1`, the pitch of lanes 3 and 4. The low-swing pair of lane 5 is routed by the router as two ordinary nets until the shielded routes exist. It has no shields, and nothing checks yet that only jibeline cells receive it (`signoff/pending` lists both as `plan:block:low_swing_routes` and `plan:block:pair_nets`).
+Lanes 5 and 6 carry the low-swing repeater. Their input pins drive a `jl_rep_full_1`, whose full-swing pair the front end of `jl_rep_low_1` accepts, and that pair is routed by the router as two ordinary nets. The input pins of `jl_rep_low_1` lie near the middle of the cell, so the first pitch of 102.24 um puts them 199.68 um after those of `jl_rep_full_1`. The second pitch sets the low-swing segment between the two `jl_rep_low_1`, and the last pair runs from the second one to the output pins on the die's right edge. Lane 5 has the segment of 1 mm, so its shields need ties along the way.
 
-The die is 500 um by 164 um, because the kit's power ring needs a core of at least 100 um, 20 um inside the die, and lane 5 needs a row of its own. The former die of 160 um held 31 rows, and none of them had a pin region clear of the other five lanes' regions, because the gaps between those regions are at most 10.46 um and a region is 16 um tall. The pins of row 30 would overlap those of lane 3 by 0.88 um. The core of the 164 um die holds 32 rows, and the pins of lane 5 in row 31 lie 2.9 um above those of lane 3. The last repeater of lane 4 ends 21.12 um inside the core's right edge, and `jl_rep_low_1` ends 131.52 um inside it.
+The die is 1380 um by 184 um. Lane 5 needs 1351.68 um from the core's left edge to the end of its last repeater, and the kit's power ring lies 4.5 um to 16.5 um outside the core, so the core is 1340 um wide, 20 um inside the die. The core holds 37 rows, one for each lane's pins clear of the others.
 
-`block/lanes.tcl` holds the lane table, and `block/place.tcl` places the instances of lane N, `lN_r0`, `lN_r1` and on, `FIRM` from it at the end of floorplanning, so every cell that carries a `VBN` strip is placed before global routing, and the global placer has nothing left to move. The script stops with an error when a lane's row is missing, when a cell would overlap the cell before it or run past the end of its row, and when a jibeline cell belongs to no lane. Every net on a pair pin, the low-swing pair of lane 5 included, is marked `dont_touch` by `block/dont_touch.tcl` before the flow's first repair step, so the resizer never buffers a pair. The cells themselves are not marked, because `global_connect` skips a `dont_touch` instance and would leave its supply and bias pins open. The kit's fill cells (`sg13g2_fill_1` to `sg13g2_fill_8`) fill the rows after routing. The decap cells are left out, because they break rule M1.b.
+`block/lanes.tcl` holds the lane table, and `block/place.tcl` places the instances of lane N, `lN_r0`, `lN_r1` and on, `FIRM` from it at the end of floorplanning, so every cell that carries a `VBN` strip is placed before global routing, and the global placer has nothing left to move. The script stops with an error when a lane's row is missing, when a cell would overlap the cell before it or run past the end of its row, and when a jibeline cell belongs to no lane. Every jibeline cell and every net on a pair pin is marked `dont_touch` by `block/dont_touch.tcl` before floorplanning, ahead of the flow's first repair step, so the resizer never swaps a lane cell or buffers a pair. Note that `global_connect` skips a `dont_touch` instance and would leave its supply and bias pins open, so `block/pdn.tcl` lifts the cells' `dont_touch` for its `global_connect` and sets it again at once. The kit's fill cells (`sg13g2_fill_1` to `sg13g2_fill_8`) fill the rows after routing. The decap cells are left out, because they break rule M1.b.
+
+### Shielded low-swing routes
+
+OpenROAD routes no shields, and its global router skips a net that already carries wires, so `block/routes.tcl` draws the whole route of every low-swing net on OpenDB after the power grid step, as special wiring. A low-swing net is one that a pair output (`Z`, `Z_N`) of a cell drives at a low-swing level class (section Pair nets below). The script finds every such pair from the netlist and draws it as the reference wire.
+
+| Part | Geometry |
+|---|---|
+| Lines | Metal5, 0.2 um wide at 0.41 um pitch, centred on the middle of the row; the true line on the upper side in the driver's own frame |
+| Shields | `VSS` on Metal5, 0.2 um wide at 0.21 um from each line's outer side (0.615 um from the middle) |
+| Pin escape | a via stack on the pin's vertical Metal2 bar (Via2, a Metal3 pad along the row clear of the Metal3 `VBN` strip, Via3), a Metal4 bar to the line's height and Via4 |
+| Ties | a via stack from each shield down to the `VSS` Metal1 rail of the row (Via4 on both shields, a Metal4 bar, Via3, Via2, Via1), at each end and at most 45 um apart |
+| Block pins | Metal5 pins of 0.72 um at the die's right edge, on the lines |
+
+The script searches each via stack's height along its pin bar, and each tie's place along the row, in steps of 5 nm, and it keeps every shape at the kit's spacing from the cells' pins and obstructions and from the power grid's wires and via arrays. A tie may share the cuts of a via array of the power grid, because both then merge, and that is how the last tie before each output pin stands on the ring's via array, 3.9 um from the die's edge. The Metal3 pads of the escapes lie along the row, because detailed placement counts a vertical Metal2 or Metal3 special shape over a cell as a blocked layer and stops the flow. The nets are marked special, so neither router touches them, and the lines run straight through each repeater's row, so no bend has to be shielded.
+
+### Shield and pair-net checks
+
+`python -m jibeline.blockcheck.shields --def build/block/6_final.def` reads the final DEF. For each low-swing net it traces the one Metal5 line, follows the escape at each end down to the Metal2 pin, and finds the `VSS` Metal5 shield at minimum spacing (0.21 um, to within 5 nm) on the line's outer side, away from its partner. It prints the length that runs without that shield beyond 5 um of escape at each end, and `unshielded_um`, the worst net, for the row `shields`. It then traces each tie of each shield piece down through `VSS` metal and vias to a `VSS` Metal1 shape, and reports a piece with fewer than two ties, with ties more than 50 um apart, or with an end more than 5 um from its nearest tie. Their count is `badly_tied`, for the row `shield_ties`. A net with the router's wiring, a net with no special wiring, a broken line, an escape that can't be followed and a block with no low-swing net stop the check with an error. `tests/test_shields.py` holds it on a hand-written case of two pairs.
+
+`python -m jibeline.blockcheck.pairnets --verilog build/block/6_final.v` reads the final netlist. A pair net is any net on a pair pin of a jibeline cell. The check fails if a pair net reaches a cell other than a jibeline repeater, receiver or split cell, or a pin of such a cell that is not a pair pin, if it has no driver or two, if a receiving pin does not accept its driver's level class, or if the two lines of one driver reach different cells. The classes are kept in the table `LEVELS` of `jibeline/library.py`, beside the cells' other data.
+
+| Cell | Accepts | Drives |
+|---|---|---|
+| `jl_rep_full_1`, `jl_rep_full_2` | full swing | full swing |
+| `jl_rep_low_1` | full swing, double drop | double drop |
+| `jl_rep_half_1`, `jl_rep_share_1` (not drawn) | full swing, single drop | single drop |
+| `jl_rx_1`, `jl_rx_2` (not drawn) | full swing, single drop | |
+| `jl_rx_low_1` (not drawn) | full swing, double drop | |
+| `jl_split_1` (not drawn) | | full swing |
+
+A block input pin drives full swing, and a block output pin accepts every class. The PMOS-input front end is listed as accepting a full-swing pair because the sizing study's links fed their first cell from one. A single drop into the complementary front end of `jl_rep_low_1` fails the check. `tests/test_pairnets.py` holds a kit buffer on one line of a pair (fails), the same buffer on a logic net (passes), a double-drop driver into `jl_rep_full_1` (fails), a single-drop driver into `jl_rep_low_1` (fails) and into `jl_rx_1` (passes), and the netlist of the routed block.
+
+The fault `shield_ties_removed` keeps only the end ties of the first pair of lane 5, about 1 mm apart, and the row `shield_ties` must fail on it.
+
+### Power, antennas and time
 
 `VBN` is a special net, as the architecture asks. The netlist leaves it out, and `block/pdn.tcl` (the platform's power grid script with the marked lines added) joins every `VBN` pin with `add_global_connection`. It draws a Metal3 strip along every row, with the height and width that it reads from the `VBN` pin of the jibeline cells (0.2 um, in the middle of the row), so a cell connects by abutment wherever it is placed. Four Metal4 straps tie the strips together and end at the die's top and bottom edges as the block pins of `VBN`. The strips are drawn at the power grid step, before global placement and routing, so the router never routes `VBN` and treats its wires as obstructions. No routed Metal3 wire can then lie where a jibeline cell's strip lies. The other choice, letting the router join the strips as an ordinary net, was not taken, because the router would then cross and approach the strips like any other wire. Until the bias cell exists, `VBN` is driven from its block pins.
 
@@ -160,11 +196,11 @@ jibeline fill cells do not exist yet. When they do, they must be placed before g
 
 Note that pdngen cuts each strip back to its outermost via. The first run had its straps inside the core, and the strips stopped short of six of the twelve repeaters. Because `VBN` reaches no device of `jl_rep_full_1`, the routed check still passed, DRC and LVS included. `make blockcheck` therefore reads the final DEF and fails unless `VBN` is special wiring only and the strip of every jibeline cell, as placed and flipped, lies wholly on Metal3 wiring of `VBN`. `make test` runs it before `signoff`, and the fault `vbn_strips_cut` moves the straps back into the core to show that it fails.
 
-The routed check does not judge the block's timing or metal density. `make block` runs OpenROAD's `check_antennas` on the routed database with `block/antennas.tcl` after the flow, prints the count of violating nets beside the flow's time, and fails on any violation. The check sees a jibeline pin's gate and diffusion only through the areas in its LEF (section LEF views below). `tests/test_block_antennas.py` runs the same script on `jl_rep_full_1` with one Metal2 wire on `A` and nothing else on the net: 1540 um passes and 1580 um fails, on either side of the limit of 200 times the gate area of 1.56 um2 over a wire 0.2 um wide (1560 um). The script's own fails (no database, a garbled one, an unset name) are tested there too. The block's SDC times the lanes from pin to pin against a virtual clock of 2 ns, but no figure of it is signed off.
+The routed check does not judge the block's timing, antennas or metal density. `make block` therefore runs OpenROAD's `check_antennas` on the routed database with `block/antennas.tcl` after the flow, and the kit's own antenna deck (its `run_drc.py` with `--antenna_only`) on the GDS through `python -m jibeline.blockcheck.antennadeck`, prints both counts beside the flow's time, and fails on any violation. `check_antennas` sees a jibeline pin's gate and diffusion only through the areas in its LEF (section LEF views below), while the kit's deck traces the GDS itself. `tests/test_block_antennas.py` runs `block/antennas.tcl` on `jl_rep_full_1` with one Metal2 wire on `A` and nothing else on the net: 1540 um passes and 1580 um fails, on either side of the limit of 200 times the gate area of 1.56 um2 over a wire 0.2 um wide (1560 um). `tests/test_antennadeck.py` runs the kit's deck on the same case drawn in GDS, where the cell's own metal on `A` counts too: 1530 um passes, and 1575 um fails at each of the 16 gate fingers. The scripts' own fails (no database or report, a garbled one, an unset name, a kit that is not there) are tested there too. The block's SDC times the lanes from pin to pin against a virtual clock of 2 ns, but no figure of it is signed off.
 
-`make block` prints its time from floorplan to GDS, against the architecture's budget of 10 minutes. In the clean-clone CI run of commit 8ff1556 on 22 December 2026, on 2 cores, it took 68 s, and the whole `make` stage took 107 s. An earlier clean-clone run of the same day, at commit d1320bd, took 55 s. With lane 4 added, a local run of `make block JOBS=4` took 44 s, and with lane 5 added, a local run of `make block JOBS=3` took 65 s.
+`make block` prints its time from floorplan to GDS, against the architecture's budget of 10 minutes. With lanes 5 and 6 on the wider die, a local run of `make block` on 8 cores at commit f1db0e2 took 49 s.
 
-`doc/jl_lanes_ci_8ff1556.png` shows that run's GDS at 1000 pixels wide, drawn by `block/picture.py` with only the active, poly and metal layers. The four green Metal4 lines are the `VBN` straps, and every row carries its red Metal3 strip. The picture predates lanes 4 and 5 and the taller die, so it shows only the four lanes of `jl_rep_full_1`.
+`doc/jl_lanes_f1db0e2.png` shows the GDS of that run at 2400 pixels wide, drawn by `block/picture.py` with only the active, poly and metal layers, and `doc/jl_lanes_shields_f1db0e2.png` shows the second `jl_rep_low_1` of lane 5 with Metal1 to Metal5 and their vias (`box=1236,137,1262,146.5`). There the pair of the 1 mm segment ends on `A` and `A_N`, the pair to the pins starts on `Z` and `Z_N`, and both run between the same two shields, whose ties drop to the `VSS` rail at the top of the row.
 
 ## LEF views
 
