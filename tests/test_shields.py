@@ -125,6 +125,10 @@ def test_command_reports_a_net_just_over_its_escape(tmp_path, capsys, case):
     (6285, 5049, {"mid_n": 197.11, "out_n": 111.3}),
 ])
 def test_shield_spacing(case, above, below, lengths):
+    # A net that loses its shield counts its whole route less 5 um at each end,
+    # so mid_p gives 0.47 + (328.56 - 123.6) + 0.21 - 2 * 5 = 195.64 um
+    assert 0.47 + (328.56 - 123.6) + 0.21 - 2 * 5 == pytest.approx(195.64, abs=1e-9)
+
     # Move the shields of both pairs
     text = edited(case, (ABOVE_MID, shield_moved(ABOVE_MID, above)),
                   (ABOVE_OUT, shield_moved(ABOVE_OUT, above)),
