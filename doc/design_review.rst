@@ -86,7 +86,7 @@ This table carries the findings of the architecture's design review into the pro
      - A full-swing net routed beside a low-swing line moves it by about 0.38 V, more than the static swing at tt, so the pair crosses falsely.
      - high
      - The reference wire is a pair between two ``VSS`` shields. The block draws every low-swing segment as a shielded bus, and a routed-shield check reads the final database. Low-swing benches add a full-swing aggressor beyond each shield, and the study keeps one unshielded case.
-     - The row ``shields`` of the routed block. ``block/routes.tcl`` draws the pairs of lanes 5 and 6 of ``jl_lanes`` (segments of 1002.24 um and 500.64 um, and the runs to the output pins) between two ``VSS`` shields at minimum spacing, and the shield check reads the final DEF and gives 0 um unshielded beyond the 5 um escapes on all eight low-swing nets. ``tests/test_shields.py`` holds the check on a route cut just over 5 um short of its shield, on a shield at 0.215 um and 0.216 um, on the inner side only, and on two nets of unequal length in both orders. The aggressor case of the link bench is not written yet (``plan:bench:aggressor``).
+     - The shield check in ``make blockcheck``, which stands in for the row ``shields`` while ``signoff`` can't take a figure from the block's wiring (``jibeline:spec:shields``). ``block/routes.tcl`` draws the pairs of lanes 5 and 6 of ``jl_lanes`` (segments of 1002.24 um and 500.64 um, and the runs to the output pins) between two ``VSS`` shields at minimum spacing, and the shield check reads the final DEF and gives 0 um unshielded beyond the 5 um escapes on all eight low-swing nets. ``tests/test_shields.py`` holds the check on a route cut just over 5 um short of its shield, on a shield at 0.215 um and 0.216 um, on the inner side only, and on two nets of unequal length in both orders. The aggressor case of the link bench is not written yet (``plan:bench:aggressor``).
    * - DR16
      - The DC termination belongs to no cell, so a shipped cell could have none and the first bit after a long idle starts from about 0.8 V of difference.
      - high
@@ -116,7 +116,7 @@ This table carries the findings of the architecture's design review into the pro
      - A shield with no vias of its own is ``VSS`` by name only, so it floats and passes about 0.22 V of differential to the pair.
      - high
      - Each shield is tied to ``VSS`` at both ends and at most every 50 um. The shield check fails on a piece with ties further apart, and the aggressor bench models the shield as a resistive line tied at that interval.
-     - The row ``shield_ties`` of the routed block. The shield check traces each tie from the shield down to a ``VSS`` Metal1 rail and reports a shield piece with ties more than 50 um apart, fewer than two ties or an end more than 5 um from its tie. On ``jl_lanes`` the ties stand at most 45 um apart and none is reported. The fault ``shield_ties_removed`` keeps only the end ties of the 1 mm segment, and the row fails on it with two pieces. ``tests/test_shields.py`` holds ties 50 um and 51 um apart and a stack without its Via1. The aggressor case is not written yet (``plan:bench:aggressor``).
+     - The shield check in ``make blockcheck``. It traces each tie from the shield down to a ``VSS`` Metal1 rail and reports a shield piece with ties more than 50 um apart, fewer than two ties or an end more than 5 um from its tie. On ``jl_lanes`` the ties stand at most 45 um apart and none is reported. The fault ``shield_ties_removed`` keeps only the end ties of the 1 mm segment, and the check fails on it with two pieces. ``tests/test_shields.py`` holds ties 50 um and 51 um apart and a stack without its Via1. The aggressor case is not written yet (``plan:bench:aggressor``).
    * - DR22
      - An idle case simulated over 10 us takes minutes per segment, so twelve of them do not fit CI.
      - medium

@@ -133,7 +133,7 @@ The fault `half_drive_baseline` draws and describes `jl_rep_full_1` at 2 um NMOS
 
 ## Block
 
-`make block` places and routes `jl_lanes`, a block of four lanes of `jl_rep_full_1`, one lane of `jl_rep_full_2` and two lanes of `jl_rep_low_1`, with OpenROAD-flow-scripts, and writes `build/block/6_final.odb`, `6_final.def`, `6_final.v`, `6_final.gds` and a picture, `jl_lanes.png`. `signoff` judges the block through its routed check, with DRC and LVS on the GDS, and through the rows `shields` and `shield_ties` of the block bench. `make blockcheck` adds the `VBN` strip check, the shield check and the pair-net check. Each central cell adds its own lanes here as it is drawn.
+`make block` places and routes `jl_lanes`, a block of four lanes of `jl_rep_full_1`, one lane of `jl_rep_full_2` and two lanes of `jl_rep_low_1`, with OpenROAD-flow-scripts, and writes `build/block/6_final.odb`, `6_final.def`, `6_final.v`, `6_final.gds` and a picture, `jl_lanes.png`. `signoff` judges the block through its routed check, with DRC and LVS on the GDS. `make blockcheck` adds the `VBN` strip check, the shield check and the pair-net check, and `make test` runs it before `signoff`. Each central cell adds its own lanes here as it is drawn.
 
 `block/platform.sh` copies the kit's ihp-sg13g2 platform from `$FLOW_HOME` to `build/block/platform` at every build, and nothing of it is committed. `block/config.mk` adds the LEF of every jibeline cell in the block from `lef/`, both Liberty files of each corner (`jibeline_<corner>.lib` and `jibeline_low_<corner>.lib`) from `lib/`, and the GDS from `build/gds/`. The gate-level netlist `block/jl_lanes.v` is written out instance by instance, not generated, and goes in without synthesis. Each lane is fed from an input pin pair on the left edge (`inN_p`, `inN_n`) and ends at an output pin pair on the right edge (`outN_p`, `outN_n`).
 
@@ -171,7 +171,7 @@ The script searches each via stack's height along its pin bar, and each tie's pl
 
 ### Shield and pair-net checks
 
-`python -m jibeline.blockcheck.shields --def build/block/6_final.def` reads the final DEF. For each low-swing net it traces the one Metal5 line, follows the escape at each end down to the Metal2 pin, and finds the `VSS` Metal5 shield at minimum spacing (0.21 um, to within 5 nm) on the line's outer side, away from its partner. It prints the length that runs without that shield beyond 5 um of escape at each end, and `unshielded_um`, the worst net, for the row `shields`. It then traces each tie of each shield piece down through `VSS` metal and vias to a `VSS` Metal1 shape, and reports a piece with fewer than two ties, with ties more than 50 um apart, or with an end more than 5 um from its nearest tie. Their count is `badly_tied`, for the row `shield_ties`. A net with the router's wiring, a net with no special wiring, a broken line, an escape that can't be followed and a block with no low-swing net stop the check with an error. `tests/test_shields.py` holds it on a hand-written case of two pairs.
+`python -m jibeline.blockcheck.shields --def build/block/6_final.def` reads the final DEF. For each low-swing net it traces the one Metal5 line, follows the escape at each end down to the Metal2 pin, and finds the `VSS` Metal5 shield at minimum spacing (0.21 um, to within 5 nm) on the line's outer side, away from its partner. It prints the length that runs without that shield beyond 5 um of escape at each end, and `unshielded_um`, the worst net. It then traces each tie of each shield piece down through `VSS` metal and vias to a `VSS` Metal1 shape, and reports a piece with fewer than two ties, with ties more than 50 um apart, or with an end more than 5 um from its nearest tie. Their count is `badly_tied`. The check fails on any unshielded length or badly tied piece. A net with the router's wiring, a net with no special wiring, a broken line, an escape that can't be followed and a block with no low-swing net stop the check with an error. `tests/test_shields.py` holds it on a hand-written case of two pairs.
 
 `python -m jibeline.blockcheck.pairnets --verilog build/block/6_final.v` reads the final netlist. A pair net is any net on a pair pin of a jibeline cell. The check fails if a pair net reaches a cell other than a jibeline repeater, receiver or split cell, or a pin of such a cell that is not a pair pin, if it has no driver or two, if a receiving pin does not accept its driver's level class, or if the two lines of one driver reach different cells. The classes are kept in the table `LEVELS` of `jibeline/library.py`, beside the cells' other data.
 
@@ -186,7 +186,7 @@ The script searches each via stack's height along its pin bar, and each tie's pl
 
 A block input pin drives full swing, and a block output pin accepts every class. The PMOS-input front end is listed as accepting a full-swing pair because the sizing study's links fed their first cell from one. A single drop into the complementary front end of `jl_rep_low_1` fails the check. `tests/test_pairnets.py` holds a kit buffer on one line of a pair (fails), the same buffer on a logic net (passes), a double-drop driver into `jl_rep_full_1` (fails), a single-drop driver into `jl_rep_low_1` (fails) and into `jl_rx_1` (passes), and the netlist of the routed block.
 
-The fault `shield_ties_removed` keeps only the end ties of the first pair of lane 5, about 1 mm apart, and the row `shield_ties` must fail on it.
+The architecture's row `shields` is written in `signoff/jibeline.toml` with the bench `block`, which runs the shield check with `--figures`, but `signoff` takes figures only from a command that simulates its cell's netlist, so the row stands open as a `tool:` row in `signoff/pending`, and `make blockcheck` judges the shields instead. The fault `shield_ties_removed` keeps only the end ties of the first pair of lane 5, about 1 mm apart, and `make blockcheck` must fail on it.
 
 ### Power, antennas and time
 
