@@ -106,7 +106,7 @@ This table carries the findings of the architecture's design review into the pro
      - OpenROAD's global router skips a net that already carries wires, so a pre-drawn bus leaves every low-swing pin open, and later steps can move cells under it.
      - high
      - A project script draws the whole route of each low-swing net as special wiring, after the end cells are placed ``FIRM`` and ``dont_touch``. Note that ``global_connect`` skips a ``dont_touch`` instance, so the end cells must be marked after the power grid step has joined their supply and bias pins.
-     - LVS of the routed block in ``signoff run``, where the routed check matched 168 devices and found no DRC violation with the shielded routes drawn by ``block/routes.tcl`` as special wiring. The lane cells are ``dont_touch`` from the floorplan on, and ``block/pdn.tcl`` lifts it only around its ``global_connect``. The shield check fails a low-swing net that carries the router's wiring.
+     - LVS of the routed block in ``signoff run``. In the clean-clone CI run of commit 25e3f3a the routed check matched 168 devices and found no DRC violation with the shielded routes drawn by ``block/routes.tcl`` as special wiring. The lane cells are ``dont_touch`` from the floorplan on, and ``block/pdn.tcl`` lifts it only around its ``global_connect``. The shield check fails a low-swing net that carries the router's wiring.
    * - DR20
      - Preconditioned low-swing arcs differ from ``signoff``'s re-simulation from DC by 36% to 109%, against an allowed 5%.
      - high

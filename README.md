@@ -198,7 +198,7 @@ Note that pdngen cuts each strip back to its outermost via. The first run had it
 
 The routed check does not judge the block's timing, antennas or metal density. `make block` therefore runs OpenROAD's `check_antennas` on the routed database with `block/antennas.tcl` after the flow, and the kit's own antenna deck (its `run_drc.py` with `--antenna_only`) on the GDS through `python -m jibeline.blockcheck.antennadeck`, prints both counts beside the flow's time, and fails on any violation. `check_antennas` sees a jibeline pin's gate and diffusion only through the areas in its LEF (section LEF views below), while the kit's deck traces the GDS itself. `tests/test_block_antennas.py` runs `block/antennas.tcl` on `jl_rep_full_1` with one Metal2 wire on `A` and nothing else on the net: 1540 um passes and 1580 um fails, on either side of the limit of 200 times the gate area of 1.56 um2 over a wire 0.2 um wide (1560 um). `tests/test_antennadeck.py` runs the kit's deck on the same case drawn in GDS, where the cell's own metal on `A` counts too: 1530 um passes, and 1575 um fails at each of the 16 gate fingers. The scripts' own fails (no database or report, a garbled one, an unset name, a kit that is not there) are tested there too. The block's SDC times the lanes from pin to pin against a virtual clock of 2 ns, but no figure of it is signed off.
 
-`make block` prints its time from floorplan to GDS, against the architecture's budget of 10 minutes. With lanes 5 and 6 on the wider die, a local run of `make block` on 8 cores at commit f1db0e2 took 49 s.
+`make block` prints its time from floorplan to GDS, against the architecture's budget of 10 minutes. With lanes 5 and 6 on the wider die, a local run of `make block` on 8 cores at commit f1db0e2 took 49 s. In the clean-clone CI run of commit 25e3f3a on 2 cores it took 50 s, the whole `make` stage took 107 s, both antenna checks found no violation, and `signoff`'s routed check passed with 168 devices matched and no DRC violation.
 
 `doc/jl_lanes_f1db0e2.png` shows the GDS of that run at 2400 pixels wide, drawn by `block/picture.py` with only the active, poly and metal layers, and `doc/jl_lanes_shields_f1db0e2.png` shows the second `jl_rep_low_1` of lane 5 with Metal1 to Metal5 and their vias (`box=1236,137,1262,146.5`). There the pair of the 1 mm segment ends on `A` and `A_N`, the pair to the pins starts on `Z` and `Z_N`, and both run between the same two shields, whose ties drop to the `VSS` rail at the top of the row.
 
