@@ -9,10 +9,9 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 
-from . import corners, kit, logic, measure, template
+from . import corners, kit, logic, measure, template, tomlfile
 
 CONFIG = "signoff/jibeline.toml"
 NETLIST = "build/netlist/{cell}.spice"
@@ -59,11 +58,7 @@ class Job:
 
 
 def read_entry(cell, config=CONFIG):
-    try:
-        with open(config, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise CharacteriseError(f"{config}: the configuration is missing") from None
+    table = tomlfile.read(config, CharacteriseError, "the configuration is missing")
     library = table.get("library", {})
     for entry in table.get("cell", []):
         if entry.get("name") == cell:

@@ -1,9 +1,8 @@
 """Corners and model sections"""
 import os
-import tomllib
 from dataclasses import dataclass, replace
 
-from . import kit
+from . import kit, tomlfile
 
 LIMITS = "signoff/jibeline.limits.toml"
 
@@ -32,13 +31,7 @@ class Corner:
 
 
 def read(path=LIMITS):
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise CornerError(f"{path}: the specification is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: {error}") from None
+    table = tomlfile.read(path, CornerError, "the specification is missing")
 
     found = {}
     for entry in table.get("corner", []):

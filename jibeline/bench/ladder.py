@@ -1,6 +1,7 @@
 """Reference wire ladders"""
-import tomllib
 from dataclasses import dataclass
+
+from .. import tomlfile
 
 SECTIONS_PER_MM = 20
 
@@ -32,13 +33,7 @@ SPACINGS = {"min": None, "wide": "wide"}
 
 
 def read_wire(path, res="typ", spacing="min"):
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise LadderError(f"{path}: the wire figures are missing; run make wire first") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LadderError(f"{path}: {error}") from None
+    table = tomlfile.read(path, LadderError, "the wire figures are missing; run make wire first")
 
     # Pick the spacing's table
     if spacing not in SPACINGS:

@@ -5,10 +5,9 @@ import os
 import re
 import sys
 import time
-import tomllib
 import zlib
 
-from .. import characterise, corners, csvtable, measure
+from .. import characterise, corners, csvtable, measure, tomlfile
 from ..bench import ladder, link, linkmeasure
 from . import stages
 
@@ -36,13 +35,7 @@ def value(text):
 
 
 def read_plan(path=PLAN):
-    try:
-        with open(path, "rb") as handle:
-            plan = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SizingError(f"{path}: the study plan is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
+    plan = tomlfile.read(path, SizingError, "the study plan is missing")
     for key in ("netlists", "conditions", "grid", "variant", "sweep"):
         if key not in plan:
             raise SizingError(f"{path}: no {key}")
