@@ -46,7 +46,7 @@ def test_long_deck_holds_the_idle_then_the_pattern(wire):
         same_points(source_points(lines, "vsn"), [(at, 1.2 - value) for at, value in expected])
         assert stop == pytest.approx(10e-6 + 16 * BIT)
         assert "tran 0.1n 10032n 0 0.1n" in lines
-        assert "wrdata wave.txt v(g0p) v(g0n) v(f1p) v(f1n) v(f4p) v(f4n)" in lines
+        assert "wrdata wave.txt v(g0p) v(g0n) v(s0p) v(s0n) v(f1p) v(f1n) v(f2p) v(f2n) v(f3p) v(f3n) v(f4p) v(f4n)" in lines
 
 
 def test_prbs_deck_goes_quiet_before_the_idle(wire):
@@ -100,7 +100,7 @@ def run_fake(tmp_path, wire):
 
 def test_run_without_its_end_marker_fails(tmp_path, monkeypatch, wire):
     print("a run that stops before the end marker fails")
-    fake_ngspice(monkeypatch, "Note: transient started\n", "0 0 1.2 0 1.2 0 1.2\n1e-9 0 1.2 0 1.2 0 1.2\n")
+    fake_ngspice(monkeypatch, "Note: transient started\n", "0 0 1.2 0 1.2 0 1.2 0 1.2 0 1.2 0 1.2\n1e-9 0 1.2 0 1.2 0 1.2 0 1.2 0 1.2 0 1.2\n")
     with pytest.raises(idle.IdleError, match="stopped before the end"):
         run_fake(tmp_path, wire)
 
@@ -113,10 +113,10 @@ def test_missing_waveform_fails(tmp_path, monkeypatch, wire):
 
 
 @pytest.mark.parametrize("what, waveform, message", [
-    ("a value that is not finite", "0 0 1.2 0 1.2 0 1.2\n1e-9 0 1.2 nan 1.2 0 1.2\n", "not finite"),
-    ("a word for a number", "0 0 1.2 0 1.2 0 1.2\n1e-9 0 1.2 zero 1.2 0 1.2\n", "not a number"),
-    ("a short row", "0 0 1.2 0 1.2 0 1.2\n1e-9 0 1.2 0 1.2\n", "columns"),
-    ("an early end", "0 0 1.2 0 1.2 0 1.2\n1e-9 0 1.2 0 1.2 0 1.2\n", "before the stop time"),
+    ("a value that is not finite", "0 0 1.2 0 1.2 0 1.2 0 1.2 0 1.2 0 1.2\n1e-9 0 1.2 nan 1.2 0 1.2 0 1.2 0 1.2 0 1.2\n", "not finite"),
+    ("a word for a number", "0 0 1.2 0 1.2 0 1.2 0 1.2 0 1.2 0 1.2\n1e-9 0 1.2 zero 1.2 0 1.2 0 1.2 0 1.2 0 1.2\n", "not a number"),
+    ("a short row", "0 0 1.2 0 1.2 0 1.2 0 1.2 0 1.2 0 1.2\n1e-9 0 1.2 0 1.2\n", "columns"),
+    ("an early end", "0 0 1.2 0 1.2 0 1.2 0 1.2 0 1.2 0 1.2\n1e-9 0 1.2 0 1.2 0 1.2 0 1.2 0 1.2 0 1.2\n", "before the stop time"),
 ], ids=["nan", "word", "short row", "cut short"])
 def test_garbled_waveform_fails(tmp_path, monkeypatch, wire, what, waveform, message):
     print(f"a waveform with {what} fails")
@@ -152,7 +152,7 @@ def test_short_idle_agrees_with_op(tmp_path, wire):
     figures, samplings = {}, {}
     for start, lead in (("op", None), ("idle", idle.lead_bits(0.2e-6, BIT))):
         for level in (0, 1):
-            run = idle.Run(level, (), 0) if lead is None else idle.Run(level, (), lead, BIT * idle.MAX_STEP_BITS)
+            run = idle.Run(level, (), 0) if lead is None else idle.Run(level, (), lead, idle.MAX_STEP_PS * 1e-12)
             key = ("typ_1p20V_25C", 25.0, "full", start, level)
             figures[key], samplings[key], seconds = idle.run_one(
                 link.FULL, run, f"{start}{level}", wire, LENGTH_UM, GBPS, corner.vdd, header,

@@ -57,26 +57,6 @@ def test_crossing_of_a_pair():
         assert [(at / NS, sense) for at, sense in found] == [(pytest.approx(1.5, rel=1e-9), rising)]
 
 
-def test_delay_between_known_ramps():
-    print("two pairs 300 ps apart over three segments give 100 ps a segment")
-    near_time, near = pair(1 * NS, 1.2 * NS)
-    far_time, far = pair(1.3 * NS, 1.5 * NS)
-    near_edges = linkmeasure.crossings(near_time, near, 0.0, 0.0, 5 * NS)
-    far_edges = linkmeasure.crossings(far_time, far, 0.0, 0.0, 5 * NS)
-    delays = linkmeasure.segment_delays(near_edges, far_edges, 3, 0.0)
-    assert [delay / PS for delay in delays] == [pytest.approx(100, rel=1e-6)]
-
-
-def test_delay_of_a_swapped_pair_fails():
-    print("a far pair of the wrong sense has no matching crossing")
-    near_time, near = pair(1 * NS, 1.2 * NS)
-    far_time, far = pair(1.3 * NS, 1.5 * NS, rising=False)
-    near_edges = linkmeasure.crossings(near_time, near, 0.0, 0.0, 5 * NS)
-    far_edges = linkmeasure.crossings(far_time, far, 0.0, 0.0, 5 * NS)
-    with pytest.raises(measure.MeasureError, match="same sense"):
-        linkmeasure.segment_delays(near_edges, far_edges, 3, 0.0)
-
-
 def pulse_train(levels, bit_time, delay, edge):
     # Far-end signal of a bit list, each edge a straight ramp of the given length after the delay
     time = [0.0]
@@ -116,7 +96,6 @@ def test_no_bit_lost_just_inside_the_limit():
     bit_time = 1 * NS
     bits = [0, 0, 1, 0, 0, 1, 1, 0, 0, 0]
     levels = [1.0 if bit else -1.0 for bit in bits]
-    time, sent = pulse_train(levels, bit_time, 0.0, 10 * PS)
     late = 200 * PS
     for extra, lost in ((0.49 * bit_time, 0), (0.51 * bit_time, 1)):
         far_time, far = pulse_train(levels, bit_time, late, 10 * PS)
@@ -124,9 +103,9 @@ def test_no_bit_lost_just_inside_the_limit():
         shifted = list(far_time)
         shifted[1] += extra
         shifted[2] += extra
-        sent_edges = linkmeasure.crossings(time, sent, 0.0, 0.0, 20 * NS)
-        far_edges = linkmeasure.crossings(shifted, far, 0.0, 0.0, 20 * NS)
-        delay = linkmeasure.latency(sent_edges, far_edges)
+        sent = linkmeasure.sent_edges(bits, bit_time)
+        reached = linkmeasure.follow_taps(sent, [linkmeasure.crossings(shifted, far, 0.0, 0.0, 20 * NS)])
+        delay = linkmeasure.latency(sent[2:], reached[-1])
         assert delay / PS == pytest.approx(late / PS, rel=1e-6)
         assert linkmeasure.lost_bits(shifted, far, bits, 0.0, bit_time, delay) == lost
 
@@ -135,7 +114,10 @@ def test_a_stuck_link_loses_the_other_bits():
     print("a far end that never moves loses every bit of the other level")
     bits = [0, 1, 1, 0, 1]
     time, values = [0.0, 10 * NS], [-1.0, -1.0]
-    assert linkmeasure.latency([(1 * NS, True)], []) is None
+    sent = linkmeasure.sent_edges(bits, 1 * NS)
+    reached = linkmeasure.follow_taps(sent, [[]])
+    assert reached == [{}]
+    assert linkmeasure.latency(sent, reached[-1]) is None
     assert linkmeasure.lost_bits(time, values, bits, 0.0, 1 * NS, None) == 3
 
 

@@ -13,8 +13,8 @@ from . import ladder, link, linkmeasure
 IDLE_US = 10.0
 # A short idle under the long run's step control, which must give the operating point's figures
 CHECK_US = 0.05
-# The bench's own print step; a larger one moves the bit's delay by up to about 12 ps on 2 mm
-MAX_STEP_BITS = 1 / link.STEPS_PER_BIT
+# The bench's own largest step, so only the idle differs from the bench's case
+MAX_STEP_PS = link.MAX_STEP_PS
 DELAY_TOLERANCE_PS = 3.0
 SWING_TOLERANCE_MV = 3.0
 LEVEL_TOLERANCE_MV = 1.0
@@ -124,21 +124,19 @@ def measure_bit(chosen, waveform, run, bit_time, vdd):
     far end. The lost bits are counted over the idle and the bench's bits around the single bit.
     """
     time_axis = waveform[0]
-    far, (sent, near_edges, far_edges) = link.edges(chosen, waveform, vdd)
+    far, sent, reached = link.edges(chosen, waveform, vdd, run.bits, bit_time)
     # Take the edges from half a bit before the single bit, clear of a PRBS's last edge
     edge = (run.first + run.idle + link.IDLE_LEAD_BITS) * bit_time
-    start = edge - bit_time / 2
-    delay = linkmeasure.latency([crossing for crossing in sent if crossing[0] >= start], far_edges)
+    found, delay = link.edge_figures(reached, [sent_edge for sent_edge in sent if sent_edge[1] >= edge - bit_time / 2],
+                                     bit_time, time_axis, far)
     figures = {}
-    delays = link.arrivals(near_edges, far_edges, start)
-    if delays:
-        figures["delay_ps"] = 1e12 * max(delays)
+    if "delay_max_ps" in found:
+        figures["delay_ps"] = found["delay_max_ps"]
 
     # Sample the far end as the bit leaves the source
     figures["level_mv"] = 1e3 * measure.sample(time_axis, far, edge)
-    received = [(at, rising) for _, at, rising in linkmeasure.match(sent, far_edges, start)]
-    if len(received) == 2:
-        figures["swing_mv"] = 1e3 * linkmeasure.worst_swing(time_axis, far, received, bit_time)
+    if found["lost_edges"] == 0 and "swing_mv" in found:
+        figures["swing_mv"] = found["swing_mv"]
     # Sample from the second bit, as the bench does, so a window searched a bit early stays inside the run
     bits = run.bits[run.first + 1:run.first + run.idle + link.IDLE_LEAD_BITS + 4]
     return figures, link.Sampling(time_axis, far, bits, (run.first + 1) * bit_time, delay)
@@ -192,9 +190,9 @@ class Task:
         return (self.corner.name, self.temp, self.chosen.name, self.start, self.run.level)
 
 
-def runs_of(start, level, bit_time, idle_us, check_us, max_step_bits):
+def runs_of(start, level, bit_time, idle_us, check_us, max_step_ps):
     # The bench's own case keeps the bench's tran line
-    max_step = max_step_bits * bit_time
+    max_step = max_step_ps * 1e-12
     if start == "op":
         return Run(level, (), 0)
     if start == "check":
@@ -214,7 +212,7 @@ def plan(args, table, netlist):
             folder = os.path.join(args.out, f"{name}_{temp:g}C_{chosen.cell}_{args.seg_mm:g}mm_{args.gbps:g}g")
             for start in args.starts:
                 for level in (0, 1):
-                    run = runs_of(start, level, bit_time, args.idle_us, args.check_us, args.max_step_bits)
+                    run = runs_of(start, level, bit_time, args.idle_us, args.check_us, args.max_step_ps)
                     tasks.append(Task(corner, temp, chosen, 1000 * args.seg_mm, args.gbps, start, run, wire,
                                       netlist, folder))
     # Start the long runs first, so no worker waits alone at the end
@@ -333,7 +331,7 @@ def compare(args):
     netlist = write_netlist(args.links, args.out)
     tasks = plan(args, table, netlist)
     print(f"idle against .op: {len(tasks)} runs, {args.jobs} at once; short idle {args.check_us:g} us, "
-          f"long idle {args.idle_us:g} us, largest step {args.max_step_bits:g} bit in both", flush=True)
+          f"long idle {args.idle_us:g} us, largest step {args.max_step_ps:g} ps in both", flush=True)
 
     figures, samplings, seconds = {}, {}, {}
     started = time.monotonic()
@@ -364,8 +362,8 @@ def main(argv=None):
     parser.add_argument("--gbps", type=float, required=True)
     parser.add_argument("--idle-us", type=float, default=IDLE_US)
     parser.add_argument("--check-us", type=float, default=CHECK_US)
-    parser.add_argument("--max-step-bits", type=float, default=MAX_STEP_BITS,
-                        help="largest internal step of the idle runs, in bits")
+    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_PS,
+                        help="largest internal step of the idle runs, in ps")
     parser.add_argument("--prbs", action="store_true", help="also run the long idle after a PRBS7 period")
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--wire", default=link.WIRE)
@@ -374,8 +372,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.links = [link.link_named(name) for name in args.link]
-        if args.max_step_bits <= 0:
-            raise IdleError(f"a largest step of {args.max_step_bits:g} bit")
+        if args.max_step_ps <= 0:
+            raise IdleError(f"a largest step of {args.max_step_ps:g} ps")
         args.starts = ["op", "check", "idle"] + (["prbs"] if args.prbs else [])
         compare(args)
     except (IdleError, link.LinkError, ladder.LadderError, measure.MeasureError, corners.CornerError) as error:

@@ -22,7 +22,10 @@ RAMP_PS = 50
 TAIL_BITS = 16
 IDLE_LEAD_BITS = 3
 IDLE_TAIL_BITS = 12
-STEPS_PER_BIT = 20
+# Largest time step, from the convergence run of the document Study
+MAX_STEP_PS = 100
+# Every cell's input after the driver, where each edge is followed in turn
+TAPS = (("s", 0),) + tuple(("f", tap) for tap in range(1, SEGMENTS + 1))
 # Sampling shifts searched for the open window, per bit on each side of the median latency
 WINDOW_STEPS = 100
 DONE = "link run done"
@@ -120,8 +123,7 @@ def wire_name(link, length_um):
 
 def saved(link):
     names = []
-    for tap in (0, 1, SEGMENTS):
-        prefix = "g" if tap == 0 else "f"
+    for prefix, tap in (("g", 0),) + TAPS:
         names += [f"v({node(link, prefix, tap, line)})" for line in lines_of(link)]
     names.append("i(vvdd)")
     for segment in range(SEGMENTS):
@@ -130,7 +132,7 @@ def saved(link):
     return names
 
 
-def deck(link, wire, length_um, bits, bit_time, vdd, header, netlist, waveform, stop):
+def deck(link, wire, length_um, bits, bit_time, vdd, header, netlist, waveform, stop, step=None):
     """A link of SEGMENTS segments: cell k drives segment k, and the last cell loads.
 
     The ideal source drives a cell of the same kind on its own supply, which drives cell 0 through a
@@ -185,7 +187,7 @@ def deck(link, wire, length_um, bits, bit_time, vdd, header, netlist, waveform, 
     body.append(f".option klu method=gear {link.options}".strip())
     body += [".control", "set num_threads=1", "set wr_singlescale",
              f"save {' '.join(saved(link))}",
-             f"tran {bit_time / STEPS_PER_BIT * 1e9:.6g}n {stop * 1e9:.6g}n",
+             f"tran {(step or MAX_STEP_PS * 1e-12) * 1e9:.6g}n {stop * 1e9:.6g}n",
              f"wrdata {waveform} {' '.join(saved(link))}",
              f"echo {DONE}", "quit", ".endc", ".end"]
     return body
@@ -240,13 +242,39 @@ def signal(link, traces, prefix, tap, vdd):
     return [2 * value - vdd for value in traces[f"v({node(link, prefix, tap, '')})"]]
 
 
-def edges(link, waveform, vdd):
-    # Crossings at the ideal source, after the first segment and at the far end
+def edges(link, waveform, vdd, bits, bit_time):
+    """Each sent edge by its bit's index, and the time at which it reached each tap.
+
+    Returns the far-end signal, the source's edges as (index, time, rising) and, for each tap of
+    TAPS, the arrival time of every edge that reached it by index.
+    """
     time_axis, traces = waveform
-    far = signal(link, traces, "f", SEGMENTS, vdd)
-    found = [linkmeasure.crossings(time_axis, values, 0.0, 0.0, time_axis[-1])
-             for values in (signal(link, traces, "g", 0, vdd), signal(link, traces, "f", 1, vdd), far)]
-    return far, found
+    end = time_axis[-1]
+    source = linkmeasure.crossings(time_axis, signal(link, traces, "g", 0, vdd), 0.0, 0.0, end)
+    sent = linkmeasure.label_source(linkmeasure.sent_edges(bits, bit_time), source, RAMP_PS * 1e-12, end)
+    taps = [linkmeasure.crossings(time_axis, signal(link, traces, prefix, tap, vdd), 0.0, 0.0, end)
+            for prefix, tap in TAPS]
+    return signal(link, traces, "f", SEGMENTS, vdd), sent, linkmeasure.follow_taps(sent, taps)
+
+
+def edge_figures(reached, measured, bit_time, time_axis, far):
+    """Delay per segment from the first tap after cell 0 to the far end, edges lost and worst swing.
+
+    An edge that never reaches the far end counts as lost and has no delay. Its swing is sampled where
+    the median edge would have arrived, so a lost edge also shows in the worst swing. Returns the
+    figures and the median latency of the measured edges from the source to the far end.
+    """
+    near_tap, far_tap = reached[1], reached[-1]
+    delay = linkmeasure.latency(measured, far_tap)
+    figures = {"lost_edges": sum(1 for index, _, _ in measured if index not in far_tap)}
+    delays = linkmeasure.segment_delays(near_tap, far_tap, [index for index, _, _ in measured], SEGMENTS - 1)
+    if delays:
+        figures["delay_ps"] = 1e12 * sum(delays.values()) / len(delays)
+        figures["delay_max_ps"] = 1e12 * max(delays.values())
+    if delay is not None and measured:
+        arrivals = [(far_tap.get(index, at + delay), rising) for index, at, rising in measured]
+        figures["swing_mv"] = 1e3 * linkmeasure.worst_swing(time_axis, far, arrivals, bit_time)
+    return figures, delay
 
 
 def measure_prbs(link, waveform, bits, bit_time, vdd, period_bits):
@@ -254,22 +282,14 @@ def measure_prbs(link, waveform, bits, bit_time, vdd, period_bits):
     time_axis, traces = waveform
     period = period_bits * bit_time
     start, stop = period, 2 * period
-    far, (sent, near_edges, far_edges) = edges(link, waveform, vdd)
-    delay = linkmeasure.latency(sent, far_edges)
-
-    measured = [edge for edge in near_edges if start <= edge[0] < stop]
-    shift = 0.0 if delay is None else delay
-    window = [edge for edge in far_edges if start + shift <= edge[0] < stop + shift]
+    far, sent, reached = edges(link, waveform, vdd, bits, bit_time)
+    measured = [edge for edge in sent if start <= edge[1] < stop]
     figures = {
         "energy_fj": 1e15 * linkmeasure.energy_per_bit(time_axis, traces["i(vvdd)"], vdd, start, stop,
                                                        period_bits),
     }
-    delays = arrivals(measured, far_edges, start)
-    if delays:
-        figures["delay_ps"] = 1e12 * sum(delays) / len(delays)
-        figures["delay_max_ps"] = 1e12 * max(delays)
-    if window:
-        figures["swing_mv"] = 1e3 * linkmeasure.worst_swing(time_axis, far, window, bit_time)
+    found, delay = edge_figures(reached, measured, bit_time, time_axis, far)
+    figures.update(found)
 
     # Energy in three parts: wire charge, static current and the cells' own switching
     wire = 0.0
@@ -285,15 +305,15 @@ def measure_prbs(link, waveform, bits, bit_time, vdd, period_bits):
 
 
 def measure_idle(link, waveform, bits, bit_time, vdd):
+    """Figures of the single bit; its delay is the slower of its two edges."""
     time_axis = waveform[0]
-    far, (sent, near_edges, far_edges) = edges(link, waveform, vdd)
-    delay = linkmeasure.latency(sent, far_edges)
-    figures = {}
-    delays = arrivals(near_edges, far_edges, 0.0)
-    if delays:
-        figures["delay_ps"] = 1e12 * max(delays)
+    far, sent, reached = edges(link, waveform, vdd, bits, bit_time)
+    figures, delay = edge_figures(reached, sent, bit_time, time_axis, far)
+    figures.pop("delay_ps", None)
+    if "delay_max_ps" in figures:
+        figures["delay_ps"] = figures.pop("delay_max_ps")
     # Sample from the second bit, so a window searched a bit early stays inside the run
-    return figures, Sampling(time_axis, far, bits[1:], bit_time, delay)
+    return figures, Sampling(time_axis, far, bits[1:IDLE_LEAD_BITS + 4], bit_time, delay)
 
 
 @dataclass(frozen=True)
@@ -327,14 +347,7 @@ def sample_window(samplings, bit_time):
     return width, centre, lost
 
 
-def arrivals(near_edges, far_edges, start):
-    # A link that has stopped switching has no delay; its lost bits tell
-    if not linkmeasure.match(near_edges, far_edges, start):
-        return []
-    return linkmeasure.segment_delays(near_edges, far_edges, SEGMENTS - 1, start)
-
-
-def run_case(link, case, wire, length_um, gbps, vdd, header, netlist, folder):
+def run_case(link, case, wire, length_um, gbps, vdd, header, netlist, folder, step=None):
     bit_time = 1e-9 / gbps
     os.makedirs(folder, exist_ok=True)
     label = f"{link.name}_{case}_{round(length_um)}um_{gbps:g}g"
@@ -350,7 +363,7 @@ def run_case(link, case, wire, length_um, gbps, vdd, header, netlist, folder):
     path = os.path.join(folder, f"{label}.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(deck(link, wire, length_um, bits, bit_time, vdd, header, netlist,
-                                    waveform, stop)) + "\n")
+                                    waveform, stop, step)) + "\n")
     data = os.path.join(folder, waveform)
     if os.path.exists(data):
         os.remove(data)
@@ -364,18 +377,18 @@ def run_case(link, case, wire, length_um, gbps, vdd, header, netlist, folder):
         if case == "prbs":
             figures, sampling = measure_prbs(link, result, bits, bit_time, vdd, len(prbs()))
         else:
-            figures, sampling = measure_idle(link, result, bits[:IDLE_LEAD_BITS + 4], bit_time, vdd)
+            figures, sampling = measure_idle(link, result, bits, bit_time, vdd)
     except measure.MeasureError as error:
         raise LinkError(f"{label}: {error}") from None
     return figures, sampling, seconds
 
 
-def run_link(link, cases, wire, length_um, gbps, vdd, header, netlist, folder, report=None):
+def run_link(link, cases, wire, length_um, gbps, vdd, header, netlist, folder, report=None, step=None):
     """Every case of one link, with the lost bits of each at the centre of their common window."""
     figures, samplings, seconds = {}, {}, {}
     for case in cases:
         figures[case], samplings[case], seconds[case] = run_case(link, case, wire, length_um, gbps, vdd, header,
-                                                                 netlist, folder)
+                                                                 netlist, folder, step)
         if report:
             report(case, seconds[case])
     try:
@@ -552,7 +565,7 @@ def _sweep_run(point):
 
 
 COLUMNS = ("energy_fj", "energy_wire_fj", "energy_cells_fj", "energy_static_fj", "delay_ps",
-           "delay_max_ps", "swing_mv", "lost_bits", "window_ps", "sample_ps")
+           "delay_max_ps", "swing_mv", "lost_edges", "lost_bits", "window_ps", "sample_ps")
 
 
 def write_table(rows, path):

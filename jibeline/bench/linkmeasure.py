@@ -38,26 +38,93 @@ def charge_in(time, current, start, stop):
     return integrate(time, [max(value, 0.0) for value in current], start, stop)
 
 
-def match(sent, received, start):
-    """For each sent crossing after start, the first received crossing of the same sense after it."""
-    pairs = []
-    for at, rising in sent:
-        if at < start:
-            continue
-        later = [other for other, sense in received if other > at and sense == rising]
-        if later:
-            pairs.append((at, later[0], rising))
-    return pairs
+def sent_edges(bits, bit_time, first=0.0):
+    """Each change of the sent bits as (index, time, rising), the index being that of the new bit."""
+    return [(k, first + k * bit_time, bool(bits[k])) for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
 
 
-def segment_delays(near, far, segments, start):
-    # Delay per segment of each edge between two taps of the link, segments apart
+def label_source(sent, crossings, tolerance, end):
+    """The source's crossings labelled with the index of the edge that each one is.
+
+    The source is ideal, so every edge sent before the end of the waveform must cross within the
+    tolerance of its time and in its sense, and no other crossing may come.
+    """
+    expected = [edge for edge in sent if edge[1] < end - tolerance]
+    found = [crossing for crossing in crossings if crossing[0] < end - tolerance]
+    labelled = []
+    for (index, at, rising), (when, sense) in zip(expected, found):
+        if sense != rising or abs(when - at) > tolerance:
+            raise MeasureError(f"the source crosses {'rising' if sense else 'falling'} at {when:.4g} s where "
+                               f"the edge of bit {index} is sent {'rising' if rising else 'falling'} at {at:.4g} s")
+        labelled.append((index, when, rising))
+    if len(found) != len(expected):
+        raise MeasureError(f"the source crosses {len(found)} times where {len(expected)} edges are sent")
+    return labelled
+
+
+def follow(previous, crossings):
+    """Each edge of the previous tap followed to its crossing at the next tap.
+
+    previous holds (index, time, rising) in order and crossings holds (time, rising) in order. An
+    edge keeps its place in the order and takes only a crossing of its own sense after it passed the
+    previous tap. Of the matchings that follow most edges, the one with the least total delay wins,
+    so a pulse that vanishes loses its two edges instead of moving each later edge onto an earlier
+    edge's crossing. Returns (index, time, rising) of the edges that arrived.
+    """
+    rows, columns = len(previous), len(crossings)
+    count = [[0] * (columns + 1) for _ in range(rows + 1)]
+    total = [[0.0] * (columns + 1) for _ in range(rows + 1)]
+    step = [[2] * (columns + 1) for _ in range(rows + 1)]
+    for i in range(1, rows + 1):
+        step[i][0] = 1
+
+    # Fill the table of best prefixes
+    for i in range(1, rows + 1):
+        _, at, rising = previous[i - 1]
+        above, here = count[i - 1], count[i]
+        above_total, here_total = total[i - 1], total[i]
+        for j in range(1, columns + 1):
+            best, delay, choice = above[j], above_total[j], 1
+            if here[j - 1] > best or here[j - 1] == best and here_total[j - 1] < delay:
+                best, delay, choice = here[j - 1], here_total[j - 1], 2
+            when, sense = crossings[j - 1]
+            if sense == rising and when > at:
+                matched, matched_total = above[j - 1] + 1, above_total[j - 1] + when - at
+                if matched > best or matched == best and matched_total < delay:
+                    best, delay, choice = matched, matched_total, 3
+            here[j], here_total[j], step[i][j] = best, delay, choice
+
+    # Walk back through the choices
+    arrived = []
+    i, j = rows, columns
+    while i > 0 and j > 0:
+        choice = step[i][j]
+        if choice == 3:
+            index, _, rising = previous[i - 1]
+            arrived.append((index, crossings[j - 1][0], rising))
+            i, j = i - 1, j - 1
+        elif choice == 1:
+            i -= 1
+        else:
+            j -= 1
+    return arrived[::-1]
+
+
+def follow_taps(sent, taps):
+    """The sent edges followed from tap to tap; for each tap, the time of each edge that reached it by index."""
+    reached = []
+    previous = sent
+    for crossings in taps:
+        previous = follow(previous, crossings)
+        reached.append({index: at for index, at, _ in previous})
+    return reached
+
+
+def segment_delays(near, far, indices, segments):
+    """Delay per segment of each edge that reached both taps, segments apart, by index."""
     if segments < 1:
         raise MeasureError(f"{segments} segments between the taps")
-    pairs = match(near, far, start)
-    if not pairs:
-        raise MeasureError(f"no crossing after {start:.4g} s reaches the far tap in the same sense")
-    return [(received - sent) / segments for sent, received, _ in pairs]
+    return {index: (far[index] - near[index]) / segments for index in indices if index in far and index in near}
 
 
 def worst_swing(time, signal, edges, bit_time):
@@ -72,12 +139,12 @@ def worst_swing(time, signal, edges, bit_time):
     return worst
 
 
-def latency(sent, received):
-    # Median time from a sent crossing to its received one
-    pairs = match(sent, received, float("-inf"))
-    if not pairs:
+def latency(sent, far):
+    """Median time from each sent edge to its arrival at the far tap, or None where none arrived."""
+    times = [far[index] - at for index, at, _ in sent if index in far]
+    if not times:
         return None
-    return statistics.median(received - at for at, received, _ in pairs)
+    return statistics.median(times)
 
 
 def lost_bits(time, signal, bits, first_bit, bit_time, delay, value=None):
