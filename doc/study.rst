@@ -50,6 +50,10 @@ The figures below are per micrometre of one line, from ``make wire`` at commit a
 
 Magic's resistance is the kit's sheet value over the drawn width, 0.088 ohm per square in its typical style and 0.103 ohm per square in its high-resistance style (``ngspice(hrhc)``), which equals the LEF. The ladder takes the high value at the corners whose ``res`` is ``wcs``.
 
+At the corners whose ``cap`` is ``wcs``, the ladder takes the OpenRCX capacitances times the ratio of Magic's high-capacitance style (``ngspice(hrhc)``) to its typical style for the same component. The ratio is 1.104 for the shield and the partner, which is the kit's Metal5 sidewall coefficient ratio (58.661 over 53.129 aF/um), and 1.137 for the substrate. The substrate ratio is above the kit's area and perimeter coefficient ratios (1.091 and 1.100), because Magic leaves a line between neighbours only about 2% of its fringe. It is kept as extracted, because it agrees within 1% with the kit's own max over nom OpenRCX fringe ratio (1.130) and the substrate carries only about 9% of the load. Each line of the pair then sees 0.427 pF per millimetre at ``wcs``, 1.107 times the typical load. The table ``[wide]`` takes the same ratios.
+
+A second method scales the platform's OpenRCX row by the kit's max over nom OpenRCX rules at the same width and distance, the coupling by 1.104 and the fringe by 1.130. On a 2 mm segment, one line with its partner switching the other way sees 853.0 fF in the ladder at ``wcs`` and 852.6 fF by the second method. ``tests/test_wire.py`` holds the two within 3%.
+
 Magic's capacitances do not agree with either of the other methods. Magic 8.3.629 applies the kit's sidewall coefficient for Metal5 (53.129 aF/um over the spacing plus 0.021 um) in full, which gives 0.231 fF/um, 1.96 times the OpenRCX table and 2.48 times the hand estimate. Its fringe model then leaves the inner lines almost no capacitance to the substrate. The OpenRCX table and the hand estimate agree within a factor of 1.26 on coupling and 1.40 on the total to ``VSS``. The ladder therefore takes its capacitances from the OpenRCX table and its resistance from Magic. The comparisons of Magic's capacitances stay in ``tests/test_wire.py`` as listed misses, and the disagreement is open in ``signoff/pending`` (``plan:wire:magic_coupling``). Note that ``signoff`` extracts the cells with the same Magic set-up, so the cells' own wiring capacitance at minimum spacing may be high by a similar factor.
 
 Because the two lines of the pair switch in opposite senses, each line sees 0.150 fF/um to ``VSS`` and twice 0.118 fF/um to its partner, 0.385 pF per millimetre in all. A single line between two shields, as the kit's buffer chain uses it, sees 0.268 pF per millimetre, so each line of the pair is 1.44 times as heavy.

@@ -180,11 +180,11 @@ def test_missing_netlist_or_subckt_fails(tmp_path):
 def test_table_without_the_row_fails(tmp_path):
     print("a link table without the jl_rep_low_1 row, or with a row that has no wire energy, fails")
     path = tmp_path / "sweep.csv"
-    other = "typ_1p20V_25C,25,jl_rep_full_2,prbs,2000,0.5,900,600,300,0,300,300,1200,0,1900,900"
+    other = "typ_1p20V_25C,25,jl_rep_full_2,prbs,2000,0.5,900,600,300,0,300,300,1200,0,0,1900,900"
     path.write_text("\n".join(["# test table", COLUMNS, other]) + "\n")
     with pytest.raises(link.LinkError, match="0 rows"):
         equations.measured_row(link.read_table(str(path)), *TT)
-    empty = "typ_1p20V_25C,25,jl_rep_low_1,prbs,2000,0.5,,,,,,,,3,,"
+    empty = "typ_1p20V_25C,25,jl_rep_low_1,prbs,2000,0.5,,,,,,,,,3,,"
     path.write_text("\n".join(["# test table", COLUMNS, other, empty]) + "\n")
     with pytest.raises(equations.EquationError, match="no wire energy"):
         equations.measured_row(link.read_table(str(path)), *TT)
@@ -193,6 +193,6 @@ def test_table_without_the_row_fails(tmp_path):
 def test_unknown_share_variant_fails():
     print("a share bench of a variant it does not know fails")
     corner = corners.corner(TT[0])
-    wire = ladder.read_wire(link.WIRE, corner.res)
+    wire = ladder.read_wire(link.WIRE, corner.res, corner.cap)
     with pytest.raises(equations.EquationError, match="unknown share variant"):
         equations.share_deck("header.spice", [], wire, corner.vdd, "half")

@@ -1,5 +1,6 @@
 """Reference wire ladder tests"""
 import os
+import tomllib
 
 import pytest
 
@@ -47,13 +48,21 @@ def test_length_off_the_section_grid_fails():
 def test_wire_file(tmp_path):
     print("wire figures: read, missing, garbled and not positive")
     good = tmp_path / "wire.toml"
-    good.write_text("ohm_per_um = 0.5\nohm_per_um_wcs = 0.6\nground_ff_per_um = 0.1\nshield_ff_per_um = 0.12\n"
-                    "partner_ff_per_um = 0.11\n")
+    good.write_text("ohm_per_um = 0.5\nohm_per_um_wcs = 0.6\nground_ff_per_um = 0.1\nground_ff_per_um_wcs = 0.11\n"
+                    "shield_ff_per_um = 0.12\nshield_ff_per_um_wcs = 0.13\npartner_ff_per_um = 0.11\n"
+                    "partner_ff_per_um_wcs = 0.125\n")
     assert ladder.read_wire(str(good)).to_ground_ff_per_um == pytest.approx(0.22)
     assert ladder.read_wire(str(good)).ohm_per_um == 0.5
     assert ladder.read_wire(str(good), "wcs").ohm_per_um == 0.6
+    assert ladder.read_wire(str(good), "wcs").partner_ff_per_um == 0.11
+    worst = ladder.read_wire(str(good), "typ", "wcs")
+    assert (worst.ohm_per_um, worst.ground_ff_per_um, worst.shield_ff_per_um, worst.partner_ff_per_um) == \
+        (0.5, 0.11, 0.13, 0.125)
+    assert worst.source.endswith("(res typ, cap wcs)")
     with pytest.raises(ladder.LadderError, match="no resistance figure for res 'bcs'"):
         ladder.read_wire(str(good), "bcs")
+    with pytest.raises(ladder.LadderError, match="no capacitance figures for cap 'bcs'"):
+        ladder.read_wire(str(good), "wcs", "bcs")
     with pytest.raises(ladder.LadderError, match="missing"):
         ladder.read_wire(str(tmp_path / "none.toml"))
     garbled = tmp_path / "garbled.toml"
@@ -76,20 +85,54 @@ def test_wide_wire_file():
     minimum = ladder.read_wire(path)
     assert ladder.read_wire(path, spacing="min") == minimum
     assert (minimum.ground_ff_per_um, minimum.partner_ff_per_um) == (0.0320506, 0.117766)
-    wide = ladder.read_wire(path, "wcs", "wide")
+    wide = ladder.read_wire(path, res="wcs", spacing="wide")
     print(f"wide {wide}")
     assert wide.ohm_per_um == 0.515
     assert (wide.ground_ff_per_um, wide.shield_ff_per_um, wide.partner_ff_per_um) == (0.0238158, 0.0720469, 0.0720469)
-    assert wide.source.endswith("(wcs, wide)")
+    assert wide.source.endswith("(res wcs, cap typ, wide)")
+    worst = ladder.read_wire(path, res="wcs", cap="wcs", spacing="wide")
+    print(f"wide at wcs {worst}")
+    assert (worst.ground_ff_per_um, worst.shield_ff_per_um, worst.partner_ff_per_um) == (0.0270677, 0.079549, 0.079549)
+    assert worst.source.endswith("(res wcs, cap wcs, wide)")
 
 
-@pytest.mark.parametrize("case, spacing, message", [
-    ("wire_no_wide.toml", "wide", r"wire_no_wide.toml: no table \[wide\]"),
-    ("wire_wide_short.toml", "wide", r"wire_wide_short.toml \[wide\]: no shield_ff_per_um"),
-    ("wire_wide_garbled.toml", "wide", r"wire_wide_garbled.toml \[wide\]: partner_ff_per_um = '0.07z0469' is not"),
-    ("wire_wide.toml", "narrow", "wire_wide.toml: no figures for spacing 'narrow'"),
+@pytest.mark.parametrize("case, cap, spacing, message", [
+    ("wire_no_wide.toml", "typ", "wide", r"wire_no_wide.toml: no table \[wide\]"),
+    ("wire_wide_short.toml", "typ", "wide", r"wire_wide_short.toml \[wide\]: no shield_ff_per_um$"),
+    ("wire_wide_garbled.toml", "typ", "wide",
+     r"wire_wide_garbled.toml \[wide\]: partner_ff_per_um = '0.07z0469' is not"),
+    ("wire_wide.toml", "typ", "narrow", "wire_wide.toml: no figures for spacing 'narrow'"),
+    ("wire_no_wcs_cap.toml", "wcs", "min", "wire_no_wcs_cap.toml: no ground_ff_per_um_wcs; run make wire again"),
+    ("wire_no_wcs_cap.toml", "typ", "min", "wire_no_wcs_cap.toml: no ground_ff_per_um_wcs; run make wire again"),
+    ("wire_wide_no_wcs_cap.toml", "wcs", "wide",
+     r"wire_wide_no_wcs_cap.toml \[wide\]: no partner_ff_per_um_wcs; run make wire again"),
+    ("wire_wide.toml", "max", "min", "wire_wide.toml: no capacitance figures for cap 'max'"),
+    ("wire_wide.toml", "", "wide", "wire_wide.toml: no capacitance figures for cap ''"),
 ])
-def test_wide_wire_file_fails(case, spacing, message):
-    print(f"read {case} at spacing {spacing}")
+def test_wide_wire_file_fails(case, cap, spacing, message):
+    print(f"read {case} with cap '{cap}' at spacing {spacing}")
     with pytest.raises(ladder.LadderError, match=message):
-        ladder.read_wire(os.path.join(CASES, case), spacing=spacing)
+        ladder.read_wire(os.path.join(CASES, case), cap=cap, spacing=spacing)
+
+
+@pytest.mark.parametrize("spacing, table", [("min", None), ("wide", "wide")])
+def test_wcs_ladder_heavier_by_the_file_ratio(spacing, table):
+    print(f"2 mm ladders at typ and wcs capacitance, spacing {spacing}, against the ratios of wire_wide.toml")
+    path = os.path.join(CASES, "wire_wide.toml")
+    with open(path, "rb") as handle:
+        figures = tomllib.load(handle)
+    if table is not None:
+        figures = figures[table]
+    sums = {}
+    for cap in ("typ", "wcs"):
+        sums[cap] = ladder.totals(ladder.pair_subckt("w", ladder.read_wire(path, cap=cap, spacing=spacing), 2000))
+    ground_ratio = (figures["ground_ff_per_um_wcs"] + figures["shield_ff_per_um_wcs"]) / \
+        (figures["ground_ff_per_um"] + figures["shield_ff_per_um"])
+    coupling_ratio = figures["partner_ff_per_um_wcs"] / figures["partner_ff_per_um"]
+    print(f"  to VSS {sums['typ'][1] * 1e15:.2f} fF and {sums['wcs'][1] * 1e15:.2f} fF, file ratio {ground_ratio:.5f}")
+    print(f"  coupling {sums['typ'][2] * 1e15:.2f} fF and {sums['wcs'][2] * 1e15:.2f} fF, "
+          f"file ratio {coupling_ratio:.5f}")
+    assert ground_ratio > 1.05 and coupling_ratio > 1.05
+    assert sums["wcs"][1] / sums["typ"][1] == pytest.approx(ground_ratio, rel=1e-5)
+    assert sums["wcs"][2] / sums["typ"][2] == pytest.approx(coupling_ratio, rel=1e-5)
+    assert sums["wcs"][0] == sums["typ"][0]

@@ -431,11 +431,15 @@ def test_gate_energy_against_operating_capacitance(tmp_path):
     assert figures["gate_charge_fc"] > 0.5 * high * corner.vdd * 1e15
 
 
+HAND_WIRE = ("ohm_per_um = 0.44\nohm_per_um_wcs = 0.515\nground_ff_per_um = 0.03\nground_ff_per_um_wcs = 0.033\n"
+             "shield_ff_per_um = 0.12\nshield_ff_per_um_wcs = 0.132\npartner_ff_per_um = 0.12\n"
+             "partner_ff_per_um_wcs = 0.132\n")
+
+
 def test_energy_equations_hand_calculation(tmp_path):
     print("energy_equations: 1 mm at 0.3 V swing and 1.2 V against the hand figures")
     path = tmp_path / "wire.toml"
-    path.write_text("ohm_per_um = 0.44\nohm_per_um_wcs = 0.515\nground_ff_per_um = 0.03\n"
-                    "shield_ff_per_um = 0.12\npartner_ff_per_um = 0.12\n")
+    path.write_text(HAND_WIRE)
     value = sizingtables.energy_equations(str(path), 1000.0, 0.3, 1.2)
 
     # C = 1000 um * (0.03 + 0.12 + 2 * 0.12) fF/um = 390 fF
@@ -450,16 +454,23 @@ def test_energy_equations_hand_calculation(tmp_path):
     assert value["equation9_fj"] == pytest.approx(value["equation7_fj"] / 2, rel=1e-12)
     assert sizingtables.energy_equations(str(path), 1000.0, 0.3, 1.2, "wcs") == value
 
+    # At wcs capacitance C = 1000 um * (0.033 + 0.132 + 2 * 0.132) fF/um = 429 fF, so equation 7 is 38.61 fJ
+    worst = sizingtables.energy_equations(str(path), 1000.0, 0.3, 1.2, "wcs", "wcs")
+    print(f"  at wcs C {worst['capacitance_ff']:.2f} fF, equation 7 {worst['equation7_fj']:.3f} fJ")
+    assert worst["capacitance_ff"] == pytest.approx(429.0, rel=1e-9)
+    assert worst["equation7_fj"] == pytest.approx(38.61, rel=1e-9)
+
 
 def test_energy_equations_on_the_wire_file():
     print("energy_equations: the line capacitance of 0.5 mm from the wire file's own figures")
     with open(link.WIRE, "rb") as handle:
         wire = tomllib.load(handle)
 
-    # With the figures there now, 500 um * (0.0320506 + 0.117766 + 2 * 0.117766) = 192.67 fF
-    per_um = wire["ground_ff_per_um"] + wire["shield_ff_per_um"] + 2 * wire["partner_ff_per_um"]
+    # With the figures there now, 500 um * (0.0364269 + 0.130029 + 2 * 0.130029) = 213.26 fF at wcs
+    per_um = wire["ground_ff_per_um_wcs"] + wire["shield_ff_per_um_wcs"] + 2 * wire["partner_ff_per_um_wcs"]
     capacitance = 500 * per_um
-    value = sizingtables.energy_equations(link.WIRE, 500.0, 0.35, 1.08, "wcs")
+    value = sizingtables.energy_equations(link.WIRE, 500.0, 0.35, 1.08, "wcs", "wcs")
+    print(f"  {value['capacitance_ff']:.2f} fF against {capacitance:.2f} fF")
     assert value["capacitance_ff"] == pytest.approx(capacitance, rel=1e-9)
     assert value["per_bit_from_vdd_fj"] == pytest.approx(4 * 64 / 127 * capacitance * 0.35 * 1.08, rel=1e-9)
     assert value["equation7_fj"] == pytest.approx(capacitance * 0.35 ** 2, rel=1e-9)
@@ -480,6 +491,25 @@ def sweep_row(sweep, corner, temp, spacing="min", segment=1000.0, gbps=1.0, erro
            "segment_um": segment, "gbps": gbps, "case": "prbs", "error": error, "lost_bits": 0.0}
     row.update(values)
     return row
+
+
+def test_equation_table_takes_each_corner_capacitance(tmp_path):
+    print("equation_table: C per line of 1 mm at tt from the typical figures, at ss from the wcs figures")
+    path = tmp_path / "wire.toml"
+    path.write_text(HAND_WIRE)
+    rows, stages = [], {}
+    for corner, temp in sizingtables.CONDITIONS:
+        for sweep in ("low", "share"):
+            rows.append(sweep_row(sweep, corner, temp, gbps=0.5, energy_wire_fj=40.0))
+        stages[("operating", "low", corner, temp, "low", "far_high_v")] = 0.75
+        stages[("operating", "low", corner, temp, "low", "far_low_v")] = 0.45
+    text = "\n".join(sizingtables.equation_table(sizingtables.Rows(rows), stages, str(path)))
+
+    # 1000 um * (0.03 + 0.12 + 2 * 0.12) = 390 fF typical, 1000 um * (0.033 + 0.132 + 2 * 0.132) = 429 fF at wcs
+    for label, capacitance in (("tt 25 C", 390), ("ss 125 C", 429), ("ss -40 C", 429)):
+        row = f"   * - {label}\n     - 1 mm, 0.5 Gb/s\n     - {capacitance}\n     - 300\n"
+        print(f"  {label}: {capacitance} fF")
+        assert row in text, text
 
 
 def test_ratio_both_ways():
@@ -758,7 +788,7 @@ def test_operating_point_against_second_deck(bench):
     print("operating: low cell on 1 mm at tt, levels and supply against a second op deck, equation 6 against its terms")
     folder, plan, corner, cells, header, jobs = bench
     instance = job_of(jobs, "operating", "low", corner, "low")[5]
-    wire = ladder.read_wire(link.WIRE, corner.res)
+    wire = ladder.read_wire(link.WIRE, corner.res, corner.cap)
     length_um = 1000 * plan["stages"]["operating_segment_mm"]
     value = stages.operating(header, cells, "low", instance, wire, length_um, corner.vdd, str(folder / "operating"))
 
@@ -791,7 +821,7 @@ def test_operating_point_against_second_deck(bench):
 def test_operating_unknown_variant_fails(bench, tmp_path):
     print("operating: a variant without known drop devices fails before ngspice")
     folder, plan, corner, cells, header, jobs = bench
-    wire = ladder.read_wire(link.WIRE, corner.res)
+    wire = ladder.read_wire(link.WIRE, corner.res, corner.cap)
     with pytest.raises(stages.StageError, match="no drop devices"):
         stages.operating(header, cells, "full", "jl_rep_full", wire, 1000.0, corner.vdd, str(tmp_path))
 

@@ -9,7 +9,7 @@ COLUMNS = "corner,temp_c,cell,case,segment_um,gbps," + ",".join(link.COLUMNS)
 def row(cell, case, delay, lost=0, corner="typ_1p20V_25C", temp=25, segment=500, gbps=1, energy=800):
     # An open window of 0.8 bit
     window = 800 / gbps
-    return (f"{corner},{temp},{cell},{case},{segment},{gbps},{energy},700,90,0.01,{delay},{delay},1200,{lost},"
+    return (f"{corner},{temp},{cell},{case},{segment},{gbps},{energy},700,90,0.01,{delay},{delay},1200,0,{lost},"
             f"{window:g},300")
 
 

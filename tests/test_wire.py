@@ -13,20 +13,29 @@ PLATFORM_RULES = ("IHP_rcx_patterns.rules",)
 FACTOR = 1.6
 TABLE_FACTOR = 1.35
 SHEET_FACTOR = 1.002
+# Tolerance between the two wcs methods, well inside the 10% that the wcs factors add
+WCS_FACTOR = 1.03
 THREE = ("R", "C to ground and shield", "C to partner")
-SAMPLE_MAGIC = {"ohm_per_um": 0.44, "ohm_per_um_wcs": 0.515, "ground_ff_per_um": 0.0025,
-                "shield_ff_per_um": 0.231, "partner_ff_per_um": 0.231}
+SAMPLE_MAGIC = {"ohm_per_um": 0.44, "ohm_per_um_wcs": 0.515, "ground_ff_per_um": 0.0025, "ground_ff_per_um_wcs": 0.0028,
+                "shield_ff_per_um": 0.231, "shield_ff_per_um_wcs": 0.2541, "partner_ff_per_um": 0.231,
+                "partner_ff_per_um_wcs": 0.2541}
+SAMPLE_RATIOS = {"ground_ff_per_um": 1.12, "shield_ff_per_um": 1.1, "partner_ff_per_um": 1.1}
 SAMPLE_HAND = {"ohm_per_um": 0.515, "ground_ff_per_um": 0.014, "shield_ff_per_um": 0.0933,
                "partner_ff_per_um": 0.0933}
 SAMPLE_RCX = {"distance_um": 0.21, "coupling_ff_per_um": 0.117766, "fringe_ff_per_um": 0.0160253}
 
 
 @pytest.fixture(scope="session")
-def table(tmp_path_factory):
+def written(tmp_path_factory):
     folder = tmp_path_factory.mktemp("wire")
     print(f"run python -m jibeline.bench.wire --out {folder}")
     assert wire.main(["--out", str(folder)]) == 0
-    with open(folder / "m5_pair.toml", "rb") as handle:
+    return str(folder / "m5_pair.toml")
+
+
+@pytest.fixture(scope="session")
+def table(written):
+    with open(written, "rb") as handle:
         return tomllib.load(handle)
 
 
@@ -52,20 +61,38 @@ def compare(name, value, reference, factor=FACTOR):
     assert wire.within_factor(value, reference, factor), f"{name} is {ratio:.2f} times the reference"
 
 
-def tech_sheet(variant):
-    """Metal5 sheet resistance (ohm/sq) of one variant of the kit's Magic extraction styles."""
+def tech_value(start, variant):
+    """The number after the words start on the one line of a variant of the kit's Magic extraction styles."""
     path = os.path.join(kit.kit_root(), "libs.tech", "magic", "ihp-sg13g2-extract.tech")
     active = set()
-    sheets = []
+    values = []
     with open(path) as handle:
         for line in handle:
             words = line.split()
             if words[:1] == ["variants"]:
                 active = set("".join(words[1:]).split(","))
-            elif words[:2] == ["resist", "(allm5)/metal5"] and (variant in active or "*" in active):
-                sheets.append(float(words[2]) / 1000)
-    assert len(sheets) == 1, f"{path} gives {len(sheets)} Metal5 sheets for variant {variant}"
-    return sheets[0]
+            elif words[:len(start)] == start and (variant in active or "*" in active):
+                values.append(float(words[len(start)]))
+    assert len(values) == 1, f"{path} gives {len(values)} lines '{' '.join(start)}' for variant {variant}"
+    return values[0]
+
+
+def tech_sheet(variant):
+    """Metal5 sheet resistance (ohm/sq) of one variant of the kit's Magic extraction styles."""
+    return tech_value(["resist", "(allm5)/metal5"], variant) / 1000
+
+
+def tech_ratio(keyword):
+    """A Metal5 capacitance coefficient of the hrhc variant over the typical one."""
+    start = [keyword, "allm5", "metal5"]
+    return tech_value(start, "(hrhc)") / tech_value(start, "()")
+
+
+def line_load_ff(path, res, cap, length_um=wire.COMPARE_UM):
+    """One line's capacitance summed from the pair ladder's capacitors, the partner switching the other way."""
+    pair = ladder.read_wire(path, res=res, cap=cap)
+    _, ground, coupling = ladder.totals(ladder.pair_subckt("pair", pair, length_um))
+    return 1e15 * (ground / 2 + 2 * coupling)
 
 
 def test_geometry_from_lef():
@@ -106,6 +133,53 @@ def test_ladder_takes_magic_r_and_openrcx_c(table):
     assert top["ohm_per_um_wcs"] == table["magic"]["ohm_per_um_wcs"]
     assert top["ground_ff_per_um"] == pytest.approx(2 * table["openrcx"]["fringe_ff_per_um"], rel=1e-5)
     assert top["shield_ff_per_um"] == top["partner_ff_per_um"] == table["openrcx"]["coupling_ff_per_um"]
+
+
+def test_wcs_capacitance_is_openrcx_times_magic_ratio(table):
+    for key in wire.CAPACITANCES:
+        magic = table["magic"][f"{key}_wcs"] / table["magic"][key]
+        print(f"{key}: Magic hrhc over typical {magic:.5f}, written {table['magic_wcs_ratio'][key]}")
+        assert table["magic_wcs_ratio"][key] == pytest.approx(magic, rel=1e-5)
+        for part in (table, table["wide"]):
+            assert part[f"{key}_wcs"] == pytest.approx(part[key] * magic, rel=1e-5)
+
+
+def test_wcs_capacitance_above_typical(table):
+    for part, name in ((table, "top level"), (table["wide"], "[wide]"), (table["magic"], "[magic]")):
+        for key in wire.CAPACITANCES:
+            print(f"{name} {key}: typical {part[key]:.5g}, wcs {part[key + '_wcs']:.5g}")
+            assert part[f"{key}_wcs"] > part[key]
+    for key in wire.CAPACITANCES:
+        print(f"[openrcx_max] {key} {table['openrcx_max'][key]:.5g} against typical {table[key]:.5g}")
+        assert table["openrcx_max"][key] > table[key]
+
+
+def test_magic_wcs_ratios_against_the_tech(table):
+    ratios = table["magic_wcs_ratio"]
+    sidewall, area, perimeter = (tech_ratio(keyword) for keyword in
+                                 ("defaultsidewall", "defaultareacap", "defaultperimeter"))
+    fringe = wire.rule_ratios(wire.kit_rules("max"), wire.kit_rules("nom"))["fringe_ff_per_um"]
+    print(f"tech hrhc over typical: sidewall {sidewall:.5f}, area {area:.5f}, perimeter {perimeter:.5f}; "
+          f"kit max over nom fringe {fringe:.5f}; extracted {ratios}")
+    assert sidewall == pytest.approx(58.661 / 53.129)
+    for key in ("shield_ff_per_um", "partner_ff_per_um"):
+        assert ratios[key] == pytest.approx(sidewall, rel=1e-4)
+
+    # Magic's ground on a line between neighbours is the area term and a shielded fringe's residue
+    print("the ground ratio lies above the area and perimeter ratios and near the kit's max over nom fringe")
+    assert ratios["ground_ff_per_um"] > max(area, perimeter)
+    assert ratios["ground_ff_per_um"] == pytest.approx(fringe, rel=0.01)
+
+
+def test_wcs_methods_agree_on_two_millimetres(written, table):
+    second = table["openrcx_max"]
+    print(f"second method {second}")
+    assert second["length_um"] == wire.COMPARE_UM == 2000.0
+    assert second["line_ff"] == pytest.approx(wire.per_line_load(second) * 2000.0, rel=1e-5)
+    loads = {cap: line_load_ff(written, "wcs", cap) for cap in ("typ", "wcs")}
+    compare("2 mm ladder at wcs against the kit's max over nom", loads["wcs"], second["line_ff"], WCS_FACTOR)
+    print(f"2 mm ladder at typical {loads['typ']:.1f} fF must fall outside, so the tolerance sees a missing factor")
+    assert not wire.within_factor(loads["typ"], second["line_ff"], WCS_FACTOR)
 
 
 @pytest.mark.parametrize("figure", THREE)
@@ -174,6 +248,68 @@ def test_wide_split_by_hand():
     assert wide["shield_ff_per_um"] == wide["partner_ff_per_um"] == pytest.approx(0.0721, rel=2e-3)
     assert wide["ground_ff_per_um"] == pytest.approx(0.0238, rel=2e-3)
     assert (wide["ohm_per_um"], wide["ohm_per_um_wcs"]) == (0.44, 0.515)
+    for key, ratio in SAMPLE_RATIOS.items():
+        assert wide[f"{key}_wcs"] == pytest.approx(wide[key] * ratio, rel=1e-9)
+
+
+def test_wcs_ratios_of_sample():
+    print(f"Magic sample ratios {wire.wcs_ratios(SAMPLE_MAGIC)}")
+    assert wire.wcs_ratios(SAMPLE_MAGIC) == pytest.approx(SAMPLE_RATIOS, rel=1e-9)
+    just_above = dict(SAMPLE_MAGIC, ground_ff_per_um_wcs=0.0025 * (1 + 1e-9))
+    assert wire.wcs_ratios(just_above)["ground_ff_per_um"] == pytest.approx(1 + 1e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("ground_ff_per_um_wcs", 0.0025, "ground_ff_per_um at wcs, 0.0025, is not above the typical 0.0025"),
+    ("shield_ff_per_um_wcs", 0.2309, "shield_ff_per_um at wcs, 0.2309, is not above the typical 0.231"),
+    ("partner_ff_per_um", 0.2542, "partner_ff_per_um at wcs, 0.2541, is not above the typical 0.2542"),
+    ("partner_ff_per_um_wcs", None, "partner_ff_per_um is 0.231 typical and None at wcs"),
+    ("ground_ff_per_um_wcs", "0.0028", "ground_ff_per_um is 0.0025 typical and '0.0028' at wcs"),
+    ("shield_ff_per_um", float("nan"), "shield_ff_per_um is nan typical"),
+])
+def test_wcs_ratios_refuse(key, value, message):
+    print(f"take the wcs ratios with Magic's {key} = {value!r}")
+    magic = dict(SAMPLE_MAGIC, **{key: value})
+    if value is None:
+        del magic[key]
+    with pytest.raises(wire.WireError, match=message):
+        wire.wcs_ratios(magic)
+
+
+def test_rule_ratios_from_the_kit():
+    # Metal 5 OVER 0, width 0.2, distance 0.21: coupling 0.000515248 max and 0.000466658 nom,
+    # fringe 1.72775e-06 max and 1.52922e-06 nom, so 1.10412 and 1.12982
+    ratios = wire.rule_ratios(wire.kit_rules("max"), wire.kit_rules("nom"))
+    print(f"kit max over nom {ratios}")
+    assert ratios["coupling_ff_per_um"] == pytest.approx(0.000515248 / 0.000466658, rel=1e-9)
+    assert ratios["fringe_ff_per_um"] == pytest.approx(1.72775e-06 / 1.52922e-06, rel=1e-9)
+
+
+def test_max_figures_by_hand():
+    # Ground 2 * 0.0160253 * 1.2 = 0.0384607, shield and partner 0.117766 * 1.1 = 0.129543,
+    # one line on 2 mm 2000 * (0.0384607 + 3 * 0.129543) = 854.177 fF
+    figures = wire.max_figures(SAMPLE_RCX, {"coupling_ff_per_um": 1.1, "fringe_ff_per_um": 1.2})
+    print(f"second method on the sample row {figures}")
+    assert figures["ground_ff_per_um"] == pytest.approx(0.0384607, rel=1e-6)
+    assert figures["shield_ff_per_um"] == figures["partner_ff_per_um"] == pytest.approx(0.1295426, rel=1e-6)
+    assert figures["line_ff"] == pytest.approx(854.177, rel=1e-6)
+    assert (figures["coupling_ratio"], figures["fringe_ratio"], figures["length_um"]) == (1.1, 1.2, 2000.0)
+
+
+@pytest.mark.parametrize("maximum, nominal, distance, message", [
+    ("no_such.rules", "nom", 0.21, "is missing"),
+    ("max", "no_such.rules", 0.21, "is missing"),
+    ("rcx_garbled.rules", "nom", 0.21, "is not a number"),
+    ("rcx_no_fringe.rules", "nom", 0.21, "fringe_ff_per_um is 0 in .*rcx_no_fringe.rules and 0.00152922 in "),
+    ("max", "rcx_no_fringe.rules", 0.21, "fringe_ff_per_um is 0.00172775 in .* and 0 in .*rcx_no_fringe"),
+    ("max", "nom", 2.52, "coupling_ff_per_um is 0 in .* and 0 in .* at 2.52 um"),
+])
+def test_rule_ratios_fail(maximum, nominal, distance, message):
+    print(f"take max over nom from {maximum} and {nominal} at {distance} um")
+    paths = [wire.kit_rules(name) if name in ("max", "nom") else os.path.join(CASES, name)
+             for name in (maximum, nominal)]
+    with pytest.raises(wire.WireError, match=message):
+        wire.rule_ratios(*paths, distance=distance)
 
 
 def test_spaced_figures_at_minimum_are_ladder_figures(openrcx):
@@ -181,6 +317,9 @@ def test_spaced_figures_at_minimum_are_ladder_figures(openrcx):
     rules = wire.platform_file(template.KIT, *PLATFORM_RULES)
     assert wire.spaced_figures(0.21, SAMPLE_MAGIC, rules) == wire.ladder_figures(SAMPLE_MAGIC, openrcx)
     assert wire.per_line_load(wire.ladder_figures(SAMPLE_MAGIC, openrcx)) == pytest.approx(0.385, rel=1e-3)
+
+    # 0.0320506 * 1.12 + 3 * 0.117766 * 1.1 = 0.035897 + 0.388628 = 0.424525
+    assert wire.per_line_load(wire.ladder_figures(SAMPLE_MAGIC, openrcx), "_wcs") == pytest.approx(0.424525, rel=1e-5)
     with pytest.raises(wire.WireError, match="below the Metal5 minimum"):
         wire.spaced_figures(0.2, SAMPLE_MAGIC, rules)
 
@@ -259,6 +398,7 @@ def test_broken_magic(tmp_path, monkeypatch, corner, body, message):
     ("rcx", "fringe_ff_per_um", float("nan"), "ground_ff_per_um = nan is not a positive number"),
     ("magic", "ohm_per_um_wcs", -0.5, "ohm_per_um_wcs = -0.5 is not a positive number"),
     ("magic", "ohm_per_um", "0.44", "ohm_per_um = '0.44' is not a positive number"),
+    ("magic", "ground_ff_per_um_wcs", 0.0, "ground_ff_per_um is 0.0025 typical and 0.0 at wcs"),
 ])
 def test_writer_refuses_non_positive(tmp_path, part, key, value, message):
     print(f"write the figures with {part} {key} = {value!r}")
@@ -280,12 +420,18 @@ def test_writer_output_reads_into_ladder(tmp_path):
     assert figures.to_ground_ff_per_um == pytest.approx(2 * 0.0160253 + 0.117766)
     assert figures.partner_ff_per_um == 0.117766
     assert ladder.read_wire(path, "wcs").ohm_per_um == 0.515
+    worst = ladder.read_wire(path, res="wcs", cap="wcs")
+    print(f"at wcs {worst}")
+    assert worst.ohm_per_um == 0.515
+    assert worst.to_ground_ff_per_um == pytest.approx(2 * 0.0160253 * 1.12 + 0.117766 * 1.1, rel=1e-5)
+    assert worst.partner_ff_per_um == pytest.approx(0.117766 * 1.1, rel=1e-5)
 
 
 def test_writer_wide_table_reads_into_ladder(tmp_path):
     print("write sample figures with a wide table and read both spacings")
     wide = {"space_um": 0.42, "ohm_per_um": 0.44, "ohm_per_um_wcs": 0.515, "ground_ff_per_um": 0.0238,
-            "shield_ff_per_um": 0.0721, "partner_ff_per_um": 0.0721}
+            "ground_ff_per_um_wcs": 0.0267, "shield_ff_per_um": 0.0721, "shield_ff_per_um_wcs": 0.0793,
+            "partner_ff_per_um": 0.0721, "partner_ff_per_um_wcs": 0.0793}
     path = wire.write_figures(str(tmp_path / "m5_pair.toml"), SAMPLE_MAGIC, SAMPLE_HAND, SAMPLE_RCX, wide=wide)
     plain = wire.write_figures(str(tmp_path / "plain.toml"), SAMPLE_MAGIC, SAMPLE_HAND, SAMPLE_RCX)
     with open(path) as handle, open(plain) as reference:
@@ -302,6 +448,10 @@ def test_cli_writes_figures(table):
     assert table["magic"]["lengths_um"] == list(wire.LENGTHS_UM)
     assert table["magic"]["style"] == wire.STYLES["typical"] and table["magic"]["style_wcs"] == wire.STYLES["wcs"]
     assert set(table["hand"]) >= set(wire.FIGURES) and "coupling_ff_per_um" in table["openrcx"]
+    assert set(table["magic"]) >= set(wire.LADDER)
+    assert set(table["magic_wcs_ratio"]) == set(wire.CAPACITANCES)
+    assert set(table["openrcx_max"]) == set(wire.CAPACITANCES) | {"coupling_ratio", "fringe_ratio", "distance_um",
+                                                                 "length_um", "line_ff"}
 
 
 def test_cli_writes_wide_figures(table):

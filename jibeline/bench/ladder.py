@@ -25,15 +25,27 @@ class Wire:
         return self.ground_ff_per_um + self.shield_ff_per_um
 
 
-FIGURES = ("ohm_per_um", "ohm_per_um_wcs", "ground_ff_per_um", "shield_ff_per_um", "partner_ff_per_um")
+FIGURES = ("ohm_per_um", "ohm_per_um_wcs", "ground_ff_per_um", "ground_ff_per_um_wcs", "shield_ff_per_um",
+           "shield_ff_per_um_wcs", "partner_ff_per_um", "partner_ff_per_um_wcs")
 # Resistance figure for each corner's res setting
 RESISTANCE = {"typ": "ohm_per_um", "wcs": "ohm_per_um_wcs"}
+# Ground, shield and partner figures for each corner's cap setting
+CAPACITANCE = {
+    "typ": ("ground_ff_per_um", "shield_ff_per_um", "partner_ff_per_um"),
+    "wcs": ("ground_ff_per_um_wcs", "shield_ff_per_um_wcs", "partner_ff_per_um_wcs"),
+}
 # Table of each spacing's figures, None for the top level
 SPACINGS = {"min": None, "wide": "wide"}
 
 
-def read_wire(path, res="typ", spacing="min"):
+def read_wire(path, res="typ", cap="typ", spacing="min"):
     table = tomlfile.read(path, LadderError, "the wire figures are missing; run make wire first")
+
+    # Check the corner's settings
+    if res not in RESISTANCE:
+        raise LadderError(f"{path}: no resistance figure for res '{res}'")
+    if cap not in CAPACITANCE:
+        raise LadderError(f"{path}: no capacitance figures for cap '{cap}'")
 
     # Pick the spacing's table
     if spacing not in SPACINGS:
@@ -45,19 +57,21 @@ def read_wire(path, res="typ", spacing="min"):
         if not isinstance(table, dict):
             raise LadderError(f"{path}: no table [{SPACINGS[spacing]}]; run make wire again")
 
+    # Read every corner's figures
+    # A file written before the wcs capacitances fails at every corner, not only at wcs.
     values = {}
     for name in FIGURES:
         if name not in table:
-            raise LadderError(f"{where}: no {name}")
+            again = "; run make wire again" if name.endswith("_wcs") else ""
+            raise LadderError(f"{where}: no {name}{again}")
         value = table[name]
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
             raise LadderError(f"{where}: {name} = {value!r} is not a positive number")
         values[name] = float(value)
-    if res not in RESISTANCE:
-        raise LadderError(f"{path}: no resistance figure for res '{res}'")
-    source = f"{path} ({res})" if spacing == "min" else f"{path} ({res}, {spacing})"
-    return Wire(values[RESISTANCE[res]], values["ground_ff_per_um"], values["shield_ff_per_um"],
-                values["partner_ff_per_um"], source=source)
+
+    ground, shield, partner = (values[name] for name in CAPACITANCE[cap])
+    source = f"{path} (res {res}, cap {cap})" if spacing == "min" else f"{path} (res {res}, cap {cap}, {spacing})"
+    return Wire(values[RESISTANCE[res]], ground, shield, partner, source=source)
 
 
 def sections(length_um):

@@ -12,6 +12,7 @@ import time
 import klayout.db as db
 
 from .. import kit, template
+from . import ladder
 
 METAL5 = (67, 0)
 METAL5_PIN = (67, 2)
@@ -24,12 +25,17 @@ EPSILON_0 = 8.8541878128e-3  # fF/um
 MAGIC_TIMEOUT = 300
 SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "wire_extract.tcl")
 FIGURES = ("ohm_per_um", "ground_ff_per_um", "shield_ff_per_um", "partner_ff_per_um")
-LADDER = ("ohm_per_um", "ohm_per_um_wcs", "ground_ff_per_um", "shield_ff_per_um", "partner_ff_per_um")
+CAPACITANCES = ("ground_ff_per_um", "shield_ff_per_um", "partner_ff_per_um")
+LADDER = ("ohm_per_um", "ohm_per_um_wcs", "ground_ff_per_um", "ground_ff_per_um_wcs", "shield_ff_per_um",
+          "shield_ff_per_um_wcs", "partner_ff_per_um", "partner_ff_per_um_wcs")
 # The wide pair's gaps in minimum spaces
 WIDE_SPACES = 2
+# Segment on which the two worst-case methods are compared
+COMPARE_UM = 2000.0
 
-# The high-resistance variants hrhc and hrlc share the Metal5 sheet of 103 mohm/sq,
-# which is also the LEF's RPERSQ. Only the resistance is taken from that run.
+# The high-resistance, high-capacitance variant hrhc has the Metal5 sheet of
+# 103 mohm/sq, which is also the LEF's RPERSQ. Its resistance is taken as it
+# stands, its capacitances only as ratios to the typical style's.
 STYLES = {"typical": "ngspice()", "wcs": "ngspice(hrhc)"}
 EXT_KEYWORDS = {"timestamp", "version", "tech", "style", "scale", "resistclasses", "port", "node", "equiv",
                 "substrate", "cap"}
@@ -450,15 +456,18 @@ def corner_figures(folder, kit_name, corner, lengths):
 
 
 def figures(folder, kit_name=template.KIT, lengths=LENGTHS_UM):
-    """Magic's figures: everything in the typical style, and R again in the high-resistance style."""
+    """Magic's figures in the typical style and again in the high-resistance, high-capacitance style."""
     typical = corner_figures(folder, kit_name, "typical", lengths)
     wcs = corner_figures(folder, kit_name, "wcs", lengths)
     return {
         "ohm_per_um": typical["ohm_per_um"],
         "ohm_per_um_wcs": wcs["ohm_per_um"],
         "ground_ff_per_um": typical["ground_ff_per_um"],
+        "ground_ff_per_um_wcs": wcs["ground_ff_per_um"],
         "shield_ff_per_um": typical["shield_ff_per_um"],
+        "shield_ff_per_um_wcs": wcs["shield_ff_per_um"],
         "partner_ff_per_um": typical["partner_ff_per_um"],
+        "partner_ff_per_um_wcs": wcs["partner_ff_per_um"],
         "far_shield_ff_per_um": typical["far_shield_ff_per_um"],
         "style": STYLES["typical"],
         "style_wcs": STYLES["wcs"],
@@ -474,17 +483,45 @@ def _checked(values):
     return values
 
 
+def wcs_ratios(magic):
+    """Magic's capacitance in style hrhc over its typical one, for each component of the ladder."""
+    # The ground ratio (1.137 with Magic 8.3.629) is above the kit's area and perimeter coefficient ratios
+    # (1.091 and 1.100), because a line between neighbours keeps only about 2% of its fringe under Magic's
+    # shielding model. It is used as extracted: it agrees within 1% with the kit's own max over nom fringe
+    # ratio (1.130), and it is the larger figure, on the safe side for a slow corner.
+    ratios = {}
+    for key in CAPACITANCES:
+        typical = magic.get(key)
+        worst = magic.get(f"{key}_wcs")
+        if not (_positive(typical) and _positive(worst)):
+            raise WireError(f"Magic's {key} is {typical!r} typical and {worst!r} at wcs, so it gives no wcs ratio")
+        if not worst > typical:
+            raise WireError(f"Magic's {key} at wcs, {worst:.6g}, is not above the typical {typical:.6g}")
+        ratios[key] = worst / typical
+    return ratios
+
+
+def _with_wcs(figures, ratios):
+    # Add each capacitance at wcs
+    ordered = {}
+    for key, value in figures.items():
+        ordered[key] = value
+        if key in ratios:
+            ordered[f"{key}_wcs"] = value * ratios[key]
+    return _checked(ordered)
+
+
 def ladder_figures(magic, rcx):
-    """Figures the ladder reads: R from Magic, C from the OpenRCX table."""
+    """Figures the ladder reads: R from Magic, C from the OpenRCX table, and C at wcs scaled by Magic's ratios."""
     # Count the OpenRCX fringe once per edge
     # It lumps the second neighbours, which are VSS or the partner's far side here.
-    return _checked({
+    return _with_wcs({
         "ohm_per_um": magic["ohm_per_um"],
         "ohm_per_um_wcs": magic["ohm_per_um_wcs"],
         "ground_ff_per_um": 2 * rcx["fringe_ff_per_um"],
         "shield_ff_per_um": rcx["coupling_ff_per_um"],
         "partner_ff_per_um": rcx["coupling_ff_per_um"],
-    })
+    }, wcs_ratios(magic))
 
 
 def split_figures(magic, rcx, hand):
@@ -498,13 +535,16 @@ def split_figures(magic, rcx, hand):
     neighbour = hand["partner_ff_per_um"]
     ground = hand["ground_ff_per_um"] / 2
     coupling = edge * neighbour / (neighbour + ground)
-    return _checked({
+
+    # Take the minimum space's wcs ratios
+    # Magic extracts the pair at the minimum space only.
+    return _with_wcs({
         "ohm_per_um": magic["ohm_per_um"],
         "ohm_per_um_wcs": magic["ohm_per_um_wcs"],
         "ground_ff_per_um": 2 * (edge - coupling),
         "shield_ff_per_um": coupling,
         "partner_ff_per_um": coupling,
-    })
+    }, wcs_ratios(magic))
 
 
 def spaced_figures(space_um, magic, rules, kit_name=template.KIT):
@@ -521,9 +561,49 @@ def spaced_figures(space_um, magic, rules, kit_name=template.KIT):
     return split_figures(magic, rcx, hand_estimate(kit_name, space_um))
 
 
-def per_line_load(figures):
-    """Load of one line in pF/mm with the partner switching the other way."""
-    return figures["ground_ff_per_um"] + figures["shield_ff_per_um"] + 2 * figures["partner_ff_per_um"]
+def per_line_load(figures, suffix=""):
+    """Load of one line in pF/mm with the partner switching the other way; suffix "_wcs" takes the wcs figures."""
+    return figures[f"ground_ff_per_um{suffix}"] + figures[f"shield_ff_per_um{suffix}"] + \
+        2 * figures[f"partner_ff_per_um{suffix}"]
+
+
+def kit_rules(corner, kit_name=template.KIT):
+    """The kit's OpenRCX rules of one corner (max, nom or min)."""
+    return os.path.join(kit.kit_root(kit_name), "libs.tech", "librelane", "openrcx", f"{kit_name}.{corner}.magic.rules")
+
+
+def rule_ratios(maximum, nominal, distance=0.21):
+    """Coupling and fringe of the max rules over the nom rules, each on its own, at one distance."""
+    high = rcx_table(maximum, distance=distance)
+    low = rcx_table(nominal, distance=distance)
+    ratios = {}
+    for key in ("coupling_ff_per_um", "fringe_ff_per_um"):
+        if not (_positive(high[key]) and _positive(low[key])):
+            raise WireError(f"{key} is {high[key]:.6g} in {maximum} and {low[key]:.6g} in {nominal} at "
+                            f"{distance:g} um, so it gives no max over nom ratio")
+        ratios[key] = high[key] / low[key]
+    return ratios
+
+
+def max_figures(rcx, ratios, length_um=COMPARE_UM):
+    """C at the slow corner by the second method: the platform's typical row scaled by the kit's max over nom."""
+    figures = _checked({
+        "coupling_ratio": ratios["coupling_ff_per_um"],
+        "fringe_ratio": ratios["fringe_ff_per_um"],
+        "ground_ff_per_um": 2 * rcx["fringe_ff_per_um"] * ratios["fringe_ff_per_um"],
+        "shield_ff_per_um": rcx["coupling_ff_per_um"] * ratios["coupling_ff_per_um"],
+        "partner_ff_per_um": rcx["coupling_ff_per_um"] * ratios["coupling_ff_per_um"],
+    })
+    return dict(figures, distance_um=rcx["distance_um"], length_um=length_um,
+                line_ff=per_line_load(figures) * length_um)
+
+
+def ladder_line_ff(path, length_um=COMPARE_UM):
+    """Capacitance of one line of the pair in a wcs ladder, summed from its capacitors, with the partner
+    switching the other way."""
+    pair = ladder.read_wire(path, res="wcs", cap="wcs")
+    _, ground, coupling = ladder.totals(ladder.pair_subckt("pair", pair, length_um))
+    return 1e15 * (ground / 2 + 2 * coupling)
 
 
 def _toml_value(value):
@@ -541,25 +621,37 @@ def _table(values):
     return [f"{key} = {_toml_value(value)}" for key, value in values.items()]
 
 
-def write_figures(path, magic, hand, rcx, kit_name=template.KIT, wide=None):
+def write_figures(path, magic, hand, rcx, kit_name=template.KIT, wide=None, maximum=None):
     """Write the ladder's figures at the top level, with Magic's, the hand and the OpenRCX figures beside them.
 
-    The figures of a wider pair, with their space_um, go into the table [wide] if given.
+    The figures of a wider pair, with their space_um, go into the table [wide] if given, and the second
+    method's figures at the slow corner into [openrcx_max].
     """
-    ladder = ladder_figures(magic, rcx)
+    figures = ladder_figures(magic, rcx)
+    ratios = wcs_ratios(magic)
     if wide is not None:
         _checked(wide)
+    if maximum is not None:
+        _checked(maximum)
     to_table = magic["partner_ff_per_um"] / rcx["coupling_ff_per_um"]
     to_hand = magic["partner_ff_per_um"] / hand["partner_ff_per_um"]
     lines = [f"# Generated by `python -m jibeline.bench.wire`, with C from OpenRCX because Magic's Metal5 coupling is "
              f"{to_table:.2f} times OpenRCX's and {to_hand:.2f} times the hand estimate's"]
-    lines += _table(ladder) + ['resistance_source = "magic"', 'capacitance_source = "openrcx"']
+    lines += ["# C at wcs is OpenRCX's times Magic's hrhc over typical for the same component, from [magic_wcs_ratio]"]
+    lines += _table(figures) + ['resistance_source = "magic"', 'capacitance_source = "openrcx"']
     lines += ["", "[magic]", f"kit = {_toml_value(kit_name)}"] + _table(magic)
+    lines += ["", "[magic_wcs_ratio]"] + _table(ratios)
     lines += ["", "[hand]"] + _table(hand)
     lines += ["", "[openrcx]"] + _table(rcx)
     if wide is not None:
         lines += ["", f"# R from Magic at the minimum space, C from the OpenRCX row at {wide['space_um']:g} um split "
-                      "between neighbour and ground as the hand estimate splits it there", "[wide]"] + _table(wide)
+                      "between neighbour and ground as the hand estimate splits it there, C at wcs scaled by the "
+                      "minimum space's [magic_wcs_ratio]", "[wide]"] + _table(wide)
+    if maximum is not None:
+        lines += ["", f"# C at wcs by a second method: [openrcx] scaled by the kit's max over nom OpenRCX rules at "
+                      f"{maximum['distance_um']:g} um, coupling and fringe each by its own ratio; line_ff is one "
+                      f"line's load on {maximum['length_um']:g} um with the partner switching the other way",
+                  "[openrcx_max]"] + _table(maximum)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -582,22 +674,36 @@ def main(argv=None):
         space = WIDE_SPACES * geometry(args.kit)["space_um"]
         print(f"wide pair at {space:g} um from the OpenRCX row there and the hand estimate's split", flush=True)
         wide = dict(space_um=space, **spaced_figures(space, extracted, rules, args.kit))
-        path = write_figures(os.path.join(args.out, f"{CELL}.toml"), extracted, hand, rcx, args.kit, wide)
-    except (ValueError, RuntimeError, OSError) as error:
+        maximum_rules, nominal_rules = kit_rules("max", args.kit), kit_rules("nom", args.kit)
+        print(f"second method at wcs from {maximum_rules} over {nominal_rules}", flush=True)
+        maximum = max_figures(rcx, rule_ratios(maximum_rules, nominal_rules, rcx["distance_um"]))
+        path = write_figures(os.path.join(args.out, f"{CELL}.toml"), extracted, hand, rcx, args.kit, wide, maximum)
+        ladder_ff = ladder_line_ff(path)
+    except (ValueError, RuntimeError, OSError, ladder.LadderError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     # Print the figures side by side
-    ladder = ladder_figures(extracted, rcx)
-    print(f"{'figure':<20} {'ladder':>10} {'magic':>10} {'hand':>10} {'magic/hand':>11}")
+    top = ladder_figures(extracted, rcx)
+    print(f"{'figure':<22} {'ladder':>10} {'magic':>10} {'hand':>10} {'magic/hand':>11}")
     for key in LADDER:
-        hand_value = hand["ohm_per_um"] if key.startswith("ohm") else hand[key]
-        print(f"{key:<20} {ladder[key]:10.4g} {extracted[key]:10.4g} {hand_value:10.4g} "
+        hand_value = hand[key.removesuffix("_wcs")]
+        print(f"{key:<22} {top[key]:10.4g} {extracted[key]:10.4g} {hand_value:10.4g} "
               f"{extracted[key] / hand_value:11.2f}")
     for key in LADDER:
-        print(f"{key:<20} {wide[key]:10.4g} at {wide['space_um']:g} um")
-    print(f"per-line load with the partner switching the other way: {per_line_load(ladder):.3f} pF/mm at "
-          f"{rcx['distance_um']:g} um, {per_line_load(wide):.3f} pF/mm at {wide['space_um']:g} um")
+        print(f"{key:<22} {wide[key]:10.4g} at {wide['space_um']:g} um")
+    ratios = wcs_ratios(extracted)
+    print("magic hrhc over typical: " + ", ".join(f"{key} {value:.4f}" for key, value in ratios.items()))
+    for suffix, name in (("", "typical"), ("_wcs", "wcs")):
+        print(f"per-line load at {name} with the partner switching the other way: "
+              f"{per_line_load(top, suffix):.4f} pF/mm at {rcx['distance_um']:g} um, "
+              f"{per_line_load(wide, suffix):.4f} pF/mm at {wide['space_um']:g} um")
+    print(f"kit max over nom at {maximum['distance_um']:g} um: coupling {maximum['coupling_ratio']:.4f}, "
+          f"fringe {maximum['fringe_ratio']:.4f}")
+
+    # Compare both wcs methods on one line
+    print(f"one line on {COMPARE_UM:g} um at wcs: {ladder_ff:.1f} fF from the ladder's capacitors, "
+          f"{maximum['line_ff']:.1f} fF from the kit's max over nom rules, ratio {ladder_ff / maximum['line_ff']:.4f}")
     print(f"magic coupling over OpenRCX {extracted['partner_ff_per_um'] / rcx['coupling_ff_per_um']:.2f}, "
           f"magic far shield {extracted['far_shield_ff_per_um']:.4g} fF/um")
     print(f"magic took {extracted['seconds']:.1f} s; wrote {path}")

@@ -274,7 +274,7 @@ def operating_figures(output, groups, vdd, state, source):
 
 def operating_point(corner, temp, state, folder, netlist=JOINED, wire_path=link.WIRE):
     header = link.own_header(corner, temp, folder)
-    wire = ladder.read_wire(wire_path, corner.res)
+    wire = ladder.read_wire(wire_path, corner.res, corner.cap)
     groups = drops(devices(netlist))
     name = f"operating_{state}"
     output = run(operating_deck(header, netlist, wire, corner.vdd, state, groups), folder, name)
@@ -346,7 +346,7 @@ def share_charge(time_axis, traces, window):
 def share_run(corner, temp, variant, folder, netlist=JOINED, wire_path=link.WIRE):
     """Charge of one transition from the driving cell's supplies, with the far end's equalisation."""
     header = link.own_header(corner, temp, folder)
-    wire = ladder.read_wire(wire_path, corner.res)
+    wire = ladder.read_wire(wire_path, corner.res, corner.cap)
     gated = os.path.join(folder, f"{GATED}.spice")
     with open(gated, "w") as handle:
         handle.write("\n".join(gated_netlist(netlist)) + "\n")
@@ -446,7 +446,7 @@ def condition_figures(results, name, temp, wire_path=link.WIRE):
     figures = {key: sum(one[key] for one in held) / len(held)
                for key in ("vtn_v", "vtp_v", "far_swing_v", "near_swing_v", "supply_ua")}
     figures["equation6_v"] = vdd - figures["vtn_v"] - figures["vtp_v"]
-    wire = wire_capacitance(ladder.read_wire(wire_path, corner.res))
+    wire = wire_capacitance(ladder.read_wire(wire_path, corner.res, corner.cap))
     pins = pin_capacitance()
     for part, capacitance in (("wire", wire), ("pins", wire + pins)):
         figures[part] = equations(capacitance, figures["far_swing_v"], vdd)

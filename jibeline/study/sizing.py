@@ -122,7 +122,7 @@ def run_point(job):
     folder = os.path.join(out, f"{sweep}_{zlib.crc32(setting.encode()):08x}_{corner.name}_{temp:g}C_"
                                f"{spacing}_{length_um:g}um_{gbps:g}g_{case}")
     try:
-        wire = ladder.read_wire(wire_path, corner.res, spacing)
+        wire = ladder.read_wire(wire_path, res=corner.res, cap=corner.cap, spacing=spacing)
         header = link.own_header(corner, temp, folder)
         study_link = link.Link(variant, cell, True, params=sizes, options=stages.OPTIONS)
         figures, sampling, seconds = link.run_case(study_link, case, wire, length_um, gbps, corner.vdd, header,
@@ -270,13 +270,13 @@ def run_stage(work):
     if bench == "front_end":
         figures = stages.front_end(header, cells, instance, corner.vdd, float(point), folder)
     elif bench == "operating":
-        wire = ladder.read_wire(wire_path, corner.res)
+        wire = ladder.read_wire(wire_path, corner.res, corner.cap)
         figures = stages.operating(header, cells, setting, instance, wire, 1000 * benches["operating_segment_mm"],
                                    corner.vdd, folder)
     elif bench == "share_gate":
         figures = stages.gate_energy(header, instance, float(load), corner.vdd, float(point.split()[0]), folder)
     else:
-        wire = ladder.read_wire(wire_path, corner.res)
+        wire = ladder.read_wire(wire_path, corner.res, corner.cap)
         length_um = 1000 * float(point.split()[0])
         figures = stages.share_timing(header, cells, instance, load, wire, length_um, benches["share_gbps"],
                                       corner.vdd, folder)

@@ -2,6 +2,7 @@
 import argparse
 import sys
 
+from .. import corners
 from ..bench import ladder, link
 from . import sizing, tables
 
@@ -270,9 +271,9 @@ def share_timing_table(stages):
     return tables.table("Share pulse and enable after one edge, share cell on one segment at 0.5 Gb/s", header, body)
 
 
-def energy_equations(wire_path, length_um, swing, vdd, res="typ"):
+def energy_equations(wire_path, length_um, swing, vdd, res="typ", cap="typ"):
     """Equations 7 and 9 of the DesignCon paper on the ladder's line, per transition and per bit, in fJ."""
-    wire = ladder.read_wire(wire_path, res)
+    wire = ladder.read_wire(wire_path, res, cap)
     # One line with its partner switching the other way
     capacitance = 1e-15 * length_um * (wire.to_ground_ff_per_um + 2 * wire.partner_ff_per_um)
     per_bit = TRANSITIONS / BITS * (link.SEGMENTS)
@@ -297,10 +298,10 @@ def equation_table(rows, stages, wire_path):
     for corner, temp in CONDITIONS:
         swing = (stage_value(stages, "operating", "low", corner, temp, "low", "far_high_v") -
                  stage_value(stages, "operating", "low", corner, temp, "low", "far_low_v"))
+        settings = corners.corner(corner)
         for point in rows.points("share"):
             spacing, segment, gbps = point
-            res = "wcs" if corner.startswith("slow") else "typ"
-            value = energy_equations(wire_path, segment, swing, VDD[corner], res)
+            value = energy_equations(wire_path, segment, swing, VDD[corner], settings.res, settings.cap)
             low = rows.get("low", NOMINAL, corner, temp, *point)
             share = rows.get("share", NOMINAL, corner, temp, *point)
             body.append([condition_label(corner, temp), point_label(*point), f"{value['capacitance_ff']:.0f}",
@@ -415,7 +416,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write(args.sweep, args.stages, args.link, args.wire, args.out)
-    except (sizing.SizingError, link.LinkError, ladder.LadderError) as error:
+    except (sizing.SizingError, link.LinkError, ladder.LadderError, corners.CornerError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
