@@ -23,7 +23,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LIBS := build/lib/.done
 
-.PHONY: all cells lef extract netlist wire lib block blockcheck linkstudy idle sizing signoff test unit venv clean
+.PHONY: all cells lef extract netlist wire lib block blockcheck linkstudy converge idle sizing signoff test unit venv clean
 
 all: cells lef extract netlist wire lib block
 
@@ -134,6 +134,11 @@ linkstudy: $(WIRE) $(NETLISTS) $(KIT_BUFFERS:%=build/extracted/%.spice)
 	$(PY) -m jibeline.bench.link nearest $(LINK_TABLE) --baseline jl_rep_full_2 --seg-mm 2 --gbps 0.5
 	$(PY) -m jibeline.study.tables $(LINK_TABLE) --out doc/study/link_tables.rst
 	$(PY) -m jibeline.study.equations $(LINK_TABLE) --out doc/study/equation_tables.rst
+
+# Halve the link bench's largest step until no figure moves beyond its tolerance, at the operating point
+converge: $(WIRE) $(NETLISTS)
+	$(PY) -m jibeline.bench.converge --at typ_1p20V_25C --at slow_1p08V_125C --link low --seg-mm 2 --gbps 0.5 \
+		--jobs $(JOBS) --out build/converge
 
 # The 10 us idle at each level, then the bench's single bit, against the bench's start from .op
 idle: $(WIRE) $(NETLISTS)

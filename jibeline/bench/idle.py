@@ -206,7 +206,7 @@ def plan(args, table, netlist):
     for condition in args.at:
         corner, temp = link.condition_at(table, condition)
         name = corner.name
-        wire = ladder.read_wire(args.wire, corner.res)
+        wire = ladder.read_wire(args.wire, corner.res, cap=corner.cap)
         for chosen in args.links:
             bit_time = 1e-9 / args.gbps
             folder = os.path.join(args.out, f"{name}_{temp:g}C_{chosen.cell}_{args.seg_mm:g}mm_{args.gbps:g}g")

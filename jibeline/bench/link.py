@@ -478,6 +478,7 @@ def bench(args):
         gbps = float(os.environ["SIGNOFF_GBPS"])
         temp = float(os.environ["SIGNOFF_TEMP"])
         res = os.environ["SIGNOFF_RES"]
+        cap = os.environ["SIGNOFF_CAP"]
     except KeyError as error:
         raise LinkError(f"{error.args[0]} is not set; signoff sets it for each run") from None
     links = links_at(parse_links(args.links), length_mm, temp)
@@ -489,7 +490,7 @@ def bench(args):
 
     started = time.monotonic()
     length_um = 1000 * length_mm
-    wire = ladder.read_wire(args.wire, res)
+    wire = ladder.read_wire(args.wire, res, cap=cap)
     results = {}
     for link in links:
         def report(case, seconds, link=link):
@@ -537,7 +538,7 @@ def sweep(args):
                 for gbps in args.gbps:
                     label = f"{name}_{temp:g}C_{link.cell}_{length_mm:g}mm_{gbps:g}g"
                     points.append((corner, temp, link, 1000 * length_mm, gbps, tuple(args.case),
-                                   ladder.read_wire(args.wire, corner.res),
+                                   ladder.read_wire(args.wire, corner.res, cap=corner.cap),
                                    os.path.abspath(netlist), os.path.join(args.out, label)))
 
     rows = []
