@@ -23,7 +23,7 @@ TAIL_BITS = 16
 IDLE_LEAD_BITS = 3
 IDLE_TAIL_BITS = 12
 # Largest time step, from the convergence run of the document Study
-MAX_STEP_PS = 100
+MAX_STEP_PS = 12.5
 # Every cell's input after the driver, where each edge is followed in turn
 TAPS = (("s", 0),) + tuple(("f", tap) for tap in range(1, SEGMENTS + 1))
 # Sampling shifts searched for the open window, per bit on each side of the median latency

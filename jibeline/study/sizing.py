@@ -18,7 +18,7 @@ STAGE_KEYS = ("bench", "setting", "corner", "temp_c", "point", "figure", "value"
 KEYS = ("sweep", "variant", "setting", "corner", "temp_c", "spacing", "segment_um", "gbps", "case")
 # Figures of each run, with its lost bits counted at the median latency
 COLUMNS = ("energy_fj", "energy_wire_fj", "energy_cells_fj", "energy_static_fj", "delay_ps", "delay_max_ps",
-           "swing_mv", "lost_bits")
+           "swing_mv", "lost_edges", "lost_bits")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 

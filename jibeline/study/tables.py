@@ -47,7 +47,8 @@ def points(rows):
 
 def link_table(rows, cell, title):
     header = ["Condition", "Segment", "Rate", "Energy per bit (fJ)", "Wire", "Cells", "Static",
-              "Delay per segment (ps)", "Worst swing (mV)", "Open window (ps)", "Bits lost (PRBS, idle 0, idle 1)"]
+              "Delay per segment (ps)", "Slowest edge (ps)", "Worst swing (mV)", "Open window (ps)",
+              "Bits lost (PRBS, idle 0, idle 1)", "Edges lost (PRBS)"]
     body = []
     for corner, temp in conditions(rows):
         for segment, gbps in points(rows):
@@ -56,8 +57,9 @@ def link_table(rows, cell, title):
             body.append([label(corner, temp), f"{segment / 1000:g} mm", f"{gbps:g} Gb/s",
                          f"{prbs['energy_fj']:.0f}", f"{prbs['energy_wire_fj']:.0f}",
                          f"{prbs['energy_cells_fj']:.0f}", f"{prbs['energy_static_fj']:.2g}",
-                         number(prbs, "delay_ps"), number(prbs, "swing_mv"), f"{prbs['window_ps']:.0f}",
-                         ", ".join(f"{value:.0f}" for value in lost)])
+                         number(prbs, "delay_ps"), number(prbs, "delay_max_ps"), number(prbs, "swing_mv"),
+                         f"{prbs['window_ps']:.0f}", ", ".join(f"{value:.0f}" for value in lost),
+                         number(prbs, "lost_edges")])
     return table(title, header, body)
 
 
@@ -101,7 +103,7 @@ def operating_table(rows, segment_um=OPERATING[0], gbps=OPERATING[1]):
     """The low-swing link at the operating point against the jl_rep_full_2 link and the chosen kit chain."""
     kit, _ = link.nearest_kit_cell(rows, link.BASELINE.cell, segment_um, gbps)
     header = ["Condition", "Link", "Energy per bit (fJ)", "Wire", "Cells", "Static", "Delay per segment (ps)",
-              "Worst swing (mV)", "Open window (ps)", "Bits lost", "Energy over jl_rep_full_2",
+              "Slowest edge (ps)", "Worst swing (mV)", "Open window (ps)", "Bits lost", "Energy over jl_rep_full_2",
               "Delay over jl_rep_full_2", f"Energy over {kit}", f"Delay over {kit}"]
     body = []
     for corner, temp in conditions(rows):
@@ -116,8 +118,8 @@ def operating_table(rows, segment_um=OPERATING[0], gbps=OPERATING[1]):
                           ratio(row, chain, "energy_fj"), ratio(row, chain, "delay_ps")]
             body.append([label(corner, temp), cell, f"{row['energy_fj']:.0f}", f"{row['energy_wire_fj']:.0f}",
                          f"{row['energy_cells_fj']:.0f}", f"{row['energy_static_fj']:.0f}",
-                         number(row, "delay_ps"), number(row, "swing_mv"), f"{row['window_ps']:.0f}",
-                         f"{lost:.0f}"] + ratios)
+                         number(row, "delay_ps"), number(row, "delay_max_ps"), number(row, "swing_mv"),
+                         f"{row['window_ps']:.0f}", f"{lost:.0f}"] + ratios)
     return table(f"Links at the operating point, {segment_um / 1000:g} mm segments at {gbps:g} Gb/s", header, body)
 
 
