@@ -147,14 +147,7 @@ def table_rows(header, body):
 def run(args):
     table = corners.read(args.limits)
     chosen = link.link_named(args.link)
-    netlist = os.path.abspath(os.path.join(args.out, "cells.spice"))
-    os.makedirs(args.out, exist_ok=True)
-    with open(netlist, "w") as handle:
-        path = link.netlist_of(chosen.cell)
-        if not os.path.isfile(path):
-            raise ConvergeError(f"{path}: the cell's netlist is missing; run make netlist first")
-        with open(path) as source:
-            handle.write(source.read())
+    netlist = link.write_netlist([chosen], args.out)
 
     jobs = []
     for condition in args.at:

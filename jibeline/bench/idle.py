@@ -312,23 +312,9 @@ def table_lines(figures, seconds, starts):
     return lines
 
 
-def write_netlist(links, folder):
-    # The cells' netlists in one file, as the bench's sweep writes it
-    path = os.path.abspath(os.path.join(folder, "cells.spice"))
-    os.makedirs(folder, exist_ok=True)
-    with open(path, "w") as handle:
-        for cell_name in sorted({chosen.cell for chosen in links}):
-            source = link.netlist_of(cell_name)
-            if not os.path.isfile(source):
-                raise IdleError(f"{source}: the cell's netlist is missing; run make extract netlist first")
-            with open(source) as text:
-                handle.write(text.read() + "\n")
-    return path
-
-
 def compare(args):
     table = corners.read(args.limits)
-    netlist = write_netlist(args.links, args.out)
+    netlist = link.write_netlist(args.links, args.out)
     tasks = plan(args, table, netlist)
     print(f"idle against .op: {len(tasks)} runs, {args.jobs} at once; short idle {args.check_us:g} us, "
           f"long idle {args.idle_us:g} us, largest step {args.max_step_ps:g} ps in both", flush=True)

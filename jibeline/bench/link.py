@@ -412,6 +412,20 @@ def own_header(corner, temp, folder):
     return path
 
 
+def write_netlist(links, folder):
+    """The cells' netlists of the links in one file, for runs outside signoff."""
+    path = os.path.abspath(os.path.join(folder, "cells.spice"))
+    os.makedirs(folder, exist_ok=True)
+    with open(path, "w") as handle:
+        for cell in sorted({chosen.cell for chosen in links}):
+            source = netlist_of(cell)
+            if not os.path.isfile(source):
+                raise LinkError(f"{source}: the cell's netlist is missing; run make extract netlist first")
+            with open(source) as text:
+                handle.write(text.read() + "\n")
+    return path
+
+
 def kit_cells_in(netlist):
     # The kit buffers among the cells that signoff gives the bench
     with open(netlist) as handle:
@@ -519,15 +533,7 @@ def sweep(args):
 
     table = corners.read(args.limits)
     links = [link_named(name) for name in args.link]
-    netlist = os.path.join(args.out, "cells.spice")
-    os.makedirs(args.out, exist_ok=True)
-    with open(netlist, "w") as handle:
-        for cell in sorted({link.cell for link in links}):
-            path = netlist_of(cell)
-            if not os.path.isfile(path):
-                raise LinkError(f"{path}: the cell's netlist is missing; run make extract netlist first")
-            with open(path) as source:
-                handle.write(source.read() + "\n")
+    netlist = write_netlist(links, args.out)
 
     points = []
     for condition in args.at:
@@ -539,7 +545,7 @@ def sweep(args):
                     label = f"{name}_{temp:g}C_{link.cell}_{length_mm:g}mm_{gbps:g}g"
                     points.append((corner, temp, link, 1000 * length_mm, gbps, tuple(args.case),
                                    ladder.read_wire(args.wire, corner.res, cap=corner.cap),
-                                   os.path.abspath(netlist), os.path.join(args.out, label)))
+                                   netlist, os.path.join(args.out, label)))
 
     rows = []
     started = time.monotonic()
