@@ -45,7 +45,7 @@ def test_long_deck_holds_the_idle_then_the_pattern(wire):
         same_points(source_points(lines, "vsp"), expected)
         same_points(source_points(lines, "vsn"), [(at, 1.2 - value) for at, value in expected])
         assert stop == pytest.approx(10e-6 + 16 * BIT)
-        assert "tran 0.1n 10032n 0 0.1n" in lines
+        assert f"tran {link.MAX_STEP_PS / 1000:g}n 10032n 0 0.1n" in lines
         assert "wrdata wave.txt v(g0p) v(g0n) v(s0p) v(s0n) v(f1p) v(f1n) v(f2p) v(f2n) v(f3p) v(f3n) v(f4p) v(f4n)" in lines
 
 
@@ -60,7 +60,7 @@ def test_prbs_deck_goes_quiet_before_the_idle(wire):
     assert settled[-1] == 0
     assert after[0] == pytest.approx((period + 1e-6 + link.IDLE_LEAD_BITS * BIT - RAMP / 2, 0), abs=1e-15)
     assert stop == pytest.approx(period + 1e-6 + 16 * BIT)
-    assert f"tran 0.1n {stop * 1e9:.6g}n 0 0.5n" in lines
+    assert f"tran {link.MAX_STEP_PS / 1000:g}n {stop * 1e9:.6g}n 0 0.5n" in lines
 
 
 def test_op_deck_is_the_bench_deck(wire):
