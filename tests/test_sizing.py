@@ -1,4 +1,5 @@
 """Sizing study tests"""
+import argparse
 import math
 import os
 import re
@@ -173,6 +174,19 @@ def test_points_count_and_contents(tmp_path):
     assert {item[6] for item in typical} == {25.0}
 
 
+def test_points_at_one_point(tmp_path):
+    print("points: --at keeps the runs of one spacing, length and rate, and a garbled point fails")
+    plan = small_plan(tmp_path)
+    table = corners.read()
+    found = sizing.points(plan, table, at=("wide", 0.5, 0.5))
+    assert found and all(item[7:10] == ("wide", 500.0, 0.5) for item in found)
+    assert len(found) == len([item for item in sizing.points(plan, table) if item[7:10] == ("wide", 500.0, 0.5)])
+    assert sizing.points(plan, table, at=("min", 3.0, 0.5)) == []
+    assert sizing.point_at("min:2:0.5") == ("min", 2.0, 0.5)
+    with pytest.raises(argparse.ArgumentTypeError, match="SPACING:SEG_MM:GBPS"):
+        sizing.point_at("min:2mm:0.5")
+
+
 def test_points_with_unknown_case_or_corner_fail(tmp_path):
     print("points: an unknown case or corner in the plan fails")
     table = corners.read()
@@ -234,6 +248,20 @@ def test_sweep_table_round_trip(tmp_path):
     merged = {row["setting"]: row for row in sizing.read_table(path)}
     assert len(merged) == 3 and merged["wn=4u wp=8u"]["lost_bits"] == 0.0
     assert merged["wn=16u wp=32u"]["error"] == broken["error"]
+
+
+def test_table_before_lost_edges(tmp_path):
+    print("read_table: a table written before lost edges were counted reads with none, and refuses a merge")
+    path = tmp_path / "before.csv"
+    sizing.write_table([(point("baseline", X1, SS, -40.0, "idle1"), figures(lost=3), "")], str(path))
+    header, row = path.read_text().splitlines()[-2:]
+    at = header.split(",").index("lost_edges")
+    old = [",".join(line.split(",")[:at] + line.split(",")[at + 1:]) for line in (header, row)]
+    path.write_text("\n".join(path.read_text().splitlines()[:-2] + old) + "\n")
+    found = sizing.read_table(str(path))
+    assert found[0]["lost_edges"] is None and found[0]["lost_bits"] == 3.0
+    with pytest.raises(sizing.SizingError, match="before lost edges"):
+        sizing.write_table([(point("baseline", X2, TT, 25.0), figures(), "")], str(path), merge=True)
 
 
 def test_broken_sweep_tables_fail(tmp_path):

@@ -19,6 +19,8 @@ KEYS = ("sweep", "variant", "setting", "corner", "temp_c", "spacing", "segment_u
 # Figures of each run, with its lost bits counted at the median latency
 COLUMNS = ("energy_fj", "energy_wire_fj", "energy_cells_fj", "energy_static_fj", "delay_ps", "delay_max_ps",
            "swing_mv", "lost_edges", "lost_bits")
+# The columns of a table written before lost edges were counted
+BEFORE_EDGES = tuple(name for name in COLUMNS if name != "lost_edges")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
@@ -78,8 +80,8 @@ def condition(text, table):
         raise SizingError(str(error)) from None
 
 
-def points(plan, table, only=None):
-    """Every run of the plan, as tuples for the pool."""
+def points(plan, table, only=None, at=None):
+    """Every run of the plan, as tuples for the pool; at keeps only one (spacing, segment_mm, gbps) point."""
     found = []
     for sweep in plan["sweep"]:
         if only and sweep["name"] not in only:
@@ -96,11 +98,23 @@ def points(plan, table, only=None):
                 for spacing in grid["spacing"]:
                     for length_mm in grid["segment_mm"]:
                         for gbps in grid["gbps"]:
+                            if at is not None and (spacing, float(length_mm), float(gbps)) != at:
+                                continue
                             for case in cases:
                                 found.append((sweep["name"], sweep["variant"], variant["cell"],
                                               params(variant["nominal"], setting), label(setting),
                                               corner, temp, spacing, 1000 * length_mm, gbps, case))
     return found
+
+
+def point_at(text):
+    """A point of the grids as 'SPACING:SEG_MM:GBPS'."""
+    spacing, _, rest = text.partition(":")
+    length, _, gbps = rest.partition(":")
+    try:
+        return spacing, float(length), float(gbps)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}': expected SPACING:SEG_MM:GBPS, such as min:2:0.5") from None
 
 
 def netlist(plan, folder, out):
@@ -141,7 +155,7 @@ def sweep(args):
     plan = read_plan(args.plan)
     table = corners.read(args.limits)
     cells = netlist(plan, os.path.dirname(args.plan), args.out)
-    found = points(plan, table, args.only)
+    found = points(plan, table, args.only, args.at)
     if args.retry:
         broken = {tuple(row["raw"][name] for name in KEYS) for row in read_table(args.table) if "ngspice" in row["error"]}
         found = [point for point in found if row_key(point) in broken]
@@ -179,6 +193,8 @@ def write_table(rows, path, merge=False):
     lines = {}
     if merge and os.path.exists(path):
         for row in read_table(path):
+            if "lost_edges" not in row["raw"]:
+                raise SizingError(f"{path} was written before lost edges were counted, so no row can join it")
             key = tuple(row["raw"][name] for name in KEYS)
             lines[key] = row["line"]
     for point, figures, error in rows:
@@ -192,7 +208,7 @@ def write_table(rows, path, merge=False):
 def read_table(path):
     header, lines = csvtable.read(path, "sizing table", SizingError)
     header = tuple(header)
-    if header != KEYS + COLUMNS + ("error",):
+    if header not in (KEYS + COLUMNS + ("error",), KEYS + BEFORE_EDGES + ("error",)):
         raise SizingError(f"{path}: the header is not the sizing table's")
     rows = []
     for number, line in enumerate(lines, 2):
@@ -205,7 +221,7 @@ def read_table(path):
             for key in ("temp_c", "segment_um", "gbps"):
                 row[key] = float(raw[key])
             for key in COLUMNS:
-                row[key] = float(raw[key]) if raw[key] else None
+                row[key] = float(raw[key]) if raw.get(key) else None
         except ValueError:
             raise SizingError(f"{path}: row {number} holds a field that is not a number") from None
         if not raw["error"] and row["lost_bits"] is None:
@@ -334,6 +350,7 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     run.add_argument("--only", action="append", help="run only this sweep and keep the table's other rows")
     run.add_argument("--retry", action="store_true", help="run again only the table's rows that ngspice did not finish")
+    run.add_argument("--at", type=point_at, help="run only the point SPACING:SEG_MM:GBPS, such as min:2:0.5")
     run.add_argument("--out", default="build/sizing")
     run.add_argument("--table", default=TABLE)
     bench = commands.add_parser("stages", help="run the front-end, operating-point and share-timing benches")
