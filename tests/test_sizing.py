@@ -871,3 +871,25 @@ def test_run_point_counts_lost_bits_at_the_latency(tmp_path, monkeypatch):
     found, figures_found, seconds, error = sizing.run_point(job)
     assert error == "" and seconds == 1.5
     assert figures_found == {"delay_ps": 100.0, "lost_bits": 1}
+
+
+def test_rerun_marks_each_changed_figure(tmp_path):
+    print("a re-run table marks a changed figure with the old one, leaves an equal one bare, and needs the old row")
+    before, after = str(tmp_path / "before.csv"), str(tmp_path / "after.csv")
+    where = dict(length_um=2000.0, gbps=0.5)
+    old = [(point("baseline", X2, TT, 25.0, case, **where), figures(lost=0), "") for case in ("prbs", "idle0")]
+    new = [(point("baseline", X2, TT, 25.0, "prbs", **where), figures(delay_ps=312.4, swing_mv=1150.2), ""),
+           (point("baseline", X2, TT, 25.0, "idle0", **where), figures(lost=2), "")]
+    sizing.write_table(old, before)
+    sizing.write_table(new, after)
+    lines = sizingtables.rerun_table(sizingtables.Rows(sizing.read_table(before)),
+                                     sizingtables.Rows(sizing.read_table(after)))
+    text = "\n".join(lines)
+    print(text)
+    assert "     - 312 (was 300)" in text
+    assert "     - 1150\n" in text and "(was 1150)" not in text
+    assert "     - 0, 2 (was 0)" in text
+    sizing.write_table(old[:1], before)
+    with pytest.raises(sizing.SizingError, match="no row for"):
+        sizingtables.rerun_table(sizingtables.Rows(sizing.read_table(before)),
+                                 sizingtables.Rows(sizing.read_table(after)))
