@@ -16,7 +16,7 @@ This table carries the findings of the architecture's design review into the pro
      - The first low-swing output stage gives almost no far-end swing at ss 125 C on 1 mm at 1 Gb/s, and wider drop devices reach only 55 mV to 76 mV behind a real front end.
      - high
      - No low-swing layout before the sizing study fixes length, bit rate and sizes. The swing rows take their limits from the study.
-     - The sizing study (document Study, section Sizing of the low-swing repeaters) set drops of 64/128 um, which kept 135 mV at ss 125 C on 2 mm at 0.5 Gb/s on the schematic, and the locked row ``low_swing`` asks for 60 mV. On the extracted ``jl_rep_low_1`` link at commit e9dd79f the row gave 180 mV at tt and -11 mV at ss 125 C, where the slowest edge narrows an isolated bit below half a bit, so it fails at ss 125 C and stands in ``signoff/pending`` (``jibeline:spec:low_swing``). The document Study, section Low-swing link on extracted layout, sets both beside each other.
+     - The sizing study (document Study, section Sizing of the low-swing repeaters) set drops of 64/128 um, which kept 135 mV at ss 125 C on 2 mm at 0.5 Gb/s on the schematic, and the locked row ``low_swing`` asks for 60 mV. On the extracted ``jl_rep_low_1`` link at commit 91a6793, on the repaired bench with the slow corner's worst-case wire, the row gave 179 mV at tt and -68 mV at ss 125 C, where the slowest edge narrows an isolated bit below half a bit, so it fails at ss 125 C and stands in ``signoff/pending`` (``jibeline:spec:low_swing``). The study's schematic, re-run on the same bench, keeps 51 mV there, below the row too. The document Study, section Low-swing link on extracted layout, sets both beside each other.
    * - DR2
      - The share device between lines near 0.6 V saves about what its gate charge costs, so the share gate fault would lower energy.
      - high
@@ -31,17 +31,17 @@ This table carries the findings of the architecture's design review into the pro
      - With 10 uA tails a low-swing segment is three times slower than full swing and drops isolated bits.
      - high
      - Tails are sized in the study, and lost bits must be 0 for every link.
-     - The rows ``low_lost_bits`` and ``full2_lost_bits`` on the extracted links, which count the PRBS period and both idle cases at the centre of the open sampling window, and ``low_delay_ratio``. At commit e9dd79f the ``jl_rep_low_1`` link lost no bit at tt and ss 125 C, with 1580 ps and 900 ps of open window, at 1.44 and 1.28 times the delay of ``jl_rep_full_2``. At ss 85 C it lost 9 bits (``jibeline:spec:low_lost_bits_85``). The half link's row waits for its cell (``plan:row:lost_bits``).
+     - The rows ``low_lost_bits`` and ``full2_lost_bits`` on the extracted links, which count the PRBS period and both idle cases at the centre of the open sampling window, and ``low_delay_ratio``. At commit 91a6793 the ``jl_rep_low_1`` link lost no bit at tt and ss 125 C, with 1600 ps and 380 ps of open window, at 1.47 and 1.58 times the delay of ``jl_rep_full_2`` (``jibeline:spec:low_delay_ratio``). At ss 85 C it lost 15 bits (``jibeline:spec:low_lost_bits_85``). The half link's row waits for its cell (``plan:row:lost_bits``).
    * - DR5
      - The low swing collapses when cold at ss, and the kit's slow corner is hot.
      - high
      - The low-swing rows are also held at ss at the lowest datasheet temperature, with -40 C as the target.
-     - The rows ``low_swing_85`` and ``low_lost_bits_85`` at ss 85 C, the lowest slow temperature of the datasheet of ``jl_rep_low_1``, and ``full2_lost_bits_cold`` at ss -40 C. On the schematic the double drop kept 73 mV at ss 85 C. On the extracted link at commit e9dd79f it gave -60 mV and lost 9 bits there, so both rows stand in ``signoff/pending`` and the datasheet's range from 85 C does not hold yet. ``jl_rep_full_2`` lost no bit at ss -40 C. The single drop with a PMOS-input front end kept 428 mV or more from -40 C to 125 C in the study and is added as the robust cell (``plan:cell:jl_rep_half_1``, ``plan:row:half_swing``).
+     - The rows ``low_swing_85`` and ``low_lost_bits_85`` at ss 85 C, the lowest slow temperature of the datasheet of ``jl_rep_low_1``, and ``full2_lost_bits_cold`` at ss -40 C. On the schematic the double drop kept 73 mV at ss 85 C. On the extracted link at commit 91a6793 it gave -192 mV and lost 15 bits there, so both rows stand in ``signoff/pending`` and the datasheet's range from 85 C does not hold yet. ``jl_rep_full_2`` lost no bit at ss -40 C on the first bench, but loses 16 at commit 91a6793 with the worst-case wire capacitance (``jibeline:spec:full2_lost_bits_cold``). The single drop with a PMOS-input front end kept 428 mV or more from -40 C to 125 C in the study, and 414 mV on the repaired bench, and is added as the robust cell (``plan:cell:jl_rep_half_1``, ``plan:row:half_swing``).
    * - DR6
      - Lines with only gate loads drift after an idle run, so the first edge after it swings about 0.8 V and arrives late, unlike a running link.
      - medium
      - A DC termination or bleed in the input of every cell that receives a low-swing pair holds the levels. Benches are preconditioned with a PRBS. Characterisation starts from DC, which the termination makes the running state (DR20).
-     - The idle cases of the link bench, a single bit after an idle run at each level started from ``.op``, which every lost-bits row counts. On the extracted ``jl_rep_low_1`` link, whose receiving cells carry the termination, they lost no bit at tt and ss 125 C at commit e9dd79f (``low_lost_bits``) and one bit each at ss 85 C, where the PRBS lost 9. The 10 us run of DR22 gave the same delay and swing as the start from ``.op``.
+     - The idle cases of the link bench, a single bit after an idle run at each level started from ``.op``, which every lost-bits row counts. On the extracted ``jl_rep_low_1`` link, whose receiving cells carry the termination, they lost no bit at tt and ss 125 C at commit 91a6793 (``low_lost_bits``) and one bit each at ss 85 C, where the PRBS lost 15. The 10 us run of DR22 gave the same delay and swing as the start from ``.op``.
    * - DR7
      - The technology LEF understates the wire capacitance by about 2.8 times because it has no neighbour term.
      - medium
@@ -147,3 +147,23 @@ This table carries the findings of the architecture's design review into the pro
      - medium
      - ``jl_rep_half_*`` carries the termination, and the replica's resistor equals it in type and value.
      - The half link with ``jl_rep_half_1`` as its receiving cell and ``VBN`` from ``jl_bias_1``. Not covered yet (``plan:cell:jl_rep_half_1``, ``plan:cell:jl_bias_1``, ``plan:row:bias``).
+   * - DR28
+     - The link bench's delay is wrong once a link's latency passes two bits, because it pairs each crossing with the next far-end crossing of the same sense, which then belongs to an earlier edge. ``low_delay_ratio`` at ss 125 C read about 1.28 where it is about 1.6.
+     - high
+     - Each edge is followed from tap to tap by its bit's index.
+     - ``jibeline.bench.linkmeasure`` labels each source crossing with its bit's index and follows it through the input of every cell to the far end, and an edge that never arrives is counted in ``lost_edges``. ``tests/test_edges.py`` holds the measure on written waveforms at 1.9, 2.1 and 3.5 bits of latency, with rising and falling edges of unequal delay in both orders, with an isolated bit that vanishes at the third tap, against a hand calculation, and with a missing or garbled waveform. The rows were run again with ``signoff run --only spec`` at commit 91a6793. ``low_delay_ratio`` reads 1.47 at tt and 1.58 at ss 125 C, so it fails and stands in ``signoff/pending`` (document Study, section Low-swing link on extracted layout).
+   * - DR29
+     - The bench's figures have not converged at a largest step of a twentieth of a bit.
+     - medium
+     - The bench's step comes from a convergence run (2 mV of swing, 1% of delay and energy).
+     - ``make converge`` at commit 5938212 halved the step from 100 ps to 6.25 ps on the extracted ``jl_rep_low_1`` link at the operating point at tt and ss 125 C. Every halving from 12.5 ps holds, and the bench's step is 12.5 ps (document Study, section Time step). ``tests/test_converge.py`` holds the judge just inside and just past each tolerance. At 12.5 ps the link bench took 4067 s of ngspice time in ``signoff run --only spec`` at commit 91a6793 on four workers of a loaded machine, against the 1200 s that the 20 minutes on 2 cores allow.
+   * - DR30
+     - A study schematic does not predict the drawn cell, because the study used about 2 um fingers, an ideal termination and no driver cell.
+     - high
+     - Study schematics use the template's fingers, the kit's ``rhigh`` at the corner and a driver cell, and state the output stage's source impedance beside the bit time.
+     - The repair of ``jl_rep_low_1`` and the second round of the study. Not covered yet (``jibeline:spec:low_swing``, ``jibeline:spec:low_swing_85``, ``jibeline:spec:low_lost_bits_85``, ``jibeline:spec:low_delay_ratio``).
+   * - DR31
+     - The slow corner's wire has a worst-case resistance but the typical capacitance, while the locked slow corner names ``cap = "wcs"``.
+     - medium
+     - The ladder takes the corner's capacitance as well as its resistance.
+     - ``make wire`` writes a worst-case capacitance, OpenRCX's figure times the ratio of Magic's ``hrhc`` style to its typical style (1.104 for coupling, 1.137 to the substrate), and the benches read the corner's ``cap``. ``tests/test_wire.py`` holds one line's load on 2 mm at ``wcs`` (853.0 fF) within 3% of the kit's own max over nom OpenRCX rules (852.6 fF). The slow rows were run again on it at commit 91a6793 (DR28).
