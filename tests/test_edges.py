@@ -170,3 +170,25 @@ def test_missing_or_garbled_waveform_fails(tmp_path, monkeypatch, text, message)
     wire = link.ladder.Wire(0.44, 0.03, 0.12, 0.12)
     with pytest.raises(link.LinkError, match=message):
         link.run_case(link.LOW, "idle0", wire, 500, 1.0, VDD, "header.spice", "cells.spice", str(tmp_path / "run"))
+
+
+def test_swing_of_a_lost_edge_past_the_waveform_is_not_measured():
+    print("20 bits of latency against 16 bits of tail: the period's last edges never arrive, and the swing of a")
+    print("  lost edge would be sampled after the waveform ends, so it is not measured rather than read as zero")
+    per_segment = 20 * BIT / (link.SEGMENTS + 1)
+    figures, _ = measured(per_segment, first=per_segment)
+    print(f"  {figures['lost_edges']} edges lost, {figures['delay_ps']:.1f} ps a segment")
+    assert figures["lost_edges"] >= 1
+    assert "swing_mv" not in figures
+    assert figures["delay_ps"] == pytest.approx(per_segment / PS, abs=0.01)
+
+
+def test_edges_cut_off_by_the_end_do_not_shift_the_others():
+    print("the last two edges never arrive before the waveform ends; every other edge keeps its own crossing")
+    bits = [0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 0]
+    sent = linkmeasure.sent_edges(bits, BIT)
+    delay = 5.5 * BIT
+    arrived = [(at + delay, rising) for _, at, rising in sent[:-2]]
+    reached = linkmeasure.follow_taps(sent, [arrived])[0]
+    assert sorted(reached) == [index for index, _, _ in sent[:-2]]
+    assert all(reached[index] == pytest.approx(at + delay) for index, at, _ in sent[:-2])

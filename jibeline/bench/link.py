@@ -261,7 +261,8 @@ def edge_figures(reached, measured, bit_time, time_axis, far):
     """Delay per segment from the first tap after cell 0 to the far end, edges lost and worst swing.
 
     An edge that never reaches the far end counts as lost and has no delay. Its swing is sampled where
-    the median edge would have arrived, so a lost edge also shows in the worst swing. Returns the
+    the median edge would have arrived, so a lost edge also shows in the worst swing, and where that
+    lies past the end of the waveform the swing is not measured. Returns the
     figures and the median latency of the measured edges from the source to the far end.
     """
     near_tap, far_tap = reached[1], reached[-1]
@@ -271,9 +272,11 @@ def edge_figures(reached, measured, bit_time, time_axis, far):
     if delays:
         figures["delay_ps"] = 1e12 * sum(delays.values()) / len(delays)
         figures["delay_max_ps"] = 1e12 * max(delays.values())
+    # A lost edge whose sample would fall past the waveform leaves the swing unmeasured
     if delay is not None and measured:
         arrivals = [(far_tap.get(index, at + delay), rising) for index, at, rising in measured]
-        figures["swing_mv"] = 1e3 * linkmeasure.worst_swing(time_axis, far, arrivals, bit_time)
+        if all(measure.inside(time_axis, at + bit_time / 2) for at, _ in arrivals):
+            figures["swing_mv"] = 1e3 * linkmeasure.worst_swing(time_axis, far, arrivals, bit_time)
     return figures, delay
 
 

@@ -62,14 +62,16 @@ def label_source(sent, crossings, tolerance, end):
     return labelled
 
 
-def follow(previous, crossings):
+def follow(previous, crossings, reference=None):
     """Each edge of the previous tap followed to its crossing at the next tap.
 
     previous holds (index, time, rising) in order and crossings holds (time, rising) in order. An
     edge keeps its place in the order and takes only a crossing of its own sense after it passed the
-    previous tap. Of the matchings that follow most edges, the one with the least total delay wins,
-    so a pulse that vanishes loses its two edges instead of moving each later edge onto an earlier
-    edge's crossing. Returns (index, time, rising) of the edges that arrived.
+    previous tap. Of the matchings that follow most edges, the one whose delays stray least from the
+    reference delay wins, or without a reference the one with the least total delay. A pulse that
+    vanishes then loses its two edges instead of moving each later edge onto an earlier edge's
+    crossing, and so do the last edges when the waveform ends before they arrive. Returns (index,
+    time, rising) of the edges that arrived.
     """
     rows, columns = len(previous), len(crossings)
     count = [[0] * (columns + 1) for _ in range(rows + 1)]
@@ -89,7 +91,8 @@ def follow(previous, crossings):
                 best, delay, choice = here[j - 1], here_total[j - 1], 2
             when, sense = crossings[j - 1]
             if sense == rising and when > at:
-                matched, matched_total = above[j - 1] + 1, above_total[j - 1] + when - at
+                cost = when - at if reference is None else abs(when - at - reference)
+                matched, matched_total = above[j - 1] + 1, above_total[j - 1] + cost
                 if matched > best or matched == best and matched_total < delay:
                     best, delay, choice = matched, matched_total, 3
             here[j], here_total[j], step[i][j] = best, delay, choice
@@ -111,11 +114,20 @@ def follow(previous, crossings):
 
 
 def follow_taps(sent, taps):
-    """The sent edges followed from tap to tap; for each tap, the time of each edge that reached it by index."""
+    """The sent edges followed from tap to tap; for each tap, the time of each edge that reached it by index.
+
+    Each hop is matched twice: first for the least total delay, then against the median delay of
+    that first matching.
+    """
     reached = []
     previous = sent
     for crossings in taps:
-        previous = follow(previous, crossings)
+        first = follow(previous, crossings)
+        if first:
+            times = {index: at for index, at, _ in previous}
+            median = statistics.median(at - times[index] for index, at, _ in first)
+            first = follow(previous, crossings, median)
+        previous = first
         reached.append({index: at for index, at, _ in previous})
     return reached
 
