@@ -192,3 +192,17 @@ def test_edges_cut_off_by_the_end_do_not_shift_the_others():
     reached = linkmeasure.follow_taps(sent, [arrived])[0]
     assert sorted(reached) == [index for index, _, _ in sent[:-2]]
     assert all(reached[index] == pytest.approx(at + delay) for index, at, _ in sent[:-2])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the hop's reference delay is the median of its first eight "
+                   "edges in order, so a pulse lost among them shifts the reference by two bits and the matching "
+                   "with it (signoff/pending, plan:bench:edge_anchor)")
+def test_pulse_lost_among_the_anchor_edges():
+    print("an isolated bit lost among the first eight edges of a hop; the other edges should keep their crossings")
+    bits = [1, 1, 1, 0, 1, 0, 0, 1, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 0, 1, 0]
+    sent = linkmeasure.sent_edges(bits, BIT)
+    delay = 1.5 * BIT
+    lost = (sent[1][0], sent[2][0])
+    arrived = [(at + delay, rising) for index, at, rising in sent if index not in lost]
+    reached = linkmeasure.follow_taps(sent, [arrived])[0]
+    assert sorted(reached) == [index for index, _, _ in sent if index not in lost]

@@ -4,6 +4,9 @@ import statistics
 
 from ..measure import MeasureError, inside, integrate, sample
 
+# Edges at the start of a hop whose median delay anchors the matching
+ANCHOR_EDGES = 8
+
 
 def crossings(time, values, level, start, stop):
     # Every crossing of the level inside the window, as (time, rising)
@@ -113,21 +116,21 @@ def follow(previous, crossings, reference=None):
     return arrived[::-1]
 
 
-def follow_taps(sent, taps):
+def follow_taps(sent, taps, anchor=ANCHOR_EDGES):
     """The sent edges followed from tap to tap; for each tap, the time of each edge that reached it by index.
 
-    Each hop is matched twice: first for the least total delay, then against the median delay of
-    that first matching.
+    Each hop is matched against a reference delay, the median delay of its first edges taken in
+    order, which the run's start anchors, because both taps start from the same DC state.
     """
     reached = []
     previous = sent
     for crossings in taps:
-        first = follow(previous, crossings)
-        if first:
-            times = {index: at for index, at, _ in previous}
-            median = statistics.median(at - times[index] for index, at, _ in first)
-            first = follow(previous, crossings, median)
-        previous = first
+        delays = []
+        for (_, at, rising), (when, sense) in zip(previous[:anchor], crossings):
+            if sense != rising or when <= at:
+                break
+            delays.append(when - at)
+        previous = follow(previous, crossings, statistics.median(delays) if delays else None)
         reached.append({index: at for index, at, _ in previous})
     return reached
 
