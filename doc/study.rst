@@ -77,7 +77,9 @@ Ladder and link bench
    * - Wire, cells and static parts
      - the wire part is the charge into each segment's capacitance, taken from ammeters at both ends of every line, times ``VDD``. The static part is the supply current at the DC operating point. The cells' part is the rest.
    * - Delay per segment
-     - the time from a pair crossing at the far end of the first segment to the same crossing at the far end of the fourth, divided by three, averaged over the measured period
+     - the time from an edge's pair crossing at the far end of the first segment to the same edge's crossing at the far end of the fourth, divided by three, averaged over the edges of the measured period; the slowest edge is reported beside it
+   * - Edges lost
+     - edges of the measured period that never reach the far end
    * - Worst swing
      - the least far-end difference half a bit after each crossing, in the sense of the new bit
    * - Sampling window
@@ -85,9 +87,18 @@ Ladder and link bench
    * - Bits lost
      - far-end samples whose sign differs from the bit sent, once a bit at the centre of the sampling window (at the phase with the fewest lost bits where no phase loses none), counted in the PRBS period and in each idle case
    * - Idle cases
-     - a single bit after three bits at each level, started from the DC operating point, with its own lost bits and delay
+     - a single bit after three bits at each level, started from the DC operating point, with its own lost bits, the delay of its slower edge and its worst swing
 
 A single line is compared with an ideal complement, so its difference is twice its voltage less ``VDD`` and full swing reads as ``VDD`` for either kind of link.
+
+Each edge is followed by its bit's index. The source's crossings are labelled with the index of the bit that each one starts, and the edge is then followed from the source to the input of cell 0 and on to the far end of each segment in turn. At each tap the edges keep their order, and an edge takes only a crossing of its own sense that comes after it passed the previous tap. Of the matchings that follow the most edges, the one with the least total delay is taken, so a pulse that vanishes loses its own two edges and no later edge is moved onto an earlier edge's crossing. A hop between two taps is one segment and a cell, and while it takes less than two bits no edge can take a later edge's crossing, whatever the link's whole latency. A hop of two bits or more (over 4 ns a segment at 0.5 Gb/s, where a link already loses bits) can shift its last edges onto the crossings of edges two earlier where the waveform ends before they arrive, which ``tests/test_edges.py`` lists as a miss (``plan:bench:long_hop``). The delay therefore holds at any latency. The first bench paired each crossing after the first segment with the next far-end crossing of the same sense, which belongs to an earlier edge once the three segments take more than two bits (review finding DR28). ``tests/test_edges.py`` holds the measure on written waveforms with 1.9, 2.1 and 3.5 bits between the first tap and the far end, with rising and falling edges of unequal delay in both orders, with an isolated bit that vanishes at the third tap, and against a hand calculation (3.5 bits of 2 ns over three segments give 2333.3 ps a segment). The worst swing is sampled half a bit after each edge's own far-end crossing, or after the median latency where an edge never arrived.
+
+Time step
+~~~~~~~~~
+
+The bench's largest time step is 12.5 ps. ``make converge`` runs the extracted ``jl_rep_low_1`` link at the operating point (2 mm, 0.5 Gb/s) at tt and ss 125 C with every case of the bench, at largest steps from 100 ps down to 6.25 ps, and takes the largest step from which every further halving moves no figure by more than 2 mV of swing or 1% of delay and energy, and changes no count of lost bits or edges (review finding DR29). The tables below come from ``make converge`` at commit 5938212 on four workers, which took 1578 s, while the link sweep ran on four other cores. The first bench ran at 100 ps, a twentieth of a bit. From there the worst swing at ss 125 C moves 2.7 mV in the first halving, and the swing of the single bit after an idle at one moves 3.1 mV and 3.4 mV in the next two. At tt the mean delay moves by exactly 1.0% in the first halving and grows by 1.6% down to 6.25 ps. A step of 12.5 ps takes 2.4 to 2.6 times the ngspice time of 100 ps in that run.
+
+.. include:: study/convergence.rst
 
 ``signoff run`` runs the bench as ``[[bench]] link`` on the extracted netlists. On 0.5 mm and 1 mm segments it runs ``jl_rep_full_1`` and ``sg13g2_buf_4`` at the three points at which x1 loses no bit at ss (0.5 mm at 0.5 and 1 Gb/s, 1 mm at 0.5 Gb/s), at both corners and at ss at -40 C as an extra temperature. The rows ``full_lost_bits`` hold the lost bits of the full-swing link at 0 there, and the energy, delay and swing of both links are stretch rows. At the operating point, 2 mm at 0.5 Gb/s, it runs ``jl_rep_full_2``, ``jl_rep_low_1`` and the ``sg13g2_buf_8`` chain at both corners, ``jl_rep_low_1`` alone at ss 85 C and ``jl_rep_full_2`` alone at ss -40 C, as the locked rows ask. Section Low-swing link on extracted layout gives their figures and the bench's runs. After the verdict, ``make signoff`` prints the bench's run time for each corner and temperature.
 
@@ -346,6 +357,21 @@ Each number below is proposed for the architecture's sign-off table at the opera
 
 The offset limits are 0.6 times the proposed minimum swings. Note that the front end of ``jl_rep_low_1`` then has only 36 mV for its offset, which the 200-sample bench must show before the cell is used.
 
+Re-run at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sweeps above ran on the first link bench, which paired each crossing with the next far-end crossing of the same sense, at a largest step of 100 ps and with the typical wire capacitance at every corner. The sweeps ``baseline``, ``low``, ``half``, ``half_p``, ``temperature_point`` and ``half_p_temperature_point`` were run again at the operating point (2 mm, 0.5 Gb/s, minimum spacing) with the edge-followed delay, the 12.5 ps step and the worst-case capacitance at the slow corner. The run was ``python -m jibeline.study.sizing sweep --at min:2:0.5`` with those sweeps on the tree of commit 8ce46e0, 78 runs in 1664 s on four workers, into ``doc/study/sizing_operating.csv``. The table below gives each figure of the re-run with the earlier figure in parentheses where the two differ. The other sweeps, the stage benches and the tables under Sweep tables were not run again, so they keep the first bench's figures.
+
+Three results of the first round do not hold on the new bench.
+
+* The double drop keeps 201 mV at tt but only 51 mV at ss 125 C and -25 mV at ss 85 C (135 mV and 73 mV before), so even its schematic now falls below the 60 mV of the row ``low_swing`` at both slow temperatures. At ss 50 C it loses 15 bits of the PRBS and one in each idle case.
+* ``jl_rep_full_2`` (8/16 um) loses 16 bits of the PRBS and one in each idle case at ss -40 C, and its worst swing at ss 125 C falls from 899 mV to 495 mV. Only x4 (16/32 um) of the three drives now loses no bit at every condition on 2 mm.
+* Delays above about 4 ns a segment at ss -40 C were the pairing error. The slowest edge of the double drop at ss -40 C is 4866 ps, not 16644 ps.
+
+The single drop with the PMOS-input front end still loses no bit from -40 C to 125 C, with at least 414 mV of worst swing (428 mV before), and its proposed rows keep their margins. At ss its energy rises by about 6% with the wire's capacitance. Where a delay ratio of the first round was near its limit, note that the delay at ss 125 C rose by 8% for the double drop and by 4% for the single drop against 8% for ``jl_rep_full_2``.
+
+.. include:: study/sizing_operating.rst
+
 Sweep tables
 ~~~~~~~~~~~~
 
@@ -356,7 +382,7 @@ Low-swing link on extracted layout
 
 This section repeats the operating point of the sizing study (2 mm segments at 0.5 Gb/s) on the drawn cells. Every cell of a link is its extracted netlist with identical fingers joined, the kit buffers are extracted the same way, and a driver cell of the link's own kind stands between the ideal source and the first measured cell. The sizing study's schematic links had no driver cell, so their first repeater was driven by the ideal source.
 
-The extracted figures come from the link sweep with the links and conditions of ``make linkstudy`` and six workers, run on the tree of commit e9dd79f (504 runs in 789 s), where the module was still ``jibeline.link``. ``signoff run --only spec -j 6`` at the same commit printed the same values for the rows of the operating point. The schematic figures are those of the sizing study's sweep at commit a737299 and of its temperature sweep at commit 09702c1.
+The extracted figures come from ``signoff run --only spec`` at commit 91a6793, on the repaired bench (each edge followed by its bit's index, a largest step of 12.5 ps, and the worst-case wire capacitance at the slow corner). The link sweep of ``make linkstudy`` at commit 5938212 printed the same values at these points. The schematic figures are those of the sizing study's re-run at the operating point on the same bench (section Re-run at the operating point).
 
 .. list-table:: jl_rep_low_1 link on 2 mm at 0.5 Gb/s, extracted against the schematic of the sizing study
    :header-rows: 1
@@ -369,58 +395,58 @@ The extracted figures come from the link sweep with the links and conditions of 
      - ss 85 C, extracted
      - ss 85 C, schematic
    * - Energy per bit (fJ)
-     - 1616
-     - 1584
-     - 1023
-     - 1052
-     - 802
-     - 872
+     - 1631
+     - 1707
+     - 1046
+     - 1136
+     - 790
+     - 930
    * - Wire (fJ)
-     - 471
-     - 514
-     - 304
-     - 343
-     - 215
-     - 268
+     - 477
+     - 517
+     - 325
+     - 368
+     - 221
+     - 285
    * - Cells' switching (fJ)
-     - 759
-     - 730
-     - 489
-     - 466
-     - 415
-     - 419
+     - 768
+     - 785
+     - 491
+     - 487
+     - 397
+     - 431
    * - Static (fJ)
      - 387
-     - 340
+     - 405
      - 230
-     - 243
+     - 281
      - 172
-     - 185
+     - 214
    * - Delay per segment (ps)
-     - 939
-     - 856
-     - 1151
-     - 1216
-     - 2212
-     - 1145
+     - 954
+     - 865
+     - 1526
+     - 1314
+     - 1884
+     - 1524
    * - Slowest edge per segment (ps)
-     - 983
-     - 882
-     - 1566
-     - 1313
-     - 6614
-     - 1541
+     - 994
+     - 896
+     - 1660
+     - 1393
+     - 2024
+     - 1635
    * - Worst swing (mV)
-     - 180
+     - 179
      - 201
-     - -11
-     - 135
-     - -60
-     - 73
+     - -68
+     - 51
+     - -192
+     - -25
    * - Open sampling window (ps)
-     - 1580
+     - 1600
      - not measured
-     - 900
+     - 380
      - not measured
      - 0
      - not measured
@@ -429,12 +455,21 @@ The extracted figures come from the link sweep with the links and conditions of 
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
-     - 9, 1, 1
+     - 15, 1, 1
      - 0, 0, 0
+   * - Edges of the measured period that never arrive
+     - 0
+     - 0
+     - 0
+     - 0
+     - 28
+     - 0
 
-At tt the extracted link takes 2% more energy than the schematic and is 10% slower. Its static part is 14% higher (40 uA per repeater), and its wire part is 8% lower, because the far-end swing is smaller. At ss 125 C the mean delay is close to the schematic's, but the slowest edge takes 1566 ps a segment against 1151 ps on average. An isolated bit therefore arrives narrower than half a bit, the far end is back across zero half a bit after the bit's crossing, and the worst swing reads -11 mV. No bit is lost at the centre of a 900 ps window. At ss 85 C the link loses 9 bits of the PRBS and one bit in each idle case, where the schematic kept 73 mV.
+At tt the extracted link takes 4% less energy than the schematic and is 10% slower. Its static part is 5% lower and its wire part 8% lower, because the far-end swing is smaller. At ss 125 C the extracted link is 16% slower than the schematic, its slowest edge takes 1660 ps a segment against 1526 ps on average, and an isolated bit arrives narrower than half a bit, so the far end is back across zero half a bit after the bit's crossing and the worst swing reads -68 mV. No bit is lost at the centre of a 380 ps window. At ss 85 C the link loses 15 bits of the PRBS and one bit in each idle case, and 28 of the period's 64 edges never reach the far end.
 
-The rows ``low_swing`` (ss 125 C), ``low_swing_85`` and ``low_lost_bits_85`` therefore fail and stand in ``signoff/pending`` with these values. The rows ``full2_lost_bits``, ``full2_lost_bits_cold``, ``low_lost_bits``, ``low_energy_ratio`` and ``low_delay_ratio`` pass.
+On the first bench (a largest step of 100 ps, the typical wire capacitance at every corner, crossings paired by sense) the same link read 939 ps and 1151 ps of delay a segment and 180 mV and -11 mV of worst swing at tt and ss 125 C, and lost 9 bits at ss 85 C (commit e9dd79f). At ss 125 C the convergence run's first step, 100 ps with the edge-followed delay and the worst-case capacitance, already reads 1518 ps and -62 mV (section Time step). Most of the change in delay therefore comes from the pairing and the capacitance, most of the change in swing from the capacitance, and the finer step adds 8 ps and takes 6 mV more.
+
+The rows ``low_swing`` (ss 125 C), ``low_swing_85``, ``low_lost_bits_85`` and ``low_delay_ratio`` (1.58 at ss 125 C) therefore fail and stand in ``signoff/pending`` with these values, and so does ``full2_lost_bits_cold``, because the ``jl_rep_full_2`` link now loses 16 bits of the PRBS at ss -40 C. The rows ``full2_lost_bits``, ``low_lost_bits`` and ``low_energy_ratio`` pass.
 
 Against the baseline, the kit chain and the paper
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

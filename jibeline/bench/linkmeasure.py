@@ -4,9 +4,6 @@ import statistics
 
 from ..measure import MeasureError, inside, integrate, sample
 
-# Edges at the start of a hop whose median delay anchors the matching
-ANCHOR_EDGES = 8
-
 
 def crossings(time, values, level, start, stop):
     # Every crossing of the level inside the window, as (time, rising)
@@ -65,16 +62,16 @@ def label_source(sent, crossings, tolerance, end):
     return labelled
 
 
-def follow(previous, crossings, reference=None):
+def follow(previous, crossings):
     """Each edge of the previous tap followed to its crossing at the next tap.
 
     previous holds (index, time, rising) in order and crossings holds (time, rising) in order. An
     edge keeps its place in the order and takes only a crossing of its own sense after it passed the
-    previous tap. Of the matchings that follow most edges, the one whose delays stray least from the
-    reference delay wins, or without a reference the one with the least total delay. A pulse that
-    vanishes then loses its two edges instead of moving each later edge onto an earlier edge's
-    crossing, and so do the last edges when the waveform ends before they arrive. Returns (index,
-    time, rising) of the edges that arrived.
+    previous tap. Of the matchings that follow most edges, the one with the least total delay wins,
+    so a pulse that vanishes loses its two edges instead of moving each later edge onto an earlier
+    edge's crossing. A hop shorter than two bits can't carry an edge past the next edge of its sense,
+    so no edge can take a later edge's crossing there. A longer hop can shift its last edges by two where the waveform
+    ends before they arrive. Returns (index, time, rising) of the edges that arrived.
     """
     rows, columns = len(previous), len(crossings)
     count = [[0] * (columns + 1) for _ in range(rows + 1)]
@@ -94,8 +91,7 @@ def follow(previous, crossings, reference=None):
                 best, delay, choice = here[j - 1], here_total[j - 1], 2
             when, sense = crossings[j - 1]
             if sense == rising and when > at:
-                cost = when - at if reference is None else abs(when - at - reference)
-                matched, matched_total = above[j - 1] + 1, above_total[j - 1] + cost
+                matched, matched_total = above[j - 1] + 1, above_total[j - 1] + when - at
                 if matched > best or matched == best and matched_total < delay:
                     best, delay, choice = matched, matched_total, 3
             here[j], here_total[j], step[i][j] = best, delay, choice
@@ -116,21 +112,12 @@ def follow(previous, crossings, reference=None):
     return arrived[::-1]
 
 
-def follow_taps(sent, taps, anchor=ANCHOR_EDGES):
-    """The sent edges followed from tap to tap; for each tap, the time of each edge that reached it by index.
-
-    Each hop is matched against a reference delay, the median delay of its first edges taken in
-    order, which the run's start anchors, because both taps start from the same DC state.
-    """
+def follow_taps(sent, taps):
+    """The sent edges followed from tap to tap; for each tap, the time of each edge that reached it by index."""
     reached = []
     previous = sent
     for crossings in taps:
-        delays = []
-        for (_, at, rising), (when, sense) in zip(previous[:anchor], crossings):
-            if sense != rising or when <= at:
-                break
-            delays.append(when - at)
-        previous = follow(previous, crossings, statistics.median(delays) if delays else None)
+        previous = follow(previous, crossings)
         reached.append({index: at for index, at, _ in previous})
     return reached
 
