@@ -70,8 +70,8 @@ def follow(previous, crossings):
     previous tap. Of the matchings that follow most edges, the one with the least total delay wins,
     so a pulse that vanishes loses its two edges instead of moving each later edge onto an earlier
     edge's crossing. A hop shorter than two bits can't carry an edge past the next edge of its sense,
-    so no edge can take a later edge's crossing there. A longer hop can shift its last edges by two where the waveform
-    ends before they arrive. Returns (index, time, rising) of the edges that arrived.
+    so no edge can take a later edge's crossing there. A longer hop can shift its last edges by two
+    where the waveform ends before they arrive. Returns (index, time, rising) of the edges that arrived.
     """
     rows, columns = len(previous), len(crossings)
     count = [[0] * (columns + 1) for _ in range(rows + 1)]
