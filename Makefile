@@ -139,6 +139,10 @@ linkstudy: $(WIRE) $(NETLISTS) $(KIT_BUFFERS:%=build/extracted/%.spice)
 converge: $(WIRE) $(NETLISTS)
 	$(PY) -m jibeline.bench.converge --at typ_1p20V_25C --at slow_1p08V_125C --link low --seg-mm 2 --gbps 0.5 \
 		--jobs $(JOBS) --out build/converge
+	$(PY) -m jibeline.bench.converge --at typ_1p20V_25C --at slow_1p08V_125C --link full --seg-mm 0.5 --gbps 1 \
+		--halvings 3 --jobs $(JOBS) --out build/converge_full --table doc/study/convergence_full.rst
+	$(PY) -m jibeline.bench.converge --at typ_1p20V_25C --at slow_1p08V_125C --link full2 --seg-mm 2 --gbps 0.5 \
+		--halvings 3 --jobs $(JOBS) --out build/converge_full2 --table doc/study/convergence_full2.rst
 
 # The 10 us idle at each level, then the bench's single bit, against the bench's start from .op
 idle: $(WIRE) $(NETLISTS)

@@ -96,11 +96,17 @@ Each edge is followed by its bit's index. The source's crossings are labelled wi
 Time step
 ~~~~~~~~~
 
-The bench's largest time step is 12.5 ps. ``make converge`` runs the extracted ``jl_rep_low_1`` link at the operating point (2 mm, 0.5 Gb/s) at tt and ss 125 C with every case of the bench, at largest steps from 100 ps down to 6.25 ps, and takes the largest step from which every further halving moves no figure by more than 2 mV of swing or 1% of delay and energy, and changes no count of lost bits or edges (review finding DR29). The tables below come from ``make converge`` at commit 5938212 on four workers, which took 1578 s, while the link sweep ran on four other cores. The first bench ran at 100 ps, a twentieth of a bit. From there the worst swing at ss 125 C moves 2.7 mV in the first halving, and the swing of the single bit after an idle at one moves 3.1 mV and 3.4 mV in the next two. At tt the mean delay moves by exactly 1.0% in the first halving and grows by 1.6% down to 6.25 ps. A step of 12.5 ps takes 2.4 to 2.6 times the ngspice time of 100 ps in that run.
+The bench's largest time step is 12.5 ps for the low-swing link and the kit chains and 25 ps for the full-swing pairs. ``make converge`` runs the extracted ``jl_rep_low_1`` link at the operating point (2 mm, 0.5 Gb/s) at tt and ss 125 C with every case of the bench, at largest steps from 100 ps down to 6.25 ps, and takes the largest step from which every further halving moves no figure by more than 2 mV of swing or 1% of delay and energy, and changes no count of lost bits or edges (review finding DR29). The tables below come from ``make converge`` at commit 5938212 on four workers, which took 1578 s, while the link sweep ran on four other cores. The first bench ran at 100 ps, a twentieth of a bit. From there the worst swing at ss 125 C moves 2.7 mV in the first halving, and the swing of the single bit after an idle at one moves 3.1 mV and 3.4 mV in the next two. At tt the mean delay moves by exactly 1.0% in the first halving and grows by 1.6% down to 6.25 ps. A step of 12.5 ps takes 2.4 to 2.6 times the ngspice time of 100 ps in that run.
 
 .. include:: study/convergence.rst
 
-``signoff run`` runs the bench as ``[[bench]] link`` on the extracted netlists. On 0.5 mm and 1 mm segments it runs ``jl_rep_full_1`` and ``sg13g2_buf_4`` at the three points at which x1 loses no bit at ss (0.5 mm at 0.5 and 1 Gb/s, 1 mm at 0.5 Gb/s), at both corners and at ss at -40 C as an extra temperature. The rows ``full_lost_bits`` hold the lost bits of the full-swing link at 0 there, and the energy, delay and swing of both links are stretch rows. At the operating point, 2 mm at 0.5 Gb/s, it runs ``jl_rep_full_2``, ``jl_rep_low_1`` and the ``sg13g2_buf_8`` chain at both corners, ``jl_rep_low_1`` alone at ss 85 C and ``jl_rep_full_2`` alone at ss -40 C, as the locked rows ask. Section Low-swing link on extracted layout gives their figures and the bench's runs. After the verdict, ``make signoff`` prints the bench's run time for each corner and temperature.
+The full-swing pairs were run the same way from 100 ps down to 12.5 ps at commit 2692ac4, while the link sweep ran: ``jl_rep_full_1`` on 0.5 mm at 1 Gb/s, the bench's fastest edges, and ``jl_rep_full_2`` at the operating point. Every halving from 25 ps holds for ``jl_rep_full_1`` and every halving from 50 ps for ``jl_rep_full_2``, so the full-swing pairs run at 25 ps. ``make converge`` repeats both runs. The ``sg13g2_buf_4`` chain on 0.5 mm at 1 Gb/s did not converge by 12.5 ps in the same run. Its delay and energy move by less than 1% from 25 ps, but its worst swing at ss 125 C moves 18 mV in the last halving (981.9 mV to 1000.2 mV), because the single line is still rising half a bit after its crossing. No row holds that swing, the kit chains run at 12.5 ps, and the figure stays open in ``signoff/pending`` (``plan:bench:kit_swing_step``). The ``sg13g2_buf_8`` chain at the operating point converged from 50 ps.
+
+.. include:: study/convergence_full.rst
+
+.. include:: study/convergence_full2.rst
+
+``signoff run`` runs the bench as ``[[bench]] link`` on the extracted netlists. On 0.5 mm and 1 mm segments it runs ``jl_rep_full_1`` at the three points at which x1 loses no bit at ss (0.5 mm at 0.5 and 1 Gb/s, 1 mm at 0.5 Gb/s), at both corners and at ss at -40 C as an extra temperature, and the ``sg13g2_buf_4`` chain on 0.5 mm at the two corners. The rows ``full_lost_bits`` hold the lost bits of the full-swing link at 0 there, and the energy, delay and swing of the full-swing link and the kit chain's energy and delay are stretch rows. The kit chain ran at 1 mm and at -40 C too until commit 2692ac4, where no row took its figures. At the operating point, 2 mm at 0.5 Gb/s, it runs ``jl_rep_full_2``, ``jl_rep_low_1`` and the ``sg13g2_buf_8`` chain at both corners, ``jl_rep_low_1`` alone at ss 85 C and ``jl_rep_full_2`` alone at ss -40 C, as the locked rows ask. Section Low-swing link on extracted layout gives their figures and the bench's runs. After the verdict, ``make signoff`` prints the bench's run time for each corner and temperature.
 
 ``make linkstudy`` runs the whole sweep outside ``signoff``: the links of ``jl_rep_full_1``, ``jl_rep_full_2`` and ``jl_rep_low_1`` and chains of ``sg13g2_buf_2``, ``_4``, ``_8`` and ``_16`` at 0.5 mm, 1 mm and 2 mm and at 0.5 Gb/s and 1 Gb/s, at tt, ss 125 C, ss 85 C and ss -40 C. It writes ``doc/study/link_sweep.csv``, the tables below and the table of equations 6, 7 and 9. The tables come from the sweep of ``make linkstudy``'s links and conditions with six workers on the tree of commit e9dd79f, which took 789 s for 504 runs on 8 cores.
 
@@ -486,27 +492,27 @@ Against the baseline, the kit chain and the paper
      - Delay over sg13g2_buf_4
    * - extracted, tt
      - 0.67
-     - 1.44
-     - 1.89
-     - 1.94
-     - 2.02
-     - 1.38
+     - 1.47
+     - 1.90
+     - 1.99
+     - BUF4TTE
+     - BUF4TTD
    * - extracted, ss 125 C
-     - 0.55
-     - 1.28
-     - 1.48
-     - 1.63
-     - 1.97 (the buf_4 chain loses 16 bits)
-     - 0.39 (the buf_4 chain loses 16 bits)
+     - 0.54
+     - 1.58
+     - 1.39
+     - 2.04
+     - BUF4SSE
+     - BUF4SSD
    * - schematic, tt
-     - 0.66
-     - 1.32
+     - 0.71
+     - 1.34
      - not run
      - not run
      - 1.96 (the buf_4 chain of the sweep at commit a194c30)
      - not tabulated
    * - schematic, ss 125 C
-     - 0.56
+     - 0.59
      - 1.37
      - not run
      - not run
@@ -527,9 +533,9 @@ Against the baseline, the kit chain and the paper
      -
      -
 
-The paper's figures are power and delay of a 1 cm line on metal 3 in a 0.1 um process at 3.3 V (Design of a Low-Power Differential Repeater Using Low Voltage and Charge Recycling, Section IV and Table I). Its low-voltage repeater saves 37% of the full-swing power at 9% more delay. The extracted ``jl_rep_low_1`` link saves 33% at tt and 45% at ss 125 C, at 44% and 28% more delay. The paper's repeaters are inverters with drop devices, with no front end or termination that draws a static current. Here the static current alone takes 24% of the low-swing link's energy at tt.
+The paper's figures are power and delay of a 1 cm line on metal 3 in a 0.1 um process at 3.3 V (Design of a Low-Power Differential Repeater Using Low Voltage and Charge Recycling, Section IV and Table I). Its low-voltage repeater saves 37% of the full-swing power at 9% more delay. The extracted ``jl_rep_low_1`` link saves 33% at tt and 46% at ss 125 C, at 47% and 58% more delay. The paper's repeaters are inverters with drop devices, with no front end or termination that draws a static current. Here the static current alone takes 24% of the low-swing link's energy at tt. The extracted figures are those of ``signoff run --only spec`` at commit 91a6793, and the schematic ones those of the re-run at the operating point, whose baseline is the 8/16 um schematic.
 
-No kit chain is beaten. The ``sg13g2_buf_8`` chain on one line of the same wire takes 856 fJ per bit at tt and 691 fJ at ss 125 C. The low-swing link's switching energy without its static part (1230 fJ at tt, 793 fJ at ss 125 C) already exceeds it, so there is no static current per repeater at which the low-swing link breaks even with the kit chain at the operating point.
+No kit chain is beaten. The ``sg13g2_buf_8`` chain on one line of the same wire takes 860 fJ per bit at tt and 752 fJ at ss 125 C. The low-swing link's switching energy without its static part (1244 fJ at tt, 816 fJ at ss 125 C) already exceeds it, so there is no static current per repeater at which the low-swing link breaks even with the kit chain at the operating point.
 
 The kit chain of the ratio rows is chosen by the sweep, as at the shorter segments. At 2 mm and 0.5 Gb/s a buffer counts only if its chain loses no bit at tt, ss 125 C, ss 85 C and ss -40 C and keeps at least half a bit of open window at each. ``sg13g2_buf_2`` loses 16 to 27 bits at every condition, and ``sg13g2_buf_4`` loses 16 bits at every condition of ss. ``sg13g2_buf_8`` is nearest to ``jl_rep_full_2``, with its delay off by a factor of 1.29 on average and at least 1620 ps of open window, against 1.61 for ``sg13g2_buf_16``. ``python -m jibeline.bench.link nearest doc/study/link_sweep.csv --baseline jl_rep_full_2 --seg-mm 2 --gbps 0.5`` prints the ranking, and the bench runs the ``sg13g2_buf_8`` chain at the operating point.
 

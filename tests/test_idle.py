@@ -152,7 +152,7 @@ def test_short_idle_agrees_with_op(tmp_path, wire):
     figures, samplings = {}, {}
     for start, lead in (("op", None), ("idle", idle.lead_bits(0.2e-6, BIT))):
         for level in (0, 1):
-            run = idle.Run(level, (), 0) if lead is None else idle.Run(level, (), lead, idle.MAX_STEP_PS * 1e-12)
+            run = idle.Run(level, (), 0) if lead is None else idle.Run(level, (), lead, link.FULL.step_ps * 1e-12)
             key = ("typ_1p20V_25C", 25.0, "full", start, level)
             figures[key], samplings[key], seconds = idle.run_one(
                 link.FULL, run, f"{start}{level}", wire, LENGTH_UM, GBPS, corner.vdd, header,

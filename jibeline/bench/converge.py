@@ -175,9 +175,9 @@ def run(args):
     with open(args.table, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"convergence took {time.monotonic() - started:.0f} s; largest converged step {chosen_step:g} ps; "
-          f"the bench's step is {link.MAX_STEP_PS:g} ps; wrote {args.table}", flush=True)
-    if link.MAX_STEP_PS > chosen_step:
-        raise ConvergeError(f"the bench's step of {link.MAX_STEP_PS:g} ps is larger than the converged "
+          f"the bench's step for this link is {chosen.step_ps:g} ps; wrote {args.table}", flush=True)
+    if chosen.step_ps > chosen_step:
+        raise ConvergeError(f"the bench's step of {chosen.step_ps:g} ps is larger than the converged "
                             f"{chosen_step:g} ps")
 
 

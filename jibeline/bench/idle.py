@@ -13,8 +13,6 @@ from . import ladder, link, linkmeasure
 IDLE_US = 10.0
 # A short idle under the long run's step control, which must give the operating point's figures
 CHECK_US = 0.05
-# The bench's own largest step, so only the idle differs from the bench's case
-MAX_STEP_PS = link.MAX_STEP_PS
 DELAY_TOLERANCE_PS = 3.0
 SWING_TOLERANCE_MV = 3.0
 LEVEL_TOLERANCE_MV = 1.0
@@ -212,7 +210,8 @@ def plan(args, table, netlist):
             folder = os.path.join(args.out, f"{name}_{temp:g}C_{chosen.cell}_{args.seg_mm:g}mm_{args.gbps:g}g")
             for start in args.starts:
                 for level in (0, 1):
-                    run = runs_of(start, level, bit_time, args.idle_us, args.check_us, args.max_step_ps)
+                    run = runs_of(start, level, bit_time, args.idle_us, args.check_us,
+                                  args.max_step_ps or chosen.step_ps)
                     tasks.append(Task(corner, temp, chosen, 1000 * args.seg_mm, args.gbps, start, run, wire,
                                       netlist, folder))
     # Start the long runs first, so no worker waits alone at the end
@@ -316,8 +315,9 @@ def compare(args):
     table = corners.read(args.limits)
     netlist = link.write_netlist(args.links, args.out)
     tasks = plan(args, table, netlist)
+    step = "each link's own" if args.max_step_ps is None else f"{args.max_step_ps:g} ps"
     print(f"idle against .op: {len(tasks)} runs, {args.jobs} at once; short idle {args.check_us:g} us, "
-          f"long idle {args.idle_us:g} us, largest step {args.max_step_ps:g} ps in both", flush=True)
+          f"long idle {args.idle_us:g} us, largest step {step} in both", flush=True)
 
     figures, samplings, seconds = {}, {}, {}
     started = time.monotonic()
@@ -348,8 +348,8 @@ def main(argv=None):
     parser.add_argument("--gbps", type=float, required=True)
     parser.add_argument("--idle-us", type=float, default=IDLE_US)
     parser.add_argument("--check-us", type=float, default=CHECK_US)
-    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_PS,
-                        help="largest internal step of the idle runs, in ps")
+    parser.add_argument("--max-step-ps", type=float,
+                        help="largest internal step of the idle runs, in ps; the bench's own for each link if not given")
     parser.add_argument("--prbs", action="store_true", help="also run the long idle after a PRBS7 period")
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--wire", default=link.WIRE)
@@ -358,7 +358,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.links = [link.link_named(name) for name in args.link]
-        if args.max_step_ps <= 0:
+        if args.max_step_ps is not None and args.max_step_ps <= 0:
             raise IdleError(f"a largest step of {args.max_step_ps:g} ps")
         args.starts = ["op", "check", "idle"] + (["prbs"] if args.prbs else [])
         compare(args)

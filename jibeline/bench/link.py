@@ -22,8 +22,9 @@ RAMP_PS = 50
 TAIL_BITS = 16
 IDLE_LEAD_BITS = 3
 IDLE_TAIL_BITS = 12
-# Largest time step, from the convergence run of the document Study
+# Largest time steps, from the convergence runs of the document Study
 MAX_STEP_PS = 12.5
+FULL_STEP_PS = 25
 # Every cell's input after the driver, where each edge is followed in turn
 TAPS = (("s", 0),) + tuple(("f", tap) for tap in range(1, SEGMENTS + 1))
 # Sampling shifts searched for the open window, per bit on each side of the median latency
@@ -43,6 +44,7 @@ class Link:
     # Instance parameters of a study schematic, and ngspice options it needs
     params: str = ""
     options: str = ""
+    step_ps: float = MAX_STEP_PS
 
     @property
     def instance(self):
@@ -54,8 +56,8 @@ class Link:
         return f"{outputs[0]} {inputs[0]} {supply} VSS"
 
 
-FULL = Link("full", "jl_rep_full_1", True)
-FULL2 = Link("full2", "jl_rep_full_2", True)
+FULL = Link("full", "jl_rep_full_1", True, step_ps=FULL_STEP_PS)
+FULL2 = Link("full2", "jl_rep_full_2", True, step_ps=FULL_STEP_PS)
 LOW = Link("low", "jl_rep_low_1", True)
 LINKS = {link.name: link for link in (FULL, FULL2, LOW)}
 KIT_CELL = "sg13g2_buf_4"
@@ -187,7 +189,7 @@ def deck(link, wire, length_um, bits, bit_time, vdd, header, netlist, waveform, 
     body.append(f".option klu method=gear {link.options}".strip())
     body += [".control", "set num_threads=1", "set wr_singlescale",
              f"save {' '.join(saved(link))}",
-             f"tran {(step or MAX_STEP_PS * 1e-12) * 1e9:.6g}n {stop * 1e9:.6g}n",
+             f"tran {(step or link.step_ps * 1e-12) * 1e9:.6g}n {stop * 1e9:.6g}n",
              f"wrdata {waveform} {' '.join(saved(link))}",
              f"echo {DONE}", "quit", ".endc", ".end"]
     return body

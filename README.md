@@ -119,9 +119,9 @@ These tests compare energies in fJ and capacitances in fF. `pytest.approx` adds 
 
 Every bench drives the reference wire, a pair on Metal5 at minimum width and spacing between two `VSS` shields. `make wire` draws a test structure of it, extracts it with the kit's Magic set-up, and writes the figures per micrometre to `build/wire/m5_pair.toml` beside a hand estimate and the platform's OpenRCX table. The ladder takes its resistance from Magic and its capacitance from the OpenRCX table, because Magic's coupling at minimum spacing is about twice the other two. At a corner whose `res` or `cap` is `wcs` it takes the worst case of that figure. The worst-case capacitance is the OpenRCX figure times the ratio of Magic's `hrhc` style to its typical style, and `tests/test_wire.py` holds it on 2 mm against the kit's own max and nom OpenRCX rules. The document Study, section Reference wire, gives the figures.
 
-`jibeline.bench.ladder` writes a segment as 20 pi sections per millimetre, with coupling capacitors between the two lines in every section. `jibeline.bench.link` drives four segments with a PRBS7, runs one warm-up period and measures the next, and it also sends a single bit after an idle run at each level, started from the DC operating point. The ideal source drives a fifth cell of the same kind on its own supply, which drives the first measured cell through a segment of its own, so every measured cell sees the link's levels and edges. For each link it prints energy per bit (in wire, cell and static parts), delay per segment between pair crossings, the worst far-end difference half a bit after each crossing, the width of the sampling window in which no case loses a bit, and the bits lost by each case at the centre of that window. The bench follows each sent edge by its bit's index from the source through the input of every cell to the far end, so the delay holds for any latency, and an edge that never reaches the far end is counted in `lost_edges`, never paired with another edge's crossing. Its largest time step is 12.5 ps, from the convergence run of `make converge`, which halves the step on the `jl_rep_low_1` link at the operating point at tt and ss 125 C until no figure moves by more than 2 mV of swing or 1% of delay and energy. The document Study, section Time step, gives that run. Where a point runs a low-swing link with `jl_rep_full_2` or a kit chain beside it, the bench also prints the ratios of energy and delay.
+`jibeline.bench.ladder` writes a segment as 20 pi sections per millimetre, with coupling capacitors between the two lines in every section. `jibeline.bench.link` drives four segments with a PRBS7, runs one warm-up period and measures the next, and it also sends a single bit after an idle run at each level, started from the DC operating point. The ideal source drives a fifth cell of the same kind on its own supply, which drives the first measured cell through a segment of its own, so every measured cell sees the link's levels and edges. For each link it prints energy per bit (in wire, cell and static parts), delay per segment between pair crossings, the worst far-end difference half a bit after each crossing, the width of the sampling window in which no case loses a bit, and the bits lost by each case at the centre of that window. The bench follows each sent edge by its bit's index from the source through the input of every cell to the far end, so the delay holds for any latency, and an edge that never reaches the far end is counted in `lost_edges`, never paired with another edge's crossing. Its largest time step is 12.5 ps for the low-swing link and the kit chains and 25 ps for the full-swing pairs, from the convergence runs of `make converge`, which halve the step on the `jl_rep_low_1` link at the operating point and on the full-swing links at tt and ss 125 C until no figure moves by more than 2 mV of swing or 1% of delay and energy. The document Study, section Time step, gives those runs. Where a point runs a low-swing link with `jl_rep_full_2` or a kit chain beside it, the bench also prints the ratios of energy and delay.
 
-`signoff run` runs it as the bench `link` on the extracted netlists. The command names the links of each segment length. On 0.5 mm and 1 mm segments these are `jl_rep_full_1` and `sg13g2_buf_4`, the kit's nearest buffer there, on one line of the same ladder. The rows `full_lost_bits` hold the full-swing link's lost bits at 0 at both corners and at ss at -40 C, on 0.5 mm segments at 0.5 Gb/s and 1 Gb/s and on 1 mm segments at 0.5 Gb/s. Those are the points at which x1 loses no bit at ss. At the operating point, 2 mm segments at 0.5 Gb/s, the bench runs the `jl_rep_full_2` and `jl_rep_low_1` links and the `sg13g2_buf_8` chain, and prints the locked rows `full2_lost_bits`, `low_lost_bits`, `low_swing_mv`, `low_energy_ratio`, `low_delay_ratio` and the stretch rows `low_kit_energy_ratio` and `low_kit_delay_ratio`. At ss 85 C it runs only the `jl_rep_low_1` link and at ss -40 C only the `jl_rep_full_2` link, as their rows ask. `make signoff` prints the bench's run time for each corner after the verdict.
+`signoff run` runs it as the bench `link` on the extracted netlists. The command names the links of each segment length. On 0.5 mm and 1 mm segments these are `jl_rep_full_1`, and on 0.5 mm at the corners' own temperatures also `sg13g2_buf_4`, the kit's nearest buffer there, on one line of the same ladder, for the kit's stretch rows. The rows `full_lost_bits` hold the full-swing link's lost bits at 0 at both corners and at ss at -40 C, on 0.5 mm segments at 0.5 Gb/s and 1 Gb/s and on 1 mm segments at 0.5 Gb/s. Those are the points at which x1 loses no bit at ss. At the operating point, 2 mm segments at 0.5 Gb/s, the bench runs the `jl_rep_full_2` and `jl_rep_low_1` links and the `sg13g2_buf_8` chain, and prints the locked rows `full2_lost_bits`, `low_lost_bits`, `low_swing_mv`, `low_energy_ratio`, `low_delay_ratio` and the stretch rows `low_kit_energy_ratio` and `low_kit_delay_ratio`. At ss 85 C it runs only the `jl_rep_low_1` link and at ss -40 C only the `jl_rep_full_2` link, as their rows ask. `make signoff` prints the bench's run time for each corner after the verdict.
 
 The fault `half_drive_baseline` draws and describes `jl_rep_full_1` at 2 um NMOS and 4 um PMOS, the first sizes of the design review, and the row `full_lost_bits` must fail on it at ss.
 
