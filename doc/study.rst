@@ -54,6 +54,8 @@ At the corners whose ``cap`` is ``wcs``, the ladder takes the OpenRCX capacitanc
 
 A second method scales the platform's OpenRCX row by the kit's max over nom OpenRCX rules at the same width and distance, the coupling by 1.104 and the fringe by 1.130. On a 2 mm segment, one line with its partner switching the other way sees 853.0 fF in the ladder at ``wcs`` and 852.6 fF by the second method. ``tests/test_wire.py`` holds the two within 3%.
 
+Note that the kit's max and nom OpenRCX rules carry the same sidewall coefficients as its Magic styles, so the second method holds the arithmetic of the ratio, not the size of the corner. The process specification (SG13G2 Process Specification, section Parasitic Capacitances and the Metal5 line width delta) spreads more widely: its Metal4 to Metal5 area capacitance runs from 54 to 82 aF/um2 about 68, and its Metal5 line width from 50 nm under to 34 nm over the drawn width about a target of 20 nm under. The hand estimate's coupling at the widest line, 0.234 um wide at 0.176 um spacing, is 1.33 times that at the target width, against the 1.104 that the ladder takes. The ladder follows the kit's extraction corner, and this wider spread is not modelled.
+
 Magic's capacitances do not agree with either of the other methods. Magic 8.3.629 applies the kit's sidewall coefficient for Metal5 (53.129 aF/um over the spacing plus 0.021 um) in full, which gives 0.231 fF/um, 1.96 times the OpenRCX table and 2.48 times the hand estimate. Its fringe model then leaves the inner lines almost no capacitance to the substrate. The OpenRCX table and the hand estimate agree within a factor of 1.26 on coupling and 1.40 on the total to ``VSS``. The ladder therefore takes its capacitances from the OpenRCX table and its resistance from Magic. The comparisons of Magic's capacitances stay in ``tests/test_wire.py`` as listed misses, and the disagreement is open in ``signoff/pending`` (``plan:wire:magic_coupling``). Note that ``signoff`` extracts the cells with the same Magic set-up, so the cells' own wiring capacitance at minimum spacing may be high by a similar factor.
 
 Because the two lines of the pair switch in opposite senses, each line sees 0.150 fF/um to ``VSS`` and twice 0.118 fF/um to its partner, 0.385 pF per millimetre in all. A single line between two shields, as the kit's buffer chain uses it, sees 0.268 pF per millimetre, so each line of the pair is 1.44 times as heavy.
@@ -108,25 +110,25 @@ The full-swing pairs were run the same way from 100 ps down to 12.5 ps at commit
 
 ``signoff run`` runs the bench as ``[[bench]] link`` on the extracted netlists. On 0.5 mm and 1 mm segments it runs ``jl_rep_full_1`` at the three points at which x1 loses no bit at ss (0.5 mm at 0.5 and 1 Gb/s, 1 mm at 0.5 Gb/s), at both corners and at ss at -40 C as an extra temperature, and the ``sg13g2_buf_4`` chain on 0.5 mm at the two corners. The rows ``full_lost_bits`` hold the lost bits of the full-swing link at 0 there, and the energy, delay and swing of the full-swing link and the kit chain's energy and delay are stretch rows. The kit chain ran at 1 mm and at -40 C too until commit 2692ac4, where no row took its figures. At the operating point, 2 mm at 0.5 Gb/s, it runs ``jl_rep_full_2``, ``jl_rep_low_1`` and the ``sg13g2_buf_8`` chain at both corners, ``jl_rep_low_1`` alone at ss 85 C and ``jl_rep_full_2`` alone at ss -40 C, as the locked rows ask. Section Low-swing link on extracted layout gives their figures and the bench's runs. After the verdict, ``make signoff`` prints the bench's run time for each corner and temperature.
 
-``make linkstudy`` runs the whole sweep outside ``signoff``: the links of ``jl_rep_full_1``, ``jl_rep_full_2`` and ``jl_rep_low_1`` and chains of ``sg13g2_buf_2``, ``_4``, ``_8`` and ``_16`` at 0.5 mm, 1 mm and 2 mm and at 0.5 Gb/s and 1 Gb/s, at tt, ss 125 C, ss 85 C and ss -40 C. It writes ``doc/study/link_sweep.csv``, the tables below and the table of equations 6, 7 and 9. The tables come from the sweep of ``make linkstudy``'s links and conditions with six workers on the tree of commit e9dd79f, which took 789 s for 504 runs on 8 cores.
+``make linkstudy`` runs the whole sweep outside ``signoff``: the links of ``jl_rep_full_1``, ``jl_rep_full_2`` and ``jl_rep_low_1`` and chains of ``sg13g2_buf_2``, ``_4``, ``_8`` and ``_16`` at 0.5 mm, 1 mm and 2 mm and at 0.5 Gb/s and 1 Gb/s, at tt, ss 125 C, ss 85 C and ss -40 C. It writes ``doc/study/link_sweep.csv``, the tables below and the table of equations 6, 7 and 9. The tables come from ``make linkstudy`` with six workers at commit 2692ac4, which took 6169 s for 504 runs on six cores while a CI run held the other two. Every link of that sweep ran at a largest step of 12.5 ps. Since commit 908e281 the bench runs the full-swing pairs at 25 ps, which their convergence runs show moves none of their figures beyond the tolerances.
 
 .. include:: study/link_tables.rst
 
 Full-swing baseline
 -------------------
 
-At ss, ``jl_rep_full_1`` loses no bit on 0.5 mm segments at either rate and on 1 mm segments at 0.5 Gb/s, at 125 C and at -40 C. On 1 mm at 1 Gb/s it loses 53 to 54 of 127 bits, and on 2 mm it loses 37 at 0.5 Gb/s and 47 to 52 at 1 Gb/s. The lost bits start as short bits. Each stage passes an isolated bit a little narrower, because its first edge starts from the rail and its second from a partial swing, and by the fourth segment the bit is gone. At tt the link works up to 2 mm at 0.5 Gb/s and loses 40 bits on 2 mm at 1 Gb/s.
+At ss, ``jl_rep_full_1`` loses no bit on 0.5 mm segments at either rate and on 1 mm segments at 0.5 Gb/s, at 125 C and at -40 C. On 1 mm at 1 Gb/s it loses 21 of the PRBS's 127 bits and one bit in each idle case, and on 2 mm it loses 21 at 0.5 Gb/s and 35 to 40 at 1 Gb/s. The lost bits start as short bits. Each stage passes an isolated bit a little narrower, because its first edge starts from the rail and its second from a partial swing, and by the fourth segment the bit is gone. At tt the link works up to 2 mm at 0.5 Gb/s and loses 21 bits on 2 mm at 1 Gb/s. The first bench counted 37 to 54 lost bits at these points, because it sampled at a latency taken from crossings of other edges.
 
 x1 is therefore meant for segments up to 0.5 mm at 1 Gb/s and up to 1 mm at 0.5 Gb/s. The drive variants ``jl_rep_full_2`` and ``jl_rep_full_4`` must take over on 1 mm at 1 Gb/s and on 2 mm. Note that this differs from the architecture's review, which found 4/8 um working on 1 mm at 1 Gb/s at ss. That probe did not use this extracted wire, and the ratios of the sizing study at 1 mm and 1 Gb/s need the x2 baseline.
 
-The energy follows the wire. At 0.5 mm and 1 Gb/s the wire takes 86% of the link's 661 fJ per bit at tt, and the static part is below 0.01 fJ. The hand figure for the wire is 64 transitions in 127 bits, each charging one line of each of the four segments by 0.193 pF to ``VDD``, which gives 559 fJ per bit at tt against 567 fJ measured. ``tests/test_link.py`` holds this within 5% at tt on 0.5 mm, and holds the delay per segment within 5% of ngspice's own measure of a single step.
+The energy follows the wire. At 0.5 mm and 1 Gb/s the wire takes 86% of the link's 659 fJ per bit at tt, and the static part is below 0.01 fJ. The hand figure for the wire is 64 transitions in 127 bits, each charging one line of each of the four segments by 0.193 pF to ``VDD``, which gives 559 fJ per bit at tt against 565 fJ measured. ``tests/test_link.py`` holds this within 5% at tt on 0.5 mm, and holds the delay per segment within 5% of ngspice's own measure of a single step.
 
 Kit buffer chain
 ----------------
 
-The kit's nearest buffer is chosen by the sweep. Of the points at which the full-swing link loses no bit, a buffer is left out if its chain loses a bit at any of them, and the others are ranked by the mean magnitude of the log of their delay per segment over that of the full-swing link. ``sg13g2_buf_2`` loses bits at those points. ``sg13g2_buf_4`` is nearest, with its delay off by a factor of 1.13 on average (slower at 0.5 mm, faster at 1 mm), against 1.44 for ``sg13g2_buf_8`` and 1.9 for ``sg13g2_buf_16``. Its output stage (2.96 um NMOS, 4.48 um PMOS) is smaller than each inverter of ``jl_rep_full_1`` (4 um and 8 um), because one line between shields is 1.44 times lighter than a line of the pair. ``python -m jibeline.bench.link nearest doc/study/link_sweep.csv`` prints the ranking.
+The kit's nearest buffer is chosen by the sweep. Of the points at which the full-swing link loses no bit, a buffer is left out if its chain loses a bit at any of them, and the others are ranked by the mean magnitude of the log of their delay per segment over that of the full-swing link. ``sg13g2_buf_2`` loses bits at those points. ``sg13g2_buf_4`` is nearest, with its delay off by a factor of 1.12 on average (slower at 0.5 mm, faster at 1 mm), against 1.49 for ``sg13g2_buf_8`` and 1.96 for ``sg13g2_buf_16``. Its output stage (2.96 um NMOS, 4.48 um PMOS) is smaller than each inverter of ``jl_rep_full_1`` (4 um and 8 um), because one line between shields is 1.44 times lighter than a line of the pair. ``python -m jibeline.bench.link nearest doc/study/link_sweep.csv`` prints the ranking.
 
-On one line of the same ladder, the ``sg13g2_buf_4`` chain takes 235 fJ per bit at tt and 189 fJ at ss on 0.5 mm at 1 Gb/s, against 661 fJ and 531 fJ for the full-swing pair, a ratio of 2.8. The pair pays for two lines and for a coupling capacitance that its partner doubles, which is the charge that a low-swing link must save.
+On one line of the same ladder, the ``sg13g2_buf_4`` chain takes 234 fJ per bit at tt and 205 fJ at ss 125 C on 0.5 mm at 1 Gb/s, against 659 fJ and 577 fJ for the full-swing pair, a ratio of 2.8. The pair pays for two lines and for a coupling capacitance that its partner doubles, which is the charge that a low-swing link must save.
 
 Sizing of the low-swing repeaters
 ---------------------------------
@@ -388,7 +390,7 @@ Low-swing link on extracted layout
 
 This section repeats the operating point of the sizing study (2 mm segments at 0.5 Gb/s) on the drawn cells. Every cell of a link is its extracted netlist with identical fingers joined, the kit buffers are extracted the same way, and a driver cell of the link's own kind stands between the ideal source and the first measured cell. The sizing study's schematic links had no driver cell, so their first repeater was driven by the ideal source.
 
-The extracted figures come from ``signoff run --only spec`` at commit 91a6793, on the repaired bench (each edge followed by its bit's index, a largest step of 12.5 ps, and the worst-case wire capacitance at the slow corner). The link sweep of ``make linkstudy`` at commit 5938212 printed the same values at these points. The schematic figures are those of the sizing study's re-run at the operating point on the same bench (section Re-run at the operating point).
+The extracted figures come from ``signoff run --only spec`` at commit 91a6793, on the repaired bench (each edge followed by its bit's index, a largest step of 12.5 ps, and the worst-case wire capacitance at the slow corner). The link sweep of ``make linkstudy`` at commit 2692ac4 printed the same values at these points. The schematic figures are those of the sizing study's re-run at the operating point on the same bench (section Re-run at the operating point).
 
 .. list-table:: jl_rep_low_1 link on 2 mm at 0.5 Gb/s, extracted against the schematic of the sizing study
    :header-rows: 1
@@ -495,15 +497,15 @@ Against the baseline, the kit chain and the paper
      - 1.47
      - 1.90
      - 1.99
-     - BUF4TTE
-     - BUF4TTD
+     - 2.04
+     - 1.41
    * - extracted, ss 125 C
      - 0.54
      - 1.58
      - 1.39
      - 2.04
-     - BUF4SSE
-     - BUF4SSD
+     - 1.96 (the buf_4 chain loses 16 bits)
+     - 1.35 (the buf_4 chain loses 16 bits)
    * - schematic, tt
      - 0.71
      - 1.34
@@ -537,18 +539,18 @@ The paper's figures are power and delay of a 1 cm line on metal 3 in a 0.1 um pr
 
 No kit chain is beaten. The ``sg13g2_buf_8`` chain on one line of the same wire takes 860 fJ per bit at tt and 752 fJ at ss 125 C. The low-swing link's switching energy without its static part (1244 fJ at tt, 816 fJ at ss 125 C) already exceeds it, so there is no static current per repeater at which the low-swing link breaks even with the kit chain at the operating point.
 
-The kit chain of the ratio rows is chosen by the sweep, as at the shorter segments. At 2 mm and 0.5 Gb/s a buffer counts only if its chain loses no bit at tt, ss 125 C, ss 85 C and ss -40 C and keeps at least half a bit of open window at each. ``sg13g2_buf_2`` loses 16 to 27 bits at every condition, and ``sg13g2_buf_4`` loses 16 bits at every condition of ss. ``sg13g2_buf_8`` is nearest to ``jl_rep_full_2``, with its delay off by a factor of 1.29 on average and at least 1620 ps of open window, against 1.61 for ``sg13g2_buf_16``. ``python -m jibeline.bench.link nearest doc/study/link_sweep.csv --baseline jl_rep_full_2 --seg-mm 2 --gbps 0.5`` prints the ranking, and the bench runs the ``sg13g2_buf_8`` chain at the operating point.
+The kit chain of the ratio rows is chosen by the sweep, as at the shorter segments. At 2 mm and 0.5 Gb/s a buffer counts only if its chain loses no bit and keeps at least half a bit of open window at each condition where ``jl_rep_full_2`` loses none, which on the repaired bench are tt, ss 125 C and ss 85 C. ``sg13g2_buf_2`` loses 27 to 31 bits at every condition of ss, and ``sg13g2_buf_4`` loses 16. ``sg13g2_buf_8`` is nearest to ``jl_rep_full_2``, with its delay off by a factor of 1.31 on average and at least 1540 ps of open window, against 1.61 for ``sg13g2_buf_16``. It also loses no bit at ss -40 C, where ``jl_rep_full_2`` loses 16. ``python -m jibeline.bench.link nearest doc/study/link_sweep.csv --baseline jl_rep_full_2 --seg-mm 2 --gbps 0.5`` prints the ranking, and the bench runs the ``sg13g2_buf_8`` chain at the operating point.
 
 Equations 6, 7 and 9 on extracted layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m jibeline.study.equations doc/study/link_sweep.csv`` recomputes the equations of the DesignCon paper on the extracted cell. It finds the drop devices of ``jl_rep_low_1`` by their connections in the joined netlist (the NMOS with its gate at ``VDD`` and the PMOS with its gate at ``VSS``, each with a channel end on ``Z`` or ``Z_N``). An operating point of a driving cell, a 2 mm segment and a receiving cell gives each drop's threshold voltage, weighted by its current, and the static swing at the far end. The capacitance per line is the ladder's (to ground plus twice the partner, 771 fF on 2 mm), with or without the 88 fF that Magic's raw netlist puts on ``Z`` of the driving cell and ``A`` of the receiving cell. The run at commit e9dd79f took 34 s for 12 benches.
+``python -m jibeline.study.equations doc/study/link_sweep.csv`` recomputes the equations of the DesignCon paper on the extracted cell. It finds the drop devices of ``jl_rep_low_1`` by their connections in the joined netlist (the NMOS with its gate at ``VDD`` and the PMOS with its gate at ``VSS``, each with a channel end on ``Z`` or ``Z_N``). An operating point of a driving cell, a 2 mm segment and a receiving cell gives each drop's threshold voltage, weighted by its current, and the static swing at the far end. The capacitance per line is the ladder's (to ground plus twice the partner, 771 fF on 2 mm at tt and 853 fF at the slow corner's worst-case capacitance), with or without the 88 fF that Magic's raw netlist puts on ``Z`` of the driving cell and ``A`` of the receiving cell. The run in ``make linkstudy`` at commit 2692ac4 took 78 s for 12 benches.
 
-Equation 6 gives 143 mV at tt, 25 mV at ss 125 C and none at ss 85 C, against static far-end swings of 286 mV, 234 mV and 193 mV. At the operating point the drops carry only the termination's 14 uA, and each drop's gate-source voltage (0.45 V at tt) lies about 0.08 V below its threshold, so they conduct well below threshold and equation 6 is no guide to the swing.
+Equation 6 gives 143 mV at tt, 25 mV at ss 125 C and none at ss 85 C, against static far-end swings of 286 mV, 234 mV and 193 mV. These are operating points, so the repaired bench does not move them. At the operating point the drops carry only the termination's 14 uA, and each drop's gate-source voltage (0.45 V at tt) lies about 0.08 V below its threshold, so they conduct well below threshold and equation 6 is no guide to the swing.
 
-With the static swing, C Vswing VDD per bit (64 transitions in 127 bits over four segments) on the ladder alone gives 533 fJ at tt and 393 fJ at ss 125 C, against 471 fJ and 304 fJ of wire energy in the link, whose running swing is smaller than the static one. ``tests/test_equations.py`` holds the figure at tt within 30% of the link's.
+With the static swing, C Vswing VDD per bit (64 transitions in 127 bits over four segments) on the ladder alone gives 533 fJ at tt and 435 fJ at ss 125 C, against 477 fJ and 325 fJ of wire energy in the link, whose running swing is smaller than the static one. ``tests/test_equations.py`` holds the figure at tt within 30% of the link's.
 
-For equation 9 a second simulation places an ideal share switch (a conductance of 0.1 S) between ``Z`` and ``Z_N`` of the driving cell for six differential time constants of the segment, with the output switches' supplies cut while it conducts. At tt the share saves 246 fJ a transition from the driving cell's supplies, against 147 fJ from equation 9's VDD-fed half on 859 fF. Without a share the output stage draws 398 fC a transition where the lines' capacitance takes 245 fC, and the share halves the stage's whole charge (205 fC with the share), as if each line held 1438 fF. With the output stage left driving while the share conducts, the transition costs 882 fJ more at tt and 359 fJ more at ss 125 C, which is why a share cell must disable its stage first (review finding DR3). The equation 6 and equation 9 comparisons are listed misses in ``tests/test_equations.py`` and in ``signoff/pending`` (``plan:study:equation6``, ``plan:study:equation9``).
+For equation 9 a second simulation places an ideal share switch (a conductance of 0.1 S) between ``Z`` and ``Z_N`` of the driving cell for six differential time constants of the segment, with the output switches' supplies cut while it conducts. At tt the share saves 246 fJ a transition from the driving cell's supplies, against 147 fJ from equation 9's VDD-fed half on 859 fF. Without a share the output stage draws 398 fC a transition where the lines' capacitance takes 245 fC, and the share halves the stage's whole charge (205 fC with the share), as if each line held 1438 fF. With the output stage left driving while the share conducts, the transition costs 882 fJ more at tt and 396 fJ more at ss 125 C, which is why a share cell must disable its stage first (review finding DR3). The equation 6 and equation 9 comparisons are listed misses in ``tests/test_equations.py`` and in ``signoff/pending`` (``plan:study:equation6``, ``plan:study:equation9``).
 
 .. include:: study/equation_tables.rst
 
