@@ -141,7 +141,7 @@ This table carries the findings of the architecture's design review into the pro
      - The bench budget does not hold the rows of the low, half and share links with their aggressor and offset cases.
      - medium
      - The bench stage gets 20 minutes on 2 cores, and the runs are counted before each row is added.
-     - The document Study, section Bench runs and time, counts the link bench's runs of each condition. ``make signoff`` prints each condition's run time after the verdict, and ``.ci/run`` prints every stage's time. In the clean-clone run of ``.ci/run`` at commit 9af1ee1 on 2 cores the bench's 78 ngspice runs took 544 s of run time, the ``spec`` check took 344 s against the 20 minutes, and the whole run took 12 minutes against 60.
+     - The document Study, section Bench runs and time, counts the link bench's runs of each condition. ``make signoff`` prints each condition's run time after the verdict, and ``.ci/run`` prints every stage's time. In the clean-clone run of ``.ci/run`` at commit e3c896d on 2 cores, at the converged steps of DR29, the bench's 63 ngspice runs took 1451 s of run time, 725 s on the two cores against the 1200 s that 20 minutes on 2 cores allow, the ``spec`` check took 864 s, and the whole run took 26 minutes against 60.
    * - DR27
      - The bias-set swing needs a termination that the plan did not give the half cell, because with no current in the drop the high level rises at ss -40 C.
      - medium
@@ -156,7 +156,7 @@ This table carries the findings of the architecture's design review into the pro
      - The bench's figures have not converged at a largest step of a twentieth of a bit.
      - medium
      - The bench's step comes from a convergence run (2 mV of swing, 1% of delay and energy).
-     - ``make converge`` at commit 5938212 halved the step from 100 ps to 6.25 ps on the extracted ``jl_rep_low_1`` link at the operating point at tt and ss 125 C. Every halving from 12.5 ps holds, and the bench's step is 12.5 ps (document Study, section Time step). ``tests/test_converge.py`` holds the judge just inside and just past each tolerance. At 12.5 ps the link bench took 4067 s of ngspice time in ``signoff run --only spec`` at commit 91a6793 on four workers of a loaded machine, against the 1200 s that the 20 minutes on 2 cores allow.
+     - ``make converge`` at commit 5938212 halved the step from 100 ps to 6.25 ps on the extracted ``jl_rep_low_1`` link at the operating point at tt and ss 125 C. Every halving from 12.5 ps holds, and the bench's step is 12.5 ps (document Study, section Time step). ``tests/test_converge.py`` holds the judge just inside and just past each tolerance. The full-swing pairs run at 25 ps, the step from which their own convergence runs hold. In the clean-clone run of ``.ci/run`` at commit e3c896d on 2 cores the link bench took 1451 s of ngspice time, 725 s on the two cores, inside the 1200 s that the 20 minutes on 2 cores allow (DR26).
    * - DR30
      - A study schematic does not predict the drawn cell, because the study used about 2 um fingers, an ideal termination and no driver cell.
      - high

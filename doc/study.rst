@@ -605,7 +605,7 @@ Bench runs and time
 
 The bench runs, for each corner and temperature, only the links that its rows hold. Each link point runs one PRBS case of three periods and two idle cases of 16 bits. The operating point adds three link points at tt and at ss 125 C, one at ss 85 C and one at ss -40 C. ``python -m jibeline.bench.link times`` reads the runs that ``signoff`` left.
 
-.. list-table:: Link bench runs in the clean-clone run of .ci/run at commit 9af1ee1 on 2 cores
+.. list-table:: Link bench runs in the clean-clone run of .ci/run at commit e3c896d on 2 cores, at the 12.5 ps step of the low-swing link and the kit chains and the 25 ps step of the full-swing pairs
    :header-rows: 1
 
    * - Condition
@@ -614,19 +614,19 @@ The bench runs, for each corner and temperature, only the links that its rows ho
      - ngspice time (s)
    * - tt
      - 4
-     - 27
-     - 200
+     - 24
+     - 526
    * - ss 125 C
      - 4
-     - 27
-     - 183
+     - 24
+     - 549
    * - ss 85 C
      - 1
      - 3
-     - 94
+     - 268
    * - ss -40 C
      - 4
-     - 21
-     - 67
+     - 12
+     - 108
 
-The ``jl_rep_low_1`` link is the costly one. At ss 85 C, where it runs alone, its three cases took 94 s. In that run the bench's 544 s of ngspice time took the ``spec`` check 344 s on the two cores, against the budget of 20 minutes (review finding DR26), and the whole of ``.ci/run`` took 12 minutes (109 s of build and 610 s of tests and sign-off).
+The ``jl_rep_low_1`` link is the costly one. At ss 85 C, where it runs alone, its three cases took 268 s. In that run the bench's 1451 s of ngspice time, 725 s on the two cores, is inside the budget of 1200 s (20 minutes on 2 cores, review finding DR26). The ``spec`` check took 864 s, and the whole of ``.ci/run`` took 26 minutes (125 s of build and 1430 s of tests and sign-off) against 60. The first run of ``signoff run --only spec`` at the 12.5 ps step, at commit 91a6793 on four workers of a loaded machine, had counted 4067 s of ngspice time, when the full-swing pairs still ran at 12.5 ps and the kit chain at more points.
