@@ -23,7 +23,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LIBS := build/lib/.done
 
-.PHONY: all cells lef extract netlist wire lib block blockcheck linkstudy converge idle sizing signoff test unit venv clean
+.PHONY: all cells lef extract netlist wire lib block blockcheck linkstudy converge idle sizing trade signoff test unit venv clean
 
 all: cells lef extract netlist wire lib block
 
@@ -154,6 +154,11 @@ sizing: $(WIRE) | $(VENV)/.done
 	$(PY) -m jibeline.study.sizing sweep --jobs $(JOBS)
 	$(PY) -m jibeline.study.sizing stages --jobs $(JOBS)
 	$(PY) -m jibeline.study.sizingtables
+
+# The termination trade of jl_rep_low_1 on the cell's own schematic form
+trade: $(WIRE) | $(VENV)/.done
+	$(PY) -m jibeline.study.trade run --jobs $(JOBS)
+	$(PY) -m jibeline.study.trade table --commit $$(git rev-parse --short HEAD)
 
 unit: $(EXTRACTED) $(WIRE) $(KIT_BUFFERS:%=build/extracted/%.spice)
 	$(PY) -m pytest -q tests

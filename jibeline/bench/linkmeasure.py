@@ -233,3 +233,46 @@ def open_window(shifts, lost, reference):
     first, last = ranked[0]
     width = shifts[last] - shifts[first] if least == 0 else 0.0
     return width, (shifts[first] + shifts[last]) / 2
+
+
+def runs_of(bits):
+    """Each run of equal bits that is bounded by other bits on both sides, as (first index, length, bit)."""
+    found = []
+    start = 0
+    for k in range(1, len(bits) + 1):
+        if k == len(bits) or bits[k] != bits[start]:
+            # A run that touches either end of the list may go on beyond it
+            if start > 0 and k < len(bits):
+                found.append((start, k - start, bits[start]))
+            start = k
+    return found
+
+
+def run_levels(time, signal, bits, first_bit, bit_time, delay, lengths, within=None):
+    """The far-end level reached after runs of equal bits, the least over the runs of each length.
+
+    A run's level is the greatest signal in its sense while its bits are at the far end, from
+    first_bit + k * bit_time + delay for its first bit k to the same time after its last bit,
+    so it is the level that the run has built by the time the next edge starts to undo it. Only
+    runs that start at an index in within, (first, stop), count where it is given. A length with no
+    such bounded run among the bits, or a link that never switches, gives no level.
+    """
+    if delay is None:
+        raise MeasureError("the link never switches, so no run reaches the far end")
+    value = sampler(time, signal)
+    found = {}
+    first, stop = within if within is not None else (0, len(bits))
+    for start, length, bit in runs_of(bits):
+        if length not in lengths or not first <= start < stop:
+            continue
+        begin = first_bit + start * bit_time + delay
+        end = begin + length * bit_time
+        samples = [begin, end] + [at for at in time if begin < at < end]
+        sense = 1.0 if bit else -1.0
+        level = max(sense * value(at) for at in samples)
+        found[length] = level if length not in found else min(found[length], level)
+    missing = [length for length in lengths if length not in found]
+    if missing:
+        raise MeasureError(f"no bounded run of {', '.join(str(length) for length in missing)} bits among "
+                           f"the {len(bits)} bits")
+    return {length: found[length] for length in lengths}
