@@ -216,7 +216,7 @@ def rst(plan, names, rows, commit, seconds):
     for corner, temp in conditions:
         title = CONDITION_TITLES.get((corner, temp), f"{corner} at {temp:g} C")
         out += [f".. list-table:: Termination trade at {title}, {plan['segment_mm']:g} mm at {plan['gbps']:g} Gb/s, "
-                f"make trade at commit {commit} ({seconds:.0f} s of run time)", "   :header-rows: 1", ""]
+                f"make trade on the tree of commit {commit} ({seconds:.0f} s of run time)", "   :header-rows: 1", ""]
         heads = ["Setting", "R_T (kohm)", "I_T (uA)", "Z_s high / low (kohm)"]
         heads += [f"after {name[5:-3]} bit{'s' if name[5:-3] != '1' else ''} (mV)" for name in levels]
         heads += ["slowest edge (ps)", "mean delay (ps)", "worst swing (mV)", "lost bits", "static energy (fJ)",
