@@ -15,8 +15,8 @@ module jl_rep_low_1 (A, A_N, Z, Z_N, VBN, VDD, VSS);
   buf (Z_N, A_N);
 
   specify
-    (A => Z) = (0.4977, 0.4644);
-    (A_N => Z_N) = (0.4999, 0.4655);
+    (A => Z) = (0.5124, 0.4906);
+    (A_N => Z_N) = (0.5141, 0.4914);
   endspecify
 endmodule
 `endcelldefine

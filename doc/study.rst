@@ -385,10 +385,206 @@ Sweep tables
 
 .. include:: study/sizing_tables.rst
 
+Resizing jl_rep_low_1
+---------------------
+
+The cell as drawn until commit 03908ff failed its slow rows on extracted layout (section Low-swing link on extracted layout): at ss 125 C its worst far-end swing was -68 mV and its delay 1.58 times that of ``jl_rep_full_2``, and at ss 85 C it lost 15 bits. Its drops carried only the 20 kohm termination's 12 uA at ss 125 C and sat below threshold, so each line's source impedance was about 3 kohm against some 850 fF of line, and a line was still settling several bits into a run (review finding DR30). This section sizes the cell again on its own schematic form and holds each choice on extracted layout.
+
+Schematic form and trade bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``study/jl_rep_low_cell.spice`` is the cell's schematic with its sizes as parameters. Each pair of NMOS and PMOS columns takes one finger count, with fingers up to 0.5 um (NMOS) and 1.0 um (PMOS) wide as the template draws them, and the termination is the kit's ``rhigh``, 0.5 um wide and ``lt`` long, so it follows the corner's ``res``. A second subcircuit puts each PMOS drop in an NWell of its own, tied to its output, for the one lever that the template can't draw (below). The link bench runs it as it runs the extracted cells: a driver cell of the same kind between the ideal source and the first measured cell, the 12.5 ps step and the worst-case wire capacitance at the slow corner.
+
+``make trade`` (``python -m jibeline.study.trade``) runs each setting of ``study/trade.toml`` at tt, ss 125 C and ss 85 C on the operating point. A DC bench drives the cell under test from a cell of its own kind through a 2 mm segment into a third cell, so its inputs sit at the running levels. It gives the termination's resistance and current, and each drop's source impedance: 2 uA pushed into each line in turn gives the lines' impedance matrix, and the load's admittance, from the measured current over the lines' difference, is taken from its inverse. The PRBS case of the link bench then gives the far-end level after runs of 1, 2, 3 and 7 equal bits (the least, over the measured period's runs of that length, of the greatest far-end difference in the run's sense while its bits are at the far end), the slowest edge, the worst swing and the energy. ``tests/test_trade.py`` holds the impedances against a hand solution of two Thevenin lines and against a stand-in cell of resistors in ngspice, and the run levels against waveforms written by hand.
+
+The run of ``make trade`` on the tree of commit bdb738a took 950 s on eight workers (7044 s of run time) for 15 settings at three conditions. The first six settings change only the termination of the cell as drawn until commit 03908ff. The others are the steps to the resized cell, the resized cell at three terminations, and the cell with its PMOS drops in wells of their own.
+
+.. include:: study/trade.rst
+
+Findings
+~~~~~~~~
+
+* The termination sets the drops' current and so their source impedance. From 20 kohm to 3.9 kohm the current at ss 125 C rises from 11.9 uA to 31.4 uA and each line's source impedance falls from 3.3 kohm and 3.0 kohm to 1.3 kohm. The far end then reaches 94 mV after a single bit against 120 mV after seven (53 mV against 235 mV before), the slowest edge falls from 1557 ps to 1377 ps a segment, and the worst swing rises from -32 mV to 85 mV. Against the bit of 2 ns, the source impedance times the line's 853 fF at the slow corner is 2.85 ns for the cell as drawn and 1.06 ns for the resized cell (1.24 kohm).
+* Below about 4 kohm the static swing falls faster than the single bit gains: at 2 kohm the far end holds only 78 mV after seven bits at ss 125 C, and the worst swing falls to 62 mV at ss 125 C and 47 mV at ss 85 C. At ss 85 C the worst swing of the cell as drawn peaks near 4 kohm (58 mV at 4.7 kohm, 62 mV at 3.9 kohm, 60 mV at 3.4 kohm).
+* The termination's current costs static energy. At 3.9 kohm with the drawn front end the link takes 1851 fJ per bit at tt, 0.76 times ``jl_rep_full_2``'s 2424 fJ, over the 0.75 of ``low_energy_ratio``. A front end of 3/6/6/12 um draws 87 uA a cell at tt against 102 uA and brings the link to 1701 fJ, at 11 ps more delay a segment at ss 125 C (with drops of 70/140 um).
+* Smaller output switches are faster, because the restoring inverter of 1/2 um drives their gates. With the 3/6/6/12 um front end, switches of 8/16, 6/12 and 4/8 um (with drops of 70/140, 72/144 and 74/148 um) give 1367 ps, 1337 ps and 1312 ps a segment at ss 125 C, with the worst swing from 88.6 mV to 89.8 mV. The lines' source impedance hardly changes with the switches (1.25 kohm with 8/16 um and 1.24 kohm with 4/8 um on the high line at ss 125 C).
+* The area freed by the shorter termination (6.05 um to 1.1 um), the front end and the switches goes into the drops, 74/148 um on 148 fingers. The cell is 204.96 um by 3.78 um (774.75 um2), against 205.92 um (778.38 um2) before and 47.2 um2 for a pair of ``sg13g2_buf_8`` (6.24 um by 3.78 um each).
+* The PMOS drop's body effect costs about 40 mV of worst swing at ss. With each PMOS drop in an NWell tied to its output, the cell as drawn at 4.7 kohm keeps 129 mV at ss 125 C and 101 mV at ss 85 C against 90 mV and 58 mV, and its far end reaches 45 mV more after seven bits. The template can't draw it: an NWell on another net needs 1.8 um of PWell to any other NWell (rule NW.b1), and the row above shares the row's NWell across the ``VDD`` rail, so no such well fits in one row of 3.78 um.
+* Of the resized cell's terminations, 3.9 kohm, 4.2 kohm and 4.7 kohm give 67.1 mV, 68.7 mV and 68.2 mV at ss 85 C on the schematic and 1312 ps, 1317 ps and 1324 ps a segment at ss 125 C.
+
+Candidates on extracted layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each candidate was drawn by ``python -m jibeline.build`` from a clone of commit 03908ff with its sizes put in ``jibeline/cells/rep_low.py`` and ``cells/jl_rep_low_1.spice``, extracted by ``make netlist``, and run by ``python -m jibeline.bench.link sweep --link low`` at the three conditions on the operating point, with the PRBS case only for A to C and with every case for D and E, whose worst swing is the least over the cases. Only D is kept in the repository. Two candidates with a front end of 2.5/5/5/10 um were not run: their five fingers a pair do not fit the amplifier's wiring in ``jibeline/cells/rep_low.py``, and ``signoff extract`` found the layout's devices wired differently from the schematic.
+
+.. list-table:: Candidates for jl_rep_low_1 on extracted layout, 2 mm at 0.5 Gb/s (front end, switches and drops in um; ratios over jl_rep_full_2's 2424 fJ and 648 ps at tt and 965 ps at ss 125 C)
+   :header-rows: 1
+
+   * - Candidate
+     - Termination
+     - Front end
+     - Switches
+     - Drops
+     - Width (um)
+     - Energy ratio, tt
+     - Delay ratio, tt
+     - Delay ratio, ss 125 C
+     - Worst swing, ss 125 C (mV)
+     - Worst swing, ss 85 C (mV)
+   * - A
+     - 3.9 kohm
+     - 2/4/4/8
+     - 8/16
+     - 74/148
+     - 208.80
+     - 0.65
+     - 1.35
+     - 1.54
+     - 89.7
+     - 66.0
+   * - B
+     - 3.9 kohm
+     - 3/6/6/12
+     - 8/16
+     - 70/140
+     - 204.96
+     - 0.71
+     - 1.33
+     - 1.50
+     - 86.3
+     - 59.5
+   * - C
+     - 3.9 kohm
+     - 3/6/6/12
+     - 6/12
+     - 72/144
+     - 204.96
+     - 0.70
+     - 1.31
+     - 1.46
+     - 87.2
+     - 60.7
+   * - D, drawn
+     - 3.9 kohm
+     - 3/6/6/12
+     - 4/8
+     - 74/148
+     - 204.96
+     - 0.69
+     - 1.29
+     - 1.43
+     - 86.5
+     - 60.6
+   * - E
+     - 4.2 kohm
+     - 3/6/6/12
+     - 4/8
+     - 74/148
+     - 204.96
+     - 0.68
+     - 1.29
+     - 1.44
+     - 88.9
+     - 56.7
+
+None of them holds ``low_swing_85`` with a margin: the best keeps 66.0 mV but is 1.54 times as slow as ``jl_rep_full_2`` at ss 125 C and wider than the cell it replaces. D meets every row of the operating point with the least margin at ss 85 C, where its worst swing is 0.6 mV above the 60 mV of ``low_swing_85``. The PMOS drops' body effect is the lever that would give that row a margin (about 40 mV on the schematic), and the template's rows can't draw it.
+
+Schematic against extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: The resized jl_rep_low_1 link on 2 mm at 0.5 Gb/s, schematic form (make trade on the tree of commit bdb738a, PRBS case) against extracted (candidate D, every case)
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic
+     - tt, extracted
+     - ss 125 C, schematic
+     - ss 125 C, extracted
+     - ss 85 C, schematic
+     - ss 85 C, extracted
+   * - Energy per bit (fJ)
+     - 1649
+     - 1670
+     - 1014
+     - 1038
+     - 801
+     - 825
+   * - Delay per segment (ps)
+     - 805
+     - 834
+     - 1312
+     - 1383
+     - 1596
+     - 1690
+   * - Slowest edge per segment (ps)
+     - 810
+     - 839
+     - 1332
+     - 1406
+     - 1629
+     - 1732
+   * - Worst swing, PRBS case (mV)
+     - 142.9
+     - 141.7
+     - 89.8
+     - 87.8
+     - 67.1
+     - 60.6
+   * - Bits lost
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The extracted link is 3.5% slower than the schematic at tt, 5.4% at ss 125 C and 5.9% at ss 85 C, and takes 1.3% to 3.0% more energy. Its worst swing in the PRBS case is 1.2 mV lower at tt, 2.1 mV at ss 125 C and 6.5 mV at ss 85 C. The gap at ss 85 C does not follow the schematic from one candidate to the next: from D to E the schematic gained 1.6 mV there and the extracted link lost 3.9 mV. The drawn cell's figures of record are those of ``signoff``, below.
+
+Rows of the resized cell
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/jibeline.toml`` on the tree of the commit that resized the cell measured the rows of the operating point on its extracted link as below, the same figures as candidate D above. Each margin is to the row's limit.
+
+.. list-table:: Locked rows of jl_rep_low_1 at the operating point, resized cell on extracted layout
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss 125 C
+     - ss 85 C
+     - Margin
+   * - ``low_lost_bits``, ``low_lost_bits_85``
+     - at most 0 bits
+     - 0
+     - 0
+     - 0
+     - met, with 1920 ps, 1740 ps and 1520 ps of open sampling window
+   * - ``low_swing``, ``low_swing_85``
+     - at least 60 mV
+     - 141.7
+     - 87.7
+     - 60.6
+     - 0.6 mV at ss 85 C, 27.7 mV at ss 125 C
+   * - ``low_energy_ratio``
+     - at most 0.75
+     - 0.689 (1670 fJ)
+     - 0.534 (1038 fJ)
+     - not a row
+     - 0.061 at tt
+   * - ``low_delay_ratio``
+     - at most 1.5
+     - 1.286 (834 ps)
+     - 1.433 (1383 ps)
+     - not a row
+     - 0.067 at ss 125 C
+
+Against the kit chain of ``sg13g2_buf_8`` the resized link takes 1.94 times its energy at tt and 1.38 times at ss 125 C, at 1.73 and 1.85 times its delay (stretch rows). On the trade's DC bench the resized cell draws 87 uA at tt and 57 uA at ss 125 C at the running levels, against 40 uA and 27 uA for the cell as drawn before, and the extracted link's static part is half of its energy at tt (837 fJ of 1670 fJ).
+
 Low-swing link on extracted layout
 ----------------------------------
 
-This section repeats the operating point of the sizing study (2 mm segments at 0.5 Gb/s) on the drawn cells. Every cell of a link is its extracted netlist with identical fingers joined, the kit buffers are extracted the same way, and a driver cell of the link's own kind stands between the ideal source and the first measured cell. The sizing study's schematic links had no driver cell, so their first repeater was driven by the ideal source.
+This section repeats the operating point of the sizing study (2 mm segments at 0.5 Gb/s) on the drawn cells. Its tables and the next two sections give the cell as drawn until commit 03908ff, with the 20 kohm termination; section Resizing jl_rep_low_1 gives the resized cell. Every cell of a link is its extracted netlist with identical fingers joined, the kit buffers are extracted the same way, and a driver cell of the link's own kind stands between the ideal source and the first measured cell. The sizing study's schematic links had no driver cell, so their first repeater was driven by the ideal source.
 
 The extracted figures come from ``signoff run --only spec`` at commit 91a6793, on the repaired bench (each edge followed by its bit's index, a largest step of 12.5 ps, and the worst-case wire capacitance at the slow corner). The link sweep of ``make linkstudy`` at commit 2692ac4 printed the same values at these points. The schematic figures are those of the sizing study's re-run at the operating point on the same bench (section Re-run at the operating point).
 

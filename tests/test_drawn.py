@@ -51,26 +51,26 @@ def test_clean_layout_fails_the_check(clean, capsys):
 def test_just_past_one_percent_passes(tmp_path, monkeypatch, capsys):
     # Draw past the finger rule, as the fault does
     monkeypatch.setattr(template, "FINGER_GRID", 5)
-    draw_xdpn(str(tmp_path), 129920, 128)
+    draw_xdpn(str(tmp_path), 150220, 148)
     assert run(tmp_path) == 0
     out = capsys.readouterr().out
     print(out)
-    assert "jl_rep_low_1 XDPN drawn 129.92 um against 128 um in the schematic, 1.50% over" in out
+    assert "jl_rep_low_1 XDPN drawn 150.22 um against 148 um in the schematic, 1.50% over" in out
 
 
 def test_exactly_one_percent_fails(tmp_path, capsys):
-    draw_xdpn(str(tmp_path), 129280, 128)
+    draw_xdpn(str(tmp_path), 149480, 148)
     assert run(tmp_path) == 1
     captured = capsys.readouterr()
     print(captured.out)
-    assert "drawn 129.28 um against 128 um in the schematic, 1.00% over" in captured.out
+    assert "drawn 149.48 um against 148 um in the schematic, 1.00% over" in captured.out
     assert "not more than 1% over" in captured.err
 
 
 def test_wrong_finger_count_fails(tmp_path, capsys):
-    draw_xdpn(str(tmp_path), 126000, 126)
+    draw_xdpn(str(tmp_path), 146000, 146)
     assert run(tmp_path) == 1
-    assert "126 fingers drawn against 128 in the schematic" in capsys.readouterr().err
+    assert "146 fingers drawn against 148 in the schematic" in capsys.readouterr().err
 
 
 def test_missing_gds_fails(tmp_path, capsys):

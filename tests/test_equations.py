@@ -23,9 +23,6 @@ def tt(tmp_path_factory):
     return equations.condition_figures(results, *TT)
 
 
-@pytest.mark.xfail(strict=True, reason="equation 6 gives 143 mV at tt against 286 mV of static swing at the far end, "
-                                       "because the drops carry only the termination's 14 uA, in weak inversion, "
-                                       "0.08 V below their thresholds of 0.533 V and 0.524 V")
 def test_equation6_against_static_swing(tt):
     print("equation 6 at tt against the static swing at the far end of the extracted link")
     print(f"  VT,n {tt['vtn_v']:.3f} V, abs VT,p {tt['vtp_v']:.3f} V, equation 6 {1000 * tt['equation6_v']:.0f} mV, "
@@ -42,11 +39,12 @@ def test_vdd_fed_energy_against_link_wire_energy(tt):
     assert hand == pytest.approx(row["energy_wire_fj"], rel=0.3)
 
 
-@pytest.mark.xfail(strict=True, reason="the ideal share with the stage isolated saves 246 fJ at tt against 147 fJ "
-                                       "from equations 7 and 9 on 859 fF of wire and pins; without a share the output "
-                                       "stage draws 398 fC a transition where the C elements of the lines take 245 fC, "
-                                       "and the isolated share halves the stage's charge to 205 fC, so it saves half of "
-                                       "a charge that the lines' C elements do not all hold (1438 fF a line)")
+@pytest.mark.xfail(strict=True, reason="the ideal share with the stage isolated saves 172 fJ at tt against 87 fJ "
+                                       "from equations 7 and 9 on 856 fF of wire and pins; without a share the output "
+                                       "stage draws 283 fC a transition where the C elements of the lines take 145 fC "
+                                       "at the static swing, and the isolated share halves the stage's charge to "
+                                       "145 fC, so it saves half of a charge that the lines' C elements do not all "
+                                       "hold (1692 fF a line)")
 def test_equation9_saving_against_ideal_share(tt):
     print("VDD-fed saving of equations 7 and 9 at tt against an ideal share on the extracted cells")
     hand = tt["pins"]["saving_fj"]

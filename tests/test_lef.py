@@ -175,14 +175,14 @@ def test_output_without_drain_fails():
 
 
 # Hand calculation of the antenna areas of jl_rep_low_1 (all devices 0.13 um long):
-# - A drives the first input pair of the true line's amplifier (PMOS 8 um, NMOS 4 um) and
-#   the second input pair of the complement line's (the same sizes), so 24 um * 0.13 um =
-#   3.12 um2. A_N drives the other two pairs, the same area.
-# - Z touches the drains of its line's two drops, one PCell each of 128 fingers. The 64
-#   strips of odd index are drains, all inner, each 0.38 um long: 64 * 0.38 um * (0.5 +
-#   1.0) um = 36.48 um2.
-LOW_HAND_GATE = 3.12
-LOW_HAND_DRAIN = 36.48
+# - A drives the first input pair of the true line's amplifier (PMOS 6 um, NMOS 3 um) and
+#   the second input pair of the complement line's (the same sizes), so 18 um * 0.13 um =
+#   2.34 um2. A_N drives the other two pairs, the same area.
+# - Z touches the drains of its line's two drops, one PCell each of 148 fingers. The 74
+#   strips of odd index are drains, all inner, each 0.38 um long: 74 * 0.38 um * (0.5 +
+#   1.0) um = 42.18 um2.
+LOW_HAND_GATE = 2.34
+LOW_HAND_DRAIN = 42.18
 
 
 @pytest.fixture(scope="module")

@@ -293,3 +293,22 @@ def test_condition_at():
         link.condition_at(table, "nokit@25")
     with pytest.raises(link.LinkError, match="not a number"):
         link.condition_at(table, "slow_1p08V_125C@cold")
+
+
+def test_sweep_merge_replaces_only_the_cells_run(tmp_path):
+    print("a merged sweep keeps the other cells' rows as they were and replaces the rows of the cells it ran")
+    path = str(tmp_path / "sweep.csv")
+    old = [("typ_1p20V_25C", 25.0, "jl_rep_low_1", "prbs", 2000.0, 0.5, {"energy_fj": 1631.0, "swing_mv": 179.5}),
+           ("typ_1p20V_25C", 25.0, "jl_rep_full_2", "prbs", 2000.0, 0.5, {"energy_fj": 2423.8, "delay_ps": 648.0}),
+           ("typ_1p20V_25C", 25.0, "jl_rep_full_2", "idle0", 2000.0, 0.5, {"lost_bits": 0.0})]
+    link.write_table(old, path)
+    new = [("typ_1p20V_25C", 25.0, "jl_rep_low_1", "prbs", 2000.0, 0.5, {"energy_fj": 1670.0, "swing_mv": 141.7})]
+    merged = link.merge_rows(link.read_table(path), new, {"jl_rep_low_1"})
+    link.write_table(merged, path, "python -m jibeline.bench.link sweep --merge")
+    rows = link.read_table(path)
+    assert open(path).readline().strip() == "# written by python -m jibeline.bench.link sweep --merge"
+    low = [row for row in rows if row["cell"] == "jl_rep_low_1"]
+    assert len(low) == 1 and low[0]["energy_fj"] == 1670.0 and low[0]["swing_mv"] == 141.7
+    full = {row["case"]: row for row in rows if row["cell"] == "jl_rep_full_2"}
+    assert full["prbs"]["energy_fj"] == 2423.8 and full["prbs"]["delay_ps"] == 648.0
+    assert full["prbs"]["swing_mv"] is None and full["idle0"]["lost_bits"] == 0.0

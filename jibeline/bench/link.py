@@ -566,7 +566,22 @@ def sweep(args):
             print(f"  {corner.name} {temp:g} C {link.cell} {length_um:g} um {gbps:g} Gb/s: open window "
                   f"{window['window_ps']:.0f} ps at {window['sample_ps']:.0f} ps", flush=True)
     print(f"swept {len(points) * len(args.case)} runs in {time.monotonic() - started:.0f} s", flush=True)
-    write_table(rows, args.table)
+    if args.merge:
+        rows = merge_rows(read_table(args.table), rows, {link.cell for link in links})
+        write_table(rows, args.table, "python -m jibeline.bench.link sweep --merge")
+    else:
+        write_table(rows, args.table)
+
+
+def merge_rows(kept, rows, cells):
+    """The rows of a new run, with the rows of a read table whose cells the run did not take."""
+    merged = list(rows)
+    for row in kept:
+        if row["cell"] in cells:
+            continue
+        figures = {key: row[key] for key in COLUMNS if row[key] is not None}
+        merged.append((row["corner"], row["temp_c"], row["cell"], row["case"], row["segment_um"], row["gbps"], figures))
+    return merged
 
 
 def _sweep_run(point):
@@ -580,13 +595,12 @@ COLUMNS = ("energy_fj", "energy_wire_fj", "energy_cells_fj", "energy_static_fj",
            "delay_max_ps", "swing_mv", "lost_edges", "lost_bits", "window_ps", "sample_ps")
 
 
-def write_table(rows, path):
+def write_table(rows, path, generator="python -m jibeline.bench.link sweep"):
     lines = []
     for corner, temp, cell, case, length_um, gbps, figures in sorted(rows, key=lambda row: row[:6]):
         values = [f"{figures[key]:.6g}" if key in figures else "" for key in COLUMNS]
         lines.append(f"{corner},{temp:g},{cell},{case},{length_um:g},{gbps:g}," + ",".join(values))
-    csvtable.write(path, "python -m jibeline.bench.link sweep", ("corner", "temp_c", "cell", "case", "segment_um", "gbps")
-                   + COLUMNS, lines)
+    csvtable.write(path, generator, ("corner", "temp_c", "cell", "case", "segment_um", "gbps") + COLUMNS, lines)
 
 
 def read_table(path):
@@ -707,6 +721,8 @@ def main(argv=None):
     alone.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     alone.add_argument("--out", default="build/link")
     alone.add_argument("--table", default="build/link/sweep.csv")
+    alone.add_argument("--merge", action="store_true",
+                       help="keep the table's rows of the cells that this run does not take, and replace the others")
     choose = commands.add_parser("nearest", help="the kit buffer nearest in delay, from a sweep table")
     choose.add_argument("table")
     choose.add_argument("--baseline", default=FULL.cell)

@@ -41,9 +41,10 @@ BLOCK_GAP = 900
 TIE_PITCH = 600
 CONNECTOR_PITCH = 600
 
-# Termination: 20 kohm of rhigh at 0.5 um, from the kit model at tt and 25 C
+# Termination: 3.9 kohm of rhigh at 0.5 um, from the kit model at tt and 25 C, the current that the
+# drops need to settle a line within a bit (document Study, section Termination current)
 TERMINATION_W = 500
-TERMINATION_L = 6050
+TERMINATION_L = 1100
 RESISTOR_Y = 690
 
 
@@ -70,8 +71,8 @@ class RepLow:
     """Geometry of jl_rep_low_<drive>: termination, two amplifiers, restoring inverters and
     the double-drop output stage of each line."""
 
-    def __init__(self, amp_nmos=4000, amp_pmos=8000, tail_nmos=8000, tail_pmos=16000, inverter_nmos=1000,
-                 inverter_pmos=2000, switch_nmos=8000, switch_pmos=16000, drop_nmos=64000, drop_pmos=128000):
+    def __init__(self, amp_nmos=3000, amp_pmos=6000, tail_nmos=6000, tail_pmos=12000, inverter_nmos=1000,
+                 inverter_pmos=2000, switch_nmos=4000, switch_pmos=8000, drop_nmos=74000, drop_pmos=148000):
         self.amp = {"pair_n": amp_nmos, "pair_p": amp_pmos, "tail_n": tail_nmos, "tail_p": tail_pmos}
         self.inverter = (inverter_nmos, inverter_pmos)
         self.switch = (switch_nmos, switch_pmos)

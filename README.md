@@ -12,7 +12,7 @@ Three cells are drawn so far. Each sits on one row of `CoreSite` and has the sam
 |---|---|---|---|
 | `jl_rep_full_1` | two static inverters with crossed outputs, so `Z = !A_N` and `Z_N = !A` | NMOS 4/0.13, PMOS 8/0.13, eight fingers each | 10.56 by 3.78 |
 | `jl_rep_full_2` | as `jl_rep_full_1`, the full-swing baseline at the operating point (2 mm at 0.5 Gb/s) | NMOS 8/0.13, PMOS 16/0.13, sixteen fingers each | 19.20 by 3.78 |
-| `jl_rep_low_1` | the DesignCon paper's low-voltage repeater behind a differential front end, so `Z = A` at a swing of about 0.3 V | the sizes of the document Study, section Operating point | 205.92 by 3.78 |
+| `jl_rep_low_1` | the DesignCon paper's low-voltage repeater behind a differential front end, so `Z = A` at a swing of about 0.2 V | the sizes of the document Study, section Resizing jl_rep_low_1 | 204.96 by 3.78 |
 
 | Port | Direction | Description |
 |---|---|---|
@@ -23,25 +23,25 @@ Three cells are drawn so far. Each sits on one row of `CoreSite` and has the sam
 
 ### jl_rep_low_1
 
-`jl_rep_low_1` receives a low-swing pair and drives the next segment at low swing. A 20 kohm `rhigh` resistor (0.5 um by 6.05 um, 20.0 kohm at tt and 25 C in the kit's model) terminates `A` to `A_N`, so the pair holds its levels through a long idle. Two self-biased complementary amplifiers with swapped inputs restore full swing, one for each line, and a small inverter follows each. Each line ends in the paper's low-voltage output stage. Its PMOS switch pulls up through an NMOS drop device with its gate at `VDD`, and its NMOS switch pulls down through a PMOS drop device with its gate at `VSS`.
+`jl_rep_low_1` receives a low-swing pair and drives the next segment at low swing. A 3.9 kohm `rhigh` resistor (0.5 um by 1.1 um, 3.90 kohm at tt and 25 C in the kit's model) terminates `A` to `A_N`, so the pair holds its levels through a long idle, and its current lowers the drops' source impedance, so a line settles closer to its level within a bit. Two self-biased complementary amplifiers with swapped inputs restore full swing, one for each line, and a small inverter follows each. Each line ends in the paper's low-voltage output stage. Its PMOS switch pulls up through an NMOS drop device with its gate at `VDD`, and its NMOS switch pulls down through a PMOS drop device with its gate at `VSS`.
 
 | Section | Devices (W/L in um, fingers) |
 |---|---|
-| amplifier, each line | input pairs NMOS 4/0.13 (8) and PMOS 8/0.13 (8), tails NMOS 8/0.13 (16) and PMOS 16/0.13 (16) |
+| amplifier, each line | input pairs NMOS 3/0.13 (6) and PMOS 6/0.13 (6), tails NMOS 6/0.13 (12) and PMOS 12/0.13 (12) |
 | restoring inverter, each line | NMOS 1/0.13 (2), PMOS 2/0.13 (2) |
-| switches, each line | NMOS 8/0.13 (16), PMOS 16/0.13 (16) |
-| drops, each line | NMOS 64/0.13 (128), PMOS 128/0.13 (128) |
+| switches, each line | NMOS 4/0.13 (8), PMOS 8/0.13 (8) |
+| drops, each line | NMOS 74/0.13 (148), PMOS 148/0.13 (148) |
 
-The true line is drawn on the left half of the cell and the complement line, mirrored, on the right half. The drops take 65.6 um of each half. The four pins lie in the middle, above the termination, with `A` and `Z` in the upper part of the row and `A_N` in the lower part, so a via stack can reach each of them clear of the `VBN` strip. Wires in the band between the device rows carry the inputs, the amplifier outputs and the stage outputs along the cell on Metal1 and Metal2. Nothing but the bias strip is drawn on Metal3.
+The true line is drawn on the left half of the cell and the complement line, mirrored, on the right half. The drops take 75.8 um of each half. The four pins lie in the middle, above the termination, with `A` and `Z` in the upper part of the row and `A_N` in the lower part, so a via stack can reach each of them clear of the `VBN` strip. Wires in the band between the device rows carry the inputs, the amplifier outputs and the stage outputs along the cell on Metal1 and Metal2. Nothing but the bias strip is drawn on Metal3.
 
-Its datasheet states tt and ss from 85 C to 125 C, because the double drop loses its swing at ss when cold (document Study, section Temperature and the single drop). The next cell's termination sets the levels, so the Liberty file describes the cell driving such a termination. On the extracted link the cell does not meet that range yet. Its worst far-end swing at ss 125 C is below the locked 60 mV, and at ss 85 C it loses bits, so those rows stand in `signoff/pending` with their measured values (document Study, section Low-swing link on extracted layout).
+Its datasheet states tt and ss from 85 C to 125 C, because the double drop loses its swing at ss when cold (document Study, section Temperature and the single drop). The next cell's termination sets the levels, so the Liberty file describes the cell driving such a termination. The cell was resized for that range on its own schematic form and on its extracted link (document Study, section Resizing jl_rep_low_1). At ss 85 C its extracted link keeps only 60.6 mV of worst far-end swing against the locked 60 mV.
 
 | Corner | Output levels, DC, into the next termination (V) | Swing (mV) |
 |---|---|---|
-| `typ_1p20V_25C` | 0.442 and 0.748 | 306 |
-| `slow_1p08V_125C` | 0.403 and 0.656 | 253 |
+| `typ_1p20V_25C` | 0.482 and 0.708 | 226 |
+| `slow_1p08V_125C` | 0.447 and 0.614 | 167 |
 
-These levels come from a run of the schematic with a driving `jl_rep_low_1` and the next termination, and an operating point of two extracted cells in a row into a termination gave the same levels to the millivolt. The sizing study measured 312 mV and 248 mV of static swing at tt and ss 125 C on its schematic (document Study, section Output stage and equation 6). At the operating point one cell draws 37 uA from `VDD` at tt and 26 uA at ss 125 C. Its `[[cell]]` entry states them as the inputs' drive levels, and states 0.47 V and 0.72 V at tt (0.43 V and 0.63 V at ss) as the outputs' highest 0 and lowest 1. `signoff` takes corner `params` only from the locked specification, whose corners have none, so each level is written as a straight line in `vdd` through its two corner values. The lines hold at these two corners only.
+These levels come from an operating point of the schematic with a driving `jl_rep_low_1` and the next termination, and the same run on the extracted netlists gave the same levels to the millivolt. At the operating point one cell draws 88 uA from `VDD` at tt and 62 uA at ss 125 C, of which the termination takes 58 uA and 44 uA. Its `[[cell]]` entry states the levels as the inputs' drive levels, and states 0.50 V and 0.69 V at tt (0.46 V and 0.60 V at ss) as the outputs' highest 0 and lowest 1. `signoff` takes corner `params` only from the locked specification, whose corners have none, so each level is written as a straight line in `vdd` through its two corner values. The lines hold at these two corners only.
 
 The cells' layouts share one drawing module, `jibeline/cells/draw.py`, which holds the frame (boundary, NWell, rail ties and implants), the rails and the bias strip, the pins, the device rows, the rail ties of the strips and the gate band. `jibeline/cells/rep_full.py` and `jibeline/cells/rep_low.py` place and wire the devices of each family on it.
 
@@ -107,7 +107,7 @@ A cell's functions and table grid are kept in `jibeline/logic.py`, and its ports
 
 The characteriser prints its time and a projection for the library. In the two clean-clone CI runs of 22 December 2026 on 2 cores, `jl_rep_full_1` took 12 s and 16 s at both corners, with 22 s and 31 s of ngspice time in all. With the joined netlists, `make lib JOBS=2` took 35 s for `jl_rep_full_1`, `jl_rep_low_1` and `jl_rep_full_2` at both corners, with 66 s of ngspice time, of which `jl_rep_low_1` took 51 s. A cell with more input groups or side states runs one process for each, so its cost grows with their number.
 
-`signoff`'s capacitance item can't judge a terminated input. It takes the charge that the pin's source delivers over the edge less the source's standing current after the edge, and the termination's current reverses at the edge, so the item gave 24.2 fF for `A` of `jl_rep_low_1` at tt where Liberty holds 78.6 fF. An ngspice AC run at the DC levels gives 55 fF for the same pin, more than the item's figure. The item stays open in `signoff/pending` as a `tool:` row, and `tests/test_characterise.py` holds the characteriser's figure on a stand-in with a 20 kohm termination and a known input capacitance (`tests/cases/terminated_standin.spice`).
+`signoff`'s capacitance item can't judge a terminated input. It takes the charge that the pin's source delivers over the edge less the source's standing current after the edge, and the termination's current reverses at the edge, so the item's figure moves with the termination. For `A` of `jl_rep_low_1` at tt it gave 24.2 fF with the 20 kohm termination, where Liberty held 78.6 fF and an ngspice AC run at the DC levels gave 55 fF, and it gives 215.4 fF with the 3.9 kohm termination, where Liberty holds 64.3 fF. The item stays open in `signoff/pending` as a `tool:` row, and `tests/test_characterise.py` holds the characteriser's figure on a stand-in with a 20 kohm termination and a known input capacitance (`tests/cases/terminated_standin.spice`).
 
 The fault `swapped_delay_edges` plants a Liberty writer that exchanges the rising and falling delay tables, and `signoff`'s arcs check must fail on it.
 
