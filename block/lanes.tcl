@@ -4,7 +4,7 @@
 # the next, the last pitch holding for the rest of the lane. A lane's input
 # pins lie from 6 um below to 10 um above its row and must clear the other
 # lanes' pins, so lane 4 sits below lane 0. Lanes 5 and 6 feed jl_rep_low_1
-# from jl_rep_full_1, whose inputs lie 199.68 um before those of
+# from jl_rep_full_1, whose inputs lie 199.20 um before those of
 # jl_rep_low_1 at a pitch of 213. Their low-swing segments are 1002.24 um and
 # 500.64 um from pin to pin, and their last pairs end at output pins that the
 # shielded routes place on Metal5.
