@@ -91,7 +91,7 @@ This table carries the findings of the architecture's design review into the pro
      - The DC termination belongs to no cell, so a shipped cell could have none and the first bit after a long idle starts from about 0.8 V of difference.
      - high
      - The termination is part of the input of ``jl_rep_low_*``, ``jl_rep_share_*`` and ``jl_rx_*``, and no bench adds one. The link bench sends single bits after a long idle at each level.
-     - ``jl_rep_low_1`` carries a ``rhigh`` termination between ``A`` and ``A_N`` in its schematic and layout (20 kohm until commit 03908ff, 3.9 kohm since the cell was resized), and ``signoff``'s lvs matches it. The idle cases of the ``jl_rep_low_1`` link count in ``low_lost_bits``, which passes at tt and ss 125 C, and ``low_lost_bits_85``, which the resized cell passes. The 10 us run of DR22 held the levels of a long idle on the 20 kohm cell and was not run again on the resized one.
+     - ``jl_rep_low_1`` carries a ``rhigh`` termination between ``A`` and ``A_N`` in its schematic and layout (20 kohm until commit 03908ff, 3.9 kohm from commit e33bf42), and ``signoff``'s lvs matches it. The idle cases of the ``jl_rep_low_1`` link count in ``low_lost_bits``, which passes at tt and ss 125 C, and ``low_lost_bits_85``, which the resized cell passes. The 10 us run of DR22 held the levels of a long idle on the 20 kohm cell and was not run again on the resized one.
    * - DR17
      - The flow's repair steps can put a kit buffer on one line of a low-swing pair, where it draws static current and may not switch, and DRC, LVS and timing all pass.
      - high
@@ -111,7 +111,7 @@ This table carries the findings of the architecture's design review into the pro
      - Preconditioned low-swing arcs differ from ``signoff``'s re-simulation from DC by 36% to 109%, against an allowed 5%.
      - high
      - Low-swing arcs are characterised from DC with the receiving cell's termination as the cell's ``fixture``, and preconditioning is for benches only.
-     - The arcs check on ``jl_rep_low_1`` at both corners. Its arcs are characterised from DC with the next cell's termination (``rhigh``, 3.9 kohm since the cell was resized) as the ``fixture``, and every delay, slew, energy and leakage item passes. The input capacitance items can't be judged by ``signoff`` on a terminated input and stand as a ``tool:`` row, with ``tests/test_characterise.py`` holding the characteriser's figure on a terminated stand-in.
+     - The arcs check on ``jl_rep_low_1`` at both corners. Its arcs are characterised from DC with the next cell's termination (``rhigh``, 3.9 kohm from commit e33bf42) as the ``fixture``, and every delay, slew, energy and leakage item passes. The input capacitance items can't be judged by ``signoff`` on a terminated input and stand as a ``tool:`` row, with ``tests/test_characterise.py`` holding the characteriser's figure on a terminated stand-in.
    * - DR21
      - A shield with no vias of its own is ``VSS`` by name only, so it floats and passes about 0.22 V of differential to the pair.
      - high
@@ -161,7 +161,7 @@ This table carries the findings of the architecture's design review into the pro
      - A study schematic does not predict the drawn cell, because the study used about 2 um fingers, an ideal termination and no driver cell.
      - high
      - Study schematics use the template's fingers, the kit's ``rhigh`` at the corner and a driver cell, and state the output stage's source impedance beside the bit time.
-     - ``study/jl_rep_low_cell.spice`` is ``jl_rep_low_1`` in its own form: the template's fingers, the kit's ``rhigh`` at the corner's ``res``, and on the link bench a driver cell and the 12.5 ps step. ``make trade`` (``jibeline/study/trade.py``, ``tests/test_trade.py``) gives each drop's source impedance beside the far-end level after runs of 1, 2, 3 and 7 bits, on the tree of commit bdb738a (document Study, section Resizing jl_rep_low_1). The resized cell (3.9 kohm, front end 3/6/6/12 um, switches 4/8 um, drops 74/148 um) has 1.24 kohm of source impedance at ss 125 C, 1.06 ns on the line against a bit of 2 ns (3.34 kohm and 2.85 ns before). Its extracted link meets ``low_swing``, ``low_swing_85``, ``low_lost_bits_85`` and ``low_delay_ratio`` in the ``signoff`` run on the tree of the commit that resized it, ``low_swing_85`` by 0.6 mV; the schematic form was 5.4% faster at ss 125 C and held 6.5 mV more at ss 85 C.
+     - ``study/jl_rep_low_cell.spice`` is ``jl_rep_low_1`` in its own form: the template's fingers, the kit's ``rhigh`` at the corner's ``res``, and on the link bench a driver cell and the 12.5 ps step. ``make trade`` (``jibeline/study/trade.py``, ``tests/test_trade.py``) gives each drop's source impedance beside the far-end level after runs of 1, 2, 3 and 7 bits, on the tree of commit bdb738a (document Study, section Resizing jl_rep_low_1). The resized cell (3.9 kohm, front end 3/6/6/12 um, switches 4/8 um, drops 74/148 um) has 1.24 kohm of source impedance at ss 125 C, 1.06 ns on the line against a bit of 2 ns (3.34 kohm and 2.85 ns before). Its extracted link meets ``low_swing``, ``low_swing_85``, ``low_lost_bits_85`` and ``low_delay_ratio`` in the ``signoff`` run at commit e33bf42, ``low_swing_85`` by 0.6 mV; the schematic form was 5.4% faster at ss 125 C and held 6.5 mV more at ss 85 C.
    * - DR31
      - The slow corner's wire has a worst-case resistance but the typical capacitance, while the locked slow corner names ``cap = "wcs"``.
      - medium

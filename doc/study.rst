@@ -543,7 +543,7 @@ The extracted link is 3.5% slower than the schematic at tt, 5.4% at ss 125 C and
 Rows of the resized cell
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/jibeline.toml`` on the tree of the commit that resized the cell measured the rows of the operating point on its extracted link as below, the same figures as candidate D above. Each margin is to the row's limit.
+``signoff run signoff/jibeline.toml`` at commit e33bf42 measured the rows of the operating point on its extracted link as below, the same figures as candidate D above. Each margin is to the row's limit.
 
 .. list-table:: Locked rows of jl_rep_low_1 at the operating point, resized cell on extracted layout
    :header-rows: 1

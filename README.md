@@ -34,14 +34,14 @@ Three cells are drawn so far. Each sits on one row of `CoreSite` and has the sam
 
 The true line is drawn on the left half of the cell and the complement line, mirrored, on the right half. The drops take 75.8 um of each half. The four pins lie in the middle, above the termination, with `A` and `Z` in the upper part of the row and `A_N` in the lower part, so a via stack can reach each of them clear of the `VBN` strip. Wires in the band between the device rows carry the inputs, the amplifier outputs and the stage outputs along the cell on Metal1 and Metal2. Nothing but the bias strip is drawn on Metal3.
 
-Its datasheet states tt and ss from 85 C to 125 C, because the double drop loses its swing at ss when cold (document Study, section Temperature and the single drop). The next cell's termination sets the levels, so the Liberty file describes the cell driving such a termination. The cell was resized for that range on its own schematic form and on its extracted link (document Study, section Resizing jl_rep_low_1). At ss 85 C its extracted link keeps only 60.6 mV of worst far-end swing against the locked 60 mV.
+Its datasheet states tt and ss from 85 C to 125 C, because the double drop loses its swing at ss when cold (document Study, section Temperature and the single drop). The next cell's termination sets the levels, so the Liberty file describes the cell driving such a termination. The cell was resized for that range on its own schematic form and on its extracted link (document Study, section Resizing jl_rep_low_1). At ss 85 C its extracted link keeps only 60.6 mV of worst far-end swing against the locked 60 mV (signoff run at commit e33bf42).
 
 | Corner | Output levels, DC, into the next termination (V) | Swing (mV) |
 |---|---|---|
 | `typ_1p20V_25C` | 0.482 and 0.708 | 226 |
 | `slow_1p08V_125C` | 0.447 and 0.614 | 167 |
 
-These levels come from an operating point of the schematic with a driving `jl_rep_low_1` and the next termination, and the same run on the extracted netlists gave the same levels to the millivolt. At the operating point one cell draws 88 uA from `VDD` at tt and 62 uA at ss 125 C, of which the termination takes 58 uA and 44 uA. Its `[[cell]]` entry states the levels as the inputs' drive levels, and states 0.50 V and 0.69 V at tt (0.46 V and 0.60 V at ss) as the outputs' highest 0 and lowest 1. `signoff` takes corner `params` only from the locked specification, whose corners have none, so each level is written as a straight line in `vdd` through its two corner values. The lines hold at these two corners only.
+These levels come from an ngspice operating point of the schematic with a driving `jl_rep_low_1` and the next termination (the `fixture` of its `[[cell]]` entry), and the same run on the extracted netlists of commit e33bf42 gave the same levels to the millivolt. At the operating point one cell draws 88 uA from `VDD` at tt and 62 uA at ss 125 C, of which the termination takes 58 uA and 44 uA. Its `[[cell]]` entry states the levels as the inputs' drive levels, and states 0.50 V and 0.69 V at tt (0.46 V and 0.60 V at ss) as the outputs' highest 0 and lowest 1. `signoff` takes corner `params` only from the locked specification, whose corners have none, so each level is written as a straight line in `vdd` through its two corner values. The lines hold at these two corners only.
 
 The cells' layouts share one drawing module, `jibeline/cells/draw.py`, which holds the frame (boundary, NWell, rail ties and implants), the rails and the bias strip, the pins, the device rows, the rail ties of the strips and the gate band. `jibeline/cells/rep_full.py` and `jibeline/cells/rep_low.py` place and wire the devices of each family on it.
 
