@@ -107,7 +107,8 @@ def operating(header, cells, setting, wire, length_um, vdd, folder):
     base, high, low = ((value[f"z{k}"], value[f"z_n{k}"]) for k in (1, 2, 3))
     zs_high, zs_low = source_impedances(base, high, low, value["current"], INJECT_A)
     return {
-        "rt_kohm": 1e-3 * (base[0] - base[1]) / value["current"] if value["current"] else None,
+        # The load: the termination and both lines' wire; source_impedances has refused no current
+        "rt_kohm": 1e-3 * (base[0] - base[1]) / value["current"],
         "current_ua": 1e6 * value["current"],
         "zs_high_kohm": 1e-3 * zs_high,
         "zs_low_kohm": 1e-3 * zs_low,
