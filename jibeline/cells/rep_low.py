@@ -41,8 +41,8 @@ BLOCK_GAP = 900
 TIE_PITCH = 600
 CONNECTOR_PITCH = 600
 
-# Termination: 3.9 kohm of rhigh at 0.5 um, from the kit model at tt and 25 C, the current that the
-# drops need to settle a line within a bit (document Study, section Termination current)
+# Termination: 3.9 kohm of rhigh at 0.5 um, from the kit model at tt and 25 C; its current lowers the
+# drops' source impedance (document Study, section Resizing jl_rep_low_1)
 TERMINATION_W = 500
 TERMINATION_L = 1100
 RESISTOR_Y = 690

@@ -1,9 +1,9 @@
 """Termination trade of jl_rep_low_1 on the cell's own schematic form
 
 For each termination of the plan and each condition, a DC bench gives the running levels, the
-termination's current, each drop's source impedance and the driving cell's static current, and the
-link bench's PRBS case on the operating point gives the far-end level after runs of equal bits, the
-slowest edge, the worst swing and the energy.
+termination's current, each drop's source impedance and the cell's own current at the running
+levels, and the link bench's PRBS case on the operating point gives the far-end level after runs
+of equal bits, the slowest edge, the worst swing and the energy.
 """
 import argparse
 import multiprocessing
