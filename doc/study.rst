@@ -110,7 +110,7 @@ The full-swing pairs were run the same way from 100 ps down to 12.5 ps at commit
 
 ``signoff run`` runs the bench as ``[[bench]] link`` on the extracted netlists. On 0.5 mm and 1 mm segments it runs ``jl_rep_full_1`` at the three points at which x1 loses no bit at ss (0.5 mm at 0.5 and 1 Gb/s, 1 mm at 0.5 Gb/s), at both corners and at ss at -40 C as an extra temperature, and the ``sg13g2_buf_4`` chain on 0.5 mm at the two corners. The rows ``full_lost_bits`` hold the lost bits of the full-swing link at 0 there, and the energy, delay and swing of the full-swing link and the kit chain's energy and delay are stretch rows. The kit chain ran at 1 mm and at -40 C too until commit 2692ac4, where no row took its figures. At the operating point, 2 mm at 0.5 Gb/s, it runs ``jl_rep_full_2``, ``jl_rep_low_1`` and the ``sg13g2_buf_8`` chain at both corners, ``jl_rep_low_1`` alone at ss 85 C and ``jl_rep_full_2`` alone at ss -40 C, as the locked rows ask. Section Low-swing link on extracted layout gives their figures and the bench's runs. After the verdict, ``make signoff`` prints the bench's run time for each corner and temperature.
 
-``make linkstudy`` runs the whole sweep outside ``signoff``: the links of ``jl_rep_full_1``, ``jl_rep_full_2`` and ``jl_rep_low_1`` and chains of ``sg13g2_buf_2``, ``_4``, ``_8`` and ``_16`` at 0.5 mm, 1 mm and 2 mm and at 0.5 Gb/s and 1 Gb/s, at tt, ss 125 C, ss 85 C and ss -40 C. It writes ``doc/study/link_sweep.csv``, the tables below and the table of equations 6, 7 and 9. The tables come from ``make linkstudy`` with six workers at commit 2692ac4, which took 6169 s for 504 runs on six cores while a CI run held the other two. Every link of that sweep ran at a largest step of 12.5 ps. Since commit 908e281 the bench runs the full-swing pairs at 25 ps, which their convergence runs show moves none of their figures beyond the tolerances.
+``make linkstudy`` runs the whole sweep outside ``signoff``: the links of ``jl_rep_full_1``, ``jl_rep_full_2`` and ``jl_rep_low_1`` and chains of ``sg13g2_buf_2``, ``_4``, ``_8`` and ``_16`` at 0.5 mm, 1 mm and 2 mm and at 0.5 Gb/s and 1 Gb/s, at tt, ss 125 C, ss 85 C and ss -40 C. It writes ``doc/study/link_sweep.csv``, the tables below and the table of equations 6, 7 and 9. The tables come from ``make linkstudy`` with six workers at commit 2692ac4, which took 6169 s for 504 runs on six cores while a CI run held the other two. Every link of that sweep ran at a largest step of 12.5 ps. Since commit 908e281 the bench runs the full-swing pairs at 25 ps, which their convergence runs show moves none of their figures beyond the tolerances. After ``jl_rep_low_1`` was resized, its 72 runs were run again with ``python -m jibeline.bench.link sweep --link low --merge`` on the tree of commit e33bf42, which took 1797 s on four workers and replaced only that cell's rows of the table, and the tables were written again from it.
 
 .. include:: study/link_tables.rst
 
@@ -584,7 +584,7 @@ Against the kit chain of ``sg13g2_buf_8`` the resized link takes 1.94 times its 
 Low-swing link on extracted layout
 ----------------------------------
 
-This section repeats the operating point of the sizing study (2 mm segments at 0.5 Gb/s) on the drawn cells. Its tables and the next two sections give the cell as drawn until commit 03908ff, with the 20 kohm termination; section Resizing jl_rep_low_1 gives the resized cell. Every cell of a link is its extracted netlist with identical fingers joined, the kit buffers are extracted the same way, and a driver cell of the link's own kind stands between the ideal source and the first measured cell. The sizing study's schematic links had no driver cell, so their first repeater was driven by the ideal source.
+This section repeats the operating point of the sizing study (2 mm segments at 0.5 Gb/s) on the drawn cells. Its tables and the next section give the cell as drawn until commit 03908ff, with the 20 kohm termination; section Resizing jl_rep_low_1 gives the resized cell, and so do the sweep tables and the section Equations 6, 7 and 9 on extracted layout. Every cell of a link is its extracted netlist with identical fingers joined, the kit buffers are extracted the same way, and a driver cell of the link's own kind stands between the ideal source and the first measured cell. The sizing study's schematic links had no driver cell, so their first repeater was driven by the ideal source.
 
 The extracted figures come from ``signoff run --only spec`` at commit 91a6793, on the repaired bench (each edge followed by its bit's index, a largest step of 12.5 ps, and the worst-case wire capacitance at the slow corner). The link sweep of ``make linkstudy`` at commit 2692ac4 printed the same values at these points. The schematic figures are those of the sizing study's re-run at the operating point on the same bench (section Re-run at the operating point).
 
@@ -740,13 +740,13 @@ The kit chain of the ratio rows is chosen by the sweep, as at the shorter segmen
 Equations 6, 7 and 9 on extracted layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m jibeline.study.equations doc/study/link_sweep.csv`` recomputes the equations of the DesignCon paper on the extracted cell. It finds the drop devices of ``jl_rep_low_1`` by their connections in the joined netlist (the NMOS with its gate at ``VDD`` and the PMOS with its gate at ``VSS``, each with a channel end on ``Z`` or ``Z_N``). An operating point of a driving cell, a 2 mm segment and a receiving cell gives each drop's threshold voltage, weighted by its current, and the static swing at the far end. The capacitance per line is the ladder's (to ground plus twice the partner, 771 fF on 2 mm at tt and 853 fF at the slow corner's worst-case capacitance), with or without the 88 fF that Magic's raw netlist puts on ``Z`` of the driving cell and ``A`` of the receiving cell. The run in ``make linkstudy`` at commit 2692ac4 took 78 s for 12 benches.
+``python -m jibeline.study.equations doc/study/link_sweep.csv`` recomputes the equations of the DesignCon paper on the extracted cell. It finds the drop devices of ``jl_rep_low_1`` by their connections in the joined netlist (the NMOS with its gate at ``VDD`` and the PMOS with its gate at ``VSS``, each with a channel end on ``Z`` or ``Z_N``). An operating point of a driving cell, a 2 mm segment and a receiving cell gives each drop's threshold voltage, weighted by its current, and the static swing at the far end. The capacitance per line is the ladder's (to ground plus twice the partner, 771 fF on 2 mm at tt and 853 fF at the slow corner's worst-case capacitance), with or without the 85 fF that Magic's raw netlist puts on ``Z`` of the driving cell and ``A`` of the receiving cell of the resized cell (88 fF before). The run on the resized cell, on the tree of commit e33bf42 with the sweep table merged there, took 35 s for 12 benches.
 
-Equation 6 gives 143 mV at tt, 25 mV at ss 125 C and none at ss 85 C, against static far-end swings of 286 mV, 234 mV and 193 mV. These are operating points, so the repaired bench does not move them. At the operating point the drops carry only the termination's 14 uA, and each drop's gate-source voltage (0.45 V at tt) lies about 0.08 V below its threshold, so they conduct well below threshold and equation 6 is no guide to the swing.
+Equation 6 gives 150 mV at tt, 33 mV at ss 125 C and none at ss 85 C, against static far-end swings of 170 mV, 124 mV and 101 mV on the resized cell (286 mV, 234 mV and 193 mV on the cell as drawn until commit 03908ff, where equation 6 gave 143 mV, 25 mV and none). At tt the resized drops carry the 3.9 kohm termination's current and sit near their thresholds, and equation 6 comes within 12% of the static swing, so ``tests/test_equations.py`` now holds it within 30% as a test that passes. At ss the drops' thresholds (0.535 V and 0.512 V at 125 C, 0.552 V and 0.535 V at 85 C) leave equation 6 little or nothing of the 1.08 V, while the drops still conduct below threshold, so equation 6 is no guide to the swing at ss.
 
-With the static swing, C Vswing VDD per bit (64 transitions in 127 bits over four segments) on the ladder alone gives 533 fJ at tt and 435 fJ at ss 125 C, against 477 fJ and 325 fJ of wire energy in the link, whose running swing is smaller than the static one. ``tests/test_equations.py`` holds the figure at tt within 30% of the link's.
+With the static swing, C Vswing VDD per bit (64 transitions in 127 bits over four segments) on the ladder alone gives 316 fJ at tt and 230 fJ at ss 125 C, against 377 fJ and 267 fJ of wire energy in the link. The lines swing more than the far end does: the termination's current drops 76 mV across the wire's resistance at tt, so the near end swings 246 mV against the far end's 170 mV, and the extracted pins add their capacitance (351 fJ and 253 fJ with them). ``tests/test_equations.py`` holds the figure at tt within 30% of the link's.
 
-For equation 9 a second simulation places an ideal share switch (a conductance of 0.1 S) between ``Z`` and ``Z_N`` of the driving cell for six differential time constants of the segment, with the output switches' supplies cut while it conducts. At tt the share saves 246 fJ a transition from the driving cell's supplies, against 147 fJ from equation 9's VDD-fed half on 859 fF. Without a share the output stage draws 398 fC a transition where the lines' capacitance takes 245 fC, and the share halves the stage's whole charge (205 fC with the share), as if each line held 1438 fF. With the output stage left driving while the share conducts, the transition costs 882 fJ more at tt and 396 fJ more at ss 125 C, which is why a share cell must disable its stage first (review finding DR3). The equation 6 and equation 9 comparisons are listed misses in ``tests/test_equations.py`` and in ``signoff/pending`` (``plan:study:equation6``, ``plan:study:equation9``).
+For equation 9 a second simulation places an ideal share switch (a conductance of 0.1 S) between ``Z`` and ``Z_N`` of the driving cell for six differential time constants of the segment, with the output switches' supplies cut while it conducts. On the resized cell at tt the share saves 172 fJ a transition from the driving cell's supplies, against 87 fJ from equation 9's VDD-fed half on 856 fF. Without a share the output stage draws 283 fC a transition where the lines' capacitance takes 145 fC at the static swing, and the share halves the stage's whole charge (145 fC with the share), as if each line held 1692 fF. With the output stage left driving while the share conducts, the transition costs 954 fJ more at tt and 449 fJ more at ss 125 C, which is why a share cell must disable its stage first (review finding DR3). The equation 9 comparison is a listed miss in ``tests/test_equations.py`` and in ``signoff/pending`` (``plan:study:equation9``).
 
 .. include:: study/equation_tables.rst
 
