@@ -141,7 +141,7 @@ This table carries the findings of the architecture's design review into the pro
      - The bench budget does not hold the rows of the low, half and share links with their aggressor and offset cases.
      - medium
      - The bench stage gets 20 minutes on 2 cores, and the runs are counted before each row is added.
-     - The document Study, section Bench runs and time, counts the link bench's runs of each condition. ``make signoff`` prints each condition's run time after the verdict, and ``.ci/run`` prints every stage's time. In the clean-clone run of ``.ci/run`` at commit e3c896d on 2 cores, at the converged steps of DR29, the bench's 63 ngspice runs took 1451 s of run time, 725 s on the two cores against the 1200 s that 20 minutes on 2 cores allow, the ``spec`` check took 864 s, and the whole run took 26 minutes against 60.
+     - The document Study, section Bench runs and time, counts the link bench's runs of each condition. ``make signoff`` prints each condition's run time after the verdict, and ``.ci/run`` prints every stage's time. In the clean-clone run of ``.ci/run`` at commit c85e0c4 on 2 cores, with the resized ``jl_rep_low_1`` and at the converged steps of DR29, the bench's 63 ngspice runs took 1576 s of run time, 788 s on the two cores against the 1200 s that 20 minutes on 2 cores allow, the ``spec`` check took 924 s, and the whole run took 26 minutes against 60 (1451 s, 725 s and 26 minutes at commit e3c896d).
    * - DR27
      - The bias-set swing needs a termination that the plan did not give the half cell, because with no current in the drop the high level rises at ss -40 C.
      - medium

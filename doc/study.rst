@@ -801,28 +801,33 @@ Bench runs and time
 
 The bench runs, for each corner and temperature, only the links that its rows hold. Each link point runs one PRBS case of three periods and two idle cases of 16 bits. The operating point adds three link points at tt and at ss 125 C, one at ss 85 C and one at ss -40 C. ``python -m jibeline.bench.link times`` reads the runs that ``signoff`` left.
 
-.. list-table:: Link bench runs in the clean-clone run of .ci/run at commit e3c896d on 2 cores, at the 12.5 ps step of the low-swing link and the kit chains and the 25 ps step of the full-swing pairs
+.. list-table:: Link bench runs in the clean-clone runs of .ci/run on 2 cores at commit e3c896d (the 20 kohm jl_rep_low_1) and at commit c85e0c4 (the resized cell), at the 12.5 ps step of the low-swing link and the kit chains and the 25 ps step of the full-swing pairs
    :header-rows: 1
 
    * - Condition
      - Bench runs
      - ngspice runs
-     - ngspice time (s)
+     - ngspice time at e3c896d (s)
+     - ngspice time at c85e0c4 (s)
    * - tt
      - 4
      - 24
      - 526
+     - 584
    * - ss 125 C
      - 4
      - 24
      - 549
+     - 562
    * - ss 85 C
      - 1
      - 3
      - 268
+     - 315
    * - ss -40 C
      - 4
      - 12
      - 108
+     - 114
 
-The ``jl_rep_low_1`` link is the costly one. At ss 85 C, where it runs alone, its three cases took 268 s. In that run the bench's 1451 s of ngspice time, 725 s on the two cores, is inside the budget of 1200 s (20 minutes on 2 cores, review finding DR26). The ``spec`` check took 864 s, and the whole of ``.ci/run`` took 26 minutes (125 s of build and 1430 s of tests and sign-off) against 60. The first run of ``signoff run --only spec`` at the 12.5 ps step, at commit 91a6793 on four workers of a loaded machine, had counted 4067 s of ngspice time, when the full-swing pairs still ran at 12.5 ps and the kit chain at more points.
+The ``jl_rep_low_1`` link is the costly one. At ss 85 C, where it runs alone, its three cases took 315 s at commit c85e0c4. In that run the bench's 1576 s of ngspice time, 788 s on the two cores, is inside the budget of 1200 s (20 minutes on 2 cores, review finding DR26). The ``spec`` check took 924 s, and the whole of ``.ci/run`` took 26 minutes (127 s of build and 1432 s of tests and sign-off) against 60, with ``make idle`` running on six other cores. At commit e3c896d, with the 20 kohm cell, the bench had taken 1451 s of ngspice time, 725 s on the two cores, and the whole run 26 minutes too. The first run of ``signoff run --only spec`` at the 12.5 ps step, at commit 91a6793 on four workers of a loaded machine, had counted 4067 s of ngspice time, when the full-swing pairs still ran at 12.5 ps and the kit chain at more points.
