@@ -91,7 +91,7 @@ This table carries the findings of the architecture's design review into the pro
      - The DC termination belongs to no cell, so a shipped cell could have none and the first bit after a long idle starts from about 0.8 V of difference.
      - high
      - The termination is part of the input of ``jl_rep_low_*``, ``jl_rep_share_*`` and ``jl_rx_*``, and no bench adds one. The link bench sends single bits after a long idle at each level.
-     - ``jl_rep_low_1`` carries a ``rhigh`` termination between ``A`` and ``A_N`` in its schematic and layout (20 kohm until commit 03908ff, 3.9 kohm from commit e33bf42), and ``signoff``'s lvs matches it. The idle cases of the ``jl_rep_low_1`` link count in ``low_lost_bits``, which passes at tt and ss 125 C, and ``low_lost_bits_85``, which the resized cell passes. The 10 us run of DR22 held the levels of a long idle on the 20 kohm cell and was not run again on the resized one.
+     - ``jl_rep_low_1`` carries a ``rhigh`` termination between ``A`` and ``A_N`` in its schematic and layout (20 kohm until commit 03908ff, 3.9 kohm from commit e33bf42), and ``signoff``'s lvs matches it. The idle cases of the ``jl_rep_low_1`` link count in ``low_lost_bits``, which passes at tt and ss 125 C, and ``low_lost_bits_85``, which the resized cell passes. The 10 us run of DR22 held the levels of a long idle on the 20 kohm cell and again on the resized one.
    * - DR17
      - The flow's repair steps can put a kit buffer on one line of a low-swing pair, where it draws static current and may not switch, and DRC, LVS and timing all pass.
      - high
@@ -121,7 +121,7 @@ This table carries the findings of the architecture's design review into the pro
      - An idle case simulated over 10 us takes minutes per segment, so twelve of them do not fit CI.
      - medium
      - Idle cases start from ``.op``, which the in-cell termination makes the idle state, and run a short transient. One 10 us run outside CI confirms the two agree.
-     - The idle cases of the link bench start from ``.op`` and run 16 bits. ``make idle`` at commit e9dd79f held each level for 10 us before the single bit on the extracted ``jl_rep_low_1`` link on 2 mm at 0.5 Gb/s, at tt and ss 125 C. Delay, swing, the level before the bit and the lost bits agreed with the start from ``.op`` to 0.1 ps and 0.1 mV (document Study, section Long idle). ``tests/test_idle.py`` holds the idle decks, and a 0.2 us idle of ``jl_rep_full_1`` against its start from ``.op``, in CI.
+     - The idle cases of the link bench start from ``.op`` and run 16 bits. ``make idle`` at commit e9dd79f held each level for 10 us before the single bit on the extracted ``jl_rep_low_1`` link on 2 mm at 0.5 Gb/s, at tt and ss 125 C. Delay, swing, the level before the bit and the lost bits agreed with the start from ``.op`` to 0.1 ps and 0.1 mV (document Study, section Long idle). ``make idle`` on the resized cell, on the tree of commit e33bf42 at the 12.5 ps step, agreed to the same 0.1 ps and 0.1 mV. ``tests/test_idle.py`` holds the idle decks, and a 0.2 us idle of ``jl_rep_full_1`` against its start from ``.op``, in CI.
    * - DR23
      - ``signoff`` can't judge the mean plus five sigma, and an offset inserted at the pins reaches the front end only in part because the termination sits between.
      - medium

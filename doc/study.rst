@@ -753,9 +753,9 @@ For equation 9 a second simulation places an ideal share switch (a conductance o
 Long idle
 ~~~~~~~~~
 
-The bench starts each idle case from ``.op``, which the cell's termination makes the idle state (review finding DR22). ``make idle`` checks this once outside CI. It holds each level for 10 us, then sends the bench's single bit, on the extracted ``jl_rep_low_1`` link on 2 mm at 0.5 Gb/s at tt and ss 125 C. The largest time step is a twentieth of a bit. A short idle of 0.05 us under the same step control is run beside it, so a change from the step control alone would show. The run of ``python -m jibeline.bench.idle`` at commit e9dd79f on two workers took 926 s for 12 runs, of which each 10 us run took 435 s to 461 s.
+The bench starts each idle case from ``.op``, which the cell's termination makes the idle state (review finding DR22). ``make idle`` checks this once outside CI. It holds each level for 10 us, then sends the bench's single bit, on the extracted ``jl_rep_low_1`` link on 2 mm at 0.5 Gb/s at tt and ss 125 C, at the bench's own largest step. A short idle of 0.05 us under the same step control is run beside it, so a change from the step control alone would show. The run of ``make idle`` on the resized cell, on the tree of commit e33bf42 with four workers, took 3440 s for 12 runs, of which each 10 us run took 3359 s to 3400 s at the 12.5 ps step. The first run, at commit e9dd79f on the 20 kohm cell at a step of a twentieth of a bit, took 926 s.
 
-.. list-table:: Single bit after a 10 us idle against the start from .op, jl_rep_low_1 on 2 mm at 0.5 Gb/s
+.. list-table:: Single bit after a 10 us idle against the start from .op, the resized jl_rep_low_1 on 2 mm at 0.5 Gb/s (make idle on the tree of commit e33bf42; the 20 kohm cell at commit e9dd79f in brackets)
    :header-rows: 1
 
    * - Condition and idle level
@@ -766,35 +766,35 @@ The bench starts each idle case from ``.op``, which the cell's termination makes
      - Lost bits, both starts
      - Open window from .op and after 10 us (ps)
    * - tt, 0
-     - 978.6
-     - 978.6
-     - 180.3
-     - 180.3
-     - 0
-     - 1580, 1600
+     - 839.0 (978.6)
+     - 839.0 (978.6)
+     - 141.6 (180.3)
+     - 141.6 (180.3)
+     - 0 (0)
+     - 1920, 1920 (1580, 1600)
    * - tt, 1
-     - 981.1
-     - 981.1
-     - 180.7
-     - 180.7
-     - 0
-     - 1580, 1600
+     - 839.2 (981.1)
+     - 839.2 (981.1)
+     - 141.6 (180.7)
+     - 141.6 (180.7)
+     - 0 (0)
+     - 1920, 1920 (1580, 1600)
    * - ss 125 C, 0
-     - 1566.8
-     - 1566.8
-     - -1.6
-     - -1.6
-     - 0
-     - 940, 940
+     - 1405.8 (1566.8)
+     - 1405.8 (1566.8)
+     - 86.5 (-1.6)
+     - 86.5 (-1.6)
+     - 0 (0)
+     - 1740, 1740 (940, 940)
    * - ss 125 C, 1
-     - 1567.4
-     - 1567.4
-     - -9.1
-     - -9.1
-     - 0
-     - 940, 940
+     - 1406.2 (1567.4)
+     - 1406.2 (1567.4)
+     - 87.8 (-9.1)
+     - 87.8 (-9.1)
+     - 0 (0)
+     - 1740, 1740 (940, 940)
 
-Delay, swing and the level before the bit (285.7 mV at tt, 234.4 mV at ss 125 C) agree to 0.1 ps and 0.1 mV, and the short idle gives the start from ``.op`` exactly. The start from ``.op`` therefore stands for a long idle, and the idle cases stay in CI at 16 bits each.
+On the resized cell, delay, swing, lost bits and the level before the bit (169.6 mV at tt, 124.1 mV at ss 125 C) agree to the printed 0.1 ps and 0.1 mV, and the short idle gives the start from ``.op`` exactly, as they did on the 20 kohm cell. The start from ``.op`` therefore stands for a long idle, and the idle cases stay in CI at 16 bits each.
 
 Bench runs and time
 ~~~~~~~~~~~~~~~~~~~

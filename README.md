@@ -127,7 +127,7 @@ The fault `half_drive_baseline` draws and describes `jl_rep_full_1` at 2 um NMOS
 
 `make linkstudy` sweeps the links of `jl_rep_full_1`, `jl_rep_full_2` and `jl_rep_low_1` and chains of four kit buffers over segment length, bit rate and temperature, writes `doc/study/link_sweep.csv` and the tables of the study, and prints which buffer is nearest to `jl_rep_full_1` and which to `jl_rep_full_2` at the operating point. A buffer counts only where it loses no bit and keeps at least half a bit of open sampling window. Then `python -m jibeline.study.equations` recomputes equations 6, 7 and 9 of the DesignCon paper on the extracted `jl_rep_low_1`, with the drop devices' threshold voltages at the operating point, the capacitance of the ladder and of the extracted pins, and an ideal share switch as a second simulation, and writes `doc/study/equation_tables.rst`. Neither is part of `make test`.
 
-`make idle` holds each level for 10 us before the bench's single bit on the extracted `jl_rep_low_1` link (2 mm, 0.5 Gb/s, tt and ss 125 C) and prints its delay, swing and lost bits beside those of the bench's start from `.op`. Its four long runs took 435 s to 461 s each at commit e9dd79f, so it runs outside CI. The document Study, section Long idle, gives its result.
+`make idle` holds each level for 10 us before the bench's single bit on the extracted `jl_rep_low_1` link (2 mm, 0.5 Gb/s, tt and ss 125 C) and prints its delay, swing and lost bits beside those of the bench's start from `.op`. Its four long runs took 3359 s to 3400 s each at the 12.5 ps step on the resized cell (on the tree of commit e33bf42), so it runs outside CI. The document Study, section Long idle, gives its result.
 
 `make trade` runs the termination trade of `jl_rep_low_1` on its own schematic form, `study/jl_rep_low_cell.spice` (the template's fingers and the kit's `rhigh`), over the settings of `study/trade.toml` at tt, ss 125 C and ss 85 C on the operating point. For each setting it gives the termination's current, each drop's source impedance, the far-end level after runs of 1, 2, 3 and 7 equal bits, the slowest edge, the worst swing and the energy, into `doc/study/trade.csv` and the tables of `doc/study/trade.rst`. It took 950 s on eight workers on the tree of commit bdb738a and is not part of `make test`. `python -m jibeline.bench.link sweep --merge` replaces in a sweep table only the rows of the links it runs, so one cell's rows can be run again after it changes.
 
