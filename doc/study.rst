@@ -395,7 +395,7 @@ Schematic form and trade bench
 
 ``study/jl_rep_low_cell.spice`` is the cell's schematic with its sizes as parameters. Each pair of NMOS and PMOS columns takes one finger count, with fingers up to 0.5 um (NMOS) and 1.0 um (PMOS) wide as the template draws them, and the termination is the kit's ``rhigh``, 0.5 um wide and ``lt`` long, so it follows the corner's ``res``. A second subcircuit puts each PMOS drop in an NWell of its own, tied to its output, for the one lever that the template can't draw (below). The link bench runs it as it runs the extracted cells: a driver cell of the same kind between the ideal source and the first measured cell, the 12.5 ps step and the worst-case wire capacitance at the slow corner.
 
-``make trade`` (``python -m jibeline.study.trade``) runs each setting of ``study/trade.toml`` at tt, ss 125 C and ss 85 C on the operating point. A DC bench drives the cell under test from a cell of its own kind through a 2 mm segment into a third cell, so its inputs sit at the running levels. It gives the termination's resistance and current, and each drop's source impedance: 2 uA pushed into each line in turn gives the lines' impedance matrix, and the load's admittance, from the measured current over the lines' difference, is taken from its inverse. The PRBS case of the link bench then gives the far-end level after runs of 1, 2, 3 and 7 equal bits (the least, over the measured period's runs of that length, of the greatest far-end difference in the run's sense while its bits are at the far end), the slowest edge, the worst swing and the energy. ``tests/test_trade.py`` holds the impedances against a hand solution of two Thevenin lines and against a stand-in cell of resistors in ngspice, and the run levels against waveforms written by hand.
+``make trade`` (``python -m jibeline.study.trade``) runs each setting of ``study/trade.toml`` at tt, ss 125 C and ss 85 C on the operating point. A DC bench drives the cell under test from a cell of its own kind through a 2 mm segment into a third cell, so its inputs sit at the running levels. It gives the termination's resistance and current, and each drop's source impedance: 2 uA pushed into each line in turn gives the lines' impedance matrix, and the load's admittance, from the measured current over the lines' difference, is taken from its inverse. The PRBS case of the link bench then gives the far-end level after runs of 1, 2, 3 and 7 equal bits (the least, over the measured period's runs of that length, of the greatest far-end difference in the run's sense while its bits are at the far end), the slowest edge, the worst swing and the energy. ``tests/test_trade.py`` holds the impedances against the closed-form solution of two Thevenin lines and against a stand-in cell of resistors in ngspice, and the run levels against waveforms whose levels the test sets.
 
 The run of ``make trade`` on the tree of commit bdb738a took 950 s on eight workers (7044 s of run time) for 15 settings at three conditions. The first six settings change only the termination of the cell as drawn until commit 03908ff. The others are the steps to the resized cell, the resized cell at three terminations, and the cell with its PMOS drops in wells of their own.
 

@@ -13,7 +13,7 @@ def network(high_ohm, low_ohm, load_ohm, source=(0.75, 0.45), delta=2e-6):
     """Near-end voltages of two Thevenin lines joined by a load, as the DC bench reads them.
 
     The lines are sources of source[0] and source[1] behind high_ohm and low_ohm; a current
-    pushed into a line is solved by hand from the nodal equations of the two nodes."""
+    pushed into a line is solved in closed form from the nodal equations of the two nodes."""
     g1, g2, gl = 1 / high_ohm, 1 / low_ohm, 1 / load_ohm
 
     def solve(i1, i2):
@@ -28,7 +28,7 @@ def network(high_ohm, low_ohm, load_ohm, source=(0.75, 0.45), delta=2e-6):
     return base, high, low, current, delta
 
 
-def test_source_impedances_by_hand():
+def test_source_impedances_in_closed_form():
     print("a 1 kohm and a 2 kohm line into 5 kohm give back 1 kohm and 2 kohm")
     high, low = trade.source_impedances(*network(1000, 2000, 5000))
     assert high == pytest.approx(1000, rel=1e-6)
@@ -74,7 +74,7 @@ def waveform(bits, peaks):
     return [FIRST] + time + [time[-1] + BIT], [0.0] + signal + [signal[-1]]
 
 
-def test_run_levels_by_hand():
+def test_run_levels_of_known_waveform():
     print("each run reaches the level of its length, and runs at the ends are left out")
     bits = [1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 1, 0]
     time, signal = waveform(bits, [0.10, 0.18, 0.24, 0.28, 0.30, 0.31, 0.32])
