@@ -197,3 +197,14 @@ def test_run_levels_count_only_runs_that_start_within():
     assert levels == {3: pytest.approx(0.30)}
     with pytest.raises(MeasureError):
         linkmeasure.run_levels(time, signal, bits, FIRST, BIT, DELAY, [3], within=(2, 7))
+
+
+def test_error_with_a_comma_keeps_its_row(tmp_path):
+    print("a run's reason with a comma in it is written so the table still reads back")
+    plan = {"runs": [1, 2, 3, 7]}
+    corner = type("Corner", (), {"name": "typ_1p20V_25C"})()
+    job = ({"name": "drawn"}, None, corner, 25.0)
+    path = str(tmp_path / "trade.csv")
+    trade.write_table(plan, [(job, {}, "ngspice stopped, at 3 ns")], path, "test")
+    names, rows = trade.read_table(path)
+    assert rows[0]["error"] == "ngspice stopped; at 3 ns" and rows[0]["rt_kohm"] == ""

@@ -46,9 +46,12 @@ def read_plan(path=PLAN):
     return plan
 
 
+def params(setting):
+    return " ".join(f"{key}={value}" for key, value in setting.get("params", {}).items())
+
+
 def instance(setting):
-    params = " ".join(f"{key}={value}" for key, value in setting.get("params", {}).items())
-    return f"{setting['cell']} {params}".strip()
+    return f"{setting['cell']} {params(setting)}".strip()
 
 
 def source_impedances(base, high, low, current, delta):
@@ -130,8 +133,7 @@ def run_job(job):
         figures = operating(header, cells, setting, wire, length_um, corner.vdd, folder)
         # The operating bench measures the load; the termination alone is the load less both lines' wire
         figures["rt_kohm"] -= 2e-3 * wire.ohm_per_um * length_um
-        chosen = link.Link("trade", setting["cell"], True, params=" ".join(
-            f"{key}={value}" for key, value in setting.get("params", {}).items()))
+        chosen = link.Link("trade", setting["cell"], True, params=params(setting))
         found, sampling, _ = link.run_case(chosen, "prbs", wire, length_um, plan["gbps"], corner.vdd, header, cells,
                                            folder)
         bit_time = 1e-9 / plan["gbps"]
@@ -171,7 +173,9 @@ def write_table(plan, results, path, generator):
     names = header(plan)
     lines = []
     for (setting, _, corner, temp, *_), figures, error in results:
-        row = {"setting": setting["name"], "corner": corner.name, "temp_c": f"{temp:g}", "error": error}
+        # A comma in ngspice's message would split the row
+        row = {"setting": setting["name"], "corner": corner.name, "temp_c": f"{temp:g}",
+               "error": error.replace(",", ";")}
         for name in names[len(KEYS):-1]:
             found = figures.get(name)
             row[name] = "" if found is None else f"{found:.6g}"
