@@ -45,15 +45,20 @@ class Link:
     params: str = ""
     options: str = ""
     step_ps: float = MAX_STEP_PS
+    # Supply ports of a study schematic after VSS, each on its own source in the measured cells
+    supplies: tuple = ()
+    # Further vectors that the run saves, such as a study cell's internal nodes
+    probes: tuple = ()
 
     @property
     def instance(self):
         return f"{self.cell} {self.params}".strip()
 
-    def ports(self, inputs, outputs, supply):
+    def ports(self, inputs, outputs, supply, measured=False):
+        extra = "".join(f" {name if measured else supply}" for name in self.supplies)
         if self.pair:
-            return f"{inputs[0]} {inputs[1]} {outputs[0]} {outputs[1]} VBN {supply} VSS"
-        return f"{outputs[0]} {inputs[0]} {supply} VSS"
+            return f"{inputs[0]} {inputs[1]} {outputs[0]} {outputs[1]} VBN {supply} VSS{extra}"
+        return f"{outputs[0]} {inputs[0]} {supply} VSS{extra}"
 
 
 FULL = Link("full", "jl_rep_full_1", True, step_ps=FULL_STEP_PS)
@@ -128,10 +133,11 @@ def saved(link):
     for prefix, tap in (("g", 0),) + TAPS:
         names += [f"v({node(link, prefix, tap, line)})" for line in lines_of(link)]
     names.append("i(vvdd)")
+    names += [f"i(v{name.lower()})" for name in link.supplies]
     for segment in range(SEGMENTS):
         names += [f"i(va{segment}{line})" for line in lines_of(link)]
         names += [f"i(vb{segment}{line})" for line in lines_of(link)]
-    return names
+    return names + list(link.probes)
 
 
 def deck(link, wire, length_um, bits, bit_time, vdd, header, netlist, waveform, stop, step=None):
@@ -147,6 +153,7 @@ def deck(link, wire, length_um, bits, bit_time, vdd, header, netlist, waveform, 
     body += writer(wire_name(link, length_um), wire, length_um)
 
     body += ["vvdd VDD 0 {vdd}", "vvddrx VDDRX 0 {vdd}", "vvdddrv VDDDRV 0 {vdd}", "vvss VSS 0 0"]
+    body += [f"v{name.lower()} {name} 0 {{vdd}}" for name in link.supplies]
     # VBN reaches no device of the cells; the resistor only gives the node a DC path
     if link.pair:
         body.append("rvbn VBN VSS 1e9")
@@ -168,7 +175,7 @@ def deck(link, wire, length_um, bits, bit_time, vdd, header, netlist, waveform, 
         last = index == SEGMENTS
         outputs = [node(link, "r" if last else "d", index, line) for line in lines_of(link)]
         supply = "VDDRX" if last else "VDD"
-        body.append(f"x{index} {link.ports(inputs, outputs, supply)} {link.instance}")
+        body.append(f"x{index} {link.ports(inputs, outputs, supply, measured=not last)} {link.instance}")
         if last:
             break
         # Ammeters at both ends of each line, so the wire's own charge is known
@@ -289,10 +296,12 @@ def measure_prbs(link, waveform, bits, bit_time, vdd, period_bits):
     start, stop = period, 2 * period
     far, sent, reached = edges(link, waveform, vdd, bits, bit_time)
     measured = [edge for edge in sent if start <= edge[1] < stop]
-    figures = {
-        "energy_fj": 1e15 * linkmeasure.energy_per_bit(time_axis, traces["i(vvdd)"], vdd, start, stop,
-                                                       period_bits),
-    }
+    supplies = ["vdd"] + [name.lower() for name in link.supplies]
+    parts = {name: 1e15 * linkmeasure.energy_per_bit(time_axis, traces[f"i(v{name})"], vdd, start, stop,
+                                                     period_bits) for name in supplies}
+    figures = {"energy_fj": sum(parts.values())}
+    if link.supplies:
+        figures.update({f"energy_{name}_fj": part for name, part in parts.items()})
     found, delay = edge_figures(reached, measured, bit_time, time_axis, far)
     figures.update(found)
 
@@ -302,7 +311,7 @@ def measure_prbs(link, waveform, bits, bit_time, vdd, period_bits):
         for line in lines_of(link):
             into = linkmeasure.difference(traces[f"i(va{segment}{line})"], traces[f"i(vb{segment}{line})"])
             wire += linkmeasure.charge_in(time_axis, into, start, stop)
-    static = -traces["i(vvdd)"][0] * vdd * period
+    static = -sum(traces[f"i(v{name})"][0] for name in supplies) * vdd * period
     figures["energy_wire_fj"] = 1e15 * wire * vdd / period_bits
     figures["energy_static_fj"] = 1e15 * static / period_bits
     figures["energy_cells_fj"] = figures["energy_fj"] - figures["energy_wire_fj"] - figures["energy_static_fj"]
