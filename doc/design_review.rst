@@ -21,12 +21,12 @@ This table carries the findings of the architecture's design review into the pro
      - The share device between lines near 0.6 V saves about what its gate charge costs, so the share gate fault would lower energy.
      - high
      - The study must show a net saving at both corners, with the pulse set by an explicit delay of at least 2.5 share time constants at ss.
-     - The sizing study found no share path with a net saving at either corner. At tt the control alone costs 318 fJ to 343 fJ per bit against 64 fJ to 135 fJ recovered, at ss every share cell loses bits, and the pulse reaches only 1.1 to 1.7 share time constants at ss 125 C. The share cell is not drawn, and the share gate fault can't be caught by energy (``plan:fault:share_gate_cut``).
+     - The first round of the sizing study found no share path with a net saving at either corner: at tt the control alone cost 318 fJ to 343 fJ per bit against 64 fJ to 135 fJ recovered. The second round built the share cell on the single drop (document Study, section Charge recycling on the single drop, ``make share`` on the tree of commit 80ab6b5). At tt its share recovers 382 fJ a bit for 50 fJ of share gates and 151 fJ of control, a net 181 fJ, and the share link takes 0.822 of ``jl_rep_full_2`` against 0.961 for the cut link. At ss 125 C and ss -40 C the cut link loses 16 and 17 bits and draws 2.0% and 2.5% less than the share link, so no ``share_energy_ratio`` limit lies between them there (``plan:row:share_energy``, ``plan:fault:share_gate_cut``). The pulse reaches 1.63 and 1.52 share time constants at ss, and every longer pulse loses bits at ss 125 C (``plan:study:share_pulse``). ``tests/test_share.py`` holds the energy split against equations 7 and 9 at tt.
    * - DR3
      - The output stage drives the new value before the share pulse disables it.
      - high
      - Break before make: stages are disabled before the share device turns on and enabled after its pulse falls.
-     - The study's share-timing bench prints how long the stage is off before and after each pulse. Its schematic keeps 55 ps to 320 ps on both sides, and a 64 um share device breaks the order by 13 ps to 24 ps. The bench on the drawn cell is not written, because the cell is not drawn (``plan:bench:share_overlap``).
+     - The first round's share-timing bench printed how long the stage is off before and after one pulse, 55 ps to 320 ps on both sides, and a 64 um share device broke the order by 13 ps to 24 ps. The second round's share bench (``jibeline.study.share``) times every pulse of the measured period in the PRBS link of the single-drop share cell, and ``tests/test_share.py`` holds its lead, lag and overlap against waveforms whose timing the test sets. The chosen schematic keeps at least 103 ps, 166 ps and 169 ps before and 141 ps, 224 ps and 225 ps after each pulse at tt, ss 125 C and ss -40 C, with no overlap. The bench on the drawn cell waits for the cell (``plan:bench:share_overlap``).
    * - DR4
      - With 10 uA tails a low-swing segment is three times slower than full swing and drops isolated bits.
      - high
@@ -131,7 +131,7 @@ This table carries the findings of the architecture's design review into the pro
      - One low-swing Liberty file can't serve both level classes, because its thresholds lie above the whole swing of ``jl_rep_half_1``.
      - high
      - One Liberty file per level class, each with its thresholds inside its own swing.
-     - The full-swing and double-drop classes have their own files (``jibeline_<corner>.lib`` and ``jibeline_low_<corner>.lib``). The arcs check on ``jl_rep_half_1`` and ``jl_rep_share_1`` waits for those cells (``plan:cell:jl_rep_half_1``, ``plan:cell:jl_rep_share_1``).
+     - The full-swing and double-drop classes have their own files (``jibeline_<corner>.lib`` and ``jibeline_low_<corner>.lib``). The second round of the sizing study sets the single-drop file's slew thresholds at 10% and 20% of ``VDD`` and its delay threshold at 15%. They lie at least 76 mV inside the share cell's static levels at tt and ss 125 C and at least 60 mV inside 0 V to 0.3 V (document Study, section Proposed rows and Liberty thresholds). The arcs check on ``jl_rep_half_1`` and ``jl_rep_share_1`` waits for those cells (``plan:cell:jl_rep_half_1``, ``plan:cell:jl_rep_share_1``).
    * - DR25
      - A lane of ``jl_rep_half_1`` into a double-drop receiver signs off dead, because the complementary front end never switches on the single drop's levels.
      - medium

@@ -225,7 +225,7 @@ With a 16 um NMOS share device and ``ldly`` of 0.5 um, the time constant at ss 1
 
 The share energy table compares each share cell with the low-swing cell and with the same share cell with its share gates tied off. The energy recovered is what the cut cell draws beyond the share cell, plus the share gates' own charge from the gate bench (17 fJ to 23 fJ per 16 um pulse). The wire part of the bench can't give it, because it counts the charge that the share device moves between the lines as charge into the wire. At tt the share devices recover 64 fJ to 135 fJ per bit, close to half the low-swing wire energy (143 fJ on 1 mm), and their gates cost 46 fJ to 90 fJ. The control gates and delay chains cost 318 fJ to 343 fJ per bit, so every share cell takes 1.18 to 1.30 times the low-swing link's energy. At ss 125 C every share cell loses bits on 1 mm at 0.5 Gb/s, and at ss -40 C every one loses more than 60 bits. At 1 Gb/s the share cell loses 64 bits at tt.
 
-No share path of the study saves energy at either corner. Its pulse can't reach 2.5 time constants inside a bit at ss, and its control costs more than the wire energy that a perfect share would recover. ``jl_rep_share_1`` is not drawn, and the share gate fault can't be caught by energy. Both stay open in ``signoff/pending``.
+No share path of the study saves energy at either corner. Its pulse can't reach 2.5 time constants inside a bit at ss, and its control costs more than the wire energy that a perfect share would recover. The second round builds the share cell on the single drop (section Charge recycling on the single drop).
 
 Equations 7 and 9
 ~~~~~~~~~~~~~~~~~
@@ -580,6 +580,75 @@ Rows of the resized cell
      - 0.067 at ss 125 C
 
 Against the kit chain of ``sg13g2_buf_8`` the resized link takes 1.94 times its energy at tt and 1.38 times at ss 125 C, at 1.73 and 1.85 times its delay (stretch rows). On the trade's DC bench the resized cell draws 87 uA at tt and 57 uA at ss 125 C at the running levels, against 40 uA and 27 uA for the cell as drawn before, and the extracted link's static part is half of its energy at tt (837 fJ of 1670 fJ).
+
+Charge recycling on the single drop
+-----------------------------------
+
+The first round found no share path that saved energy, because its share devices sat between lines near mid-rail, where they hardly conduct when cold, and its control cost more than a perfect share could recover (section Charge recycling). ``jl_rep_share_1`` is therefore built on the single-drop stage, whose lines sit from about 0.03 V to 0.6 V, so a share NMOS with its gate pulsed to ``VDD`` has its source near ground and a full gate drive. This section sizes that cell on its own schematic form at the operating point and on 1 mm at 1 Gb/s, at tt, ss 125 C and ss -40 C.
+
+Schematic
+~~~~~~~~~
+
+``study/jl_rep_share_cell.spice`` is the cell's schematic with the template's fingers (NMOS up to 0.5 um, PMOS up to 1.0 um, every finger at least 0.3 um) and the kit's ``rhigh`` at the corner's ``res``. The link bench runs it as it runs the extracted cells, with a driver cell of its own kind, the 12.5 ps step and the worst-case wire capacitance at the slow corner.
+
+.. list-table:: Devices of the share cell (W/L in um); the sizes of the chosen setting
+   :header-rows: 1
+
+   * - Section
+     - Devices
+   * - termination
+     - ``rhigh`` 0.5 by 6.05, about 20 kohm at tt
+   * - front end, one for both lines
+     - PMOS-input amplifier, input pair PMOS 4/0.13, NMOS mirror 2/0.13, tail PMOS 2/0.5 with its gate at ``VSS``
+   * - restoring inverter ``R1`` and data inverter ``D``
+     - NMOS 1/0.13 and PMOS 2/0.13, then NMOS 0.3/0.13 and PMOS 0.6/0.13
+   * - delay chain ``T1`` to ``T8``, ``L1``, ``L2``
+     - ten inverters of NMOS 0.3 and PMOS 0.6, the two of ``L1`` and ``L2`` with the channel length ``ldly``
+   * - pulse gates ``P1``, ``P2``
+     - NOR2, NMOS 1.2/0.13 and PMOS 4/0.13 on four fingers
+   * - stage gates, two NOR2 and two NAND2
+     - NMOS 1/0.13 and PMOS 2/0.13
+   * - output stage, each line
+     - PMOS switch 16/0.13, NMOS drop 32/0.13 with its gate at ``VDD``, NMOS pull-down 8/0.13
+   * - share devices
+     - two NMOS ``wsh``/0.13 between ``Z`` and ``Z_N``, gates on ``P1`` and ``P2``
+
+One amplifier serves both lines. ``D`` follows ``A``, and the complement side of the control takes ``R1``, so the complement needs no second front end, and the cell draws the static current of one amplifier. Each stage's switches are driven by a NOR2 and a NAND2 of the data and the chain's end: ``Z``'s pull-down by NOR(``D``, ``T8``) and its pull-up by NAND(``D``, ``T8``), ``Z_N``'s by NOR(``R1``, ``T7``) and NAND(``R1``, ``T7``). The switch that held the old value turns off as soon as ``D`` changes, and the new one turns on only when the chain's end agrees with ``D``. The paper's two NOR gates make the pulses, ``P1`` = NOR(``T1``, ``T4``) after a rising ``D`` and ``P2`` = NOR(``T2``, ``T5``) after a falling one, so each pulse opens one or two inverters after the edge and closes when the delayed data arrives, two or three inverters before the stages turn on (break before make). Both pulses are equally wide. When ``P1`` opened after ``T3`` and was two inverters shorter than ``P2``, every rising edge left the near end less equalised, and an isolated one after a run of zeros lost about 0.2 ns a segment and vanished within four segments at ss 125 C (exploratory runs outside the table).
+
+Every gate of the control is an inverter, NOR2 or NAND2 of the kit's shapes, 18 gates in all. Only ``L1`` and ``L2`` take a longer channel, as the delay element that sets the pulse. The template allows a longer channel only for a bias device, so the drawn cell needs either a review of that rule or a delay of several short inverters.
+
+The bench gives the output stages and their gates the supply ``VDDO`` and the delay chain and pulse gates ``VDDC``, and the rest of the cell keeps ``VDD``. The link bench (``jibeline.bench.link``) measures the energy of each supply of the measured cells apart, while the driver and the receiving cell keep their own supplies. The energy that the share recovers is what the stages of the cut cell (the same cell with its share gates on ``VSS``) draw from ``VDDO`` beyond the share cell's. The share gates cost what the share cell's ``VDDC`` draws beyond the cut cell's, and the control costs the cut cell's ``VDDC``. ``tests/test_share.py`` holds the supplies' split against a stand-in cell with a known load on each supply.
+
+``make share`` (``python -m jibeline.study.share``) runs each setting of ``study/share.toml`` and its cut cell at each condition and point, beside the extracted ``jl_rep_full_2`` link. For cell 1 of the link it also times every share of the measured period. A pulse lasts while either share gate is above ``VDD``/2, and the stage drives while any switch conducts (an NMOS with its gate above ``VDD``/2, a PMOS with its gate below). It gives the least pulse, the least lead (from the last switch turning off to the pulse opening) and lag (from the pulse closing to the first switch turning on), the longest overlap of pulse and drive within one pulse, and the share time constant, the pulse width over the log of the near-end difference's fall across the pulse, as in the first round. The static levels are read at the far end at the start of the run, from the DC state. ``tests/test_share.py`` holds these figures against waveforms whose timing and decay the test sets, with unequal pulses in both orders.
+
+The runs of ``make share`` (``python -m jibeline.study.share run``) on the tree of commit 80ab6b5 took 1186 s on eight workers (9109 s of run time) for 48 runs. A share or cut link's PRBS case took 117 s to 276 s of wall time with eight runs at once, against 15 s to 32 s for the extracted ``jl_rep_full_2`` link at its 25 ps step.
+
+.. include:: study/share.rst
+
+Findings
+~~~~~~~~
+
+* With 16 um share devices and 0.3 um delay inverters (setting ``s16``) the share link loses no bit at tt, ss 125 C or ss -40 C on 2 mm at 0.5 Gb/s. Its worst far-end swing is 550 mV, 23 mV and 93 mV, and its delay 1320 ps, 2008 ps and 1987 ps a segment, 2.04, 2.08 and 1.90 times that of ``jl_rep_full_2`` (which itself loses 16 bits at ss -40 C, spec row ``full2_lost_bits_cold``). With 8 um share devices the link loses 8 bits at ss 125 C, and with longer delay inverters it loses 4 (0.35 um), 8 (0.45 um) and 16 (0.6 um) there.
+* The order of disable, pulse and enable holds at every condition and point, with no overlap. In ``s16`` each pulse opens at least 103 ps, 166 ps and 169 ps after the last switch turns off, and the first switch turns on at least 141 ps, 224 ps and 225 ps after it closes (tt, ss 125 C, ss -40 C). At ss 125 C the stage is off for about 0.9 ns of each 2 ns bit.
+* At tt the share recovers 382 fJ a bit, its gates cost 50 fJ and the control 151 fJ, so it nets 181 fJ. The share link takes 1992 fJ a bit, 0.822 of ``jl_rep_full_2``'s 2424 fJ, and the cut link 2329 fJ (0.961). Of the share link's energy 494 fJ is static, 51 uA a repeater of which the 20 kohm termination takes 32 uA, and 1197 fJ goes into the wire.
+* At ss the cut link loses 16 bits (ss 125 C) and 17 bits (ss -40 C). Held off for 0.9 ns a transition and not shared, its stage can't swing an isolated bit's line from the far level in the rest of the bit. Its lost edges draw no charge, so it takes 1278 fJ and 1205 fJ against the share link's 1304 fJ and 1236 fJ, and the share's saving can't be read there (26 fJ and 23 fJ recovered against 57 fJ and 54 fJ of share gates).
+* The share time constant is 198 ps at tt and 319 ps and 317 ps at ss 125 C and ss -40 C, and the pulse covers 1.68, 1.63 and 1.52 of them, removing 83%, 83% and 81% of the near-end difference. On 2 mm the lines' own resistance, about 1 kohm each, sets the time constant. 8 um devices give 377 ps at ss 125 C against 319 ps with 16 um, and exploratory runs with 24 um gave 322 ps. A pulse of 2.5 time constants at ss takes about 800 ps. The longest pulse of the study, 836 ps at ss 125 C with 0.6 um delay inverters, reaches 2.35 time constants and loses 16 bits. No setting keeps its bits with a pulse of 2.5 time constants at ss, and the chosen one stays 0.87 (ss 125 C) and 0.98 (ss -40 C) time constants short of it.
+* Recomputed from equations 7 and 9 at tt, C Vswing VDD on the ladder's 771 fF a line at the cut cell's static swing of 640 mV gives 1193 fJ a bit, against 1167 fJ in the cut link's wire, and equation 9's half of it, for the 83% of the difference that the pulses remove, 497 fJ against the 382 fJ recovered (``tests/test_share.py``). The far end is less equalised than the near end at the close of a pulse, so the share recovers less than the near end suggests.
+* On 1 mm at 1 Gb/s no setting keeps its bits at ss. The front end, the guards of the chain and the pulse leave too little of a 1 ns bit to drive the line. ``s16`` loses 16 bits even at tt, with a pulse of 2.9 time constants. ``fast`` (8 um share devices, the delay inverters at 0.13 um) keeps them at tt, at 0.834 of ``jl_rep_full_2``'s energy, and loses 21 and 22 at ss 125 C and ss -40 C. A share cell for that point (``jl_rep_share_2``) needs a control whose dead time is well under half a bit at ss.
+
+Proposed rows and Liberty thresholds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The proposals above take the figures of ``s16`` on the operating point over tt, ss 125 C and ss -40 C. The swing's limit is 0.8 times the least worst swing, rounded down to 10 mV, the delay ratio's 1.1 times the greatest, rounded up to 0.05, and the energy ratio's must lie between the share link and the cut link at every corner that its row holds (``jibeline.study.share.propose``).
+
+* ``share_swing``: at least 10 mV, 12.5 mV below the 22.5 mV of ss 125 C.
+* ``share_delay_ratio``: at most 2.30, 0.22 above the 2.08 of ss 125 C.
+* ``lost_bits`` of the share link: 0, with none lost at any condition.
+* ``share_energy_ratio``: no limit. One row holds at every corner, and the share link's 0.822 at tt lies above the cut link's 0.657 at ss 125 C. A row held at tt alone could take 0.89, 0.068 above the share link and 0.071 below the cut link. At ss 125 C and ss -40 C the cut link loses bits and draws 2.0% and 2.5% less than the share link, so the share gate fault can't be caught by energy there, and the limit fails by that much.
+
+The single-drop Liberty file takes its slew thresholds at 10% and 20% of ``VDD`` and its delay threshold at 15% (0.12 V, 0.24 V and 0.18 V at tt, 0.108 V, 0.216 V and 0.162 V at ss). They lie inside the share cell's static levels at the far end, 0.031 V to 0.670 V at tt and 0.032 V to 0.571 V at ss 125 C, by at least 76 mV (the lower slew threshold at ss 125 C), and inside the 0 V to 0.3 V of ``jl_rep_half_1`` by at least 60 mV (the upper slew threshold at tt), as review finding DR24 asks.
+
+``jl_rep_share_1`` is not drawn in this round. Its pulse stays short of 2.5 share time constants at ss, its worst swing at ss 125 C is 22.5 mV, and no ``share_energy_ratio`` limit catches the share gate fault at ss. Each stays open in ``signoff/pending``.
 
 Low-swing link on extracted layout
 ----------------------------------

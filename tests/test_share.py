@@ -314,6 +314,56 @@ def test_supply_ports_of_each_cell():
     assert f" VDDRX VSS VDDRX VDDRX supplies_standin" in cells[f"x{link.SEGMENTS}"]
 
 
+def rows_for(order):
+    # Share, cut and baseline rows of one setting at two conditions, in the order given
+    values = {
+        ("typ_1p20V_25C", 25.0): {"share": (1600.0, 30.0, 1300.0), "cut": 2000.0, "baseline": (2400.0, 650.0),
+                                  "levels": (0.03, 0.67)},
+        ("slow_1p08V_125C", 125.0): {"share": (1300.0, 20.0, 2100.0), "cut": 1500.0, "baseline": (1950.0, 1000.0),
+                                     "levels": (0.03, 0.57)},
+    }
+    rows = []
+    for corner, temp in order:
+        given = values[(corner, temp)]
+        common = {"corner": corner, "temp_c": temp, "segment_um": 2000.0, "gbps": 0.5, "error": ""}
+        energy, swing, delay = given["share"]
+        rows.append({**common, "setting": "s", "variant": "share", "energy_fj": energy, "energy_vddo_fj": 700.0,
+                     "energy_vddc_fj": 200.0, "delay_ps": delay, "swing_mv": swing, "lost_bits": 0.0,
+                     "low_v": given["levels"][0], "high_v": given["levels"][1]})
+        rows.append({**common, "setting": "s", "variant": "cut", "energy_fj": given["cut"], "energy_vddo_fj": 1000.0,
+                     "energy_vddc_fj": 150.0, "delay_ps": delay, "swing_mv": swing, "lost_bits": 0.0,
+                     "low_v": given["levels"][0], "high_v": given["levels"][1]})
+        rows.append({**common, "setting": share.BASELINE, "variant": share.BASELINE, "energy_fj": given["baseline"][0],
+                     "delay_ps": given["baseline"][1], "swing_mv": 1000.0, "lost_bits": 0.0})
+    return rows
+
+
+@pytest.mark.parametrize("order", ["tt first", "ss first"])
+def test_proposed_rows_in_both_orders(order):
+    print("swing 30 mV and 20 mV, delay ratios 2.0 and 2.1, share 0.667 and 0.667 against cut 0.833 and 0.769")
+    conditions = [("typ_1p20V_25C", 25.0), ("slow_1p08V_125C", 125.0)]
+    if order == "ss first":
+        conditions.reverse()
+    proposed, margins = share.propose(rows_for(conditions), "s", (2000.0, 0.5))
+    found = {row["row"]: row for row in proposed}
+    print(f"  {found['share_swing']}\n  {found['share_energy']}\n  {found['share_delay']}")
+    assert found["share_swing"]["limit"] == 10 and found["share_swing"]["at"] == "ss 125 C"
+    assert found["share_swing"]["margin"] == pytest.approx(10)
+    assert found["share_energy"]["limit"] == pytest.approx(0.72)
+    assert found["share_energy"]["cut_at"] == "ss 125 C"
+    assert found["share_delay"]["limit"] == pytest.approx(2.35)
+    assert found["share_delay"]["at"] == "ss 125 C"
+    assert found["share_lost_bits"]["worst"] == 0
+    assert margins["share"]["at"] == "ss 125 C"
+
+
+def test_proposal_without_a_row_fails():
+    print("a condition whose cut row is missing can't be proposed from")
+    rows = [row for row in rows_for([("typ_1p20V_25C", 25.0)]) if row["variant"] != "cut"]
+    with pytest.raises(share.ShareError, match="can't be proposed"):
+        share.propose(rows, "s", (2000.0, 0.5))
+
+
 # The share link at tt on the operating point, from the committed study table
 TT = ("typ_1p20V_25C", 25.0)
 
@@ -332,8 +382,12 @@ def test_share_split_against_equations_7_and_9():
     capacitance = equations.wire_capacitance(wire, 2000.0)
     hand = equations.equations(capacitance, swing, corner.vdd)
     recovered = cut_row["energy_vddo_fj"] - share_row["energy_vddo_fj"]
+    # Equation 9 saves half of C Vswing VDD where the share equalises the lines; this one removes
+    # only the part of the near-end difference that the bench measured
+    saving = share_row["equalised"] * hand["per_bit_fj"] / 2
     print(f"  C {1e15 * capacitance:.0f} fF a line, static swing {1000 * swing:.0f} mV: C Vswing VDD "
-          f"{hand['per_bit_fj']:.0f} fJ a bit, equation 9 saves {hand['per_bit_fj'] / 2:.0f} fJ; "
-          f"the share recovered {recovered:.0f} fJ and the cut cell's wire took {cut_row['energy_wire_fj']:.0f} fJ")
+          f"{hand['per_bit_fj']:.0f} fJ a bit against {cut_row['energy_wire_fj']:.0f} fJ in the cut link's wire; "
+          f"equation 9 saves {hand['per_bit_fj'] / 2:.0f} fJ, {saving:.0f} fJ at "
+          f"{100 * share_row['equalised']:.0f}% equalised, against {recovered:.0f} fJ recovered")
     assert cut_row["energy_wire_fj"] == pytest.approx(hand["per_bit_fj"], rel=0.3)
-    assert recovered == pytest.approx(hand["per_bit_fj"] / 2, rel=0.3)
+    assert recovered == pytest.approx(saving, rel=0.3)

@@ -243,25 +243,8 @@ def write_table(results, path, generator):
 
 
 def read_table(path=TABLE):
-    names, lines = csvtable.read(path, "share table", ShareError)
-    wanted = KEYS + COLUMNS + ("error",)
-    if set(wanted) - set(names):
-        raise ShareError(f"{path}: the header lacks {', '.join(sorted(set(wanted) - set(names)))}")
-    rows = []
-    for number, line in enumerate(lines, start=2):
-        cells = line.split(",")
-        if len(cells) != len(names):
-            raise ShareError(f"{path}: line {number} has {len(cells)} fields where the header has {len(names)}")
-        row = dict(zip(names, cells))
-        for name in names:
-            if name in ("setting", "variant", "corner", "error") or row[name] == "":
-                continue
-            try:
-                row[name] = float(row[name])
-            except ValueError:
-                raise ShareError(f"{path}: line {number}: {name} = '{row[name]}' is not a number") from None
-        rows.append(row)
-    return rows
+    return csvtable.rows(path, "share table", ShareError, KEYS + COLUMNS + ("error",),
+                         text=("setting", "variant", "corner", "error"))[1]
 
 
 def find(rows, setting, variant, corner, temp, segment_um, gbps):
@@ -383,7 +366,17 @@ def propose(rows, setting, point):
     proposed.append({"row": "share_delay", "figure": "link.share_delay_ratio", "sense": "max", "limit": delay_limit,
                      "worst": worst_delay[1], "at": worst_delay[0], "margin": delay_limit - worst_delay[1]})
     proposed.append({"row": "share_lost_bits", "figure": "link.lost_bits", "sense": "max", "limit": 0,
-                     "worst": worst_lost[1], "at": worst_lost[0], "margin": -worst_lost[1]})
+                     "worst": worst_lost[1], "at": worst_lost[0], "margin": 0 - worst_lost[1]})
+    # A row held at fewer corners, one for each condition
+    for name, case in cases.items():
+        try:
+            energy = energy_limit({name: case})
+            proposed.append({"row": f"share_energy at {name} alone", "figure": "link.share_energy_ratio",
+                             "sense": "max", "limit": energy["limit"], "worst": case[0], "at": name,
+                             "margin": energy["clean_margin"], "cut_margin": energy["cut_margin"], "cut_at": name})
+        except ShareError as error:
+            proposed.append({"row": f"share_energy at {name} alone", "figure": "link.share_energy_ratio",
+                             "sense": "max", "limit": None, "failure": str(error)})
     return proposed, threshold_margins(levels_at)
 
 
@@ -526,6 +519,8 @@ def document_text(plan, rows, commit, seconds):
                 lines.append([row["row"], row["figure"], "none", row["failure"], ""])
                 continue
             digits = 0 if row["row"] in ("share_swing", "share_lost_bits") else 2
+            if row["row"] == "share_lost_bits":
+                row["margin"] = abs(row["margin"])
             bound = "at least" if row["sense"] == "min" else "at most"
             margin = fmt(row["margin"], 0 if digits == 0 else 3)
             if "cut_margin" in row:

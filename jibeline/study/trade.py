@@ -184,24 +184,7 @@ def write_table(plan, results, path, generator):
 
 
 def read_table(path):
-    names, lines = csvtable.read(path, "trade table", TradeError)
-    if not set(KEYS + COLUMNS).issubset(names):
-        raise TradeError(f"{path}: the header lacks {', '.join(sorted(set(KEYS + COLUMNS) - set(names)))}")
-    rows = []
-    for number, line in enumerate(lines, start=2):
-        cells = line.split(",")
-        if len(cells) != len(names):
-            raise TradeError(f"{path}: line {number} has {len(cells)} fields where the header has {len(names)}")
-        row = dict(zip(names, cells))
-        for name in names:
-            if name in ("setting", "corner", "error") or row[name] == "":
-                continue
-            try:
-                row[name] = float(row[name])
-            except ValueError:
-                raise TradeError(f"{path}: line {number}: {name} = '{row[name]}' is not a number") from None
-        rows.append(row)
-    return names, rows
+    return csvtable.rows(path, "trade table", TradeError, KEYS + COLUMNS, text=("setting", "corner", "error"))
 
 
 CONDITION_TITLES = {("typ_1p20V_25C", 25.0): "tt, 1.2 V, 25 C", ("slow_1p08V_125C", 125.0): "ss, 1.08 V, 125 C",
