@@ -1,7 +1,5 @@
 """Charge-recycling study of jl_rep_share_1"""
-import argparse
 import math
-import multiprocessing
 import os
 import sys
 import time
@@ -9,7 +7,7 @@ import zlib
 
 from .. import characterise, corners, csvtable, measure, tomlfile
 from ..bench import ladder, link, linkmeasure
-from . import stages
+from . import runs, stages
 
 PLAN = "study/share.toml"
 TABLE = "doc/study/share.csv"
@@ -56,10 +54,6 @@ def read_plan(path=PLAN):
             if point not in plan["points"]:
                 raise ShareError(f"{path}: setting '{setting['name']}' runs {point}, which is not a point of the plan")
     return plan
-
-
-def params(setting):
-    return " ".join(f"{key}={value}" for key, value in setting.get("params", {}).items())
 
 
 def crossings(time_axis, values, level, start, stop):
@@ -170,14 +164,14 @@ def levels(time_axis, traces):
 
 
 def link_of(variant, setting):
-    return link.Link(variant, VARIANTS[variant], True, params=params(setting), options=stages.OPTIONS,
+    return link.Link(variant, VARIANTS[variant], True, params=runs.params(setting), options=stages.OPTIONS,
                      supplies=SUPPLIES, probes=PROBES)
 
 
 def run_job(job):
     name, variant, setting, cells, corner, temp, point, wire_path, out = job
     length_um, gbps = 1000 * point[0], point[1]
-    key = f"{params(setting)} {variant}".encode()
+    key = f"{runs.params(setting)} {variant}".encode()
     folder = os.path.join(out, f"{name}_{variant}_{zlib.crc32(key):08x}_{corner.name}_{temp:g}C_"
                                f"{length_um:g}um_{gbps:g}g")
     started = time.monotonic()
@@ -566,13 +560,7 @@ def run(args):
         raise ShareError(f"{source}: the study netlist is missing")
     work = jobs(plan, table, os.path.abspath(source), args.wire, args.out, args.only)
     started = time.monotonic()
-    results = []
-    with multiprocessing.Pool(max(1, min(args.jobs, len(work)))) as pool:
-        for result in pool.imap_unordered(run_job, work):
-            report(result)
-            results.append(result)
-    order = {job_key(job): k for k, job in enumerate(work)}
-    results.sort(key=lambda result: order[job_key(result[0])])
+    results = runs.run_all(work, run_job, report, args.jobs, job_key)
     write_table(results, args.table, "python -m jibeline.study.share run")
     print(f"  {len(work)} runs in {time.monotonic() - started:.0f} s", flush=True)
     if any(error for _, _, error in results):
@@ -580,32 +568,10 @@ def run(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="the charge-recycling study of jl_rep_share_1")
-    commands = parser.add_subparsers(dest="command", required=True)
-    go = commands.add_parser("run", help="run the plan's settings at its conditions and points")
-    go.add_argument("--plan", default=PLAN)
-    go.add_argument("--wire", default=link.WIRE)
-    go.add_argument("--limits", default=corners.LIMITS)
-    go.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    go.add_argument("--only", action="append", help="run only this setting")
-    go.add_argument("--out", default="build/share")
-    go.add_argument("--table", default=TABLE)
-    doc = commands.add_parser("table", help="write the document Study's tables from the share table")
-    doc.add_argument("--plan", default=PLAN)
-    doc.add_argument("--table", default=TABLE)
-    doc.add_argument("--commit", required=True, help="the commit at which the table was run")
-    doc.add_argument("--out", default=DOCUMENT)
-    args = parser.parse_args(argv)
-    try:
-        if args.command == "run":
-            run(args)
-        else:
-            document(args)
-    except (ShareError, stages.StageError, ladder.LadderError, measure.MeasureError, corners.CornerError,
-            characterise.CharacteriseError, link.LinkError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    defaults = {"plan": PLAN, "table": TABLE, "out": "build/share", "document": DOCUMENT}
+    errors = (ShareError, stages.StageError, ladder.LadderError, measure.MeasureError, corners.CornerError,
+              characterise.CharacteriseError, link.LinkError)
+    return runs.command(argv, "the charge-recycling study of jl_rep_share_1", defaults, run, document, errors)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,6 @@ termination's current, each drop's source impedance and the cell's own current a
 levels, and the link bench's PRBS case on the operating point gives the far-end level after runs
 of equal bits, the slowest edge, the worst swing and the energy.
 """
-import argparse
-import multiprocessing
 import os
 import sys
 import time
@@ -14,7 +12,7 @@ import zlib
 
 from .. import characterise, corners, csvtable, measure, tomlfile
 from ..bench import ladder, link, linkmeasure
-from . import stages
+from . import runs, stages
 
 PLAN = "study/trade.toml"
 TABLE = "doc/study/trade.csv"
@@ -46,12 +44,8 @@ def read_plan(path=PLAN):
     return plan
 
 
-def params(setting):
-    return " ".join(f"{key}={value}" for key, value in setting.get("params", {}).items())
-
-
 def instance(setting):
-    return f"{setting['cell']} {params(setting)}".strip()
+    return f"{setting['cell']} {runs.params(setting)}".strip()
 
 
 def source_impedances(base, high, low, current, delta):
@@ -133,7 +127,7 @@ def run_job(job):
         figures = operating(header, cells, setting, wire, length_um, corner.vdd, folder)
         # The operating bench measures the load; the termination alone is the load less both lines' wire
         figures["rt_kohm"] -= 2e-3 * wire.ohm_per_um * length_um
-        chosen = link.Link("trade", setting["cell"], True, params=params(setting))
+        chosen = link.Link("trade", setting["cell"], True, params=runs.params(setting))
         found, sampling, _ = link.run_case(chosen, "prbs", wire, length_um, plan["gbps"], corner.vdd, header, cells,
                                            folder)
         bit_time = 1e-9 / plan["gbps"]
@@ -150,6 +144,11 @@ def run_job(job):
         return job, figures, ""
     except (link.LinkError, ladder.LadderError, measure.MeasureError, stages.StageError) as error:
         return job, {}, str(error).splitlines()[0]
+
+
+def job_key(job):
+    setting, _, corner, temp = job[:4]
+    return setting["name"], corner.name, temp
 
 
 def jobs(plan, table, cells, wire_path, out, only=None):
@@ -246,13 +245,7 @@ def run(args):
     cells = os.path.abspath(source)
     work = jobs(plan, table, cells, args.wire, args.out, args.only)
     started = time.monotonic()
-    results = []
-    with multiprocessing.Pool(max(1, min(args.jobs, len(work)))) as pool:
-        for result in pool.imap_unordered(run_job, work):
-            report(result)
-            results.append(result)
-    order = {(job[0]["name"], job[2].name, job[3]): k for k, job in enumerate(work)}
-    results.sort(key=lambda result: order[(result[0][0]["name"], result[0][2].name, result[0][3])])
+    results = runs.run_all(work, run_job, report, args.jobs, job_key)
     write_table(plan, results, args.table, "python -m jibeline.study.trade run")
     print(f"  {len(work)} runs in {time.monotonic() - started:.0f} s", flush=True)
     if any(error for _, _, error in results):
@@ -270,32 +263,10 @@ def document(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="the termination trade of jl_rep_low_1")
-    commands = parser.add_subparsers(dest="command", required=True)
-    go = commands.add_parser("run", help="run the plan's settings at its conditions")
-    go.add_argument("--plan", default=PLAN)
-    go.add_argument("--wire", default=link.WIRE)
-    go.add_argument("--limits", default=corners.LIMITS)
-    go.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    go.add_argument("--only", action="append", help="run only this setting")
-    go.add_argument("--out", default="build/trade")
-    go.add_argument("--table", default=TABLE)
-    doc = commands.add_parser("table", help="write the document Study's tables from the trade table")
-    doc.add_argument("--plan", default=PLAN)
-    doc.add_argument("--table", default=TABLE)
-    doc.add_argument("--commit", required=True, help="the commit at which the table was run")
-    doc.add_argument("--out", default=DOCUMENT)
-    args = parser.parse_args(argv)
-    try:
-        if args.command == "run":
-            run(args)
-        else:
-            document(args)
-    except (TradeError, stages.StageError, ladder.LadderError, measure.MeasureError, corners.CornerError,
-            characterise.CharacteriseError, link.LinkError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    defaults = {"plan": PLAN, "table": TABLE, "out": "build/trade", "document": DOCUMENT}
+    errors = (TradeError, stages.StageError, ladder.LadderError, measure.MeasureError, corners.CornerError,
+              characterise.CharacteriseError, link.LinkError)
+    return runs.command(argv, "the termination trade of jl_rep_low_1", defaults, run, document, errors)
 
 
 if __name__ == "__main__":
