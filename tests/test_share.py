@@ -391,3 +391,14 @@ def test_share_split_against_equations_7_and_9():
           f"{100 * share_row['equalised']:.0f}% equalised, against {recovered:.0f} fJ recovered")
     assert cut_row["energy_wire_fj"] == pytest.approx(hand["per_bit_fj"], rel=0.3)
     assert recovered == pytest.approx(saving, rel=0.3)
+
+
+def test_run_without_the_cell_gives_no_figures(tmp_path):
+    print("a run whose netlist lacks the share cell ends in ngspice's error, kept as the row's reason")
+    corner = corners.corner("typ_1p20V_25C")
+    netlist = os.path.join(ROOT, "tests", "cases", "supplies_standin.spice")
+    job = ("s", "share", {"params": {"wsh": "16u"}}, netlist, corner, corner.temp, [0.5, 1], link.WIRE,
+           str(tmp_path))
+    _, figures, error = share.run_job(job)
+    print(f"  {error}")
+    assert figures == {} and error
