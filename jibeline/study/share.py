@@ -56,19 +56,6 @@ def read_plan(path=PLAN):
     return plan
 
 
-def crossings(time_axis, values, level, start, stop):
-    """Rising and falling crossings of level inside [start, stop), in order, as (time, rising)."""
-    found = []
-    for k in range(1, len(time_axis)):
-        before, after = values[k - 1] - level, values[k] - level
-        if (before < 0) == (after < 0):
-            continue
-        at = time_axis[k - 1] + (time_axis[k] - time_axis[k - 1]) * before / (before - after)
-        if start <= at < stop:
-            found.append((at, after >= 0))
-    return found
-
-
 def above(time_axis, values, level, start, stop):
     """Time inside [start, stop] during which values lie above level."""
     total = 0.0
@@ -103,8 +90,8 @@ def share_timing(time_axis, traces, vdd, start, stop, equalise=True):
     driving = [max(max(traces[name][k] for name in NMOS_GATES), max(vdd - traces[name][k] for name in PMOS_GATES))
                for k in range(len(time_axis))]
     near = linkmeasure.difference(traces[NEAR[0]], traces[NEAR[1]])
-    edges = crossings(time_axis, pulse, level, start, time_axis[-1])
-    drive_edges = crossings(time_axis, driving, level, time_axis[0], time_axis[-1])
+    edges = linkmeasure.crossings(time_axis, pulse, level, start, time_axis[-1])
+    drive_edges = linkmeasure.crossings(time_axis, driving, level, time_axis[0], time_axis[-1])
     opened = [at for at, rising in edges if rising and at < stop]
     if not opened:
         raise measure.MeasureError("no share pulse opens in the measured period")
@@ -117,11 +104,11 @@ def share_timing(time_axis, traces, vdd, start, stop, equalise=True):
         if off is None:
             raise measure.MeasureError(f"the share pulse that opens at {1e9 * on:.3f} ns never closes")
         width = off - on
-        if driving_at(time_axis, driving, on) > level:
+        if measure.sample(time_axis, driving, on) > level:
             lead = on - next((at for at, rising in drive_edges if not rising and at > on), off)
         else:
             lead = on - max((at for at, rising in drive_edges if not rising and at <= on), default=time_axis[0])
-        if driving_at(time_axis, driving, off) > level:
+        if measure.sample(time_axis, driving, off) > level:
             lag = max((at for at, rising in drive_edges if rising and at <= off), default=on) - off
         else:
             lag = next((at for at, rising in drive_edges if rising and at > off), time_axis[-1]) - off
@@ -146,10 +133,6 @@ def share_timing(time_axis, traces, vdd, start, stop, equalise=True):
         # Mean part of the near-end difference that the pulses remove
         figures["equalised"] = sum(1 - math.exp(-count) for _, count in ratios) / len(ratios)
     return figures
-
-
-def driving_at(time_axis, driving, at):
-    return measure.sample(time_axis, driving, at)
 
 
 def above_both(time_axis, pulse, driving, level, start, stop):
