@@ -613,9 +613,9 @@ Schematic
    * - share devices
      - two NMOS ``wsh``/0.13 between ``Z`` and ``Z_N``, gates on ``P1`` and ``P2``
 
-One amplifier serves both lines. ``D`` follows ``A``, and the complement side of the control takes ``R1``, so the complement needs no second front end, and the cell draws the static current of one amplifier. Each stage's switches are driven by a NOR2 and a NAND2 of the data and the chain's end: ``Z``'s pull-down by NOR(``D``, ``T8``) and its pull-up by NAND(``D``, ``T8``), ``Z_N``'s by NOR(``R1``, ``T7``) and NAND(``R1``, ``T7``). The switch that held the old value turns off as soon as ``D`` changes, and the new one turns on only when the chain's end agrees with ``D``. The paper's two NOR gates make the pulses, ``P1`` = NOR(``T1``, ``T4``) after a rising ``D`` and ``P2`` = NOR(``T2``, ``T5``) after a falling one, so each pulse opens one or two inverters after the edge and closes when the delayed data arrives, two or three inverters before the stages turn on (break before make). Both pulses are equally wide. When ``P1`` opened after ``T3`` and was two inverters shorter than ``P2``, every rising edge left the near end less equalised, and an isolated one after a run of zeros lost about 0.2 ns a segment and vanished within four segments at ss 125 C (exploratory runs outside the table).
+One amplifier serves both lines. ``D`` follows ``A``, and the complement side of the control takes ``R1``, so the complement needs no second front end, and the cell draws the static current of one amplifier. Each stage's switches are driven by a NOR2 and a NAND2 of the data and the chain's end: ``Z``'s pull-down by NOR(``D``, ``T8``) and its pull-up by NAND(``D``, ``T8``), ``Z_N``'s by NOR(``R1``, ``T7``) and NAND(``R1``, ``T7``). The switch that held the old value turns off as soon as ``D`` changes, and the new one turns on only when the chain's end agrees with ``D``. The paper's two NOR gates make the pulses, ``P1`` = NOR(``T1``, ``T4``) after a rising ``D`` and ``P2`` = NOR(``T2``, ``T5``) after a falling one, so each pulse opens one or two inverters after the edge and closes when the delayed data arrives, two to four inverters before the stages turn on (break before make). Both pulses are equally wide. When ``P1`` opened after ``T3`` and was two inverters shorter than ``P2``, every rising edge left the near end less equalised, and an isolated one after a run of zeros lost about 0.2 ns a segment and vanished within four segments at ss 125 C (exploratory runs outside the table).
 
-Every gate of the control is an inverter, NOR2 or NAND2 of the kit's shapes, 18 gates in all. Only ``L1`` and ``L2`` take a longer channel, as the delay element that sets the pulse. The template allows a longer channel only for a bias device, so the drawn cell needs either a review of that rule or a delay of several short inverters.
+Every gate after the restoring inverter is an inverter, NOR2 or NAND2 of the kit's shapes, 17 gates in all. Only ``L1`` and ``L2`` take a longer channel, as the delay element that sets the pulse. The template allows a longer channel only for a bias device, so the drawn cell needs either a review of that rule or a delay of several short inverters.
 
 The bench gives the output stages and their gates the supply ``VDDO`` and the delay chain and pulse gates ``VDDC``, and the rest of the cell keeps ``VDD``. The link bench (``jibeline.bench.link``) measures the energy of each supply of the measured cells apart, while the driver and the receiving cell keep their own supplies. The energy that the share recovers is what the stages of the cut cell (the same cell with its share gates on ``VSS``) draw from ``VDDO`` beyond the share cell's. The share gates cost what the share cell's ``VDDC`` draws beyond the cut cell's, and the control costs the cut cell's ``VDDC``. ``tests/test_share.py`` holds the supplies' split against a stand-in cell with a known load on each supply.
 
