@@ -72,15 +72,17 @@ def corner(name, path=LIMITS):
     return table[name]
 
 
-def model_lines(corner):
+def model_lines(corner, mismatch=False):
+    # The kit's statistical sections draw one mismatch sample for each seed
     models = os.path.join(kit.kit_root(), "libs.tech", "ngspice", "models")
     mos, diode = PROCESS_SECTIONS[corner.process]
+    end = "_mismatch" if mismatch else ""
     sections = [
-        ("cornerMOSlv.lib", mos),
-        ("cornerMOShv.lib", mos),
-        ("cornerRES.lib", f"res_{RC_SECTIONS[corner.res]}"),
-        ("cornerCAP.lib", f"cap_{RC_SECTIONS[corner.cap]}"),
-        ("cornerHBT.lib", "hbt_typ"),
+        ("cornerMOSlv.lib", mos + end),
+        ("cornerMOShv.lib", mos + end),
+        ("cornerRES.lib", f"res_{RC_SECTIONS[corner.res]}{end}"),
+        ("cornerCAP.lib", f"cap_{RC_SECTIONS[corner.cap]}{end}"),
+        ("cornerHBT.lib", f"hbt_typ{end}"),
         ("cornerDIO.lib", diode),
     ]
     lines = [f".lib {os.path.join(models, file)} {section}" for file, section in sections]

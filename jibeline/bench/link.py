@@ -49,6 +49,8 @@ class Link:
     supplies: tuple = ()
     # Further vectors that the run saves, such as a study cell's internal nodes
     probes: tuple = ()
+    # A source in series with the true input of every cell after the driver, in volts
+    offset_v: float = 0.0
 
     @property
     def instance(self):
@@ -175,6 +177,9 @@ def deck(link, wire, length_um, bits, bit_time, vdd, header, netlist, waveform, 
         last = index == SEGMENTS
         outputs = [node(link, "r" if last else "d", index, line) for line in lines_of(link)]
         supply = "VDDRX" if last else "VDD"
+        if link.offset_v and link.pair:
+            body.append(f"voff{index} o{index} {inputs[0]} {link.offset_v:.6g}")
+            inputs = [f"o{index}"] + inputs[1:]
         body.append(f"x{index} {link.ports(inputs, outputs, supply, measured=not last)} {link.instance}")
         if last:
             break
