@@ -101,7 +101,7 @@ This table carries the findings of the architecture's design review into the pro
      - Thirty pass/fail samples at tt can't show that receivers work, and the repeater front end has the same exposure with no row.
      - high
      - The input offset of each of 200 samples is measured for ``jl_rx_1`` and the front end of ``jl_rep_low_1`` at ss hot and cold, and the link runs with that offset at every front end in each sense with no bit lost.
-     - The receiver offset and offset lost-bits rows. Not covered yet (``plan:row:receiver_offset``, ``plan:row:offset_lost_bits``).
+     - For the front end of ``jl_rep_low_1``, the bench ``offset`` (``benches/offset.sp``) gives each of 200 samples' offset at ss 125 C and ss 85 C, and the locked row ``low_offset`` passes with mean plus and minus three standard deviations from -10.80 mV to 10.46 mV against 36 mV (document Study, section Front-end offset). ``tests/test_offset.py`` holds the search on planted offsets of 7.3 mV and -12.6 mV. The link with 10.8 mV at every front end loses 16 bits at ss 85 C in each sense and none at ss 125 C (``python -m jibeline.bench.offset link``, outside CI), so the offset lost-bits row, which comes with the receiver, would fail (``plan:row:offset_lost_bits``). ``jl_rx_1`` is not drawn (``plan:row:receiver_offset``).
    * - DR19
      - OpenROAD's global router skips a net that already carries wires, so a pre-drawn bus leaves every low-swing pin open, and later steps can move cells under it.
      - high
@@ -126,7 +126,7 @@ This table carries the findings of the architecture's design review into the pro
      - ``signoff`` can't judge the mean plus five sigma, and an offset inserted at the pins reaches the front end only in part because the termination sits between.
      - medium
      - The offset rows print each sample's offset with ``samples = 200`` and ``statistic = "3sigma"``, limited to 0.6 times the minimum swing. The offset link run searches the inserted source until the front end's own inputs show the offset.
-     - The receiver offset and offset lost-bits rows. Not covered yet (``plan:row:receiver_offset``, ``plan:row:offset_lost_bits``).
+     - The bench ``offset`` prints one offset for each sample, and the row ``low_offset`` takes ``samples = 200`` and ``statistic = "3sigma"`` against 36 mV, 0.6 times the 60 mV of ``low_swing_85``. The offset link run scales the source in series with each true input until the pins of the first measured cell move by the offset within 0.05 mV; 23.4 mV to 24.2 mV of source gave 10.8 mV at the pins, about 45%. ``tests/test_offset.py`` holds that search on a divider whose share the test sets, in each sense. The receiver's row waits for ``jl_rx_1`` (``plan:row:receiver_offset``).
    * - DR24
      - One low-swing Liberty file can't serve both level classes, because its thresholds lie above the whole swing of ``jl_rep_half_1``.
      - high

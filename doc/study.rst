@@ -865,6 +865,72 @@ The bench starts each idle case from ``.op``, which the cell's termination makes
 
 On the resized cell, delay, swing, lost bits and the level before the bit (169.6 mV at tt, 124.1 mV at ss 125 C) agree to the printed 0.1 ps and 0.1 mV, and the short idle gives the start from ``.op`` exactly, as they did on the 20 kohm cell. The start from ``.op`` therefore stands for a long idle, and the idle cases stay in CI at 16 bits each.
 
+Front-end offset
+~~~~~~~~~~~~~~~~
+
+A front end whose input offset approaches the swing loses bits on some chips, and a pass count over a few samples can't show it (review findings DR18 and DR23). The bench ``offset`` (the deck ``benches/offset.sp``) measures the offset of the extracted ``jl_rep_low_1`` for each of ``signoff``'s mismatch samples. Two ideal sources drive ``A`` and ``A_N`` about the cell's running common mode, the next cell's termination loads ``Z`` and ``Z_N`` as in the cell's fixture, and a bisection inside one ngspice run finds the differential input at the pins at which ``Z`` - ``Z_N`` changes sign. It starts from plus and minus 100 mV, which must give opposite outputs, and halves the interval eleven times, to 0.1 mV. A sample without a change of sign between the bounds prints no figure, and the row then fails. The common mode is the middle of the running levels, 0.530 V at ss, written as a line in ``vdd`` like the cell's levels, so it is the same at 85 C and 125 C.
+
+The search alters the two sources in place. The method of the plan, ``alterparam`` with a ``reset``, reads the netlist again at each step and took 0.16 s a step against 0.08 s, and the bench shares its budget with the link rows. ``tests/test_offset.py`` holds the search on an ideal front end with 7.3 mV and -12.6 mV planted in its true input (it finds 7.27 mV and -12.65 mV), and holds that a garbled, doubled or missing figure and a run without its cell fail.
+
+The row ``low_offset`` takes the mean plus and minus three standard deviations of 200 samples at ss 125 C and ss 85 C, against at most 36 mV (0.6 times the 60 mV of ``low_swing_85``). ``signoff sim signoff/jibeline.toml offset --corner slow_1p08V_125C --samples 200`` on the tree of commit b2de827 gave these figures, with signoff's fixed seeds, in 71 s on eight cores (533 s of run time for 400 runs). A draw with the seeds 4242 to 4441 (``python -m jibeline.bench.offset draw --seed 4242``, outside CI) is a score beside it, not a gate.
+
+.. list-table:: Offset of the front end of jl_rep_low_1 over 200 mismatch samples, extracted netlist
+   :header-rows: 1
+
+   * - Condition
+     - Seeds
+     - Standard deviation (mV)
+     - Mean minus and plus three standard deviations (mV)
+   * - ss 85 C
+     - signoff's, 1 to 200
+     - 3.54
+     - -10.80 and 10.46
+   * - ss 125 C
+     - signoff's, 1 to 200
+     - 3.50
+     - -10.65 and 10.32
+   * - ss 85 C
+     - 4242 to 4441
+     - 3.82
+     - -11.20 and 11.70
+   * - ss 125 C
+     - 4242 to 4441
+     - 3.80
+     - -11.10 and 11.70
+
+The row passes by 25 mV. The link with that offset at every front end does not. ``python -m jibeline.bench.offset link --offset-mv 10.8`` puts a source in series with the true input of every cell after the driver of the extracted ``jl_rep_low_1`` link on 2 mm at 0.5 Gb/s. The termination and the wire take part of it, so a DC operating point with the inputs held gives the pins' difference, and the source is scaled until the pins of the first measured cell move by 10.8 mV (within 0.05 mV). That took a source of 23.4 mV to 24.2 mV, so the pins see about 45% of it. The link then runs the bench's PRBS and idle cases, once in each sense, on the tree of commit b2de827 (327 s for four links on four workers).
+
+.. list-table:: jl_rep_low_1 link with 10.8 mV of offset at every front end, 2 mm at 0.5 Gb/s
+   :header-rows: 1
+
+   * - Condition and sense
+     - Series source (mV)
+     - Worst swing (mV)
+     - Open window (ps)
+     - Lost bits, PRBS / idle 0 / idle 1
+   * - ss 85 C, +10.8 mV
+     - 23.42
+     - -88.8
+     - 0
+     - 16 / 0 / 1
+   * - ss 85 C, -10.8 mV
+     - -24.18
+     - -88.4
+     - 0
+     - 16 / 1 / 0
+   * - ss 125 C, +10.8 mV
+     - 23.37
+     - -34.9
+     - 700
+     - 0 / 0 / 0
+   * - ss 125 C, -10.8 mV
+     - -23.92
+     - -35.2
+     - 680
+     - 0 / 0 / 0
+
+An offset at a front end delays the edges of one sense and advances those of the other, so the isolated bits of one level narrow from segment to segment. At ss 85 C, where the link without offset keeps every bit with only 60.6 mV of worst swing, it loses 16 of the period's bits in either sense. The run counts the bits and does not show which narrowing loses them. The row ``offset_lost_bits``, which the specification adds with the receiver, would therefore fail at ss 85 C. It stands in ``signoff/pending`` with these figures.
+
 Bench runs and time
 ~~~~~~~~~~~~~~~~~~~
 
