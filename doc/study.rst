@@ -929,7 +929,7 @@ The row passes by 25 mV. The link with that offset at every front end does not. 
      - 680
      - 0 / 0 / 0
 
-An offset at a front end delays the edges of one sense and advances those of the other, so the isolated bits of one level narrow from segment to segment. At ss 85 C, where the link without offset keeps every bit with only 60.6 mV of worst swing, it loses 16 of the period's bits in either sense. The run counts the bits and does not show which narrowing loses them. The row ``offset_lost_bits``, which the specification adds with the receiver, would therefore fail at ss 85 C. It stands in ``signoff/pending`` with these figures.
+An offset at a front end delays the edges of one sense and advances those of the other, so the isolated bits of one level narrow from segment to segment. At ss 85 C, where the link without offset keeps every bit with only 60.6 mV of worst swing, it loses 16 of the period's bits in either sense. The run counts the bits and does not show which narrowing loses them. With half the offset, 5.4 mV, the link still loses 8 bits at ss 85 C in each sense, and with 2.7 mV it loses none, with 5.6 mV and 16.6 mV of worst swing (the same command with ``--offset-mv 5.4`` and ``2.7`` at ss 85 C only, on the tree of commit b2de827). At ss 85 C the link therefore tolerates less than one standard deviation of offset at every front end. The row ``offset_lost_bits``, which the specification adds with the receiver, would therefore fail at ss 85 C. It stands in ``signoff/pending`` with these figures.
 
 Bench runs and time
 ~~~~~~~~~~~~~~~~~~~
