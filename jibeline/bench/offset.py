@@ -46,19 +46,24 @@ def header_lines(corner, temp, seed=None):
     return lines
 
 
-def parse(output, source):
-    """The one figure that a run prints, in mV."""
-    found = re.findall(rf"^{FIGURE}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+def printed(output, name, source):
+    """The one finite number that a run prints under name."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
     if len(found) != 1:
-        raise OffsetError(f"{source}: {len(found)} values of {FIGURE} where one was expected; "
-                          "the search found no change of sign between its bounds, or ngspice stopped")
+        raise OffsetError(f"{source}: {len(found)} values of {name} where one was expected; "
+                          "a search found no change of sign between its bounds, or ngspice stopped")
     try:
         value = float(found[0])
     except ValueError:
-        raise OffsetError(f"{source}: {FIGURE} = '{found[0]}' is not a number") from None
+        raise OffsetError(f"{source}: {name} = '{found[0]}' is not a number") from None
     if not math.isfinite(value):
-        raise OffsetError(f"{source}: {FIGURE} is not finite")
+        raise OffsetError(f"{source}: {name} is not finite")
     return value
+
+
+def parse(output, source):
+    """The one figure that a run prints, in mV."""
+    return printed(output, FIGURE, source)
 
 
 def run(netlist, corner, temp, seed, folder, deck=DECK):
@@ -135,13 +140,7 @@ def pin_difference(chosen, wire, vdd, header, netlist, folder, name):
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     output = link.run_ngspice(path, folder, stepping=True)
-    found = re.findall(rf"^{PIN} = (\S+)\s*$", output, re.MULTILINE)
-    if len(found) != 1:
-        raise OffsetError(f"{path}: {len(found)} pin differences where one was expected")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise OffsetError(f"{path}: the pin difference '{found[0]}' is not a number") from None
+    return printed(output, PIN, path)
 
 
 def search_source(target_v, measure_pin, tolerance=PIN_TOLERANCE_V, steps=PIN_STEPS):
