@@ -275,14 +275,16 @@ def supplies(tmp_path_factory):
     header = link.own_header(corner, corner.temp, str(folder))
     assert os.path.isfile(link.WIRE), f"{link.WIRE} is missing; make wire writes it"
     wire = ladder.read_wire(link.WIRE, corner.res)
-    chosen = link.Link("standin", "supplies_standin", True, supplies=share.SUPPLIES, step_ps=link.FULL_STEP_PS)
+    chosen = link.Link("standin", "supplies_standin", True, supplies=share.SUPPLIES, step_ps=link.FULL_STEP_PS,
+                       bias="bias_standin")
     netlist = os.path.join(ROOT, "tests", "cases", "supplies_standin.spice")
     figures, _, _ = link.run_case(chosen, "prbs", wire, 500, 1.0, corner.vdd, header, netlist, str(folder))
     return figures, wire, corner.vdd
 
 
 def test_supplies_measured_apart(supplies):
-    print("a stand-in with 24 uW on VDDC and 12 uW on VDDO: only the four measured cells' supplies count")
+    print("a stand-in with 24 uW on VDDC and 12 uW on VDDO: only the four measured cells' supplies count, "
+          "and a bias stand-in's 60 uW stands apart")
     figures, wire, vdd = supplies
     bit_time = 1e-9
     line = (wire.to_ground_ff_per_um + 2 * wire.partner_ff_per_um) * 500 * 1e-15
@@ -298,6 +300,8 @@ def test_supplies_measured_apart(supplies):
                                                  + figures["energy_vddc_fj"])
     assert figures["energy_static_fj"] == pytest.approx(1e15 * link.SEGMENTS * vdd * vdd * (1 / 60e3 + 1 / 120e3)
                                                         * bit_time, rel=0.01)
+    # The bias stand-in's 24 kohm divider stands apart, once for the whole link
+    assert figures["energy_bias_fj"] == pytest.approx(1e15 * vdd * vdd / 24e3 * bit_time, rel=0.01)
 
 
 def test_supply_ports_of_each_cell():
@@ -312,6 +316,11 @@ def test_supply_ports_of_each_cell():
     assert " VDD VSS VDDO VDDC supplies_standin" in cells["x0"]
     assert " VDDDRV VSS VDDDRV VDDDRV supplies_standin" in cells["xg"]
     assert f" VDDRX VSS VDDRX VDDRX supplies_standin" in cells[f"x{link.SEGMENTS}"]
+    assert not any(line.startswith("xbias") for line in lines)
+    biased = link.Link("standin", "supplies_standin", True, supplies=share.SUPPLIES, bias="bias_standin lt=2u")
+    lines = link.deck(biased, wire, 100, [1, 0], 1e-9, 1.2, "h", "n", "w.txt", 2e-9)
+    assert "xbias VBN VDDBIAS VSS bias_standin lt=2u" in lines and "vvddbias VDDBIAS 0 {vdd}" in lines
+    assert "i(vvddbias)" in link.saved(biased) and "v(vbn)" in link.saved(biased)
 
 
 def rows_for(order):

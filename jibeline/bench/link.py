@@ -51,6 +51,8 @@ class Link:
     probes: tuple = ()
     # A source in series with the true input of every cell after the driver, in volts
     offset_v: float = 0.0
+    # A bias cell of a study, with its parameters, that drives VBN from its own supply
+    bias: str = ""
 
     @property
     def instance(self):
@@ -136,6 +138,8 @@ def saved(link):
         names += [f"v({node(link, prefix, tap, line)})" for line in lines_of(link)]
     names.append("i(vvdd)")
     names += [f"i(v{name.lower()})" for name in link.supplies]
+    if link.bias:
+        names += ["i(vvddbias)", "v(vbn)"]
     for segment in range(SEGMENTS):
         names += [f"i(va{segment}{line})" for line in lines_of(link)]
         names += [f"i(vb{segment}{line})" for line in lines_of(link)]
@@ -156,7 +160,9 @@ def deck(link, wire, length_um, bits, bit_time, vdd, header, netlist, waveform, 
 
     body += ["vvdd VDD 0 {vdd}", "vvddrx VDDRX 0 {vdd}", "vvdddrv VDDDRV 0 {vdd}", "vvss VSS 0 0"]
     body += [f"v{name.lower()} {name} 0 {{vdd}}" for name in link.supplies]
-    # VBN reaches no device of the cells; the resistor only gives the node a DC path
+    # Without a bias cell VBN reaches no device of the cells; the resistor only gives the node a DC path
+    if link.bias:
+        body += ["vvddbias VDDBIAS 0 {vdd}", f"xbias VBN VDDBIAS VSS {link.bias}"]
     if link.pair:
         body.append("rvbn VBN VSS 1e9")
         body.append(f"vsp {node(link, 'g', 0, 'p')} 0 {pwl(bits, bit_time, vdd, ramp)}")
@@ -307,6 +313,10 @@ def measure_prbs(link, waveform, bits, bit_time, vdd, period_bits):
     figures = {"energy_fj": sum(parts.values())}
     if link.supplies:
         figures.update({f"energy_{name}_fj": part for name, part in parts.items()})
+    # The bias cell serves a whole row, so its energy stands apart from the link's
+    if link.bias:
+        figures["energy_bias_fj"] = 1e15 * linkmeasure.energy_per_bit(time_axis, traces["i(vvddbias)"], vdd, start,
+                                                                      stop, period_bits)
     found, delay = edge_figures(reached, measured, bit_time, time_axis, far)
     figures.update(found)
 

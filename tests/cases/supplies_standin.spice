@@ -13,3 +13,9 @@ SNU VDDO Z_N A_N VSS standin_switch
 SND Z_N VSS A VSS standin_switch
 .model standin_switch sw vt=0.6 vh=0 ron=200 roff=1e12
 .ends supplies_standin
+
+* a bias stand-in, a divider of 50 uA at 1.2 V from its own supply to VBN
+.subckt bias_standin VBN VDD VSS
+RU VDD VBN 12k
+RD VBN VSS 12k
+.ends bias_standin
