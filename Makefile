@@ -23,7 +23,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LIBS := build/lib/.done
 
-.PHONY: all cells lef extract netlist wire lib block blockcheck linkstudy converge idle sizing trade share signoff test unit venv clean
+.PHONY: all cells lef extract netlist wire lib block blockcheck linkstudy converge idle sizing trade share half signoff test unit venv clean
 
 all: cells lef extract netlist wire lib block
 
@@ -164,6 +164,11 @@ trade: $(WIRE) | $(VENV)/.done
 share: $(WIRE) $(NETLISTS) | $(VENV)/.done
 	$(PY) -m jibeline.study.share run --jobs $(JOBS)
 	$(PY) -m jibeline.study.share table --commit $$(git rev-parse --short HEAD)
+
+# The bias-set drop study of jl_rep_half_1 with VBN from jl_bias_1
+half: $(WIRE) $(NETLISTS) | $(VENV)/.done
+	$(PY) -m jibeline.study.half run --jobs $(JOBS)
+	$(PY) -m jibeline.study.half table --commit $$(git rev-parse --short HEAD)
 
 unit: $(EXTRACTED) $(WIRE) $(KIT_BUFFERS:%=build/extracted/%.spice)
 	$(PY) -m pytest -q tests

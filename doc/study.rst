@@ -650,6 +650,25 @@ The single-drop Liberty file takes its slew thresholds at 10% and 20% of ``VDD``
 
 ``jl_rep_share_1`` is not drawn in this round. Its pulse stays short of 2.5 share time constants at ss, its worst swing at ss 125 C is 22.5 mV, and no ``share_energy_ratio`` limit catches the share gate fault at ss. Each stays open in ``signoff/pending``.
 
+The bias-set drop
+-----------------
+
+``jl_rep_half_1`` is the robust single drop. Its NMOS drop has its gate on ``VBN``, so the bias sets the high level, and ``jl_bias_1`` sets ``VBN`` from a copy of the drop that carries the swing over a resistor equal to the cell's termination (review findings DR9 and DR27). This section holds the first runs of both on their own schematic form. It is not finished: the row of repeaters on one ``VBN`` line with the tap cells' decoupling, a front end whose static current falls without a lost bit, the source-follower stage and the proposed rows are still to come.
+
+``study/jl_rep_half_cell.spice`` draws both cells with the template's fingers, on the gates of ``study/jl_cell_blocks.spice``, which the share cell's form takes too. The half cell has a 20 kohm ``rhigh`` termination (0.5 um by 6.05 um), the share cell's PMOS-input amplifier for both lines, a restoring inverter and two inverters of 2/4 um, and per line a PMOS switch of 16 um, an NMOS drop of 32 um with its gate on ``VBN`` and an NMOS pull-down of 8 um. The bias cell divides ``VDD`` by four with two ``rhigh`` resistors (0.5 um by 24 um and 8 um), feeds a diode-connected copy of the drop (32 um) from a PMOS source of 2/0.5 um, puts the copy's source on an ``rhigh`` of 0.5 um by 6.05 um like the termination, and holds that source at the divider's tap with the same PMOS-input amplifier driving the source's gate. An NMOS of 20/4 um decouples ``VBN``.
+
+The link bench takes a bias cell on ``VBN`` (``Link.bias``) on a supply of its own, whose energy it gives apart, because one bias cell serves a whole row. ``make half`` (``python -m jibeline.study.half``) runs each setting of ``study/half.toml`` at tt, ss 125 C and ss -40 C, on 2 mm at 0.5 Gb/s and on 1 mm at 1 Gb/s, with the PRBS and idle cases, beside the extracted ``jl_rep_full_2`` link. It reads ``VBN``, the bias cell's current and the far-end levels from the DC state at the start of the run. A second run ramps ``VDD`` from 0 V in 10 ns with five half cells on ``VBN`` and gives the time after the ramp from which ``VBN`` stays within 5 mV of its value at 3 us. ``tests/test_half.py`` holds these readings on waveforms that the test sets, and ``tests/test_share.py`` holds the bias cell's energy apart on a stand-in divider of known current.
+
+The runs of ``make half`` on the tree of commit 1727658 took 495 s on six workers (2859 s of run time) for 24 runs.
+
+.. include:: study/half.rst
+
+Findings so far:
+
+* With the replica on ``VBN`` the half link loses no bit at tt, ss 125 C and ss -40 C, on 2 mm at 0.5 Gb/s and on 1 mm at 1 Gb/s. ``VBN`` is 0.725 V, 0.659 V and 0.764 V, the high level at the far end 0.301 V, 0.257 V and 0.247 V, and the worst swing on 2 mm 228 mV, 167 mV and 53 mV. ``VBN`` settles within 5 mV 5.6 ns, 10.4 ns and 6.9 ns after the ramp.
+* On 2 mm at 0.5 Gb/s the half link takes 0.697, 0.574 and 0.647 of the ``jl_rep_full_2`` link's energy at 1.22, 1.21 and 1.10 times its delay. The bias cell draws 95 uA, 63 uA and 57 uA, 228 fJ, 137 fJ and 123 fJ a bit in this link, shared in a row by every lane.
+* The cells' static current is the largest part at tt, 806 fJ of the link's 1689 fJ, against 532 fJ in the wire. A longer tail (1 um and 2 um in place of 0.5 um) cuts it to 533 fJ and 366 fJ, but the link then loses 4 and 32 bits at ss 125 C on 2 mm, and the 2 um tail loses 16 at tt. The front end's current can't be cut this way.
+
 Low-swing link on extracted layout
 ----------------------------------
 

@@ -190,7 +190,7 @@ def document_text(plan, rows, commit, seconds):
                 continue
             where = share.title(row["corner"], row["temp_c"])
             if row["error"]:
-                lines.append([described[row["setting"]], where, f"not measured: {row['error']}"] + [""] * 11)
+                lines.append([described[row["setting"]], where, f"not measured: {row['error']}"] + [""] * 12)
                 continue
             baseline = baselines.get((row["corner"], row["temp_c"]))
             energy_ratio, delay_ratio = ratios(row, baseline) if baseline and not baseline["error"] else ("", "")
@@ -199,10 +199,11 @@ def document_text(plan, rows, commit, seconds):
                           share.fmt(row["energy_static_fj"]), share.fmt(row["energy_bias_fj"]),
                           share.fmt(energy_ratio, 3), share.fmt(delay_ratio, 2), share.fmt(row["swing_mv"]),
                           f"{share.fmt(row['low_v'], 3)} / {share.fmt(row['high_v'], 3)}",
-                          share.fmt(row["lost_bits"]), share.fmt(row["vbn_v"], 3), share.fmt(row["bias_ua"], 1)])
+                          share.fmt(row["lost_bits"]), share.fmt(row["vbn_v"], 3), share.fmt(row["bias_ua"], 1),
+                          share.fmt(row["settle_ns"], 1)])
         heads = ["Setting", "Condition", "energy (fJ)", "wire (fJ)", "cells (fJ)", "static (fJ)", "bias cell (fJ)",
                  "energy ratio", "delay ratio", "worst swing (mV)", "levels (V)", "lost bits", "VBN (V)",
-                 "bias current (uA)"]
+                 "bias current (uA)", "VBN settles (ns)"]
         out += share.list_table(f"Half link with VBN from the replica on {point[0] / 1000:g} mm at {point[1]:g} Gb/s, "
                                 f"make half on the tree of commit {commit}", heads, lines)
     out.append(f"The runs took {seconds:.0f} s of run time in all.")

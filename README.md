@@ -45,7 +45,7 @@ These levels come from an ngspice operating point of the schematic with a drivin
 
 The cells' layouts share one drawing module, `jibeline/cells/draw.py`, which holds the frame (boundary, NWell, rail ties and implants), the rails and the bias strip, the pins, the device rows, the rail ties of the strips and the gate band. `jibeline/cells/rep_full.py` and `jibeline/cells/rep_low.py` place and wire the devices of each family on it.
 
-The package `jibeline` holds what ships, the cells in `jibeline/cells/` with the build, the LEF, Liberty and Verilog views and the characteriser. The reference wire and the link benches are in `jibeline/bench/`, and the sizing study, its tables, the paper's equations, the termination trade and the share study are in `jibeline/study/`. The study's schematics stay in `study/` at the top.
+The package `jibeline` holds what ships, the cells in `jibeline/cells/` with the build, the LEF, Liberty and Verilog views and the characteriser. The reference wire and the link benches are in `jibeline/bench/`, and the sizing study, its tables, the paper's equations, the termination trade, the share study and the bias-set drop study are in `jibeline/study/`. The study's schematics stay in `study/` at the top.
 
 ## Set-up
 
@@ -135,6 +135,8 @@ The bench `offset` is the deck `benches/offset.sp`. For each of `signoff`'s 200 
 `make trade` runs the termination trade of `jl_rep_low_1` on its own schematic form, `study/jl_rep_low_cell.spice` (the template's fingers and the kit's `rhigh`), over the settings of `study/trade.toml` at tt, ss 125 C and ss 85 C on the operating point. For each setting it gives the termination's current, each drop's source impedance, the far-end level after runs of 1, 2, 3 and 7 equal bits, the slowest edge, the worst swing and the energy, into `doc/study/trade.csv` and the tables of `doc/study/trade.rst`. It took 950 s on eight workers on the tree of commit bdb738a and is not part of `make test`. `python -m jibeline.bench.link sweep --merge` replaces in a sweep table only the rows of the links it runs, so one cell's rows can be run again after it changes.
 
 `make share` runs the charge-recycling study of `jl_rep_share_1` on its own schematic form, `study/jl_rep_share_cell.spice` (the template's fingers and the kit's `rhigh`, with the output stages on a supply `VDDO` and the delay chain and pulse gates on `VDDC`), over the settings of `study/share.toml` at tt, ss 125 C and ss -40 C, on the operating point and on 1 mm at 1 Gb/s. Each setting runs the share cell and the same cell with its share gates on `VSS` beside the extracted `jl_rep_full_2` link. It gives each link's energy by supply, delay, worst swing and lost bits, and the timing of every share pulse of one cell, into `doc/study/share.csv` and the tables of `doc/study/share.rst`, which propose the share cell's rows. It took 1186 s on eight workers on the tree of commit 80ab6b5 and is not part of `make test`.
+
+`make half` runs the first part of the bias-set drop study: `jl_rep_half_1` with `VBN` from `jl_bias_1`, both on their own schematic form in `study/jl_rep_half_cell.spice`, over the settings of `study/half.toml` at tt, ss 125 C and ss -40 C, on the operating point and on 1 mm at 1 Gb/s, beside the extracted `jl_rep_full_2` link, into `doc/study/half.csv` and `doc/study/half.rst`, with `VBN`, the bias cell's current and `VBN`'s settling from power-up. It took 495 s on six workers on the tree of commit 1727658 and is not part of `make test`.
 
 `make sizing` runs the sizing study of the low-swing repeaters on their schematics in `study/`. The plan `study/sizing.toml` names each variant's nominal sizes and the sweeps that change one group of them, over segment length, bit rate, the pair's spacing and temperature. `jibeline.study.sizing sweep` runs every point on the link bench and writes `doc/study/sizing_sweep.csv`. `jibeline.study.sizing stages` runs the small benches of the front end over common mode, the operating point with the drop devices' threshold voltages, and the share pulse's timing, into `doc/study/sizing_stages.csv`. `jibeline.study.sizingtables` then writes the tables of the document Study. The study takes about an hour and a half on 7 cores and is not part of `make test`. A run that ngspice did not finish stops the sweep with an error after the table is written, and `python -m jibeline.study.sizing sweep --retry` runs only those rows again.
 
