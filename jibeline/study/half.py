@@ -4,7 +4,7 @@ import sys
 import time
 import zlib
 
-from .. import characterise, corners, csvtable, measure, tomlfile
+from .. import characterise, corners, csvtable, measure
 from ..bench import ladder, link, linkmeasure
 from . import runs, share, stages
 
@@ -25,17 +25,7 @@ class HalfError(Exception):
 
 
 def read_plan(path=PLAN):
-    plan = tomlfile.read(path, HalfError, "the plan is missing")
-    for key in ("netlist", "conditions", "points", "setting"):
-        if key not in plan:
-            raise HalfError(f"{path}: the plan has no '{key}'")
-    names = [setting.get("name") for setting in plan["setting"]]
-    if None in names or len(set(names)) != len(names) or BASELINE in names:
-        raise HalfError(f"{path}: every [[setting]] needs a name of its own, other than '{BASELINE}'")
-    for point in plan["points"]:
-        if len(point) != 2 or not all(isinstance(value, (int, float)) and value > 0 for value in point):
-            raise HalfError(f"{path}: a point is [segment_mm, gbps], not {point}")
-    return plan
+    return runs.read_plan(path, HalfError, ("netlist", "conditions", "points", "setting"), BASELINE)
 
 
 def bias_instance(setting):
@@ -211,12 +201,9 @@ def document_text(plan, rows, commit, seconds):
 
 
 def document(args):
-    plan = read_plan(args.plan)
     rows = read_table(args.table)
     seconds = sum(row["seconds"] for row in rows if row["seconds"] != "")
-    with open(args.out, "w") as handle:
-        handle.write(document_text(plan, rows, args.commit, seconds) + "\n")
-    print(f"  wrote {args.out}")
+    runs.write_document(args.out, document_text(read_plan(args.plan), rows, args.commit, seconds))
 
 
 def report(result):
@@ -227,18 +214,8 @@ def report(result):
 
 
 def run(args):
-    plan = read_plan(args.plan)
-    table = corners.read(args.limits)
-    source = os.path.join(os.path.dirname(args.plan), plan["netlist"])
-    if not os.path.isfile(source):
-        raise HalfError(f"{source}: the study netlist is missing")
-    work = jobs(plan, table, os.path.abspath(source), args.wire, args.out, args.only)
-    started = time.monotonic()
-    results = runs.run_all(work, run_job, report, args.jobs, job_key)
-    write_table(results, args.table, "python -m jibeline.study.half run")
-    print(f"  {len(work)} runs in {time.monotonic() - started:.0f} s", flush=True)
-    if any(error for _, _, error in results):
-        raise HalfError("a run gave no figures; the table keeps its reason")
+    runs.run_plan(args, read_plan(args.plan), jobs, run_job, report, job_key,
+                  lambda results: write_table(results, args.table, "python -m jibeline.study.half run"), HalfError)
 
 
 def main(argv=None):

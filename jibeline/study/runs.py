@@ -3,8 +3,9 @@ import argparse
 import multiprocessing
 import os
 import sys
+import time
 
-from .. import corners
+from .. import corners, tomlfile
 from ..bench import link
 
 
@@ -52,3 +53,43 @@ def command(argv, description, defaults, run, document, errors):
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def read_plan(path, error, keys, reserved):
+    """A study plan with the given keys, settings of names of their own, and points of [segment_mm, gbps]."""
+    plan = tomlfile.read(path, error, "the plan is missing")
+    for key in keys:
+        if key not in plan:
+            raise error(f"{path}: the plan has no '{key}'")
+    names = [setting.get("name") for setting in plan["setting"]]
+    if None in names or len(set(names)) != len(names) or reserved in names:
+        raise error(f"{path}: every [[setting]] needs a name of its own, other than '{reserved}'")
+    for point in plan.get("points", []):
+        if len(point) != 2 or not all(isinstance(value, (int, float)) and value > 0 for value in point):
+            raise error(f"{path}: a point is [segment_mm, gbps], not {point}")
+    for setting in plan["setting"]:
+        for point in setting.get("points", plan.get("points", [])):
+            if point not in plan["points"]:
+                raise error(f"{path}: setting '{setting['name']}' runs {point}, which is not a point of the plan")
+    return plan
+
+
+def run_plan(args, plan, jobs, run_job, report, key, write, error):
+    """Every job of the plan on its study netlist, written by write; a run without figures fails after it."""
+    table = corners.read(args.limits)
+    source = os.path.join(os.path.dirname(args.plan), plan["netlist"])
+    if not os.path.isfile(source):
+        raise error(f"{source}: the study netlist is missing")
+    work = jobs(plan, table, os.path.abspath(source), args.wire, args.out, args.only)
+    started = time.monotonic()
+    results = run_all(work, run_job, report, args.jobs, key)
+    write(results)
+    print(f"  {len(work)} runs in {time.monotonic() - started:.0f} s", flush=True)
+    if any(failed for _, _, failed in results):
+        raise error("a run gave no figures; the table keeps its reason")
+
+
+def write_document(path, text):
+    with open(path, "w") as handle:
+        handle.write(text + "\n")
+    print(f"  wrote {path}")

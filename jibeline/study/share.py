@@ -5,7 +5,7 @@ import sys
 import time
 import zlib
 
-from .. import characterise, corners, csvtable, measure, tomlfile
+from .. import characterise, corners, csvtable, measure
 from ..bench import ladder, link, linkmeasure
 from . import runs, stages
 
@@ -39,21 +39,7 @@ class ShareError(Exception):
 
 
 def read_plan(path=PLAN):
-    plan = tomlfile.read(path, ShareError, "the plan is missing")
-    for key in ("netlist", "conditions", "points", "spacing", "setting"):
-        if key not in plan:
-            raise ShareError(f"{path}: the plan has no '{key}'")
-    names = [setting.get("name") for setting in plan["setting"]]
-    if None in names or len(set(names)) != len(names) or BASELINE in names:
-        raise ShareError(f"{path}: every [[setting]] needs a name of its own, other than '{BASELINE}'")
-    for point in plan["points"]:
-        if len(point) != 2 or not all(isinstance(value, (int, float)) and value > 0 for value in point):
-            raise ShareError(f"{path}: a point is [segment_mm, gbps], not {point}")
-    for setting in plan["setting"]:
-        for point in setting.get("points", plan["points"]):
-            if point not in plan["points"]:
-                raise ShareError(f"{path}: setting '{setting['name']}' runs {point}, which is not a point of the plan")
-    return plan
+    return runs.read_plan(path, ShareError, ("netlist", "conditions", "points", "spacing", "setting"), BASELINE)
 
 
 def above(time_axis, values, level, start, stop):
@@ -519,13 +505,9 @@ def document_text(plan, rows, commit, seconds):
 
 
 def document(args):
-    plan = read_plan(args.plan)
     rows = read_table(args.table)
     seconds = sum(row["seconds"] for row in rows if row["seconds"] != "")
-    text = document_text(plan, rows, args.commit, seconds)
-    with open(args.out, "w") as handle:
-        handle.write(text + "\n")
-    print(f"  wrote {args.out}")
+    runs.write_document(args.out, document_text(read_plan(args.plan), rows, args.commit, seconds))
 
 
 def report(result):
@@ -536,18 +518,8 @@ def report(result):
 
 
 def run(args):
-    plan = read_plan(args.plan)
-    table = corners.read(args.limits)
-    source = os.path.join(os.path.dirname(args.plan), plan["netlist"])
-    if not os.path.isfile(source):
-        raise ShareError(f"{source}: the study netlist is missing")
-    work = jobs(plan, table, os.path.abspath(source), args.wire, args.out, args.only)
-    started = time.monotonic()
-    results = runs.run_all(work, run_job, report, args.jobs, job_key)
-    write_table(results, args.table, "python -m jibeline.study.share run")
-    print(f"  {len(work)} runs in {time.monotonic() - started:.0f} s", flush=True)
-    if any(error for _, _, error in results):
-        raise ShareError("a run gave no figures; the table keeps its reason")
+    runs.run_plan(args, read_plan(args.plan), jobs, run_job, report, job_key,
+                  lambda results: write_table(results, args.table, "python -m jibeline.study.share run"), ShareError)
 
 
 def main(argv=None):

@@ -238,28 +238,16 @@ def report(result):
 
 def run(args):
     plan = read_plan(args.plan)
-    table = corners.read(args.limits)
-    source = os.path.join(os.path.dirname(args.plan), plan["netlist"])
-    if not os.path.isfile(source):
-        raise TradeError(f"{source}: the study netlist is missing")
-    cells = os.path.abspath(source)
-    work = jobs(plan, table, cells, args.wire, args.out, args.only)
-    started = time.monotonic()
-    results = runs.run_all(work, run_job, report, args.jobs, job_key)
-    write_table(plan, results, args.table, "python -m jibeline.study.trade run")
-    print(f"  {len(work)} runs in {time.monotonic() - started:.0f} s", flush=True)
-    if any(error for _, _, error in results):
-        raise TradeError("a run gave no figures; the table keeps its reason")
+    runs.run_plan(args, plan, jobs, run_job, report, job_key,
+                  lambda results: write_table(plan, results, args.table, "python -m jibeline.study.trade run"),
+                  TradeError)
 
 
 def document(args):
     plan = read_plan(args.plan)
     names, rows = read_table(args.table)
     seconds = sum(row["seconds"] for row in rows if row["seconds"] != "")
-    text = rst(plan, names, rows, args.commit, seconds)
-    with open(args.out, "w") as handle:
-        handle.write(text + "\n")
-    print(f"  wrote {args.out}")
+    runs.write_document(args.out, rst(plan, names, rows, args.commit, seconds))
 
 
 def main(argv=None):
