@@ -14,7 +14,7 @@ from . import ladder, link
 DECK = "benches/offset.sp"
 NETLIST = link.JOINED.format(cell="jl_rep_low_1")
 FIGURE = "low_mv"
-# The row's conditions, and the first of signoff's seeds for a draw of its own
+# The conditions of the row low_offset
 CONDITIONS = ("slow_1p08V_125C@85", "slow_1p08V_125C@125")
 KIT_LIB = re.compile(r"^\.lib\s", re.IGNORECASE)
 
