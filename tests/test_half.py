@@ -38,7 +38,8 @@ def test_plan_garbled_fails(tmp_path):
     print("a plan without points, with a duplicate or reserved name, or a bad point fails")
     cases = {
         "no_points": 'netlist = "x"\nconditions = []\n[[setting]]\nname = "a"\n',
-        "duplicate": 'netlist = "x"\nconditions = []\npoints = [[2, 0.5]]\n[[setting]]\nname = "a"\n[[setting]]\nname = "a"\n',
+        "duplicate": 'netlist = "x"\nconditions = []\npoints = [[2, 0.5]]\n'
+                     '[[setting]]\nname = "a"\n[[setting]]\nname = "a"\n',
         "reserved": 'netlist = "x"\nconditions = []\npoints = [[2, 0.5]]\n[[setting]]\nname = "baseline"\n',
         "bad_point": 'netlist = "x"\nconditions = []\npoints = [[2, -1]]\n[[setting]]\nname = "a"\n',
     }

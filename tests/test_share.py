@@ -411,3 +411,17 @@ def test_run_without_the_cell_gives_no_figures(tmp_path):
     _, figures, error = share.run_job(job)
     print(f"  {error}")
     assert figures == {} and error
+
+
+@pytest.mark.parametrize("high_line", ["p", "n"])
+def test_static_levels_from_the_dc_state(high_line):
+    print(f"the far end's levels at the start of the run, the high one on line {high_line}")
+    low_line = "n" if high_line == "p" else "p"
+    traces = {f"v(f{link.SEGMENTS}{high_line})": [0.57, 0.1], f"v(f{link.SEGMENTS}{low_line})": [0.03, 0.5]}
+    assert link.static_levels(traces) == {"high_v": 0.57, "low_v": 0.03}
+
+
+def test_distinct_keeps_the_order_of_the_rows():
+    from jibeline.study import runs
+    rows = [{"a": 2, "b": 1}, {"a": 1, "b": 1}, {"a": 2, "b": 1}]
+    assert runs.distinct(rows, ("a", "b")) == [(2, 1), (1, 1)]

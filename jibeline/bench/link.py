@@ -333,6 +333,12 @@ def measure_prbs(link, waveform, bits, bit_time, vdd, period_bits):
     return figures, Sampling(time_axis, far, bits[period_bits:2 * period_bits], start, delay)
 
 
+def static_levels(traces):
+    """The high and low level at the far end of the last measured segment, from the DC state at the start of the run."""
+    values = [traces[f"v(f{SEGMENTS}{line})"][0] for line in ("p", "n")]
+    return {"high_v": max(values), "low_v": min(values)}
+
+
 def measure_idle(link, waveform, bits, bit_time, vdd):
     """Figures of the single bit; its delay is the slower of its two edges."""
     time_axis = waveform[0]

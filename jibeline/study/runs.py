@@ -93,3 +93,34 @@ def write_document(path, text):
     with open(path, "w") as handle:
         handle.write(text + "\n")
     print(f"  wrote {path}")
+
+
+# Names of the study's conditions in its tables
+CONDITION_TITLES = {("typ_1p20V_25C", 25.0): "tt 25 C", ("slow_1p08V_125C", 125.0): "ss 125 C",
+                    ("slow_1p08V_125C", -40.0): "ss -40 C"}
+
+
+def title(corner, temp):
+    return CONDITION_TITLES.get((corner, temp), f"{corner} {temp:g} C")
+
+
+def distinct(rows, keys):
+    """The values of keys in the rows, each once, in the order of the rows."""
+    found = []
+    for row in rows:
+        value = tuple(row[key] for key in keys)
+        if value not in found:
+            found.append(value)
+    return found
+
+
+def fmt(value, digits=0):
+    return "" if value == "" or value is None else f"{value:.{digits}f}"
+
+
+def list_table(caption, heads, lines):
+    out = [f".. list-table:: {caption}", "   :header-rows: 1", ""]
+    for cells in [heads] + lines:
+        out.append("   * - " + cells[0])
+        out += [f"     - {cell}" for cell in cells[1:]]
+    return out + [""]
