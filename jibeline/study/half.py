@@ -196,15 +196,13 @@ def document_text(plan, rows, commit, seconds):
                  "energy ratio", "delay ratio", "worst swing (mV)", "levels (V)", "lost bits", "VBN (V)",
                  "bias current (uA)", "VBN settles (ns)"]
         out += list_table(f"Half link with VBN from the replica on {point[0] / 1000:g} mm at {point[1]:g} Gb/s, "
-                                f"make half on the tree of commit {commit}", heads, lines)
+                          f"make half on the tree of commit {commit}", heads, lines)
     out.append(f"The runs took {seconds:.0f} s of run time in all.")
     return "\n".join(out)
 
 
 def document(args):
-    rows = read_table(args.table)
-    seconds = sum(row["seconds"] for row in rows if row["seconds"] != "")
-    runs.write_document(args.out, document_text(read_plan(args.plan), rows, args.commit, seconds))
+    runs.document(args, read_plan, read_table, document_text)
 
 
 def report(result):

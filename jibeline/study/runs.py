@@ -95,6 +95,13 @@ def write_document(path, text):
     print(f"  wrote {path}")
 
 
+def document(args, read_plan, read_table, text_of):
+    """The document's tables from the study's table, with the run time of its rows."""
+    rows = read_table(args.table)
+    seconds = sum(row["seconds"] for row in rows if row["seconds"] != "")
+    write_document(args.out, text_of(read_plan(args.plan), rows, args.commit, seconds))
+
+
 # Names of the study's conditions in its tables
 CONDITION_TITLES = {("typ_1p20V_25C", 25.0): "tt 25 C", ("slow_1p08V_125C", 125.0): "ss 125 C",
                     ("slow_1p08V_125C", -40.0): "ss -40 C"}

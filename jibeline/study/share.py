@@ -460,9 +460,7 @@ def document_text(plan, rows, commit, seconds):
 
 
 def document(args):
-    rows = read_table(args.table)
-    seconds = sum(row["seconds"] for row in rows if row["seconds"] != "")
-    runs.write_document(args.out, document_text(read_plan(args.plan), rows, args.commit, seconds))
+    runs.document(args, read_plan, read_table, document_text)
 
 
 def report(result):
