@@ -16,7 +16,17 @@ def test_search_finds_a_planted_offset(name, planted, tmp_path):
     netlist = os.path.join(CASES, f"offset_standin_{name}.spice")
     found = offset.run(netlist, corner, corner.temp, None, str(tmp_path), deck=os.path.join(ROOT, offset.DECK))
     print(f"  found {found:.3f} mV")
-    assert found == pytest.approx(planted, abs=1.0)
+    assert found == pytest.approx(planted, abs=0.25)
+
+
+@pytest.mark.parametrize("name", ["wide", "twice"])
+def test_no_single_crossing_fails(name, tmp_path):
+    print(f"offset_standin_{name}: an output that never changes sign in the sweep, or changes it three times, "
+          "gives no offset")
+    corner = corners.corner("slow_1p08V_125C")
+    netlist = os.path.join(CASES, f"offset_standin_{name}.spice")
+    with pytest.raises(offset.OffsetError, match="0 values|ngspice reported 'error'"):
+        offset.run(netlist, corner, corner.temp, None, str(tmp_path), deck=os.path.join(ROOT, offset.DECK))
 
 
 def test_missing_netlist_fails(tmp_path):
