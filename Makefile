@@ -173,10 +173,10 @@ half: $(WIRE) $(NETLISTS) | $(VENV)/.done
 unit: $(EXTRACTED) $(WIRE) $(KIT_BUFFERS:%=build/extracted/%.spice)
 	$(PY) -m pytest -q tests
 
-# The link bench's time follows the verdict, read from the runs that signoff left
+# The benches' runs and time follow the verdict, read from the runs that signoff left
 signoff: all
 	signoff run $(CONFIG)
-	$(PY) -m jibeline.bench.link times build/signoff/jibeline/spec/link
+	$(PY) -m jibeline.bench.link times build/signoff/jibeline/spec/link build/signoff/jibeline/spec/full build/signoff/jibeline/spec/kit build/signoff/jibeline/spec/offset
 
 test: unit blockcheck signoff
 

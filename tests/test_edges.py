@@ -29,13 +29,13 @@ def edge_points(bits, when, lost=()):
     return points
 
 
-def waveform(per_segment, first=3 * NS, rise_extra=0.0, lost_from=None, lost=()):
+def waveform(per_segment, first=3 * NS, rise_extra=0.0, lost_from=None, lost=(), lead_bits=None):
     """A PRBS run of the bench as ngspice would write it, with every tap a delayed copy of the source.
 
     Edges in lost vanish from tap lost_from on, as an isolated bit that a stage can't pass.
     """
-    bits = link.prbs() * 3
-    stop = (2 * PERIOD + link.TAIL_BITS) * BIT
+    bits, lead_bits = link.prbs_bits(lead_bits)
+    stop = (lead_bits + PERIOD + link.TAIL_BITS) * BIT
     sources = {"g": edge_points(bits, lambda index, rising: index * BIT)}
     for tap, (prefix, number) in enumerate(link.TAPS):
         gone = lost if lost_from is not None and tap >= lost_from else ()
@@ -56,10 +56,33 @@ def waveform(per_segment, first=3 * NS, rise_extra=0.0, lost_from=None, lost=())
     return bits, (grid, traces)
 
 
-def measured(per_segment, **options):
-    bits, result = waveform(per_segment, **options)
-    figures, sampling = link.measure_prbs(link.LOW, result, bits, BIT, VDD, PERIOD)
+def measured(per_segment, lead_bits=None, **options):
+    bits, result = waveform(per_segment, lead_bits=lead_bits, **options)
+    figures, sampling = link.measure_prbs(link.LOW, result, bits, BIT, VDD, PERIOD, lead_bits)
     return figures, sampling
+
+
+def test_prbs_bits_after_a_lead():
+    print("a lead of 16 bits is the period's last 16, then the period twice; a whole period by default")
+    bits, lead = link.prbs_bits(16)
+    assert lead == 16 and bits[:16] == link.prbs()[-16:] and bits[16:16 + PERIOD] == link.prbs()
+    assert link.prbs_bits() == (link.prbs() * 3, PERIOD)
+    for wrong in (0, PERIOD + 1):
+        with pytest.raises(link.LinkError, match="lead"):
+            link.prbs_bits(wrong)
+
+
+@pytest.mark.parametrize("lead_bits", [16, None])
+def test_measured_period_after_a_lead(lead_bits):
+    print(f"the measured period follows a lead of {lead_bits or PERIOD} bits: the same delay, edges and bits")
+    per_segment = 1300 * PS
+    figures, sampling = measured(per_segment, lead_bits=lead_bits)
+    assert sampling.first_bit == pytest.approx((lead_bits or PERIOD) * BIT)
+    assert sampling.bits == link.prbs()
+    assert figures["delay_ps"] == pytest.approx(per_segment / PS, abs=0.01)
+    assert figures["lost_edges"] == 0
+    assert linkmeasure.lost_bits(sampling.time, sampling.far, sampling.bits, sampling.first_bit, BIT,
+                                 sampling.latency) == 0
 
 
 @pytest.mark.parametrize("bits_of_latency", [1.9, 2.1, 3.5])

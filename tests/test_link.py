@@ -6,6 +6,8 @@ import pytest
 from jibeline import corners
 from jibeline.bench import ladder, link
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 LENGTH_UM = 500
 GBPS = 1.0
 # Rising transitions of PRBS7 in one period, and all transitions
@@ -232,13 +234,47 @@ def test_bench_times(tmp_path):
     assert totals == {"typ_1p20V_25C": (2, 4, 22.0), "slow_1p08V_125C at -40 C": (1, 2, 7.0)}
     (tmp_path / "slow_1p08V_125C_gbps_1_seg_mm_1").mkdir()
     (tmp_path / "slow_1p08V_125C_gbps_1_seg_mm_1" / "command.log").write_text("error: ngspice stopped\n")
-    with pytest.raises(link.LinkError, match="printed 0 times"):
+    with pytest.raises(link.LinkError, match="printed its time 0 times"):
         link.bench_times(str(tmp_path), ["typ_1p20V_25C", "slow_1p08V_125C"])
     with pytest.raises(link.LinkError, match="no run"):
         link.bench_times(str(tmp_path / "none"), ["typ_1p20V_25C"])
     (tmp_path / "slow_1p08V_125C_gbps_1_seg_mm_1" / "command.log").write_text("* link bench took 1.0 s\n")
     with pytest.raises(link.LinkError, match="names no ngspice run"):
         link.bench_times(str(tmp_path), ["typ_1p20V_25C", "slow_1p08V_125C"])
+
+
+def test_deck_times_by_hand(tmp_path):
+    print("a deck written at t and a log ending 2.5 s later give 2.5 s; samples of one temperature add up")
+    for run, seconds in (("slow_1p08V_125C_temp_85_sample_1", 2.5), ("slow_1p08V_125C_temp_85_sample_2", 0.75),
+                         ("slow_1p08V_125C_temp_125_sample_1", 1.0)):
+        (tmp_path / run).mkdir()
+        (tmp_path / run / "run.sp").write_text("* offset\n")
+        (tmp_path / run / "run.log").write_text("low_mv = 1.0\nngspice-45 done\n")
+        os.utime(tmp_path / run / "run.sp", (1000.0, 1000.0))
+        os.utime(tmp_path / run / "run.log", (1000.0 + seconds, 1000.0 + seconds))
+    assert link.deck_times(str(tmp_path))["slow_1p08V_125C_temp_85_sample_1"] == (1, 2.5)
+    rows, whole = link.stage_times([str(tmp_path)], ["typ_1p20V_25C", "slow_1p08V_125C"])
+    name = tmp_path.name
+    assert sorted(rows) == [(name, "slow_1p08V_125C at 125 C", 1, 1, 1.0), (name, "slow_1p08V_125C at 85 C", 2, 2, 3.25)]
+    assert whole == 4.25
+
+
+@pytest.mark.parametrize("log, message", [("low_mv = 1.0\n", "did not reach"), (None, "has no log"),
+                                          ("low_mv = 1.0\nngspice-45 done\n", "older than its deck")])
+def test_deck_times_unfinished_or_missing(tmp_path, log, message):
+    print(f"a deck run whose log is {log!r} fails")
+    run = tmp_path / "slow_1p08V_125C_temp_85_sample_1"
+    run.mkdir()
+    (run / "run.sp").write_text("* offset\n")
+    if log is not None:
+        (run / "run.log").write_text(log)
+        os.utime(run / "run.log", (1000.0, 1000.0))
+        written = 1000.0 + (message == "older than its deck")
+        os.utime(run / "run.sp", (written, written))
+    with pytest.raises(link.LinkError, match=message):
+        link.deck_times(str(tmp_path))
+    with pytest.raises(link.LinkError, match="no run of a deck bench"):
+        link.deck_times(str(tmp_path / "none"))
 
 
 def test_kit_cells_from_the_netlist(tmp_path):
@@ -252,13 +288,95 @@ def test_kit_cells_from_the_netlist(tmp_path):
 
 
 def test_links_by_length_and_temperature():
-    print("a point's links come from its length, or from its length and temperature where given")
-    table = link.parse_links(["0.5=full,sg13g2_buf_4", "2=full2,low,sg13g2_buf_8", "2@85=low"])
-    assert link.links_at(table, 0.5, 125.0) == [link.FULL, link.kit_link("sg13g2_buf_4")]
-    assert link.links_at(table, 2.0, 25.0) == [link.FULL2, link.LOW, link.kit_link("sg13g2_buf_8")]
-    assert link.links_at(table, 2.0, 85.0) == [link.LOW]
+    print("a point's links come from its length, and from the temperature that the point names where given")
+    table = link.parse_links(["0.5=full,sg13g2_buf_4", "2=full2,low,sg13g2_buf_8", "2@85=low,low_offset",
+                              "2@125=low_offset"])
+    assert link.links_at(table, 0.5, None) == [link.FULL, link.kit_link("sg13g2_buf_4")]
+    assert link.links_at(table, 0.5, -40.0) == [link.FULL, link.kit_link("sg13g2_buf_4")]
+    assert link.links_at(table, 2.0, None) == [link.FULL2, link.LOW, link.kit_link("sg13g2_buf_8")]
+    assert link.links_at(table, 2.0, 85.0) == [link.LOW, link.link_named("low_offset")]
+    print("  the slow corner's own point at 125 C and the point that names 125 C run different links")
+    assert link.links_at(table, 2.0, 125.0) == [link.link_named("low_offset")]
     with pytest.raises(link.LinkError, match="no links for 1 mm"):
-        link.links_at(table, 1.0, 25.0)
+        link.links_at(table, 1.0, None)
+
+
+@pytest.mark.parametrize("folder, temp, named", [
+    ("spec/link/slow_1p08V_125C_gbps_0.5_seg_mm_2", 125.0, None),
+    ("spec/link/slow_1p08V_125C_gbps_0.5_seg_mm_2_temp_125", 125.0, 125.0),
+    ("spec/link/slow_1p08V_125C_gbps_0.5_seg_mm_2_temp_-40/", -40.0, -40.0),
+    ("spec/link/typ_1p20V_25C_gbps_0.5_seg_mm_2", 25.0, None)])
+def test_named_temperature_from_the_run_folder(folder, temp, named):
+    print(f"{folder} at SIGNOFF_TEMP {temp:g}: names {named}")
+    assert link.named_temp(folder, temp) == named
+
+
+@pytest.mark.parametrize("folder, temp, message", [
+    ("spec/link/slow_1p08V_125C_gbps_0.5_seg_mm_2_temp_85", 125.0, "names 85 C and SIGNOFF_TEMP is 125"),
+    ("spec/link/slow_1p08V_125C_gbps_0.5_seg_mm_2_temp_hot", 125.0, "names the temperature 'hot'")])
+def test_named_temperature_garbled_or_inconsistent(folder, temp, message):
+    print(f"{folder} at SIGNOFF_TEMP {temp:g} fails")
+    with pytest.raises(link.LinkError, match=message):
+        link.named_temp(folder, temp)
+
+
+@pytest.mark.parametrize("first, second", [(3, 5), (5, 3)])
+def test_offset_lost_bits_takes_the_larger_sense(first, second):
+    print(f"one sense loses {first} bits in its PRBS and 1 in idle0, the other {second} in its PRBS; "
+          "then the same counts in idle cases")
+    lost = {"pos": {"prbs": first, "idle0": 1, "idle1": 0}, "neg": {"prbs": second, "idle0": 0, "idle1": 0}}
+    assert link.offset_lost_bits(lost) == max(first + 1, second)
+    lost = {"pos": {"prbs": 0, "idle0": 0, "idle1": second}, "neg": {"prbs": 0, "idle0": first, "idle1": 0}}
+    assert link.offset_lost_bits(lost) == max(first, second)
+
+
+def test_offset_lost_bits_just_past_none():
+    print("one bit lost in one case of one sense is one bit")
+    lost = {"pos": {"prbs": 0, "idle0": 0, "idle1": 0}, "neg": {"prbs": 0, "idle0": 0, "idle1": 1}}
+    assert link.offset_lost_bits(lost) == 1
+    lost["neg"]["idle1"] = 0
+    assert link.offset_lost_bits(lost) == 0
+
+
+@pytest.mark.parametrize("lost, message", [
+    ({"pos": {"prbs": 0, "idle0": 0, "idle1": 0}}, "neg sense"),
+    ({"pos": {"prbs": 0, "idle0": 0}, "neg": {"prbs": 0, "idle0": 0, "idle1": 0}}, "idle1 case"),
+    ({"pos": {"prbs": "x", "idle0": 0, "idle1": 0}, "neg": {"prbs": 0, "idle0": 0, "idle1": 0}}, "lost 'x'"),
+    ({"pos": {"prbs": 0.5, "idle0": 0, "idle1": 0}, "neg": {"prbs": 0, "idle0": 0, "idle1": 0}}, "lost '0.5'"),
+    ({"pos": {"prbs": None, "idle0": 0, "idle1": 0}, "neg": {"prbs": 0, "idle0": 0, "idle1": 0}}, "lost 'None'"),
+    ({"pos": {"prbs": -1, "idle0": 0, "idle1": 0}, "neg": {"prbs": 0, "idle0": 0, "idle1": 0}}, "lost '-1'")])
+def test_offset_lost_bits_missing_or_garbled(lost, message):
+    print(f"missing or garbled lost bits fail: {lost}")
+    with pytest.raises(link.LinkError, match=message):
+        link.offset_lost_bits(lost)
+
+
+def test_stated_offset_is_the_locked_limit():
+    print("the link bench states low_offset's limit in the locked specification at every front end")
+    stated = link.check_stated_offset(os.path.join(ROOT, "signoff", "jibeline.toml"),
+                                      os.path.join(ROOT, "signoff", "jibeline.limits.toml"))
+    print(f"  {stated:g} mV")
+    assert stated == 6
+
+
+@pytest.mark.parametrize("case, message", [
+    ("offset_stated_5p4.toml", "states 5.4 mV"), ("offset_stated_none.toml", "0 times"),
+    ("offset_stated_garbled.toml", "not a number"), ("offset_stated_two_benches.toml", "2 benches")])
+def test_stated_offset_differs_or_is_garbled(case, message):
+    print(f"{case}: the check fails")
+    with pytest.raises(link.LinkError, match=message):
+        link.check_stated_offset(os.path.join(CASES, case), os.path.join(ROOT, "signoff", "jibeline.limits.toml"))
+
+
+def test_offset_limit_missing(tmp_path):
+    print("a specification without the row low_offset, or a garbled one, gives no limit")
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "low_swing"\nmin = 60\nunit = "mV"\n')
+    with pytest.raises(link.LinkError, match="no one row low_offset"):
+        link.offset_limit_mv(str(path))
+    path.write_text('[[spec]\nname = "low_offset"\n')
+    with pytest.raises(link.LinkError):
+        link.offset_limit_mv(str(path))
 
 
 @pytest.mark.parametrize("spec, message", [

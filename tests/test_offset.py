@@ -3,7 +3,7 @@ import os
 import pytest
 
 from jibeline import corners
-from jibeline.bench import offset
+from jibeline.bench import link, offset
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -83,34 +83,36 @@ def test_mismatch_sections_only_with_a_seed():
 
 
 def test_source_search_on_a_divider():
-    print("pins that see 0.45 of the source plus a standing 0.2 V: 10.8 mV at the pins needs 24 mV")
-    source, reached = offset.search_source(10.8e-3, lambda value: 0.2 + 0.45 * value)
-    print(f"  source {1e3 * source:.3f} mV, pins {1e3 * reached:.3f} mV")
-    assert source == pytest.approx(24e-3, rel=1e-3)
-    assert reached == pytest.approx(10.8e-3, abs=offset.PIN_TOLERANCE_V)
+    print("pins that see 0.45 of the source plus a standing 0.2 V: 10.8 mV at the pins needs 24 mV, "
+          "and the search aims half its tolerance past the target")
+    source, reached = link.search_source(10.8e-3, lambda value: 0.2 + 0.45 * value)
+    print(f"  source {1e3 * source:.4f} mV, pins {1e3 * reached:.4f} mV")
+    assert source == pytest.approx((10.8e-3 + link.PIN_TOLERANCE_V / 2) / 0.45, rel=1e-3)
+    assert 10.8e-3 <= reached <= 10.8e-3 + link.PIN_TOLERANCE_V
 
 
 @pytest.mark.parametrize("target", [10.8e-3, -10.8e-3])
 def test_source_search_on_a_bent_divider_in_each_sense(target):
-    print(f"pins that take less of a larger source, {1e3 * target:+.1f} mV")
-    source, reached = offset.search_source(target, lambda value: 0.45 * value - 2.0 * value * abs(value))
-    assert reached == pytest.approx(target, abs=offset.PIN_TOLERANCE_V)
+    print(f"pins that take less of a larger source, {1e3 * target:+.1f} mV; the pins never see less than the target")
+    source, reached = link.search_source(target, lambda value: 0.45 * value - 2.0 * value * abs(value))
+    assert abs(target) <= abs(reached) <= abs(target) + link.PIN_TOLERANCE_V
+    assert reached * target > 0
     assert abs(source) > abs(target) / 0.45
 
 
 def test_source_search_that_can_not_reach_fails():
     print("pins that move the other way, or never far enough, stop the search")
-    with pytest.raises(offset.OffsetError, match="moved the pins"):
-        offset.search_source(10e-3, lambda value: -0.5 * value)
-    with pytest.raises(offset.OffsetError, match="within"):
-        offset.search_source(10e-3, lambda value: min(0.5 * value, 4e-3), steps=3)
-    with pytest.raises(offset.OffsetError, match="needs no source"):
-        offset.search_source(0.0, lambda value: value)
+    with pytest.raises(link.LinkError, match="moved the pins"):
+        link.search_source(10e-3, lambda value: -0.5 * value)
+    with pytest.raises(link.LinkError, match="within"):
+        link.search_source(10e-3, lambda value: min(0.5 * value, 4e-3), steps=3)
+    with pytest.raises(link.LinkError, match="needs no source"):
+        link.search_source(0.0, lambda value: value)
 
 
 def test_offset_sources_in_the_link_deck():
     print("every cell after the driver takes the source in series with its true input")
-    from jibeline.bench import ladder, link
+    from jibeline.bench import ladder
     chosen = link.Link("low", "jl_rep_low_1", True, offset_v=0.0123)
     lines = link.deck(chosen, ladder.Wire(0.5, 0.1, 0.1, 0.1), 100, [1, 0], 1e-9, 1.2, "h", "n", "w.txt", 2e-9)
     sources = [line for line in lines if line.startswith("voff")]

@@ -4,8 +4,10 @@ import glob
 import math
 import os
 import re
+import shlex
 import sys
 import time
+import tomllib
 from dataclasses import dataclass
 
 from .. import characterise, corners, csvtable, measure
@@ -20,6 +22,10 @@ PRBS_ORDER = 7
 RAMP_PS = 50
 # Bits of the tail after the measured period, where the last bits reach the far end
 TAIL_BITS = 16
+# Bits of the period's end sent ahead of the measured period in the signoff bench, in place of a
+# whole period, so the measured period starts from the state that the period leaves (document
+# Study, section Bench runs and time)
+BENCH_LEAD_BITS = 16
 IDLE_LEAD_BITS = 3
 IDLE_TAIL_BITS = 12
 # Largest time steps, from the convergence runs of the document Study
@@ -82,6 +88,9 @@ def kit_link(cell=KIT_CELL):
 def link_named(name):
     if name in LINKS:
         return LINKS[name]
+    if name == OFFSET_LINK:
+        # The jl_rep_low_1 link with the bench's stated offset at every front end, in each sense
+        return Link(OFFSET_LINK, LOW.cell, True)
     if re.fullmatch(r"sg13g2_buf_\d+", name):
         return kit_link(name)
     raise LinkError(f"unknown link '{name}'; the bench knows {', '.join(LINKS)} and sg13g2_buf_N chains")
@@ -300,11 +309,12 @@ def edge_figures(reached, measured, bit_time, time_axis, far):
     return figures, delay
 
 
-def measure_prbs(link, waveform, bits, bit_time, vdd, period_bits):
-    """Figures of the measured period, the second of the three periods sent."""
+def measure_prbs(link, waveform, bits, bit_time, vdd, period_bits, lead_bits=None):
+    """Figures of the measured period, which follows lead_bits bits of the period's end (a whole period by default)."""
     time_axis, traces = waveform
+    lead_bits = period_bits if lead_bits is None else lead_bits
     period = period_bits * bit_time
-    start, stop = period, 2 * period
+    start, stop = lead_bits * bit_time, lead_bits * bit_time + period
     far, sent, reached = edges(link, waveform, vdd, bits, bit_time)
     measured = [edge for edge in sent if start <= edge[1] < stop]
     supplies = ["vdd"] + [name.lower() for name in link.supplies]
@@ -330,7 +340,7 @@ def measure_prbs(link, waveform, bits, bit_time, vdd, period_bits):
     figures["energy_wire_fj"] = 1e15 * wire * vdd / period_bits
     figures["energy_static_fj"] = 1e15 * static / period_bits
     figures["energy_cells_fj"] = figures["energy_fj"] - figures["energy_wire_fj"] - figures["energy_static_fj"]
-    return figures, Sampling(time_axis, far, bits[period_bits:2 * period_bits], start, delay)
+    return figures, Sampling(time_axis, far, bits[lead_bits:lead_bits + period_bits], start, delay)
 
 
 def static_levels(traces):
@@ -382,15 +392,24 @@ def sample_window(samplings, bit_time):
     return width, centre, lost
 
 
-def run_case(link, case, wire, length_um, gbps, vdd, header, netlist, folder, step=None):
+def prbs_bits(lead_bits=None):
+    """The bits of a PRBS run: the period's last lead_bits bits (a whole period by default), the
+    measured period, and the next period, of which the run's tail takes TAIL_BITS."""
+    period = prbs()
+    lead_bits = len(period) if lead_bits is None else lead_bits
+    if not 0 < lead_bits <= len(period):
+        raise LinkError(f"a lead of {lead_bits} bits; it must lie between 1 and the period's {len(period)}")
+    return period[len(period) - lead_bits:] + period * 2, lead_bits
+
+
+def run_case(link, case, wire, length_um, gbps, vdd, header, netlist, folder, step=None, lead_bits=None):
     bit_time = 1e-9 / gbps
     os.makedirs(folder, exist_ok=True)
     label = f"{link.name}_{case}_{round(length_um)}um_{gbps:g}g"
     waveform = f"{label}.txt"
     if case == "prbs":
-        period = prbs()
-        bits = period * 3
-        stop = (2 * len(period) + TAIL_BITS) * bit_time
+        bits, lead_bits = prbs_bits(lead_bits)
+        stop = (lead_bits + len(prbs()) + TAIL_BITS) * bit_time
     else:
         idle = 0 if case == "idle0" else 1
         bits = [idle] * IDLE_LEAD_BITS + [1 - idle] + [idle] * IDLE_TAIL_BITS
@@ -410,7 +429,7 @@ def run_case(link, case, wire, length_um, gbps, vdd, header, netlist, folder, st
         result = measure.read_wrdata(data, saved(link))
         measure.require_span(data, result[0], stop)
         if case == "prbs":
-            figures, sampling = measure_prbs(link, result, bits, bit_time, vdd, len(prbs()))
+            figures, sampling = measure_prbs(link, result, bits, bit_time, vdd, len(prbs()), lead_bits)
         else:
             figures, sampling = measure_idle(link, result, bits, bit_time, vdd)
     except measure.MeasureError as error:
@@ -418,12 +437,13 @@ def run_case(link, case, wire, length_um, gbps, vdd, header, netlist, folder, st
     return figures, sampling, seconds
 
 
-def run_link(link, cases, wire, length_um, gbps, vdd, header, netlist, folder, report=None, step=None):
+def run_link(link, cases, wire, length_um, gbps, vdd, header, netlist, folder, report=None, step=None,
+             lead_bits=None):
     """Every case of one link, with the lost bits of each at the centre of their common window."""
     figures, samplings, seconds = {}, {}, {}
     for case in cases:
         figures[case], samplings[case], seconds[case] = run_case(link, case, wire, length_um, gbps, vdd, header,
-                                                                 netlist, folder, step)
+                                                                 netlist, folder, step, lead_bits)
         if report:
             report(case, seconds[case])
     try:
@@ -491,6 +511,167 @@ def ratios(results):
     return figures
 
 
+# The link with an offset at every front end (row low_offset_lost_bits)
+OFFSET_LINK = "low_offset"
+SENSES = {"pos": 1, "neg": -1}
+# The search of the series source stops where the pins' difference lies between the stated offset
+# and this much past it, under 1% of the 6 mV that the row low_offset allows, so the pins never see
+# less than the stated offset
+PIN_TOLERANCE_V = 5e-5
+PIN_STEPS = 6
+PIN = "pin difference"
+
+
+def pin_difference(chosen, wire, length_um, gbps, vdd, header, netlist, folder, name):
+    """The DC difference at the pins of cell 1 with the link's inputs held high."""
+    bit_time = 1e-9 / gbps
+    lines = deck(chosen, wire, length_um, [1, 1], bit_time, vdd, header, netlist, "unused.txt", 2 * bit_time)
+    true_pin = "o1" if chosen.offset_v else "f1p"
+    lines = [line for line in lines if not line.startswith(("save ", "tran ", "wrdata "))]
+    done = lines.index(f"echo {DONE}")
+    lines[done:done] = ["op", f"let pin = v({true_pin}) - v(f1n)", f'echo "{PIN} = $&pin"']
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    output = run_ngspice(path, folder, stepping=True)
+    found = re.findall(rf"^{re.escape(PIN)}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise LinkError(f"{path}: {len(found)} values of the pin difference where one was expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise LinkError(f"{path}: the pin difference '{found[0]}' is not a number") from None
+    if not math.isfinite(value):
+        raise LinkError(f"{path}: the pin difference is not finite")
+    return value
+
+
+def search_source(target_v, measure_pin, tolerance=PIN_TOLERANCE_V, steps=PIN_STEPS):
+    """The series source at which the pins' difference moves by target_v, or by up to tolerance more.
+
+    measure_pin gives the pins' difference for a source value. The termination and the wire take
+    part of the source, so each step scales the source by what it reached (a secant through zero),
+    aiming at the middle of the accepted span so that the pins never see less than the target.
+    """
+    if target_v == 0:
+        raise LinkError("an offset of 0 V needs no source")
+    aim = target_v + math.copysign(tolerance / 2, target_v)
+    base = measure_pin(0.0)
+    source = aim
+    for _ in range(steps):
+        reached = measure_pin(source) - base
+        if abs(reached - aim) <= tolerance / 2:
+            return source, reached
+        if reached == 0 or reached / target_v <= 0:
+            raise LinkError(f"a source of {1e3 * source:.3f} mV moved the pins by {1e3 * reached:.3f} mV")
+        source *= aim / reached
+    raise LinkError(f"the pins did not reach {1e3 * target_v:.3f} mV within {steps} steps "
+                    f"({1e3 * reached:.3f} mV at {1e3 * source:.3f} mV)")
+
+
+def offset_link(base, offset_v, sense, wire, length_um, gbps, vdd, header, netlist, folder, report=None,
+                lead_bits=None):
+    """The link of base with offset_v at the pins of every front end after the driver, in the given sense.
+
+    Returns the series source, the pins' difference that it gives and run_link's figures and window.
+    """
+    where = os.path.join(folder, f"offset_{sense}")
+
+    def measure_pin(source):
+        chosen = Link(f"{base.name}_offset_{sense}", base.cell, base.pair, offset_v=source)
+        return pin_difference(chosen, wire, length_um, gbps, vdd, header, netlist, where, f"pin_{source:+.6g}")
+
+    source, reached = search_source(SENSES[sense] * offset_v, measure_pin)
+    chosen = Link(f"{base.name}_offset_{sense}", base.cell, base.pair, offset_v=source)
+    figures, window, seconds = run_link(chosen, CASES, wire, length_um, gbps, vdd, header, netlist, where, report,
+                                        lead_bits=lead_bits)
+    return source, reached, figures, window, seconds
+
+
+def offset_lost_bits(lost):
+    """The larger count of lost bits of the two senses, each the sum over its cases.
+
+    lost holds each sense's lost bits by case; both senses and every case must be there.
+    """
+    totals = {}
+    for sense in SENSES:
+        cases = lost.get(sense)
+        if cases is None:
+            raise LinkError(f"the offset link has no figures in the {sense} sense")
+        missing = [case for case in CASES if case not in cases]
+        if missing:
+            raise LinkError(f"the offset link in the {sense} sense has no lost bits of the {missing[0]} case")
+        for case in CASES:
+            count = cases[case]
+            if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+                raise LinkError(f"the offset link in the {sense} sense lost '{count}' bits in the {case} case")
+        totals[sense] = sum(cases[case] for case in CASES)
+    return max(totals.values())
+
+
+def stated_offset_mv(config, bench_name="link"):
+    """The offset that the named bench's command states with --offset-mv, from a signoff configuration."""
+    try:
+        with open(config, "rb") as handle:
+            benches = tomllib.load(handle).get("bench", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LinkError(f"{config}: {error}") from None
+    commands = [one.get("command", "") for one in benches if one.get("name") == bench_name]
+    if len(commands) != 1:
+        raise LinkError(f"{config}: {len(commands)} benches named {bench_name} where one was expected")
+    words = shlex.split(commands[0])
+    stated = [words[k + 1] for k, word in enumerate(words[:-1]) if word == "--offset-mv"]
+    if len(stated) != 1:
+        raise LinkError(f"{config}: the {bench_name} bench states the offset {len(stated)} times where once was expected")
+    try:
+        value = float(stated[0])
+    except ValueError:
+        raise LinkError(f"{config}: the stated offset '{stated[0]}' is not a number") from None
+    if not math.isfinite(value):
+        raise LinkError(f"{config}: the stated offset is not finite")
+    return value
+
+
+def offset_limit_mv(limits, row="low_offset"):
+    """The largest offset that a row of the specification allows, in mV."""
+    try:
+        with open(limits, "rb") as handle:
+            rows = [one for one in tomllib.load(handle).get("spec", []) if one.get("name") == row]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LinkError(f"{limits}: {error}") from None
+    if len(rows) != 1 or "max" not in rows[0] or rows[0].get("unit") != "mV":
+        raise LinkError(f"{limits}: no one row {row} with a max in mV")
+    return float(rows[0]["max"])
+
+
+def check_stated_offset(config, limits):
+    """The bench's stated offset, which must be the limit of the row low_offset."""
+    stated, limit = stated_offset_mv(config), offset_limit_mv(limits)
+    if stated != limit:
+        raise LinkError(f"{config}: the link bench states {stated:g} mV at every front end, and low_offset's limit "
+                        f"in {limits} is {limit:g} mV")
+    return stated
+
+
+def named_temp(folder, temp):
+    """The temperature that a point names in its run folder, or None where it keeps its corner's.
+
+    signoff gives a row's own temperature and the corner's the same SIGNOFF_TEMP, and names a run
+    folder from the point, with '_temp_T' at its end where the point changes the temperature.
+    """
+    found = re.search(r"_temp_([^_]*)$", os.path.basename(os.path.normpath(folder)))
+    if found is None:
+        return None
+    try:
+        named = float(found.group(1))
+    except ValueError:
+        raise LinkError(f"{folder}: the run folder names the temperature '{found.group(1)}'") from None
+    if named != temp:
+        raise LinkError(f"{folder}: the run folder names {found.group(1)} C and SIGNOFF_TEMP is {temp:g} C")
+    return named
+
+
 def parse_links(specs):
     """Links by segment length, and by temperature where one is given: '2=full2,low' or '2@85=low'."""
     table = {}
@@ -510,10 +691,13 @@ def parse_links(specs):
 
 
 def links_at(table, length_mm, temp):
-    for key in ((length_mm, temp), (length_mm, None)):
+    """The links of a point; temp is the temperature that the point names, or None at the corner's own."""
+    keys = ((length_mm, temp), (length_mm, None)) if temp is not None else ((length_mm, None),)
+    for key in keys:
         if key in table:
             return table[key]
-    raise LinkError(f"the bench has no links for {length_mm:g} mm segments at {temp:g} C")
+    where = "the corner's own temperature" if temp is None else f"{temp:g} C"
+    raise LinkError(f"the bench has no links for {length_mm:g} mm segments at {where}")
 
 
 def bench(args):
@@ -530,7 +714,10 @@ def bench(args):
         cap = os.environ["SIGNOFF_CAP"]
     except KeyError as error:
         raise LinkError(f"{error.args[0]} is not set; signoff sets it for each run") from None
-    links = links_at(parse_links(args.links), length_mm, temp)
+    links = links_at(parse_links(args.links), length_mm, named_temp(folder, temp))
+    offset = [link for link in links if link.name == OFFSET_LINK]
+    if offset and args.offset_mv is None:
+        raise LinkError(f"the {OFFSET_LINK} link needs the offset stated with --offset-mv")
     kit_cells = [link.cell for link in links if not link.pair]
     present = kit_cells_in(netlist)
     for cell in kit_cells:
@@ -542,10 +729,15 @@ def bench(args):
     wire = ladder.read_wire(args.wire, res, cap=cap)
     results = {}
     for link in links:
+        if link in offset:
+            run_offset_links(link, args.offset_mv / 1000, wire, length_um, gbps, vdd, header, netlist, folder)
+            continue
+
         def report(case, seconds, link=link):
             print(f"* {link.name} {case} {length_um:g} um {gbps:g} Gb/s: ngspice {seconds:.1f} s", flush=True)
 
-        figures, window, _ = run_link(link, CASES, wire, length_um, gbps, vdd, header, netlist, folder, report)
+        figures, window, _ = run_link(link, CASES, wire, length_um, gbps, vdd, header, netlist, folder, report,
+                                      lead_bits=BENCH_LEAD_BITS)
         for case in CASES:
             print_figures(link, case, figures[case])
         print_figures(link, "prbs", window)
@@ -555,10 +747,35 @@ def bench(args):
     print(f"* link bench took {time.monotonic() - started:.1f} s", flush=True)
 
 
+def run_offset_links(base, offset_v, wire, length_um, gbps, vdd, header, netlist, folder):
+    """The offset link in each sense, with its figures, and the larger count of lost bits as the row's figure."""
+    lost = {}
+    for sense in SENSES:
+        name = f"{base.name}_{sense}"
+
+        def report(case, seconds, name=name):
+            print(f"* {name} {case} {length_um:g} um {gbps:g} Gb/s: ngspice {seconds:.1f} s", flush=True)
+
+        source, reached, figures, window, _ = offset_link(base, offset_v, sense, wire, length_um, gbps, vdd, header,
+                                                          netlist, folder, report, lead_bits=BENCH_LEAD_BITS)
+        print(f"{name}_source_mv = {1e3 * source:.6g}", flush=True)
+        print(f"{name}_pins_mv = {1e3 * reached:.6g}", flush=True)
+        for key in ("swing_mv", "delay_ps"):
+            if key in figures["prbs"]:
+                print(f"{name}_{key} = {figures['prbs'][key]:.6g}", flush=True)
+        for key, value in window.items():
+            print(f"{name}_{key} = {value:.6g}", flush=True)
+        for case in CASES:
+            print(f"{name}_{case}_lost_bits = {figures[case]['lost_bits']}", flush=True)
+        lost[sense] = {case: figures[case]["lost_bits"] for case in CASES}
+    print(f"{base.name}_lost_bits = {offset_lost_bits(lost)}", flush=True)
+
+
 def sweep_point(point):
-    corner, temp, link, length_um, gbps, cases, wire, netlist, folder = point
+    corner, temp, link, length_um, gbps, cases, wire, netlist, folder, lead_bits = point
     header = own_header(corner, temp, folder)
-    figures, window, seconds = run_link(link, cases, wire, length_um, gbps, corner.vdd, header, netlist, folder)
+    figures, window, seconds = run_link(link, cases, wire, length_um, gbps, corner.vdd, header, netlist, folder,
+                                        lead_bits=lead_bits)
     return point, figures, window, seconds
 
 
@@ -580,7 +797,7 @@ def sweep(args):
                     label = f"{name}_{temp:g}C_{link.cell}_{length_mm:g}mm_{gbps:g}g"
                     points.append((corner, temp, link, 1000 * length_mm, gbps, tuple(args.case),
                                    ladder.read_wire(args.wire, corner.res, cap=corner.cap),
-                                   netlist, os.path.join(args.out, label)))
+                                   netlist, os.path.join(args.out, label), args.lead_bits))
 
     rows = []
     started = time.monotonic()
@@ -707,30 +924,98 @@ BENCH_BUDGET_S = 1200
 BUDGET_CORES = 2
 
 
-def bench_times(folder, corner_names):
-    """Runs of the bench under signoff, their ngspice runs and seconds, summed for each corner and temperature."""
+def point_times(folder):
+    """Each run of a command bench under signoff: its ngspice runs and the seconds that it printed."""
     runs = sorted(glob.glob(os.path.join(folder, "*", "command.log")))
     if not runs:
-        raise LinkError(f"{folder}: no run of the link bench")
-    totals = {}
+        raise LinkError(f"{folder}: no run of a command bench")
+    found = {}
     for log in runs:
-        run = os.path.basename(os.path.dirname(log))
-        corner = next((name for name in corner_names if run == name or run.startswith(name + "_")), None)
-        if corner is None:
-            raise LinkError(f"{log}: the run {run} names no corner of the specification")
-        temp = re.search(r"_temp_(-?[0-9.]+)$", run)
-        key = corner if temp is None else f"{corner} at {temp.group(1)} C"
         with open(log) as handle:
             text = handle.read()
-        found = TOOK.findall(text)
-        if len(found) != 1:
-            raise LinkError(f"{log}: the run printed {len(found)} times where one was expected")
+        took = TOOK.findall(text)
+        if len(took) != 1:
+            raise LinkError(f"{log}: the run printed its time {len(took)} times where once was expected")
         simulations = len(SIMULATED.findall(text))
         if simulations == 0:
             raise LinkError(f"{log}: the run names no ngspice run")
-        count, runs_of_ngspice, seconds = totals.get(key, (0, 0, 0.0))
-        totals[key] = (count + 1, runs_of_ngspice + simulations, seconds + float(found[0]))
+        found[os.path.basename(os.path.dirname(log))] = (simulations, float(took[0]))
+    return found
+
+
+def deck_times(folder):
+    """Each run of a deck bench under signoff, with its seconds from the deck's writing to the log's last line.
+
+    signoff writes run.sp before it starts ngspice, and ngspice writes run.log line by line to its end.
+    """
+    decks = sorted(glob.glob(os.path.join(folder, "*", "run.sp")))
+    if not decks:
+        raise LinkError(f"{folder}: no run of a deck bench")
+    found = {}
+    for deck_path in decks:
+        log = os.path.join(os.path.dirname(deck_path), "run.log")
+        if not os.path.isfile(log):
+            raise LinkError(f"{log}: the run has no log")
+        with open(log) as handle:
+            lines = handle.read().split("\n")
+        last = next((line.strip() for line in reversed(lines) if line.strip()), "")
+        if not re.fullmatch(r"ngspice-\S+ done", last):
+            raise LinkError(f"{log}: the run did not reach ngspice's end")
+        seconds = os.path.getmtime(log) - os.path.getmtime(deck_path)
+        if seconds < 0:
+            raise LinkError(f"{log}: the log is older than its deck")
+        found[os.path.basename(os.path.dirname(deck_path))] = (1, seconds)
+    return found
+
+
+def condition_of(run, corner_names):
+    """The corner of a run folder, and the temperature that it names."""
+    corner = next((name for name in corner_names if run == name or run.startswith(name + "_")), None)
+    if corner is None:
+        raise LinkError(f"the run {run} names no corner of the specification")
+    temp = re.search(r"_temp_(-?[0-9.]+)(?:_sample_[0-9]+)?$", run)
+    return corner if temp is None else f"{corner} at {temp.group(1)} C"
+
+
+def bench_times(folder, corner_names):
+    """Runs of a command bench under signoff, their ngspice runs and seconds, summed for each corner and temperature."""
+    totals = {}
+    for run, (simulations, seconds) in point_times(folder).items():
+        key = condition_of(run, corner_names)
+        count, runs_of_ngspice, total = totals.get(key, (0, 0, 0.0))
+        totals[key] = (count + 1, runs_of_ngspice + simulations, total + seconds)
     return totals
+
+
+def stage_times(folders, corner_names):
+    """Each bench's runs by condition, as (bench, condition, runs, ngspice runs, seconds), and their sum."""
+    rows = []
+    for folder in folders:
+        bench_name = os.path.basename(os.path.normpath(folder))
+        if glob.glob(os.path.join(folder, "*", "command.log")):
+            found = point_times(folder)
+        else:
+            found = deck_times(folder)
+        totals = {}
+        for run, (simulations, seconds) in found.items():
+            key = condition_of(run, corner_names)
+            count, runs_of_ngspice, total = totals.get(key, (0, 0, 0.0))
+            totals[key] = (count + 1, runs_of_ngspice + simulations, total + seconds)
+        rows += [(bench_name, key, *values) for key, values in totals.items()]
+    return rows, sum(row[-1] for row in rows)
+
+
+def print_times(folders, corner_names):
+    for folder in folders:
+        if glob.glob(os.path.join(folder, "*", "command.log")):
+            for run, (simulations, seconds) in point_times(folder).items():
+                print(f"{os.path.basename(os.path.normpath(folder))} at {run}: {simulations} ngspice runs, "
+                      f"{seconds:.0f} s")
+    rows, whole = stage_times(folders, corner_names)
+    for bench_name, key, count, simulations, seconds in rows:
+        print(f"{bench_name} bench at {key}: {count} runs, {simulations} ngspice runs, {seconds:.0f} s of run time")
+    print(f"benches: {whole:.0f} s of run time in all, {whole / BUDGET_CORES:.0f} s on {BUDGET_CORES} cores "
+          f"(architecture's budget {BENCH_BUDGET_S} s)")
 
 
 def main(argv=None):
@@ -739,7 +1024,10 @@ def main(argv=None):
     under = commands.add_parser("bench", help="run under signoff, with its SIGNOFF_ variables")
     under.add_argument("--wire", default=WIRE)
     under.add_argument("--links", action="append", required=True,
-                       help="SEG_MM=LINK,... or SEG_MM@TEMP=LINK,...; a link is full, full2, low or sg13g2_buf_N")
+                       help="SEG_MM=LINK,... or SEG_MM@TEMP=LINK,...; a link is full, full2, low, low_offset or "
+                            "sg13g2_buf_N, and a temperature is one that the point names")
+    under.add_argument("--offset-mv", type=float,
+                       help="the offset at the pins of every front end of the low_offset link, in each sense")
     alone = commands.add_parser("sweep", help="sweep corners, lengths and rates outside signoff")
     alone.add_argument("--wire", default=WIRE)
     alone.add_argument("--limits", default=corners.LIMITS)
@@ -748,6 +1036,8 @@ def main(argv=None):
     alone.add_argument("--seg-mm", type=float, action="append", required=True)
     alone.add_argument("--gbps", type=float, action="append", required=True)
     alone.add_argument("--case", action="append", choices=CASES)
+    alone.add_argument("--lead-bits", type=int,
+                       help="bits of the period's end sent ahead of the measured PRBS period; a whole period by default")
     alone.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     alone.add_argument("--out", default="build/link")
     alone.add_argument("--table", default="build/link/sweep.csv")
@@ -759,20 +1049,15 @@ def main(argv=None):
     choose.add_argument("--seg-mm", type=float)
     choose.add_argument("--gbps", type=float)
     choose.add_argument("--min-window-bits", type=float, default=0.5)
-    timing = commands.add_parser("times", help="the bench's time under signoff, for each corner")
+    timing = commands.add_parser("times", help="the benches' runs and time under signoff, for each point")
     timing.add_argument("--limits", default=corners.LIMITS)
-    timing.add_argument("folder")
+    timing.add_argument("folder", nargs="+", help="a bench's folder of runs that signoff left, such as spec/link")
     args = parser.parse_args(argv)
     try:
         if args.command == "bench":
             bench(args)
         elif args.command == "times":
-            totals = bench_times(args.folder, list(corners.read(args.limits)))
-            for key, (count, simulations, seconds) in totals.items():
-                print(f"link bench at {key}: {count} runs, {simulations} ngspice runs, {seconds:.0f} s of run time")
-            whole = sum(seconds for _, _, seconds in totals.values())
-            print(f"link bench: {whole:.0f} s of run time in all, {whole / BUDGET_CORES:.0f} s on "
-                  f"{BUDGET_CORES} cores (architecture's budget {BENCH_BUDGET_S} s)")
+            print_times(args.folder, list(corners.read(args.limits)))
         elif args.command == "nearest":
             segment_um = None if args.seg_mm is None else 1000 * args.seg_mm
             cell, distances = nearest_kit_cell(read_table(args.table), args.baseline, segment_um, args.gbps,

@@ -121,81 +121,37 @@ def draw(args):
 # The link of the row: 2 mm segments at 0.5 Gb/s
 LINK_UM = 2000
 LINK_GBPS = 0.5
-# How close the front end's own input must come to the stated offset, and the search's steps
-PIN_TOLERANCE_V = 5e-5
-PIN_STEPS = 6
-PIN = "pin difference"
-
-
-def pin_difference(chosen, wire, vdd, header, netlist, folder, name):
-    """The DC difference at the pins of cell 1 with the link's inputs held high."""
-    bit_time = 1e-9 / LINK_GBPS
-    lines = link.deck(chosen, wire, LINK_UM, [1, 1], bit_time, vdd, header, netlist, "unused.txt", 2 * bit_time)
-    true_pin = "o1" if chosen.offset_v else "f1p"
-    lines = [line for line in lines if not line.startswith(("save ", "tran ", "wrdata "))]
-    done = lines.index(f"echo {link.DONE}")
-    lines[done:done] = ["op", f"let pin = v({true_pin}) - v(f1n)", f'echo "{PIN} = $&pin"']
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    output = link.run_ngspice(path, folder, stepping=True)
-    return printed(output, PIN, path)
-
-
-def search_source(target_v, measure_pin, tolerance=PIN_TOLERANCE_V, steps=PIN_STEPS):
-    """The series source at which the pins' difference moves by target_v from its value with none.
-
-    measure_pin gives the pins' difference for a source value. The termination and the wire take
-    part of the source, so each step scales the source by what it reached (a secant through zero).
-    """
-    if target_v == 0:
-        raise OffsetError("an offset of 0 V needs no source")
-    base = measure_pin(0.0)
-    source = target_v
-    for _ in range(steps):
-        reached = measure_pin(source) - base
-        if abs(reached - target_v) <= tolerance:
-            return source, reached
-        if reached == 0 or reached / target_v <= 0:
-            raise OffsetError(f"a source of {1e3 * source:.3f} mV moved the pins by {1e3 * reached:.3f} mV")
-        source *= target_v / reached
-    raise OffsetError(f"the pins did not reach {1e3 * target_v:.3f} mV within {steps} steps "
-                      f"({1e3 * reached:.3f} mV at {1e3 * source:.3f} mV)")
 
 
 def _offset_link(job):
-    condition, target_mv, netlist, out = job
+    condition, sense, offset_mv, netlist, out = job
     corner, temp = link.condition_at(corners.read(corners.LIMITS), condition)
-    folder = os.path.join(out, f"{corner.name}_{temp:g}C_{target_mv:+g}mV")
+    folder = os.path.join(out, f"{corner.name}_{temp:g}C")
     try:
         wire = ladder.read_wire(link.WIRE, res=corner.res, cap=corner.cap, spacing="min")
-        header = link.own_header(corner, temp, folder)
-
-        def measure_pin(source):
-            chosen = link.Link(link.LOW.name, link.LOW.cell, True, offset_v=source)
-            return pin_difference(chosen, wire, corner.vdd, header, netlist, folder, f"pin_{source:+.6g}")
-        source, reached = search_source(target_mv / 1000, measure_pin)
-        chosen = link.Link(link.LOW.name, link.LOW.cell, True, offset_v=source)
-        figures, window, _ = link.run_link(chosen, link.CASES, wire, LINK_UM, LINK_GBPS, corner.vdd, header, netlist,
-                                           folder)
+        header = link.own_header(corner, temp, os.path.join(folder, f"offset_{sense}"))
+        base = link.link_named(link.OFFSET_LINK)
+        source, reached, figures, window, _ = link.offset_link(base, offset_mv / 1000, sense, wire, LINK_UM, LINK_GBPS,
+                                                               corner.vdd, header, netlist, folder,
+                                                               lead_bits=link.BENCH_LEAD_BITS)
         found = {"source_mv": 1e3 * source, "pins_mv": 1e3 * reached, **window,
                  "swing_mv": figures["prbs"].get("swing_mv"),
                  **{f"lost_bits_{case}": figures[case]["lost_bits"] for case in link.CASES}}
         return job, found, ""
-    except (OffsetError, link.LinkError, ladder.LadderError) as error:
+    except (link.LinkError, ladder.LadderError) as error:
         return job, {}, str(error).splitlines()[0]
 
 
 def offset_link(args):
     """The link of jl_rep_low_1 with the offset at every front end, in each sense, at each condition."""
     netlist = link.write_netlist([link.LOW], args.out)
-    work = [(condition, sign * args.offset_mv, netlist, args.out) for condition in args.conditions for sign in (1, -1)]
+    work = [(condition, sense, args.offset_mv, netlist, args.out) for condition in args.conditions
+            for sense in link.SENSES]
     started = time.monotonic()
     with multiprocessing.Pool(max(1, min(args.jobs, len(work)))) as pool:
         results = pool.map(_offset_link, work)
-    for (condition, target_mv, _, _), found, error in results:
-        print(f"  {condition}, {target_mv:+g} mV at the front end: "
+    for (condition, sense, offset_mv, _, _), found, error in results:
+        print(f"  {condition}, {link.SENSES[sense] * offset_mv:+g} mV at the front end: "
               + (error or ", ".join(f"{key} {value:.4g}" for key, value in found.items() if value is not None)),
               flush=True)
     print(f"  {len(work)} links in {time.monotonic() - started:.0f} s", flush=True)
