@@ -887,9 +887,9 @@ On the resized cell, delay, swing, lost bits and the level before the bit (169.6
 Front-end offset
 ~~~~~~~~~~~~~~~~
 
-A front end whose input offset approaches the swing loses bits on some chips, and a pass count over a few samples can't show it (review findings DR18 and DR23). The bench ``offset`` (the deck ``benches/offset.sp``) measures the offset of the extracted ``jl_rep_low_1`` for each of ``signoff``'s mismatch samples. Two ideal sources drive ``A`` and ``A_N`` about the cell's running common mode, the next cell's termination loads ``Z`` and ``Z_N`` as in the cell's fixture, and a bisection inside one ngspice run finds the differential input at the pins at which ``Z`` - ``Z_N`` changes sign. It starts from plus and minus 100 mV, which must give opposite outputs, and halves the interval eleven times, to 0.1 mV. A sample without a change of sign between the bounds prints no figure, and the row then fails. The common mode is the middle of the running levels, 0.530 V at ss, written as a line in ``vdd`` like the cell's levels, so it is the same at 85 C and 125 C.
+A front end whose input offset approaches the swing loses bits on some chips, and a pass count over a few samples can't show it (review findings DR18 and DR23). The bench ``offset`` (the deck ``benches/offset.sp``) measures the offset of the extracted ``jl_rep_low_1`` for each of ``signoff``'s mismatch samples. Two ideal sources drive ``A`` and ``A_N`` about the cell's running common mode, the next cell's termination loads ``Z`` and ``Z_N`` as in the cell's fixture, and one DC sweep of the difference ``A`` - ``A_N`` from -100 mV to +100 mV in steps of 0.5 mV finds the input at which ``Z`` - ``Z_N`` changes sign. The output must be low at the lower end and high at the upper end, and its first and last crossing must agree within a step, or the sample prints no figure and the row fails. The crossing is read by a straight line between the two points beside it, so it errs by less than half a step, 0.25 mV, under a tenth of the 4.8 mV between the row's limit and the worst value measured so far (review finding DR35). The common mode is the middle of the running levels, 0.530 V at ss, written as a line in ``vdd`` like the cell's levels, so it is the same at 85 C and 125 C.
 
-The search alters the two sources in place. The method of the plan, ``alterparam`` with a ``reset``, reads the netlist again at each step and took 0.16 s a step against 0.08 s, and the bench shares its budget with the link rows. ``tests/test_offset.py`` holds the search on an ideal front end with 7.3 mV and -12.6 mV planted in its true input (it finds 7.27 mV and -12.65 mV), and holds that a garbled, doubled or missing figure and a run without its cell fail.
+Before commit c29c3d0 a bisection inside one ngspice run halved the interval eleven times, to 0.1 mV, with one operating point a step. On the extracted netlist of commit a0e03e7, with seeds 5, 17 and 123 at ss 85 C, the sweep gave -1.132, 1.555 and -3.074 mV in 0.69 s a sample and the bisection -1.123, 1.611 and -3.174 mV in 1.4 s to 1.6 s, so the sweep agrees within 0.1 mV at less than half the time. ``tests/test_offset.py`` holds the sweep on an ideal front end with 7.3 mV and -12.6 mV planted in its true input, within 0.25 mV, holds that an output which never changes sign in the sweep or changes it three times gives no figure, and holds that a garbled, doubled or missing figure and a run without its cell fail.
 
 The row ``low_offset`` takes the mean plus and minus three standard deviations of 200 samples at ss 125 C and ss 85 C, against at most 36 mV (0.6 times the 60 mV of ``low_swing_85``). ``signoff sim signoff/jibeline.toml offset --corner slow_1p08V_125C --samples 200`` on the tree of commit b2de827 gave these figures, with signoff's fixed seeds, in 71 s on eight cores (533 s of run time for 400 runs). A draw with the seeds 4242 to 4441 (``python -m jibeline.bench.offset draw --seed 4242``, outside CI) is a score beside it, not a gate.
 

@@ -579,11 +579,15 @@ def offset_link(base, offset_v, sense, wire, length_um, gbps, vdd, header, netli
     where = os.path.join(folder, f"offset_{sense}")
 
     def measure_pin(source):
-        chosen = Link(f"{base.name}_offset_{sense}", base.cell, base.pair, offset_v=source)
-        return pin_difference(chosen, wire, length_um, gbps, vdd, header, netlist, where, f"pin_{source:+.6g}")
+        chosen = Link(f"{base.name}_{sense}", base.cell, base.pair, offset_v=source)
+        started = time.monotonic()
+        found = pin_difference(chosen, wire, length_um, gbps, vdd, header, netlist, where, f"pin_{source:+.6g}")
+        if report:
+            report("pin", time.monotonic() - started)
+        return found
 
     source, reached = search_source(SENSES[sense] * offset_v, measure_pin)
-    chosen = Link(f"{base.name}_offset_{sense}", base.cell, base.pair, offset_v=source)
+    chosen = Link(f"{base.name}_{sense}", base.cell, base.pair, offset_v=source)
     figures, window, seconds = run_link(chosen, CASES, wire, length_um, gbps, vdd, header, netlist, where, report,
                                         lead_bits=lead_bits)
     return source, reached, figures, window, seconds

@@ -120,13 +120,13 @@ These tests compare energies in fJ and capacitances in fF. `pytest.approx` adds 
 
 Every bench drives the reference wire, a pair on Metal5 at minimum width and spacing between two `VSS` shields. `make wire` draws a test structure of it, extracts it with the kit's Magic set-up, and writes the figures per micrometre to `build/wire/m5_pair.toml` beside a hand estimate and the platform's OpenRCX table. The ladder takes its resistance from Magic and its capacitance from the OpenRCX table, because Magic's coupling at minimum spacing is about twice the other two. At a corner whose `res` or `cap` is `wcs` it takes the worst case of that figure. The worst-case capacitance is the OpenRCX figure times the ratio of Magic's `hrhc` style to its typical style, and `tests/test_wire.py` holds it on 2 mm against the kit's own max and nom OpenRCX rules. The document Study, section Reference wire, gives the figures.
 
-`jibeline.bench.ladder` writes a segment as 20 pi sections per millimetre, with coupling capacitors between the two lines in every section. `jibeline.bench.link` drives four segments with a PRBS7, runs one warm-up period and measures the next, and it also sends a single bit after an idle run at each level, started from the DC operating point. The ideal source drives a fifth cell of the same kind on its own supply, which drives the first measured cell through a segment of its own, so every measured cell sees the link's levels and edges. For each link it prints energy per bit (in wire, cell and static parts), delay per segment between pair crossings, the worst far-end difference half a bit after each crossing, the width of the sampling window in which no case loses a bit, and the bits lost by each case at the centre of that window. The bench follows each sent edge by its bit's index from the source through the input of every cell to the far end, so the delay holds for any latency, and an edge that never reaches the far end is counted in `lost_edges`, never paired with another edge's crossing. Its largest time step is 12.5 ps for the low-swing link and the kit chains and 25 ps for the full-swing pairs, from the convergence runs of `make converge`, which halve the step on the `jl_rep_low_1` link at the operating point and on the full-swing links at tt and ss 125 C until no figure moves by more than 2 mV of swing or 1% of delay and energy. The document Study, section Time step, gives those runs. Where a point runs a low-swing link with `jl_rep_full_2` or a kit chain beside it, the bench also prints the ratios of energy and delay.
+`jibeline.bench.ladder` writes a segment as 20 pi sections per millimetre, with coupling capacitors between the two lines in every section. `jibeline.bench.link` drives four segments with a PRBS7 and measures one period after a lead (a whole period in the studies, and under `signoff` only the period's last 16 bits, which gave the figures of a whole period within 0.1%; document Study, section Bench runs and time), and it also sends a single bit after an idle run at each level, started from the DC operating point. The ideal source drives a fifth cell of the same kind on its own supply, which drives the first measured cell through a segment of its own, so every measured cell sees the link's levels and edges. For each link it prints energy per bit (in wire, cell and static parts), delay per segment between pair crossings, the worst far-end difference half a bit after each crossing, the width of the sampling window in which no case loses a bit, and the bits lost by each case at the centre of that window. The bench follows each sent edge by its bit's index from the source through the input of every cell to the far end, so the delay holds for any latency, and an edge that never reaches the far end is counted in `lost_edges`, never paired with another edge's crossing. Its largest time step is 12.5 ps for the low-swing link and the kit chains and 25 ps for the full-swing pairs, from the convergence runs of `make converge`, which halve the step on the `jl_rep_low_1` link at the operating point and on the full-swing links at tt and ss 125 C until no figure moves by more than 2 mV of swing or 1% of delay and energy. The document Study, section Time step, gives those runs. Where a point runs a low-swing link with `jl_rep_full_2` or a kit chain beside it, the bench also prints the ratios of energy and delay.
 
-`signoff run` runs it as the bench `link` on the extracted netlists. The command names the links of each segment length. On 0.5 mm and 1 mm segments these are `jl_rep_full_1`, and on 0.5 mm at the corners' own temperatures also `sg13g2_buf_4`, the kit's nearest buffer there, on one line of the same ladder, for the kit's stretch rows. The rows `full_lost_bits` hold the full-swing link's lost bits at 0 at both corners and at ss at -40 C, on 0.5 mm segments at 0.5 Gb/s and 1 Gb/s and on 1 mm segments at 0.5 Gb/s. Those are the points at which x1 loses no bit at ss. At the operating point, 2 mm segments at 0.5 Gb/s, the bench runs the `jl_rep_full_2` and `jl_rep_low_1` links and the `sg13g2_buf_8` chain, and prints the locked rows `full2_lost_bits`, `low_lost_bits`, `low_swing_mv`, `low_energy_ratio`, `low_delay_ratio` and the stretch rows `low_kit_energy_ratio` and `low_kit_delay_ratio`. At ss 85 C it runs only the `jl_rep_low_1` link and at ss -40 C only the `jl_rep_full_2` link, as their rows ask. `make signoff` prints the bench's run time for each corner after the verdict.
+`signoff run` runs it as three benches on the extracted netlists, each with the links that its rows read, so that `signoff` runs their points side by side and a fault re-runs only its own link. The bench `full` runs the `jl_rep_full_1` link on 0.5 mm and 1 mm segments: its rows `full_lost_bits` hold the lost bits at 0 at both corners and at ss at -40 C, on 0.5 mm segments at 0.5 Gb/s and 1 Gb/s and on 1 mm segments at 0.5 Gb/s, the points at which x1 loses no bit at ss. The bench `kit` runs the `sg13g2_buf_4` chain, the kit's nearest buffer there, on one line of the same ladder on 0.5 mm segments for the kit's stretch rows. The bench `link` holds the locked rows at the operating point, 2 mm segments at 0.5 Gb/s. There it runs the `jl_rep_full_2` and `jl_rep_low_1` links and the `sg13g2_buf_8` chain, whose ratios must come from one run, and prints `full2_lost_bits`, `low_lost_bits`, `low_swing_mv`, `low_energy_ratio`, `low_delay_ratio` and the stretch rows `low_kit_energy_ratio` and `low_kit_delay_ratio`. At ss 85 C it runs the `jl_rep_low_1` link, and at ss -40 C only the `jl_rep_full_2` link, as their rows ask. At ss 85 C and at the point that names 125 C it also runs the `jl_rep_low_1` link with the offset that `--offset-mv` states, the limit of `low_offset`, at every front end after the driver, once in each sense. A source in series with each true input is scaled until the pins of the first measured cell show the offset (up to 0.05 mV more, never less), and `low_offset_lost_bits` is the larger count of the two senses' lost bits over the PRBS and idle cases. `signoff` gives the slow corner's own point and the row's 125 C point the same `SIGNOFF_TEMP`, so the bench tells them apart by the `_temp_125` that ends the second one's run folder. `make signoff` prints the runs and run time of every point of the benches after the verdict.
 
 The fault `half_drive_baseline` draws and describes `jl_rep_full_1` at 2 um NMOS and 4 um PMOS, the first sizes of the design review, and the row `full_lost_bits` must fail on it at ss.
 
-The bench `offset` is the deck `benches/offset.sp`. For each of `signoff`'s 200 mismatch samples at ss 125 C and ss 85 C it finds, by bisection inside one ngspice run, the differential input at the pins of the extracted `jl_rep_low_1` at which its output pair changes sign, from ideal sources at the cell's running common mode. The locked row `low_offset` holds the mean plus and minus three standard deviations within 36 mV. `python -m jibeline.bench.offset draw --seed N` runs the same deck outside `signoff` with seeds of your own, as a score, and `python -m jibeline.bench.offset link --offset-mv X` runs the `jl_rep_low_1` link with a source in series with every front end's true input, scaled until the pins show the offset, once in each sense. Neither is part of `make test`. The document Study, section Front-end offset, gives their figures.
+The bench `offset` is the deck `benches/offset.sp`. For each of `signoff`'s 200 mismatch samples at ss 125 C and ss 85 C it finds, by one DC sweep in steps of 0.5 mV, the differential input at the pins of the extracted `jl_rep_low_1` at which its output pair changes sign, from ideal sources at the cell's running common mode. The locked row `low_offset` holds the mean plus and minus three standard deviations within 6 mV, a tenth of the minimum swing, because a repeater's offset adds up along its link. `python -m jibeline.bench.offset draw --seed N` runs the same deck outside `signoff` with seeds of your own, as a score, and `python -m jibeline.bench.offset link --offset-mv X` runs the `jl_rep_low_1` link with a source in series with every front end's true input, scaled until the pins show the offset, once in each sense. Neither is part of `make test`. The document Study, section Front-end offset, gives their figures.
 
 `make linkstudy` sweeps the links of `jl_rep_full_1`, `jl_rep_full_2` and `jl_rep_low_1` and chains of four kit buffers over segment length, bit rate and temperature, writes `doc/study/link_sweep.csv` and the tables of the study, and prints which buffer is nearest to `jl_rep_full_1` and which to `jl_rep_full_2` at the operating point. A buffer counts only where it loses no bit and keeps at least half a bit of open sampling window. Then `python -m jibeline.study.equations` recomputes equations 6, 7 and 9 of the DesignCon paper on the extracted `jl_rep_low_1`, with the drop devices' threshold voltages at the operating point, the capacitance of the ladder and of the extracted pins, and an ideal share switch as a second simulation, and writes `doc/study/equation_tables.rst`. Neither is part of `make test`.
 
