@@ -1,9 +1,30 @@
 """Waveform measurements"""
 import math
+import re
 
 
 class MeasureError(Exception):
     pass
+
+
+def finite(text, what, source, error=MeasureError):
+    """The finite number that text spells, or error naming where, and what where it is given."""
+    named = f"{what} = '{text}'" if what else f"'{text}'"
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{source}: {named} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{source}: {named} is not finite")
+    return value
+
+
+def printed(output, name, source, error=MeasureError):
+    """The one finite number that an ngspice run prints as 'name = value'."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", output, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise error(f"{source}: {len(found)} values of {name} where one was expected")
+    return finite(found[0], name, source, error)
 
 
 def read_wrdata(path, names):

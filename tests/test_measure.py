@@ -104,3 +104,15 @@ def test_truncated_waveform(tmp_path):
     measure.require_span(path, time, 5e-9)
     with pytest.raises(measure.MeasureError, match="before the stop time"):
         measure.require_span(path, time, 10e-9)
+
+
+@pytest.mark.parametrize("output, message", [
+    ("gain = 12.5\n", None), ("GAIN = 12.5\n", None), ("", "0 values"), ("gain = 1\ngain = 2\n", "2 values"),
+    ("gain = fast\n", "'fast' is not a number"), ("gain = inf\n", "is not finite")])
+def test_printed_figure(output, message):
+    print(f"ngspice output {output!r}: {message or 'one figure'}")
+    if message is None:
+        assert measure.printed(output, "gain", "run.log") == 12.5
+    else:
+        with pytest.raises(measure.MeasureError, match=message):
+            measure.printed(output, "gain", "run.log")

@@ -538,13 +538,7 @@ def pin_difference(chosen, wire, length_um, gbps, vdd, header, netlist, folder, 
     found = re.findall(rf"^{re.escape(PIN)}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
     if len(found) != 1:
         raise LinkError(f"{path}: {len(found)} values of the pin difference where one was expected")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise LinkError(f"{path}: the pin difference '{found[0]}' is not a number") from None
-    if not math.isfinite(value):
-        raise LinkError(f"{path}: the pin difference is not finite")
-    return value
+    return measure.finite(found[0], "the pin difference", path, LinkError)
 
 
 def search_source(target_v, measure_pin, tolerance=PIN_TOLERANCE_V, steps=PIN_STEPS):
@@ -628,13 +622,7 @@ def stated_offset_mv(config, bench_name="link"):
     stated = [words[k + 1] for k, word in enumerate(words[:-1]) if word == "--offset-mv"]
     if len(stated) != 1:
         raise LinkError(f"{config}: the {bench_name} bench states the offset {len(stated)} times where once was expected")
-    try:
-        value = float(stated[0])
-    except ValueError:
-        raise LinkError(f"{config}: the stated offset '{stated[0]}' is not a number") from None
-    if not math.isfinite(value):
-        raise LinkError(f"{config}: the stated offset is not finite")
-    return value
+    return measure.finite(stated[0], "the stated offset", config, LinkError)
 
 
 def offset_limit_mv(limits, row="low_offset"):

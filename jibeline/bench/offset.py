@@ -1,6 +1,5 @@
 """Front-end offset bench"""
 import argparse
-import math
 import multiprocessing
 import os
 import re
@@ -8,7 +7,7 @@ import statistics
 import sys
 import time
 
-from .. import characterise, corners
+from .. import characterise, corners, measure
 from . import ladder, link
 
 DECK = "benches/offset.sp"
@@ -48,17 +47,7 @@ def header_lines(corner, temp, seed=None):
 
 def printed(output, name, source):
     """The one finite number that a run prints under name."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
-    if len(found) != 1:
-        raise OffsetError(f"{source}: {len(found)} values of {name} where one was expected; "
-                          "a search found no change of sign between its bounds, or ngspice stopped")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise OffsetError(f"{source}: {name} = '{found[0]}' is not a number") from None
-    if not math.isfinite(value):
-        raise OffsetError(f"{source}: {name} is not finite")
-    return value
+    return measure.printed(output, name, source, OffsetError)
 
 
 def parse(output, source):

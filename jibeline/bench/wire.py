@@ -11,7 +11,7 @@ import time
 
 import klayout.db as db
 
-from .. import kit, template
+from .. import kit, measure, template
 from . import ladder
 
 METAL5 = (67, 0)
@@ -60,13 +60,7 @@ def _read(path, what):
 
 
 def _float(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise WireError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise WireError(f"{where}: '{text}' is not a finite number")
-    return value
+    return measure.finite(text, None, where, WireError)
 
 
 def _floats(words, count, where):

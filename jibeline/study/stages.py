@@ -42,13 +42,7 @@ def failed(output, name):
 
 
 def printed(output, name, source):
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", output, re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise StageError(f"{source}: {len(found)} values of {name} where one was expected")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise StageError(f"{source}: {name} = '{found[0]}' is not a number") from None
+    return measure.printed(output, name, source, StageError)
 
 
 def front_end(header, cells, sizes, vdd, common_mode, folder):
