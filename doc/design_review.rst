@@ -141,7 +141,7 @@ This table carries the findings of the architecture's design review into the pro
      - The bench budget does not hold the rows of the low, half and share links with their aggressor and offset cases.
      - medium
      - The bench stage gets 20 minutes on 2 cores, and the runs are counted before each row is added.
-     - The document Study, section Bench runs and time, counts the link bench's runs of each condition. ``make signoff`` prints each condition's run time after the verdict, and ``.ci/run`` prints every stage's time. In the clean-clone run of ``.ci/run`` at commit c85e0c4 on 2 cores, with the resized ``jl_rep_low_1`` and at the converged steps of DR29, the bench's 63 ngspice runs took 1576 s of run time, 788 s on the two cores against the 1200 s that 20 minutes on 2 cores allow, the ``spec`` check took 924 s, and the whole run took 26 minutes against 60 (1451 s, 725 s and 26 minutes at commit e3c896d).
+     - The document Study, section Bench runs and time, counts the link bench's runs of each condition. ``make signoff`` prints each condition's run time after the verdict, and ``.ci/run`` prints every stage's time. In the clean-clone run of ``.ci/run`` at commit c85e0c4 on 2 cores, with the resized ``jl_rep_low_1`` and at the converged steps of DR29, the bench's 63 ngspice runs took 1576 s of run time, 788 s on the two cores against the 1200 s that 20 minutes on 2 cores allow, the ``spec`` check took 924 s, and the whole run took 26 minutes against 60 (1451 s, 725 s and 26 minutes at commit e3c896d). With the row ``low_offset_lost_bits`` the stage is over its budget (DR35).
    * - DR27
      - The bias-set swing needs a termination that the plan did not give the half cell, because with no current in the drop the high level rises at ss -40 C.
      - medium
@@ -167,3 +167,13 @@ This table carries the findings of the architecture's design review into the pro
      - medium
      - The ladder takes the corner's capacitance as well as its resistance.
      - ``make wire`` writes a worst-case capacitance, OpenRCX's figure times the ratio of Magic's ``hrhc`` style to its typical style (1.104 for coupling, 1.137 to the substrate), and the benches read the corner's ``cap``. ``tests/test_wire.py`` holds one line's load on 2 mm at ``wcs`` (853.0 fF) within 3% of the kit's own max over nom OpenRCX rules (852.6 fF). The slow rows were run again on it at commit 91a6793 (DR28).
+   * - DR34
+     - The offset row does not bound a repeater's offset, and no bench can hand its figure to the link. The extracted ``jl_rep_low_1`` link lost 8 bits at ss 85 C with 5.4 mV at every front end, a sixth of the 36 mV that ``low_offset`` allowed.
+     - high
+     - A repeater's offset limit is a tenth of its minimum swing (6 mV for ``jl_rep_low_1``), and the offset lost-bits row puts that limit at every front end, once in each sense, at every temperature of the offset row.
+     - The locked rows ``low_offset`` (at most 6 mV) and ``low_offset_lost_bits``. The bench ``link`` runs the extracted ``jl_rep_low_1`` link with the offset that its command states at every front end, once in each sense, at ss 85 C and ss 125 C, and ``tests/test_link.py`` holds the stated offset equal to ``low_offset``'s limit in the locked specification and the figure as the larger count of the two senses (document Study, section Front-end offset). The ``signoff run`` on the tree of commit 2230621 gave -10.79 / +10.45 mV and 13 lost bits at ss 85 C, and -10.65 / +10.32 mV and no lost bit at ss 125 C, so both rows fail and stand in ``signoff/pending`` until the cell is resized in the next repair.
+   * - DR35
+     - The bench stage is over its budget. The link bench took 1050 s and the offset bench 314 s to 329 s on 2 cores in clean-clone runs, against 1200 s, and one link command runs every link of a point in series, so a fault re-runs all of them.
+     - high
+     - A search stops at a tenth of its row's margin, links that rows read at one point run as separate benches, and a stage over budget is an unmet figure in ``signoff/pending`` with no row added until it fits.
+     - The offset deck sweeps in steps of 0.5 mV, under a tenth of ``low_offset``'s margin, at less than half the bisection's time, and the pin search stops within 0.05 mV. The rows of ``jl_rep_full_1`` and the ``sg13g2_buf_4`` chain run in the benches ``full`` and ``kit``, so their points run beside the ``link`` bench's and the fault ``half_drive_baseline`` re-runs only its own link. The ratio rows keep ``jl_rep_full_2``, ``jl_rep_low_1`` and ``sg13g2_buf_8`` in one run, because no bench takes another bench's figure. The count also showed that the PRBS run's warm-up period was two fifths of its cost, and the bench now leads the measured period with the period's last 16 bits, which gave the same figures within 0.08% (document Study, section Bench runs and time). ``make signoff`` prints each point's runs and time. In the clean-clone run of ``.ci/run`` at commit 36c9624 on 2 cores the benches took 3319 s, 1660 s on the two cores, 1336 s of it for ``low_offset_lost_bits``, so the stage is over its budget and stands in ``signoff/pending`` (``plan:budget:bench``); that run shared the machine with five study runs.

@@ -891,7 +891,7 @@ A front end whose input offset approaches the swing loses bits on some chips, an
 
 Before commit c29c3d0 a bisection inside one ngspice run halved the interval eleven times, to 0.1 mV, with one operating point a step. On the extracted netlist of commit a0e03e7, with seeds 5, 17 and 123 at ss 85 C, the sweep gave -1.132, 1.555 and -3.074 mV in 0.69 s a sample and the bisection -1.123, 1.611 and -3.174 mV in 1.4 s to 1.6 s, so the sweep agrees within 0.1 mV at less than half the time. ``tests/test_offset.py`` holds the sweep on an ideal front end with 7.3 mV and -12.6 mV planted in its true input, within 0.25 mV, holds that an output which never changes sign in the sweep or changes it three times gives no figure, and holds that a garbled, doubled or missing figure and a run without its cell fail.
 
-The row ``low_offset`` takes the mean plus and minus three standard deviations of 200 samples at ss 125 C and ss 85 C, against at most 36 mV (0.6 times the 60 mV of ``low_swing_85``). ``signoff sim signoff/jibeline.toml offset --corner slow_1p08V_125C --samples 200`` on the tree of commit b2de827 gave these figures, with signoff's fixed seeds, in 71 s on eight cores (533 s of run time for 400 runs). A draw with the seeds 4242 to 4441 (``python -m jibeline.bench.offset draw --seed 4242``, outside CI) is a score beside it, not a gate.
+The row ``low_offset`` takes the mean plus and minus three standard deviations of 200 samples at ss 125 C and ss 85 C. It allowed 36 mV (0.6 times the 60 mV of ``low_swing_85``) until the architecture's revision after the second round, and allows 6 mV since, a tenth of the minimum swing, because a repeater's offset adds up along its link (review finding DR34). ``signoff sim signoff/jibeline.toml offset --corner slow_1p08V_125C --samples 200`` on the tree of commit b2de827 gave the first two rows of the table below with the bisection, with signoff's fixed seeds, in 71 s on eight cores (533 s of run time for 400 runs). The ``signoff run`` on the tree of commit 2230621, with the sweep, gave -10.79 / +10.45 mV at ss 85 C and -10.65 / +10.32 mV at ss 125 C, within 0.01 mV of them. A draw with the seeds 4242 to 4441 (``python -m jibeline.bench.offset draw --seed 4242``, outside CI) is a score beside it, not a gate.
 
 .. list-table:: Offset of the front end of jl_rep_low_1 over 200 mismatch samples, extracted netlist
    :header-rows: 1
@@ -917,7 +917,7 @@ The row ``low_offset`` takes the mean plus and minus three standard deviations o
      - 3.80
      - -11.10 and 11.70
 
-The row passes by 25 mV. The link with that offset at every front end does not. ``python -m jibeline.bench.offset link --offset-mv 10.8`` puts a source in series with the true input of every cell after the driver of the extracted ``jl_rep_low_1`` link on 2 mm at 0.5 Gb/s. The termination and the wire take part of it, so a DC operating point with the inputs held gives the pins' difference, and the source is scaled until the pins of the first measured cell move by 10.8 mV (within 0.05 mV). That took a source of 23.4 mV to 24.2 mV, so the pins see about 45% of it. The link then runs the bench's PRBS and idle cases, once in each sense, on the tree of commit b2de827 (327 s for four links on four workers).
+The row met its first limit of 36 mV by 25 mV and misses its limit of 6 mV by 4.8 mV. It stands in ``signoff/pending`` (``jibeline:spec:low_offset``) until the cell is resized. The link with that offset at every front end loses bits. ``python -m jibeline.bench.offset link --offset-mv 10.8`` puts a source in series with the true input of every cell after the driver of the extracted ``jl_rep_low_1`` link on 2 mm at 0.5 Gb/s. The termination and the wire take part of it, so a DC operating point with the inputs held gives the pins' difference, and the source is scaled until the pins of the first measured cell move by 10.8 mV (within 0.05 mV). That took a source of 23.4 mV to 24.2 mV, so the pins see about 45% of it. The link then runs the bench's PRBS and idle cases, once in each sense, on the tree of commit b2de827 (327 s for four links on four workers).
 
 .. list-table:: jl_rep_low_1 link with 10.8 mV of offset at every front end, 2 mm at 0.5 Gb/s
    :header-rows: 1
@@ -948,40 +948,137 @@ The row passes by 25 mV. The link with that offset at every front end does not. 
      - 680
      - 0 / 0 / 0
 
-An offset at a front end delays the edges of one sense and advances those of the other, so the isolated bits of one level narrow from segment to segment. At ss 85 C, where the link without offset keeps every bit with only 60.6 mV of worst swing, it loses 16 of the period's bits in either sense. The run counts the bits and does not show which narrowing loses them. With half the offset, 5.4 mV, the link still loses 8 bits at ss 85 C in each sense, and with 2.7 mV it loses none, with 5.6 mV and 16.6 mV of worst swing (the same command with ``--offset-mv 5.4`` and ``2.7`` at ss 85 C only, on the tree of commit b2de827). At ss 85 C the link therefore tolerates less than one standard deviation of offset at every front end. The row ``offset_lost_bits``, which the specification adds with the receiver, would therefore fail at ss 85 C. It stands in ``signoff/pending`` with these figures.
+An offset at a front end delays the edges of one sense and advances those of the other, so the isolated bits of one level narrow from segment to segment. At ss 85 C, where the link without offset keeps every bit with only 60.6 mV of worst swing, it loses 16 of the period's bits in either sense. The run counts the bits and does not show which narrowing loses them. With half the offset, 5.4 mV, the link still loses 8 bits at ss 85 C in each sense, and with 2.7 mV it loses none, with 5.6 mV and 16.6 mV of worst swing (the same command with ``--offset-mv 5.4`` and ``2.7`` at ss 85 C only, on the tree of commit b2de827). At ss 85 C the link therefore tolerates less than one standard deviation of offset at every front end.
+
+The row ``low_offset_lost_bits`` (review finding DR34) puts ``low_offset``'s limit at every front end of the extracted link, once in each sense, at ss 85 C and ss 125 C, and takes the larger count of the two senses' lost bits over the PRBS and idle cases. The bench ``link`` runs it at the point of ``low_lost_bits_85`` and at a point that names 125 C, which ``signoff`` keeps apart from the slow corner's own point. ``--offset-mv 6`` states the offset in the bench's command, and ``tests/test_link.py`` holds it equal to ``low_offset``'s limit in the locked specification, and fails on a stated 5.4 mV, on a missing or garbled statement and on two benches named ``link``. No bench takes another bench's figure: ``signoff`` runs a run's benches side by side, and a fault runs only the rows that it names. The search of the series source now stops where the pins show the stated offset or up to 0.05 mV more, so the pins never see less. The same tests hold the larger count with unequal counts of the two senses in both orders, one lost bit just past none, and a missing sense or case and a garbled count, which fail. The ``signoff run`` on the tree of commit 2230621 gave these figures.
+
+.. list-table:: jl_rep_low_1 link with 6 mV, the limit of low_offset, at every front end, 2 mm at 0.5 Gb/s, signoff run on the tree of commit 2230621
+   :header-rows: 1
+
+   * - Condition and sense
+     - Series source (mV)
+     - Pins (mV)
+     - Worst swing (mV)
+     - Open window (ps)
+     - Lost bits, PRBS / idle 0 / idle 1
+   * - ss 85 C, +6 mV
+     - 13.15
+     - 6.025
+     - -94.3
+     - 0
+     - 12 / 0 / 1
+   * - ss 85 C, -6 mV
+     - -13.39
+     - -6.025
+     - -94.1
+     - 0
+     - 8 / 1 / 0
+   * - ss 125 C, +6 mV
+     - 13.14
+     - 6.045
+     - 43.8
+     - 1240
+     - 0 / 0 / 0
+   * - ss 125 C, -6 mV
+     - -13.22
+     - -6.003
+     - 50.8
+     - 1280
+     - 0 / 0 / 0
+
+The row's figure is 13 bits at ss 85 C and none at ss 125 C, so it fails at ss 85 C and stands in ``signoff/pending`` (``jibeline:spec:low_offset_lost_bits``) until the cell is resized. With 6 mV the link loses more than with 5.4 mV (8 bits on the tree of commit b2de827), as the falling tolerance above 2.7 mV suggests.
 
 Bench runs and time
 ~~~~~~~~~~~~~~~~~~~
 
-The bench runs, for each corner and temperature, only the links that its rows hold. Each link point runs one PRBS case of three periods and two idle cases of 16 bits. The operating point adds three link points at tt and at ss 125 C, one at ss 85 C and one at ss -40 C. ``python -m jibeline.bench.link times`` reads the runs that ``signoff`` left.
+Each bench runs, at each point, only the links that its rows read, and ``signoff`` runs the points of all benches side by side on the cores it has. The bench ``link`` holds the locked rows at the operating point. Its ratio rows need the ``jl_rep_full_2`` and ``jl_rep_low_1`` links and the ``sg13g2_buf_8`` chain in one run, because no bench takes another bench's figure, so those three run in series at tt and ss 125 C. The unlocked rows of ``jl_rep_full_1`` and of the ``sg13g2_buf_4`` chain run in the benches ``full`` and ``kit``, so the fault ``half_drive_baseline`` re-runs only the ``full`` bench's points of ``full_lost_bits``. ``python -m jibeline.bench.link times`` reads the runs that ``signoff`` left and prints each point's ngspice runs and seconds. A deck bench's run time is the time from its deck's writing to its log's last line. ``make signoff`` prints both after the verdict.
 
-.. list-table:: Link bench runs in the clean-clone runs of .ci/run on 2 cores at commit e3c896d (the 20 kohm jl_rep_low_1) and at commit c85e0c4 (the resized cell), at the 12.5 ps step of the low-swing link and the kit chains and the 25 ps step of the full-swing pairs
+Two cuts keep every row, point and corner (review finding DR35):
+
+* The offset deck sweeps the input difference in steps of 0.5 mV in place of a bisection to 0.1 mV (section Front-end offset above), at less than half the time a sample.
+* Under ``signoff`` the PRBS case sends only the period's last 16 bits ahead of the measured period, in place of a whole period, so the measured period starts from the state that the period leaves, and the run simulates 159 bits in place of 270. ``python -m jibeline.bench.link sweep --case prbs --lead-bits 16`` against the same command without ``--lead-bits``, on the tree of commit a0e03e7, gave these figures. The studies keep the whole period.
+
+.. list-table:: PRBS case on 2 mm at 0.5 Gb/s after a lead of a whole period and of 16 bits
    :header-rows: 1
 
-   * - Condition
-     - Bench runs
-     - ngspice runs
-     - ngspice time at e3c896d (s)
-     - ngspice time at c85e0c4 (s)
-   * - tt
-     - 4
-     - 24
-     - 526
-     - 584
-   * - ss 125 C
-     - 4
-     - 24
-     - 549
-     - 562
-   * - ss 85 C
-     - 1
-     - 3
-     - 268
-     - 315
-   * - ss -40 C
-     - 4
-     - 12
-     - 108
-     - 114
+   * - Link and condition
+     - Energy (fJ), whole / 16
+     - Delay (ps), whole / 16
+     - Worst swing (mV), whole / 16
+     - Lost bits, whole / 16
+     - ngspice (s), whole / 16
+   * - ``jl_rep_full_2``, tt
+     - 2424.19 / 2424.21
+     - 648.37 / 648.42
+     - 1111.2 / 1111.2
+     - 0 / 0
+     - 46.8 / 29.2
+   * - ``jl_rep_low_1``, ss 85 C
+     - 824.84 / 824.84
+     - 1690.13 / 1689.68
+     - 60.56 / 60.56
+     - 0 / 0
+     - 546.8 / 296.8
+   * - ``sg13g2_buf_8``, ss 125 C
+     - 751.96 / 751.96
+     - 749.24 / 749.84
+     - 965.6 / 965.6
+     - 0 / 0
+     - 105.8 / 63.4
 
-The ``jl_rep_low_1`` link is the costly one. At ss 85 C, where it runs alone, its three cases took 315 s at commit c85e0c4. In that run the bench's 1576 s of ngspice time, 788 s on the two cores, is inside the budget of 1200 s (20 minutes on 2 cores, review finding DR26). The ``spec`` check took 924 s, and the whole of ``.ci/run`` took 26 minutes (127 s of build and 1432 s of tests and sign-off) against 60, with ``make idle`` running on six other cores. At commit e3c896d, with the 20 kohm cell, the bench had taken 1451 s of ngspice time, 725 s on the two cores, and the whole run 26 minutes too. The first run of ``signoff run --only spec`` at the 12.5 ps step, at commit 91a6793 on four workers of a loaded machine, had counted 4067 s of ngspice time, when the full-swing pairs still ran at 12.5 ps and the kit chain at more points.
+Energy, swing and lost bits agree to the printed digits and delay within 0.08%, inside the 1% and 2 mV of the bench's convergence runs (section Time step). The runs of a whole period ran while ``make`` used the machine's other cores, so their times are high, but the run simulates 41% fewer bits. ``tests/test_edges.py`` holds the measured period after a lead of 16 bits and of a whole period on written waveforms.
+
+The clean-clone run of ``.ci/run`` at commit 36c9624, on cores 0 and 1 with five ngspice runs of the front-end study on five of the machine's other cores, counted these runs. The offset link's pin runs are the operating points of its source search.
+
+.. list-table:: Bench runs of the clean-clone run at commit 36c9624 on 2 cores
+   :header-rows: 1
+
+   * - Bench and point
+     - Links
+     - Rows
+     - ngspice runs
+     - Run time (s)
+   * - ``link``, tt, 2 mm at 0.5 Gb/s
+     - ``jl_rep_full_2``, ``jl_rep_low_1``, ``sg13g2_buf_8``
+     - ``full2_lost_bits``, ``low_lost_bits``, ``low_swing``, ``low_energy_ratio``, ``low_delay_ratio``, ``low_kit_energy_ratio``, ``low_kit_delay_ratio``
+     - 9
+     - 438
+   * - ``link``, ss 125 C, 2 mm at 0.5 Gb/s
+     - the same
+     - the same
+     - 9
+     - 480
+   * - ``link``, ss 85 C
+     - ``jl_rep_low_1``, and with 6 mV at every front end in each sense
+     - ``low_lost_bits_85``, ``low_swing_85``, ``low_offset_lost_bits``
+     - 17
+     - 928
+   * - ``link``, ss at the named 125 C
+     - ``jl_rep_low_1`` with 6 mV at every front end in each sense
+     - ``low_offset_lost_bits``
+     - 12
+     - 675
+   * - ``link``, ss -40 C
+     - ``jl_rep_full_2``
+     - ``full2_lost_bits_cold``
+     - 3
+     - 35
+   * - ``full``, 9 points on 0.5 mm and 1 mm
+     - ``jl_rep_full_1``
+     - ``full_lost_bits``, ``full_lost_bits_1mm`` and their cold rows, ``full_energy``, ``full_delay``, ``full_swing``
+     - 27
+     - 229
+   * - ``kit``, 4 points on 0.5 mm
+     - ``sg13g2_buf_4``
+     - ``kit_energy``, ``kit_delay``
+     - 12
+     - 117
+   * - ``offset``, 200 samples at ss 85 C and 200 at ss 125 C
+     - the front end alone
+     - ``low_offset``
+     - 400
+     - 416
+
+The benches took 3319 s of run time, 1660 s on the two cores, against the budget of 1200 s (20 minutes on 2 cores, review finding DR26). The row ``low_offset_lost_bits`` alone took about 1336 s of it: its four links with their pin runs, 675 s at the named 125 C and 661 s at ss 85 C beside the plain link's 267 s. Without that row the same run took 1983 s, against 2740 s (1050 s and 320 s on 2 cores) for the link and offset benches in the clean-clone runs at commit 786fd16, before the two cuts. The low-swing link is the costly one: its PRBS case ran 226 s to 294 s in this run, and its seven runs of three cases with the 14 pin runs took 2272 s, 68% of the whole. The runs of the earlier clean-clone checks are not comparable second for second, because this run shared the machine with the study's five runs. The stage is over its budget, so it stands in ``signoff/pending`` (``plan:budget:bench``) with this run's time, and no row is added until it fits. The ``spec`` check took 1883 s and the whole of ``.ci/run`` 46 minutes (254 s of build and 2480 s of tests and sign-off) against 60.
+
+Earlier runs, before these rows and cuts: at commit c85e0c4, with the resized cell, the bench's 63 ngspice runs took 1576 s (788 s on the two cores) and the ``spec`` check 924 s. At commit e3c896d, with the 20 kohm cell, they took 1451 s. The first run of ``signoff run --only spec`` at the 12.5 ps step, at commit 91a6793 on four workers of a loaded machine, had counted 4067 s of ngspice time, when the full-swing pairs still ran at 12.5 ps and the kit chain at more points.
