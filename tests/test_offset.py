@@ -110,6 +110,25 @@ def test_source_search_that_can_not_reach_fails():
         link.search_source(0.0, lambda value: value)
 
 
+def test_pin_difference_by_hand(tmp_path):
+    print("a resistive stand-in: 0.4 V through 2 kohm and a 2 mm line of 0.05 ohm/um on each side into 3.9 kohm, "
+          "so the pins see 3.9 / (2 + 0.1 + 3.9 + 0.1 + 2) of the series source")
+    from jibeline.bench import ladder
+    corner = corners.corner("typ_1p20V_25C")
+    header = link.own_header(corner, corner.temp, str(tmp_path))
+    netlist = os.path.join(CASES, "pin_standin.spice")
+    wire = ladder.Wire(0.05, 0.1, 0.1, 0.1)
+    share = 3.9 / (2 + 0.1 + 3.9 + 0.1 + 2)
+    found = {}
+    for source in (0.0, 0.02):
+        chosen = link.Link("low", "jl_rep_low_1", True, offset_v=source)
+        found[source] = link.pin_difference(chosen, wire, 2000, 0.5, corner.vdd, header, netlist, str(tmp_path),
+                                            f"pin_{source:g}")
+    print(f"  {1e3 * found[0.0]:.3f} mV with none, {1e3 * (found[0.02] - found[0.0]):.3f} mV moved by 20 mV")
+    assert found[0.0] == pytest.approx(0.4 * share, rel=1e-4)
+    assert found[0.02] - found[0.0] == pytest.approx(0.02 * share, rel=1e-4)
+
+
 def test_offset_sources_in_the_link_deck():
     print("every cell after the driver takes the source in series with its true input")
     from jibeline.bench import ladder

@@ -535,10 +535,7 @@ def pin_difference(chosen, wire, length_um, gbps, vdd, header, netlist, folder, 
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     output = run_ngspice(path, folder, stepping=True)
-    found = re.findall(rf"^{re.escape(PIN)}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
-    if len(found) != 1:
-        raise LinkError(f"{path}: {len(found)} values of the pin difference where one was expected")
-    return measure.finite(found[0], "the pin difference", path, LinkError)
+    return measure.printed(output, PIN, path, LinkError)
 
 
 def search_source(target_v, measure_pin, tolerance=PIN_TOLERANCE_V, steps=PIN_STEPS):
