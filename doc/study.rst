@@ -986,7 +986,7 @@ The row ``low_offset_lost_bits`` (review finding DR34) puts ``low_offset``'s lim
      - 1280
      - 0 / 0 / 0
 
-The row's figure is 13 bits at ss 85 C and none at ss 125 C, so it fails at ss 85 C and stands in ``signoff/pending`` (``jibeline:spec:low_offset_lost_bits``) until the cell is resized. With 6 mV the link loses more than with 5.4 mV (8 bits on the tree of commit b2de827), as the falling tolerance above 2.7 mV suggests.
+``python -m jibeline.bench.offset link --offset-mv 6`` on the tree of commit c29c3d0, which still led the PRBS period with a whole period and searched the source within 0.05 mV either side, gave the same counts at ss 85 C, 12 / 0 / 1 and 8 / 1 / 0, with -94.3 mV and -94.2 mV of worst swing and the pins at 6.028 mV and -5.970 mV (653 s for the two links on two cores). The row's figure is 13 bits at ss 85 C and none at ss 125 C, so it fails at ss 85 C and stands in ``signoff/pending`` (``jibeline:spec:low_offset_lost_bits``) until the cell is resized. With 6 mV the link loses more than with 5.4 mV (8 bits on the tree of commit b2de827), as the falling tolerance above 2.7 mV suggests.
 
 Bench runs and time
 ~~~~~~~~~~~~~~~~~~~
