@@ -16,6 +16,8 @@ rvbn VBN VSS 1e9
 xdut A A_N Z Z_N VBN VDD VSS jl_rep_low_1
 xload Z Z_N VSS rhigh w=0.5u l=1.1u b=0
 .control
+* one thread a run, so runs side by side share the cores
+set num_threads=1
 * From -100 mV to +100 mV in steps of 0.5 mV. The crossing is read by a straight line between the
 * two points of the sweep beside it, so it errs by less than half a step, 0.25 mV, under a tenth of
 * the 4.8 mV between the row's limit of 6 mV and the 10.8 mV measured before the cell's resizing.

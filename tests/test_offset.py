@@ -70,6 +70,8 @@ def test_deck_takes_the_given_models(tmp_path):
     assert lines[0].startswith("* offset")
     assert lines[1] == ".temp 85" and lines[2].endswith('cells.spice"')
     assert not any(line.lower().startswith(".lib") for line in lines)
+    print("  and ngspice runs on one thread, so runs side by side share the cores")
+    assert lines[lines.index(".control") + 1:].count("set num_threads=1") == 1
     with pytest.raises(offset.OffsetError, match="missing"):
         offset.deck_lines("cells.spice", [], deck=str(tmp_path / "none.sp"))
 
