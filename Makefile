@@ -23,7 +23,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LIBS := build/lib/.done
 
-.PHONY: all cells lef extract netlist wire lib block blockcheck linkstudy converge idle sizing trade share half signoff test unit venv clean
+.PHONY: all cells lef extract netlist wire lib block blockcheck linkstudy converge idle sizing trade frontend share half signoff test unit venv clean
 
 all: cells lef extract netlist wire lib block
 
@@ -159,6 +159,11 @@ sizing: $(WIRE) | $(VENV)/.done
 trade: $(WIRE) | $(VENV)/.done
 	$(PY) -m jibeline.study.trade run --jobs $(JOBS)
 	$(PY) -m jibeline.study.trade table --commit $$(git rev-parse --short HEAD)
+
+# The front-end offset trade of jl_rep_low_1 on the cell's own schematic form
+frontend: $(WIRE) | $(VENV)/.done
+	$(PY) -m jibeline.study.frontend run --jobs $(JOBS) --commit $$(git rev-parse --short HEAD)
+	$(PY) -m jibeline.study.frontend document --commit $$(git rev-parse --short HEAD)
 
 # The charge-recycling study of jl_rep_share_1 against the extracted jl_rep_full_2 link
 share: $(WIRE) $(NETLISTS) | $(VENV)/.done

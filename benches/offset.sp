@@ -21,8 +21,8 @@ set num_threads=1
 * From -100 mV to +100 mV in steps of 0.5 mV. The crossing is read by a straight line between the
 * two points of the sweep beside it, so it errs by less than half a step, 0.25 mV, under a tenth of
 * the 4.8 mV between the row's limit of 6 mV and the 10.8 mV measured before the cell's resizing.
-* On three seeds at ss 85 C the sweep took 0.69 s a sample against 1.4 s to 1.6 s for the bisection
-* to 0.1 mV that it replaced, and the two agreed within 0.1 mV.
+* On three seeds at ss 85 C the sweep took 1.0 s to 1.1 s a sample on one core against 2.6 s to
+* 2.8 s for the bisection to 0.1 mV that it replaced, and the two agreed within 0.1 mV.
 dc vd -0.1 0.1 0.0005
 let out = v(z) - v(z_n)
 * the output must change sign once: low at the lower end, high at the upper end, and the first

@@ -889,7 +889,7 @@ Front-end offset
 
 A front end whose input offset approaches the swing loses bits on some chips, and a pass count over a few samples can't show it (review findings DR18 and DR23). The bench ``offset`` (the deck ``benches/offset.sp``) measures the offset of the extracted ``jl_rep_low_1`` for each of ``signoff``'s mismatch samples. Two ideal sources drive ``A`` and ``A_N`` about the cell's running common mode, the next cell's termination loads ``Z`` and ``Z_N`` as in the cell's fixture, and one DC sweep of the difference ``A`` - ``A_N`` from -100 mV to +100 mV in steps of 0.5 mV finds the input at which ``Z`` - ``Z_N`` changes sign. The output must be low at the lower end and high at the upper end, and its first and last crossing must agree within a step, or the sample prints no figure and the row fails. The crossing is read by a straight line between the two points beside it, so it errs by less than half a step, 0.25 mV, under a tenth of the 4.8 mV between the row's limit and the worst value measured so far (review finding DR35). The common mode is the middle of the running levels, 0.530 V at ss, written as a line in ``vdd`` like the cell's levels, so it is the same at 85 C and 125 C.
 
-Before commit c29c3d0 a bisection inside one ngspice run halved the interval eleven times, to 0.1 mV, with one operating point a step. On the extracted netlist of commit a0e03e7, with seeds 5, 17 and 123 at ss 85 C, the sweep gave -1.132, 1.555 and -3.074 mV in 0.69 s a sample and the bisection -1.123, 1.611 and -3.174 mV in 1.4 s to 1.6 s, so the sweep agrees within 0.1 mV at less than half the time. ``tests/test_offset.py`` holds the sweep on an ideal front end with 7.3 mV and -12.6 mV planted in its true input, within 0.25 mV, holds that an output which never changes sign in the sweep or changes it three times gives no figure, and holds that a garbled, doubled or missing figure and a run without its cell fail.
+Before commit c29c3d0 a bisection inside one ngspice run halved the interval eleven times, to 0.1 mV, with one operating point a step. On the extracted netlist of commit a0e03e7, with seeds 5, 17 and 123 at ss 85 C, the sweep gave -1.132, 1.555 and -3.074 mV and the bisection -1.123, 1.611 and -3.174 mV, so the sweep agrees within 0.1 mV. On one core each the sweep took 1.0 s to 1.1 s a sample and the bisection 2.6 s to 2.8 s. The deck runs ngspice on one thread since commit 3440705; before, each run took as many threads as it found, and runs side by side slowed each other. ``tests/test_offset.py`` holds the sweep on an ideal front end with 7.3 mV and -12.6 mV planted in its true input, within 0.25 mV, holds that an output which never changes sign in the sweep or changes it three times gives no figure, and holds that a garbled, doubled or missing figure and a run without its cell fail.
 
 The row ``low_offset`` takes the mean plus and minus three standard deviations of 200 samples at ss 125 C and ss 85 C. It allowed 36 mV (0.6 times the 60 mV of ``low_swing_85``) until the architecture's revision after the second round, and allows 6 mV since, a tenth of the minimum swing, because a repeater's offset adds up along its link (review finding DR34). ``signoff sim signoff/jibeline.toml offset --corner slow_1p08V_125C --samples 200`` on the tree of commit b2de827 gave the first two rows of the table below with the bisection, with signoff's fixed seeds, in 71 s on eight cores (533 s of run time for 400 runs). The ``signoff run`` on the tree of commit 2230621, with the sweep, gave -10.79 / +10.45 mV at ss 85 C and -10.65 / +10.32 mV at ss 125 C, within 0.01 mV of them. A draw with the seeds 4242 to 4441 (``python -m jibeline.bench.offset draw --seed 4242``, outside CI) is a score beside it, not a gate.
 
@@ -987,6 +987,19 @@ The row ``low_offset_lost_bits`` (review finding DR34) puts ``low_offset``'s lim
      - 0 / 0 / 0
 
 ``python -m jibeline.bench.offset link --offset-mv 6`` on the tree of commit c29c3d0, which still led the PRBS period with a whole period and searched the source within 0.05 mV either side, gave the same counts at ss 85 C, 12 / 0 / 1 and 8 / 1 / 0, with -94.3 mV and -94.2 mV of worst swing and the pins at 6.028 mV and -5.970 mV (653 s for the two links on two cores). The row's figure is 13 bits at ss 85 C and none at ss 125 C, so it fails at ss 85 C and stands in ``signoff/pending`` (``jibeline:spec:low_offset_lost_bits``) until the cell is resized. With 6 mV the link loses more than with 5.4 mV (8 bits on the tree of commit b2de827), as the falling tolerance above 2.7 mV suggests.
+
+Front-end trade of jl_rep_low_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell must meet ``low_offset`` (6 mV) and keep every bit with 6 mV at every front end at ss 85 C and ss 125 C. ``make frontend`` (``python -m jibeline.study.frontend``) runs the settings of ``study/frontend.toml`` on the cell's schematic form, ``study/jl_rep_low_cell.spice``, whose input pairs now take the lengths ``lan`` and ``lap`` (0.13 um as drawn). Each setting runs the offset deck over 200 mismatch samples (seeds 1 to 200) at ss 85 C and ss 125 C and once without mismatch, the pins' capacitance at 250 MHz and the front end's current and gain at the running levels, and, where the offset lies within 6.5 mV, the link on 2 mm at 0.5 Gb/s at tt, ss 125 C and ss 85 C. The largest offset at every front end that keeps every bit at ss 85 C is searched in steps of 0.5 mV up to 8 mV, in each sense, with the bench's source search. Before it runs, the study holds its drawn setting to ``cells/jl_rep_low_1.spice`` over a DC sweep (outputs within 3.9e-12 V). ``tests/test_frontend.py`` holds the capacitance, current and gain against a stand-in whose values the test sets (70 fF, 108 uA and a gain of 20), the search on stand-ins with a known threshold in each sense and just past it, and a garbled or missing plan or figure, which fail.
+
+.. include:: study/frontend.rst
+
+* The NMOS input pairs' length sets the offset. Four times the gate area by length (``l4``) gives a sigma of 1.82 mV against 4.01 mV, and by width (``w4``) only 2.47 mV. Only the NMOS pairs longer (``ln4``, 3/0.52 um) give 2.00 mV, with less capacitance than ``l4`` (41 fF against 80 fF held at ss 85 C) and no loss of speed. A longer PMOS pair adds capacitance and costs swing: ``l4`` and ``w2l2`` fall to 60.0 mV and 56.1 mV of worst swing at ss 85 C and keep only 4 mV and 4.5 mV at every front end.
+* Halving the tails changes neither offset nor gain.
+* ``ln6`` (NMOS pairs 3/0.78 um) meets both rows on the schematic form: -5.61 / +5.43 mV at ss 85 C and -5.56 / +5.31 mV at ss 125 C, every bit kept with 6 mV at ss 85 C, 65.1 mV of worst swing there, and 1876 fJ a bit at tt against 1649 fJ for the drawn setting, because its front end draws 47.9 uA against 30.1 uA at tt. Its gates would widen the cell by about 15.6 um (an estimate from the finger pitch, not a drawing), and the template draws every gate at 0.13 um. With the drops cut to 66/132 um so that it fits the 204.96 um (``ln6_fit``) it keeps only 5 mV, with 61.1 mV of worst swing at ss 85 C. ``ln4_fit`` (drops 69.5/139 um) keeps 6 mV with 64.3 mV but has -6.12 / +5.92 mV of offset. No setting that fits the drawn width meets both rows on the schematic form.
+* The schematic form flatters the link and not the offset. The drawn setting keeps 6 mV at every front end on the schematic form, and the extracted link loses 13 bits (section Front-end offset above); its worst swing at ss 85 C is 67.1 mV against 60.6 mV extracted. Its offset sigma is 4.01 mV against 3.54 mV on the extracted cell. A candidate therefore needs its extracted link before it is drawn as the cell.
+* Every setting with longer NMOS pairs draws 16 uA to 22 uA more at tt, and its link takes 1801 fJ to 1912 fJ a bit at tt on the schematic form, 0.74 to 0.79 of the extracted ``jl_rep_full_2``'s 2424 fJ, against ``low_energy_ratio``'s 0.75.
 
 Bench runs and time
 ~~~~~~~~~~~~~~~~~~~
