@@ -163,7 +163,7 @@ trade: $(WIRE) | $(VENV)/.done
 # The front-end offset trade of jl_rep_low_1 on the cell's own schematic form
 frontend: $(WIRE) | $(VENV)/.done
 	$(PY) -m jibeline.study.frontend run --jobs $(JOBS) --commit $$(git rev-parse --short HEAD)
-	$(PY) -m jibeline.study.frontend document --commit $$(git rev-parse --short HEAD)
+	$(PY) -m jibeline.study.frontend table --commit $$(git rev-parse --short HEAD)
 
 # The charge-recycling study of jl_rep_share_1 against the extracted jl_rep_full_2 link
 share: $(WIRE) $(NETLISTS) | $(VENV)/.done

@@ -263,7 +263,7 @@ def test_document_of_a_small_table(tmp_path):
                 "tolerated_neg_mv": 3.0, "tolerated_mv": 2.5})
     seconds = dict.fromkeys(frontend.PARTS, 10.0)
     text = frontend.document_text(plan, [row], "abc1234", seconds)
-    assert "python -m jibeline.study.frontend document" in text and "commit abc1234" in text
+    assert "python -m jibeline.study.frontend table" in text and "commit abc1234" in text
     assert "-10.80 / 10.50" in text and "12 / 8" in text
     with pytest.raises(frontend.FrontEndError, match="not in the plan"):
         frontend.document_text(plan, [dict(row, setting="other")], "abc1234", seconds)

@@ -26,8 +26,11 @@ def run_all(work, run_job, report, jobs, key):
     return results
 
 
-def command(argv, description, defaults, run, document, errors):
-    """The study's run and table commands; an error of the study ends it with status 1."""
+def command(argv, description, defaults, run, document, errors, options=None):
+    """The study's run and table commands; an error of the study ends it with status 1.
+
+    options, where given, adds a study's own arguments to its run command.
+    """
     parser = argparse.ArgumentParser(description=description)
     commands = parser.add_subparsers(dest="command", required=True)
     go = commands.add_parser("run", help="run the plan's settings at its conditions")
@@ -38,6 +41,8 @@ def command(argv, description, defaults, run, document, errors):
     go.add_argument("--only", action="append", help="run only this setting")
     go.add_argument("--out", default=defaults["out"])
     go.add_argument("--table", default=defaults["table"])
+    if options:
+        options(go)
     doc = commands.add_parser("table", help="write the document Study's tables from the study's table")
     doc.add_argument("--plan", default=defaults["plan"])
     doc.add_argument("--table", default=defaults["table"])
