@@ -1092,6 +1092,6 @@ The clean-clone run of ``.ci/run`` at commit 36c9624, on cores 0 and 1 with five
      - 400
      - 416
 
-The benches took 3319 s of run time, 1660 s on the two cores, against the budget of 1200 s (20 minutes on 2 cores, review finding DR26). The row ``low_offset_lost_bits`` alone took about 1336 s of it: its four links with their pin runs, 675 s at the named 125 C and 661 s at ss 85 C beside the plain link's 267 s. Without that row the same run took 1983 s, against 2740 s (1050 s and 320 s on 2 cores) for the link and offset benches in the clean-clone runs at commit 786fd16, before the two cuts. The low-swing link is the costly one: its PRBS case ran 226 s to 294 s in this run, and its seven runs of three cases with the 14 pin runs took 2272 s, 68% of the whole. The runs of the earlier clean-clone checks are not comparable second for second, because this run shared the machine with the study's five runs. The stage is over its budget, so it stands in ``signoff/pending`` (``plan:budget:bench``) with this run's time, and no row is added until it fits. The ``spec`` check took 1883 s and the whole of ``.ci/run`` 46 minutes (254 s of build and 2480 s of tests and sign-off) against 60.
+The benches took 3319 s of run time, 1660 s on the two cores, against the budget of 1200 s (20 minutes on 2 cores, review finding DR26). The row ``low_offset_lost_bits`` alone took about 1336 s of it: its four links with their pin runs, 675 s at the named 125 C and 661 s at ss 85 C beside the plain link's 267 s. Without that row the same run took 1983 s, against 2740 s (1050 s and 320 s on 2 cores) for the link and offset benches in the clean-clone runs at commit 786fd16, before the two cuts. The low-swing link is the costly one: its PRBS case ran 226 s to 294 s in this run, and its seven runs of three cases with the 14 pin runs took 2272 s, 68% of the whole. The runs of the earlier clean-clone checks are not comparable second for second, because this run shared the machine with the study's five runs. The stage is over its budget, so it stands in ``signoff/pending`` (``plan:budget:bench``) with this run's time, and no row is added until it fits. The ``spec`` check took 1883 s and the whole of ``.ci/run`` 46 minutes (254 s of build and 2480 s of tests and sign-off) against 60. The clean-clone run at commit 72d0a4b, on cores 0 and 1 of an otherwise idle machine, counted 3826 s of bench run time, 1913 s on the two cores; its ``spec`` check took 2174 s and the whole run 49 minutes (206 s of build and 2754 s of tests and sign-off), so CI is near its 60 minutes as well.
 
 Earlier runs, before these rows and cuts: at commit c85e0c4, with the resized cell, the bench's 63 ngspice runs took 1576 s (788 s on the two cores) and the ``spec`` check 924 s. At commit e3c896d, with the 20 kohm cell, they took 1451 s. The first run of ``signoff run --only spec`` at the 12.5 ps step, at commit 91a6793 on four workers of a loaded machine, had counted 4067 s of ngspice time, when the full-swing pairs still ran at 12.5 ps and the kit chain at more points.
