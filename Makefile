@@ -23,7 +23,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LIBS := build/lib/.done
 
-.PHONY: all cells lef extract netlist wire lib block blockcheck linkstudy converge idle sizing trade frontend share half signoff test unit venv clean
+.PHONY: all cells lef extract netlist wire lib block blockcheck linkstudy converge idle sizing trade frontend frontend_extracted share half signoff test unit venv clean
 
 all: cells lef extract netlist wire lib block
 
@@ -164,6 +164,14 @@ trade: $(WIRE) | $(VENV)/.done
 frontend: $(WIRE) | $(VENV)/.done
 	$(PY) -m jibeline.study.frontend run --jobs $(JOBS) --commit $$(git rev-parse --short HEAD)
 	$(PY) -m jibeline.study.frontend table --commit $$(git rev-parse --short HEAD)
+
+# The same trade on clones of the extracted netlist that signoff simulates
+FRONTEND_EXTRACTED := --plan study/frontend_extracted.toml --table doc/study/frontend_extracted.csv
+frontend_extracted: $(WIRE) build/netlist/jl_rep_low_1.spice | $(VENV)/.done
+	$(PY) -m jibeline.study.frontend run $(FRONTEND_EXTRACTED) --out build/frontend_extracted --jobs $(JOBS) \
+		--commit $$(git rev-parse --short HEAD)
+	$(PY) -m jibeline.study.frontend table $(FRONTEND_EXTRACTED) --out doc/study/frontend_extracted.rst \
+		--commit $$(git rev-parse --short HEAD)
 
 # The charge-recycling study of jl_rep_share_1 against the extracted jl_rep_full_2 link
 share: $(WIRE) $(NETLISTS) | $(VENV)/.done

@@ -7,7 +7,7 @@ import time
 
 from .. import characterise, corners, csvtable, measure
 from ..bench import ladder, link, offset
-from . import runs, stages
+from . import clone, runs, stages
 from .runs import fmt, list_table
 
 PLAN = "study/frontend.toml"
@@ -18,7 +18,7 @@ DRAWN = "cells/jl_rep_low_1.spice"
 CELL = link.LOW.cell
 PARAMETERS = ("lt", "wan", "wap", "watn", "watp", "wrn", "wrp", "wsn", "wsp", "wdn", "wdp", "lan", "lap")
 LENGTH = re.compile(r"^(\d+(?:\.\d+)?)u$")
-PLAN_KEYS = ("netlist", "cell", "reference", "base", "samples", "offset_conditions", "link_conditions",
+PLAN_KEYS = ("form", "netlist", "cell", "reference", "base", "samples", "offset_conditions", "link_conditions",
              "tolerance_condition", "segment_mm", "gbps", "spacing", "offset_mv", "step_mv", "top_mv",
              "link_within_mv", "setting")
 # The pin bench: capacitance at the fundamental of alternate bits at 0.5 Gb/s, and gain well below the
@@ -28,7 +28,8 @@ GAIN_HZ = 1e6
 # The held difference: the cell's DC swing into the next termination, 226 mV at tt and 167 mV at ss,
 # as a straight line in vdd like the deck's common mode
 HELD_V = (0.226, 0.167)
-GAIN_NODE = "xdut.xc.xc.op"
+# The first amplifier's output, in the wrapper of the schematic form and in the extracted cell
+GAIN_NODES = {"schematic": "xdut.xc.xc.op", "extracted": "xdut.op"}
 PIN_DONE = "pin run done"
 # The schematic form and the drawn schematic must agree to these bounds
 SAME_V = 1e-6
@@ -41,6 +42,10 @@ COLUMNS = ("mean_mv", "sigma_mv", "low_mv", "high_mv", "systematic_mv", "samples
            "lost_pos_bits", "lost_neg_bits", "tolerated_pos_mv", "tolerated_neg_mv", "tolerated_mv",
            "offset_s", "pin_s", "link_s", "tolerance_s")
 PARTS = ("offset", "pin", "link", "tolerance")
+# The forms of the cell that a plan can size: the schematic form, whose parameters a wrapper sets, and
+# clones of the extracted netlist of the drawn cell
+FORMS = {"schematic": "its schematic form", "extracted": "extracted clones of the drawn cell"}
+TARGETS = {"schematic": "make frontend", "extracted": "make frontend_extracted"}
 TITLES = {**runs.CONDITION_TITLES, ("slow_1p08V_125C", 85.0): "ss 85 C"}
 
 
@@ -69,6 +74,8 @@ def on_grid(value, step):
 
 def read_plan(path=PLAN):
     plan = runs.read_plan(path, FrontEndError, PLAN_KEYS, None)
+    if plan["form"] not in FORMS:
+        raise FrontEndError(f"{path}: 'form' is {plan['form']!r}, not one of {', '.join(FORMS)}")
     for key in ("segment_mm", "gbps", "offset_mv", "step_mv", "top_mv", "link_within_mv"):
         positive(plan, key, path)
     if not on_grid(plan["offset_mv"], plan["step_mv"]) or not on_grid(plan["top_mv"], plan["step_mv"]) \
@@ -111,18 +118,34 @@ def gate_area(plan, setting):
     return area(sizes(plan, setting)) / area(plan["base"])
 
 
+def clone_text(plan, setting, source):
+    """The extracted netlist of the drawn cell with the setting's sizes."""
+    with open(source) as handle:
+        text = handle.read()
+    try:
+        return clone.clone(text, plan["base"], setting.get("params", {}), source)
+    except clone.CloneError as error:
+        raise FrontEndError(f"setting '{setting['name']}': {error}") from None
+
+
 def write_wrapper(plan, setting, source, folder):
-    """A netlist that defines jl_rep_low_1 as the study cell with the setting's sizes."""
-    params = " ".join(f"{key}={value}" for key, value in sizes(plan, setting).items())
-    lines = [f"* {CELL} as {plan['cell']} with the sizes of setting {setting['name']}",
-             f'.include "{os.path.abspath(source)}"',
-             f".subckt {CELL} A A_N Z Z_N VBN VDD VSS",
-             f"XC A A_N Z Z_N VBN VDD VSS {plan['cell']} {params}",
-             f".ends {CELL}"]
+    """A netlist that defines jl_rep_low_1 with the setting's sizes: a wrapper of the schematic form,
+    or a clone of the extracted netlist."""
+    if plan["form"] == "extracted":
+        text = (f"* {CELL}, a clone of {os.path.abspath(source)} with the sizes of setting {setting['name']}, "
+                f"written by python -m jibeline.study.frontend\n" + clone_text(plan, setting, source))
+    else:
+        params = " ".join(f"{key}={value}" for key, value in sizes(plan, setting).items())
+        lines = [f"* {CELL} as {plan['cell']} with the sizes of setting {setting['name']}",
+                 f'.include "{os.path.abspath(source)}"',
+                 f".subckt {CELL} A A_N Z Z_N VBN VDD VSS",
+                 f"XC A A_N Z Z_N VBN VDD VSS {plan['cell']} {params}",
+                 f".ends {CELL}"]
+        text = "\n".join(lines) + "\n"
     os.makedirs(folder, exist_ok=True)
     path = os.path.abspath(os.path.join(folder, "cells.spice"))
     with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+        handle.write(text)
     return path
 
 
@@ -137,7 +160,7 @@ def held_v(vdd):
     return HELD_V[1] + (vdd - 1.08) * (HELD_V[0] - HELD_V[1]) / 0.12
 
 
-def pin_lines(netlist, corner, temp, deck):
+def pin_lines(netlist, corner, temp, deck, form="schematic"):
     """The offset deck's sources, cell and load, with an AC source on the difference and an ammeter on the load."""
     lines = offset.deck_lines(netlist, offset.header_lines(corner, temp), deck)
     starts = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
@@ -150,7 +173,7 @@ def pin_lines(netlist, corner, temp, deck):
                          lambda line: ["vload Z ZL 0", line.replace("xload Z Z_N ", "xload ZL Z_N ", 1)], deck)
     cross = f"-imag(i(ea)) / (pi * {CAPACITANCE_HZ:g})"
     lines += [".control", "set num_threads=1",
-              f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}", f"let gain = mag(v({GAIN_NODE}))", "print gain",
+              f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}", f"let gain = mag(v({GAIN_NODES[form]}))", "print gain",
               f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}", f"let cin_cross = {cross}", "print cin_cross",
               f"alter vd dc = {held_v(corner.vdd):.6g}",
               "op", "let current = -i(vdd) - i(vload)", "print current",
@@ -159,7 +182,7 @@ def pin_lines(netlist, corner, temp, deck):
     return lines
 
 
-def pin_figures(netlist, corner, temp, folder, deck):
+def pin_figures(netlist, corner, temp, folder, deck, form="schematic"):
     """Input capacitance of A at the crossing and held at the running swing, the front end's current held, and
     its gain at the crossing.
 
@@ -167,7 +190,7 @@ def pin_figures(netlist, corner, temp, folder, deck):
     that A draws per volt of its own swing, with a capacitor from A to A_N counted twice. The current is
     the cell's supply current less the load's, so it holds the amplifiers and the restoring inverters.
     """
-    output = stages.run(pin_lines(netlist, corner, temp, deck), folder, "pin", stepping=True, done=PIN_DONE)
+    output = stages.run(pin_lines(netlist, corner, temp, deck, form), folder, "pin", stepping=True, done=PIN_DONE)
     source = os.path.join(folder, "pin.log")
     found = {name: stages.printed(output, name, source) for name in ("gain", "cin_cross", "cin_held", "current")}
     for name, value in found.items():
@@ -209,6 +232,14 @@ def check_same(plan, setting, source, table, folder, drawn=DRAWN, condition="typ
                             f"{found['out']:.3g} V, supplies by {found['supply']:.3g} A and the AC current of A by "
                             f"{found['pin']:.3g} A")
     return found
+
+
+def check_clone(plan, setting, source):
+    """The reference's clone must be the extracted netlist itself."""
+    with open(source) as handle:
+        text = handle.read()
+    if clone_text(plan, setting, source).splitlines() != text.splitlines():
+        raise FrontEndError(f"{source}: the clone of setting '{setting['name']}' is not the extracted netlist")
 
 
 def largest_kept(lost_at, first_mv, step_mv, top_mv):
@@ -282,7 +313,7 @@ def run_job(job):
             where = os.path.join(folder, "nominal" if seed is None else f"seed{seed}")
             found = {"offset_mv": offset.run(netlist, corner, temp, seed, where, deck=context["deck"])}
         elif kind == "pin":
-            found = pin_figures(netlist, corner, temp, folder, context["deck"])
+            found = pin_figures(netlist, corner, temp, folder, context["deck"], plan["form"])
         else:
             wire = ladder.read_wire(context["wire"], res=corner.res, cap=corner.cap, spacing=plan["spacing"])
             header = link.own_header(corner, temp, folder)
@@ -482,9 +513,13 @@ def run(args):
 
     # Check the reference against the drawn cell
     reference = next(setting for setting in plan["setting"] if setting["name"] == plan["reference"])
-    found = check_same(plan, reference, source, table, os.path.join(args.out, "same"))
-    print(f"  setting {reference['name']} is {DRAWN}: outputs within {found['out']:.2g} V, supplies within "
-          f"{found['supply']:.2g} A, AC current of A within {found['pin']:.2g} A", flush=True)
+    if plan["form"] == "extracted":
+        check_clone(plan, reference, source)
+        print(f"  setting {reference['name']} is {source} unchanged", flush=True)
+    else:
+        found = check_same(plan, reference, source, table, os.path.join(args.out, "same"))
+        print(f"  setting {reference['name']} is {DRAWN}: outputs within {found['out']:.2g} V, supplies within "
+              f"{found['supply']:.2g} A, AC current of A within {found['pin']:.2g} A", flush=True)
 
     # Write each setting's cell and the deck
     context = {"plan": plan, "limits": args.limits, "out": args.out, "wire": args.wire,
@@ -547,7 +582,7 @@ def kept_text(row, key, plan):
     return f"< {plan['step_mv']:g}" if value == 0 else f"{value:g}"
 
 
-def document_text(plan, rows, commit, seconds):
+def document_text(plan, rows, commit, seconds, source=TABLE):
     """The trade tables of the document Study from the study's table."""
     described = {setting["name"]: setting for setting in plan["setting"]}
     for row in rows:
@@ -561,7 +596,8 @@ def document_text(plan, rows, commit, seconds):
         corner, temp = link.condition_at(table, condition)
         return by_key.get((name, corner.name, temp), {})
 
-    out = [".. Generated by python -m jibeline.study.frontend table from doc/study/frontend.csv; do not edit.", ""]
+    out = [f".. Generated by python -m jibeline.study.frontend table from {source}; do not edit.", ""]
+    target = TARGETS[plan["form"]]
     heads = ["Setting", "Input pairs NMOS, PMOS (W/L, um)", "Gate area"]
     for condition in plan["offset_conditions"]:
         corner, temp = link.condition_at(table, condition)
@@ -577,8 +613,8 @@ def document_text(plan, rows, commit, seconds):
                       f"{fmt(row.get('low_mv', ''), 2)} / {fmt(row.get('high_mv', ''), 2)}",
                       fmt(row.get("systematic_mv", ""), 2)]
         lines.append(cells)
-    out += list_table(f"Front-end offset of jl_rep_low_1 on its schematic form over {plan['samples']} mismatch samples "
-                      f"(seeds 1 to {plan['samples']}), make frontend on the tree of commit {commit}", heads, lines)
+    out += list_table(f"Front-end offset of jl_rep_low_1 on {FORMS[plan['form']]} over {plan['samples']} mismatch samples "
+                      f"(seeds 1 to {plan['samples']}), {target} on the tree of commit {commit}", heads, lines)
 
     heads = ["Setting", "Condition", "C_in of A, crossing / held (fF)", "front-end current (uA)", "gain",
              "mean delay (ps)", "slowest edge (ps)", "worst swing, PRBS / idle (mV)", "energy (fJ)", "lost bits"]
@@ -593,8 +629,8 @@ def document_text(plan, rows, commit, seconds):
                           fmt(row.get("delay_ps", "")), fmt(row.get("delay_max_ps", "")),
                           f"{fmt(row.get('swing_mv', ''), 1)} / {fmt(row.get('swing_idle_mv', ''), 1)}",
                           fmt(row.get("energy_fj", "")), fmt(row.get("lost_bits", ""))])
-    out += list_table(f"Pins and link of jl_rep_low_1 on its schematic form, {plan['segment_mm']:g} mm at "
-                      f"{plan['gbps']:g} Gb/s, make frontend on the tree of commit {commit}", heads, lines)
+    out += list_table(f"Pins and link of jl_rep_low_1 on {FORMS[plan['form']]}, {plan['segment_mm']:g} mm at "
+                      f"{plan['gbps']:g} Gb/s, {target} on the tree of commit {commit}", heads, lines)
 
     corner, temp = link.condition_at(table, plan["tolerance_condition"])
     where = title(corner.name, temp)
@@ -610,7 +646,7 @@ def document_text(plan, rows, commit, seconds):
                       kept_text(row, "tolerated_pos_mv", plan), kept_text(row, "tolerated_neg_mv", plan),
                       kept_text(row, "tolerated_mv", plan)])
     out += list_table(f"Offset at every front end of the link at {where} in steps of {plan['step_mv']:g} mV up to "
-                      f"{plan['top_mv']:g} mV, make frontend on the tree of commit {commit}", heads, lines)
+                      f"{plan['top_mv']:g} mV, {target} on the tree of commit {commit}", heads, lines)
 
     failed = [row for row in rows if row["error"]]
     for row in failed:
@@ -625,7 +661,7 @@ def document(args):
     plan = read_plan(args.plan)
     rows = read_table(args.table)
     seconds = {part: sum(row[f"{part}_s"] for row in rows if row[f"{part}_s"] != "") for part in PARTS}
-    runs.write_document(args.out, document_text(plan, rows, args.commit, seconds))
+    runs.write_document(args.out, document_text(plan, rows, args.commit, seconds, args.table))
 
 
 def options(go):
