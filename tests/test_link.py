@@ -430,3 +430,26 @@ def test_sweep_merge_replaces_only_the_cells_run(tmp_path):
     full = {row["case"]: row for row in rows if row["cell"] == "jl_rep_full_2"}
     assert full["prbs"]["energy_fj"] == 2423.8 and full["prbs"]["delay_ps"] == 648.0
     assert full["prbs"]["swing_mv"] is None and full["idle0"]["lost_bits"] == 0.0
+
+
+def slow_task(work):
+    """A stand-in for one link of a point: the first task ends last."""
+    import time as clock
+    (name, sense), common = work
+    clock.sleep(0.3 if name == "first" else 0.0)
+    return [f"{name} ran"], name, 1.5
+
+
+def test_point_tasks_keep_their_order(monkeypatch):
+    print("links of a point that run side by side come back in the order of the links, the first ending last")
+    monkeypatch.setattr(link, "bench_task", slow_task)
+    tasks = [("first", None), ("second", "pos"), ("third", "neg")]
+    for workers in (3, 2, 1):
+        outcomes = link.run_tasks(tasks, (), workers)
+        assert [found for _, found, _ in outcomes] == ["first", "second", "third"]
+
+
+@pytest.mark.parametrize("workers", [0, -1, "2", True, 1.5])
+def test_point_workers_garbled_fail(workers):
+    with pytest.raises(link.LinkError, match="not a count"):
+        link.run_tasks([("first", None)], (), workers)

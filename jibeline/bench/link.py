@@ -26,6 +26,10 @@ TAIL_BITS = 16
 # whole period, so the measured period starts from the state that the period leaves (document
 # Study, section Bench runs and time)
 BENCH_LEAD_BITS = 16
+# Links of one point that the bench runs side by side: the most that a point runs (jl_rep_full_2,
+# jl_rep_low_1 and the kit chain at tt and ss 125 C; jl_rep_low_1 and both senses of its offset link at
+# ss 85 C), so that no point runs its links in series against signoff's 30 minutes a run
+BENCH_WORKERS = 3
 IDLE_LEAD_BITS = 3
 IDLE_TAIL_BITS = 12
 # Largest time steps, from the convergence runs of the document Study
@@ -487,11 +491,13 @@ def kit_cells_in(netlist):
         return sorted(set(re.findall(r"^\.subckt\s+(sg13g2_buf_\d+)\s", handle.read(), re.MULTILINE | re.IGNORECASE)))
 
 
-def print_figures(link, case, figures):
+def figure_lines(link, case, figures):
+    lines = []
     for name, value in figures.items():
         # Lost bits of every case share one name, so one row judges them all
         prefix = f"{link.name}_" if case == "prbs" or name == "lost_bits" else f"{link.name}_idle_"
-        print(f"{prefix}{name} = {value:.6g}", flush=True)
+        lines.append(f"{prefix}{name} = {value:.6g}")
+    return lines
 
 
 def ratios(results):
@@ -716,48 +722,77 @@ def bench(args):
     started = time.monotonic()
     length_um = 1000 * length_mm
     wire = ladder.read_wire(args.wire, res, cap=cap)
-    results = {}
+    offset_v = None if args.offset_mv is None else args.offset_mv / 1000
+    tasks = []
     for link in links:
-        if link in offset:
-            run_offset_links(link, args.offset_mv / 1000, wire, length_um, gbps, vdd, header, netlist, folder)
-            continue
+        tasks += [(link, sense) for sense in SENSES] if link in offset else [(link, None)]
+    common = (offset_v, wire, length_um, gbps, vdd, header, netlist, folder)
+    outcomes = run_tasks(tasks, common, args.workers)
 
-        def report(case, seconds, link=link):
-            print(f"* {link.name} {case} {length_um:g} um {gbps:g} Gb/s: ngspice {seconds:.1f} s", flush=True)
-
-        figures, window, _ = run_link(link, CASES, wire, length_um, gbps, vdd, header, netlist, folder, report,
-                                      lead_bits=BENCH_LEAD_BITS)
-        for case in CASES:
-            print_figures(link, case, figures[case])
-        print_figures(link, "prbs", window)
-        results[link] = figures["prbs"]
+    # Print in the order of the links, whatever order the runs ended in
+    results, lost = {}, {}
+    run_time = 0.0
+    for (link, sense), (lines, found, seconds) in zip(tasks, outcomes):
+        run_time += seconds
+        print("\n".join(lines), flush=True)
+        if sense is None:
+            results[link] = found
+        else:
+            lost.setdefault(link, {})[sense] = found
+    for link, senses in lost.items():
+        print(f"{link.name}_lost_bits = {offset_lost_bits(senses)}", flush=True)
     for name, value in ratios(results).items():
         print(f"{name} = {value:.6g}", flush=True)
-    print(f"* link bench took {time.monotonic() - started:.1f} s", flush=True)
+    # The run time is the links' own, as if they ran in series; the bench ends sooner
+    print(f"* link bench took {run_time:.1f} s", flush=True)
+    print(f"* link bench ended {time.monotonic() - started:.1f} s after its start, {len(tasks)} links on up to "
+          f"{min(args.workers, len(tasks))} workers", flush=True)
 
 
-def run_offset_links(base, offset_v, wire, length_um, gbps, vdd, header, netlist, folder):
-    """The offset link in each sense, with its figures, and the larger count of lost bits as the row's figure."""
-    lost = {}
-    for sense in SENSES:
-        name = f"{base.name}_{sense}"
+def run_tasks(tasks, common, workers):
+    """Each task on a pool of at most workers processes, every ngspice run on one thread, in the tasks' order."""
+    import multiprocessing
 
-        def report(case, seconds, name=name):
-            print(f"* {name} {case} {length_um:g} um {gbps:g} Gb/s: ngspice {seconds:.1f} s", flush=True)
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise LinkError(f"--workers {workers!r} is not a count of at least 1")
+    work = [(task, common) for task in tasks]
+    if workers == 1 or len(tasks) == 1:
+        return [bench_task(one) for one in work]
+    with multiprocessing.Pool(min(workers, len(tasks))) as pool:
+        return pool.map(bench_task, work)
 
-        source, reached, figures, window, _ = offset_link(base, offset_v, sense, wire, length_um, gbps, vdd, header,
-                                                          netlist, folder, report, lead_bits=BENCH_LEAD_BITS)
-        print(f"{name}_source_mv = {1e3 * source:.6g}", flush=True)
-        print(f"{name}_pins_mv = {1e3 * reached:.6g}", flush=True)
-        for key in ("swing_mv", "delay_ps"):
-            if key in figures["prbs"]:
-                print(f"{name}_{key} = {figures['prbs'][key]:.6g}", flush=True)
-        for key, value in window.items():
-            print(f"{name}_{key} = {value:.6g}", flush=True)
+
+def bench_task(work):
+    """One link of a point, or one sense of its offset link: the lines to print and its figures."""
+    (link, sense), (offset_v, wire, length_um, gbps, vdd, header, netlist, folder) = work
+    started = time.monotonic()
+    lines = []
+    name = link.name if sense is None else f"{link.name}_{sense}"
+
+    def report(case, seconds):
+        lines.append(f"* {name} {case} {length_um:g} um {gbps:g} Gb/s: ngspice {seconds:.1f} s")
+
+    if sense is None:
+        # A folder of its own, as each sense of the offset link has, since every run copies .spiceinit to its folder
+        figures, window, _ = run_link(link, CASES, wire, length_um, gbps, vdd, header, netlist,
+                                      os.path.join(folder, link.name), report, lead_bits=BENCH_LEAD_BITS)
         for case in CASES:
-            print(f"{name}_{case}_lost_bits = {figures[case]['lost_bits']}", flush=True)
-        lost[sense] = {case: figures[case]["lost_bits"] for case in CASES}
-    print(f"{base.name}_lost_bits = {offset_lost_bits(lost)}", flush=True)
+            lines += figure_lines(link, case, figures[case])
+        lines += figure_lines(link, "prbs", window)
+        return lines, figures["prbs"], time.monotonic() - started
+
+    source, reached, figures, window, _ = offset_link(link, offset_v, sense, wire, length_um, gbps, vdd, header,
+                                                      netlist, folder, report, lead_bits=BENCH_LEAD_BITS)
+    lines.append(f"{name}_source_mv = {1e3 * source:.6g}")
+    lines.append(f"{name}_pins_mv = {1e3 * reached:.6g}")
+    for key in ("swing_mv", "delay_ps"):
+        if key in figures["prbs"]:
+            lines.append(f"{name}_{key} = {figures['prbs'][key]:.6g}")
+    for key, value in window.items():
+        lines.append(f"{name}_{key} = {value:.6g}")
+    for case in CASES:
+        lines.append(f"{name}_{case}_lost_bits = {figures[case]['lost_bits']}")
+    return lines, {case: figures[case]["lost_bits"] for case in CASES}, time.monotonic() - started
 
 
 def sweep_point(point):
@@ -1015,6 +1050,8 @@ def main(argv=None):
     under.add_argument("--links", action="append", required=True,
                        help="SEG_MM=LINK,... or SEG_MM@TEMP=LINK,...; a link is full, full2, low, low_offset or "
                             "sg13g2_buf_N, and a temperature is one that the point names")
+    under.add_argument("--workers", type=int, default=BENCH_WORKERS,
+                       help="links of the point that run side by side, each ngspice run on one thread")
     under.add_argument("--offset-mv", type=float,
                        help="the offset at the pins of every front end of the low_offset link, in each sense")
     alone = commands.add_parser("sweep", help="sweep corners, lengths and rates outside signoff")
