@@ -284,3 +284,19 @@ def test_merge_keeps_the_settings_not_run():
     assert found[0]["mean_mv"] is None and found[0]["errors"] == []
     with pytest.raises(frontend.FrontEndError, match="not in the plan"):
         frontend.merged(new, [dict(kept[0], setting="other")], plan)
+
+
+def test_merged_table_names_both_runs(tmp_path):
+    print("a merging run's first line keeps the table's own command and adds its own, with its settings")
+    from types import SimpleNamespace
+    table = tmp_path / "table.csv"
+    table.write_text("# written by python -m jibeline.study.frontend run on the tree of commit aaaaaaa\nsetting\n")
+    args = SimpleNamespace(merge=True, only=["ln6", "lt13"], commit="bbbbbbb")
+    assert frontend.run_generator(args, str(table)) == (
+        "python -m jibeline.study.frontend run on the tree of commit aaaaaaa, then run --merge --only ln6 "
+        "--only lt13 on the tree of commit bbbbbbb")
+    table.write_text("setting\n")
+    with pytest.raises(frontend.FrontEndError, match="first line"):
+        frontend.run_generator(args, str(table))
+    with pytest.raises(frontend.FrontEndError, match="missing"):
+        frontend.run_generator(args, str(tmp_path / "none.csv"))

@@ -488,6 +488,23 @@ def merged(rows, kept, plan):
     return sorted(found, key=lambda row: order[row["setting"]])
 
 
+def run_generator(args, merged_into=None):
+    """The table's first line: this run's command and commit, after the kept table's own where it merges."""
+    this = "python -m jibeline.study.frontend run" + (" --merge" if args.merge else "") + \
+        "".join(f" --only {name}" for name in args.only or []) + \
+        (f" on the tree of commit {args.commit}" if args.commit else "")
+    if merged_into is None:
+        return this
+    try:
+        with open(merged_into) as handle:
+            first = handle.readline().rstrip("\n")
+    except OSError:
+        raise FrontEndError(f"{merged_into}: the table to merge into is missing") from None
+    if not first.startswith("# written by "):
+        raise FrontEndError(f"{merged_into}: the first line does not say what wrote the table")
+    return f"{first[len('# written by '):]}, then {this[len('python -m jibeline.study.frontend '):]}"
+
+
 def run_phase(work, jobs, label):
     started = time.monotonic()
     results = runs.run_all(work, run_job, report, jobs, job_key) if work else []
@@ -507,8 +524,7 @@ def run(args):
         raise FrontEndError("no setting of the plan was chosen")
     conditions_of(plan, table)
     samples = args.samples or plan["samples"]
-    generator = "python -m jibeline.study.frontend run" + (" --merge" if args.merge else "") + \
-        (f" on the tree of commit {args.commit}" if args.commit else "")
+    generator = run_generator(args, args.table if args.merge else None)
     kept = read_table(args.table) if args.merge else []
 
     # Check the reference against the drawn cell
