@@ -1001,6 +1001,19 @@ The cell must meet ``low_offset`` (6 mV) and keep every bit with 6 mV at every f
 * The schematic form flatters the link and not the offset. The drawn setting keeps 6 mV at every front end on the schematic form, and the extracted link loses 13 bits (section Front-end offset above); its worst swing at ss 85 C is 67.1 mV against 60.6 mV extracted. Its offset sigma is 4.01 mV against 3.54 mV on the extracted cell. A candidate therefore needs its extracted link before it is drawn as the cell.
 * Every setting with longer NMOS pairs draws 16 uA to 22 uA more at tt, and its link takes 1801 fJ to 1912 fJ a bit at tt on the schematic form, 0.74 to 0.79 of the extracted ``jl_rep_full_2``'s 2424 fJ, against ``low_energy_ratio``'s 0.75.
 
+Front-end trade on extracted clones
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Because the schematic form flatters the link, ``make frontend_extracted`` runs the same trade on clones of the extracted netlist that ``signoff`` simulates (``build/netlist/jl_rep_low_1.spice``), over the settings of ``study/frontend_extracted.toml``. ``jibeline/study/clone.py`` finds each device of the schematic among the extracted instances by its model, its gate net and the pair of nets on its channel, checks that its fingers add up to the drawn width, scales its finger count through the instances' ``m`` and sets the input pairs' length. The drawn cell's wiring and the rest of its devices stay as extracted, so a clone shows what resized devices do among the drawn parasitics; a longer gate would also widen its fingers and their wiring, which no clone holds. The study holds the drawn setting's clone equal to the extracted netlist line for line before it runs. ``tests/test_clone.py`` holds the clone on a small cell of the same form: the base's sizes give the netlist back, a length reaches only the input pairs, finger counts are shared by hand in either order of the instances, and a netlist that is not the base's drawing, a size that the drawn fingers can't take and a garbled line fail. Every setting runs its link here, and the drawn setting's offset matches ``signoff``'s to the printed digits (-10.79 / +10.45 mV at ss 85 C). The table's last line gives the run time of the run on the tree of commit 399452f, on five workers while a clean-clone CI run used two other cores.
+
+.. include:: study/frontend_extracted.rst
+
+* On the extracted cell the input pairs' length buys less than on the schematic form. NMOS pairs of 3/0.52 um give -6.21 / +6.11 mV at ss 85 C against -6.09 / +5.92 mV on the schematic form, so ``ln4`` misses ``low_offset`` by 0.23 mV; 3/0.78 um with the drops cut to 66/132 um (``ln6_fit``) meets it with -5.77 / +5.71 mV at ss 85 C and -5.83 / +5.77 mV at ss 125 C.
+* The extracted link keeps its bits with at most 4 mV at every front end at ss 85 C (4 mV in the + sense, 4.5 mV in the - sense), where the row asks for 6 mV, and no setting here keeps more than 4.5 mV. Longer NMOS pairs move it by 0.5 mV at most; with the drops cut so that the gates fit, the worst swing at ss 85 C falls (55.2 mV for ``ln4_fit``, 45.2 mV for ``ln6_fit``) and so does the tolerance (4 mV and 3.5 mV). Restoring inverters of twice the width lose more bits (2.5 mV kept): their gates load the amplifiers' outputs twice as much, and the mean delay at ss 85 C grows from 1690 ps to 1744 ps.
+* Every setting that moves the offset opens other locked rows of ``jl_rep_low_1``: its worst swing at ss 85 C falls below ``low_swing_85``'s 60 mV (59.1 mV for ``ln4``, 55.2 mV and 45.2 mV for the fitted settings), and its front end's current, 48 uA to 52 uA at tt against 30 uA, takes the link to 1854 fJ to 1932 fJ a bit at tt, 0.76 to 0.80 of the ``jl_rep_full_2`` link's 2424 fJ, against ``low_energy_ratio``'s 0.75 (the drawn cell: 0.69).
+* So no setting of this trade passes both offset rows, and the one that passes ``low_offset`` (``ln6_fit``) keeps only 3.5 mV along the link and opens ``low_swing_85`` and ``low_energy_ratio``. The gap is in the link's tolerance, 4 mV against 6 mV, more than in the front end's offset. Two single runs with +6 mV at every front end at ss 85 C, outside the plan and the table (``link.offset_link`` on clones written by ``jibeline.study.clone``, on the tree of commit c0b479a), lost 9 bits with the tails at twice their width (12/24 um), 11 bits with the termination at 0.5/1.3 um and 17 bits with the output switches at twice their width, against the drawn cell's 13. Neither is a candidate yet: the wider tails draw more current, which the energy row already lacks.
+* The cell is not redrawn: the drawn cell stays, both rows stay in ``signoff/pending`` with their measured values, and the template still draws every gate at 0.13 um.
+
 Bench runs and time
 ~~~~~~~~~~~~~~~~~~~
 
