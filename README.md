@@ -132,7 +132,7 @@ The bench `offset` is the deck `benches/offset.sp`. For each of `signoff`'s 200 
 
 `make idle` holds each level for 10 us before the bench's single bit on the extracted `jl_rep_low_1` link (2 mm, 0.5 Gb/s, tt and ss 125 C) and prints its delay, swing and lost bits beside those of the bench's start from `.op`. Its four long runs took 3359 s to 3400 s each at the 12.5 ps step on the resized cell (on the tree of commit e33bf42), so it runs outside CI. The document Study, section Long idle, gives its result.
 
-`make frontend` runs the front-end trade of `jl_rep_low_1` on the same schematic form, with the input pairs' lengths as parameters, over the settings of `study/frontend.toml`: the offset over 200 mismatch samples at ss 85 C and ss 125 C, the pins' capacitance and the front end's current, and for the settings near the offset limit the link at tt, ss 125 C and ss 85 C with the largest offset at every front end that keeps every bit at ss 85 C. It writes `doc/study/frontend.csv` and `doc/study/frontend.rst`. Its two rounds took 419 s and 2038 s, then 155 s and 1216 s, on five workers (on the trees of commits d4c3681 and 2bfbecd), and it is not part of `make test`. The document Study, section Front-end trade of jl_rep_low_1, gives its findings. `make frontend_extracted` runs the same trade on clones of the extracted `jl_rep_low_1` netlist that `signoff` simulates, over the settings of `study/frontend_extracted.toml`: each clone keeps the drawn cell's wiring and takes a setting's finger counts and input pair lengths (`jibeline/study/clone.py`). It needs `make netlist` first, writes `doc/study/frontend_extracted.csv` and `doc/study/frontend_extracted.rst`, and is not part of `make test`; the document Study, section Front-end trade on extracted clones, gives its runs and findings.
+`make frontend` runs the front-end trade of `jl_rep_low_1` on the same schematic form, with the input pairs' lengths as parameters, over the settings of `study/frontend.toml`: the offset over 200 mismatch samples at ss 85 C and ss 125 C, the pins' capacitance and the front end's current, and for the settings near the offset limit the link at tt, ss 125 C and ss 85 C with the largest offset at every front end that keeps every bit at ss 85 C. It writes `doc/study/frontend.csv` and `doc/study/frontend.rst`. Its two rounds took 419 s and 2038 s, then 155 s and 1216 s, on five workers (on the trees of commits d4c3681 and 2bfbecd), and it is not part of `make test`. The document Study, section Front-end trade of jl_rep_low_1, gives its findings. `make frontend_extracted` runs the same trade on clones of the extracted `jl_rep_low_1` netlist that `signoff` simulates, over the settings of `study/frontend_extracted.toml`: each clone keeps the drawn cell's wiring and takes a setting's finger counts and input pair lengths (`jibeline/study/clone.py`). It makes the extracted netlist first where it is missing, writes `doc/study/frontend_extracted.csv` and `doc/study/frontend_extracted.rst`, and is not part of `make test`; the document Study, section Front-end trade on extracted clones, gives its runs and findings.
 
 `make trade` runs the termination trade of `jl_rep_low_1` on its own schematic form, `study/jl_rep_low_cell.spice` (the template's fingers and the kit's `rhigh`), over the settings of `study/trade.toml` at tt, ss 125 C and ss 85 C on the operating point. For each setting it gives the termination's current, each drop's source impedance, the far-end level after runs of 1, 2, 3 and 7 equal bits, the slowest edge, the worst swing and the energy, into `doc/study/trade.csv` and the tables of `doc/study/trade.rst`. It took 950 s on eight workers on the tree of commit bdb738a and is not part of `make test`. `python -m jibeline.bench.link sweep --merge` replaces in a sweep table only the rows of the links it runs, so one cell's rows can be run again after it changes.
 
