@@ -176,4 +176,4 @@ This table carries the findings of the architecture's design review into the pro
      - The bench stage is over its budget. The link bench took 1050 s and the offset bench 314 s to 329 s on 2 cores in clean-clone runs, against 1200 s, and one link command runs every link of a point in series, so a fault re-runs all of them.
      - high
      - A search stops at a tenth of its row's margin, links that rows read at one point run as separate benches, and a stage over budget is an unmet figure in ``signoff/pending`` with no row added until it fits.
-     - The offset deck sweeps in steps of 0.5 mV, under a tenth of ``low_offset``'s margin, at less than half the bisection's time, and the pin search stops within 0.05 mV. The rows of ``jl_rep_full_1`` and the ``sg13g2_buf_4`` chain run in the benches ``full`` and ``kit``, so their points run beside the ``link`` bench's and the fault ``half_drive_baseline`` re-runs only its own link. The ratio rows keep ``jl_rep_full_2``, ``jl_rep_low_1`` and ``sg13g2_buf_8`` in one run, because no bench takes another bench's figure. The count also showed that the PRBS run's warm-up period was two fifths of its cost, and the bench now leads the measured period with the period's last 16 bits, which gave the same figures within 0.08% (document Study, section Bench runs and time). ``make signoff`` prints each point's runs and time. In the clean-clone run of ``.ci/run`` at commit 36c9624 on 2 cores the benches took 3319 s, 1660 s on the two cores, 1336 s of it for ``low_offset_lost_bits``, so the stage is over its budget and stands in ``signoff/pending`` (``plan:budget:bench``); that run shared the machine with five study runs. The ``link`` bench's point at ss 85 C then ran past ``signoff``'s 30 minutes a run in the CI run of commit 3add23d, and the bench now runs the links of a point side by side, each in a folder of its own (1065 s from start to end for 3162 s of run time at ss 85 C in the loaded clean-clone run at commit c0b479a).
+     - The offset deck sweeps in steps of 0.5 mV, under a tenth of ``low_offset``'s margin, at less than half the bisection's time, and the pin search stops within 0.05 mV. The rows of ``jl_rep_full_1`` and the ``sg13g2_buf_4`` chain run in the benches ``full`` and ``kit``, so their points run beside the ``link`` bench's and the fault ``half_drive_baseline`` re-runs only its own link. The ratio rows keep ``jl_rep_full_2``, ``jl_rep_low_1`` and ``sg13g2_buf_8`` in one run, because no bench takes another bench's figure. The count also showed that the PRBS run's warm-up period was two fifths of its cost, and the bench now leads the measured period with the period's last 16 bits, which gave the same figures within 0.08% (document Study, section Bench runs and time). ``make signoff`` prints each point's runs and time. In the clean-clone run of ``.ci/run`` at commit 36c9624 on 2 cores the benches took 3319 s, 1660 s on the two cores, 1336 s of it for ``low_offset_lost_bits``, so the stage is over its budget and stands in ``signoff/pending`` (``plan:budget:bench``); that run shared the machine with five study runs. The ``link`` bench's point at ss 85 C then ran past ``signoff``'s 30 minutes a run in the CI run of commit 3add23d, and the bench now runs the links of a point side by side, each in a folder of its own (1065 s from start to end at ss 85 C in the loaded clean-clone run at commit c0b479a, where the serial run at commit 72d0a4b took 1103 s; the bench now counts its links' processor time as its run time).

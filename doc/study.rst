@@ -1017,7 +1017,7 @@ Because the schematic form flatters the link, ``make frontend_extracted`` runs t
 Bench runs and time
 ~~~~~~~~~~~~~~~~~~~
 
-Each bench runs, at each point, only the links that its rows read, and ``signoff`` runs the points of all benches side by side on the cores it has. The bench ``link`` holds the locked rows at the operating point. Its ratio rows need the ``jl_rep_full_2`` and ``jl_rep_low_1`` links and the ``sg13g2_buf_8`` chain in one run, because no bench takes another bench's figure, so those three run in one command at tt and ss 125 C. After commit 3add23d the command runs the links of its point side by side on up to three workers, each link and each sense of the offset link in a folder of its own, and prints their figures in the links' order. In series, the point at ss 85 C (the ``jl_rep_low_1`` link and both senses of its offset link, 17 ngspice runs) took 1103 s in the clean-clone run at commit 72d0a4b, and in the CI run of commit 3add23d and in a clean-clone run of the same tree with the front-end study on six of the machine's other cores it had not finished after ``signoff``'s 30 minutes a run, so ``spec`` failed. The bench prints the links' own seconds added up as its run time, which the section's tables count, and the time from its start to its end. The unlocked rows of ``jl_rep_full_1`` and of the ``sg13g2_buf_4`` chain run in the benches ``full`` and ``kit``, so the fault ``half_drive_baseline`` re-runs only the ``full`` bench's points of ``full_lost_bits``. ``python -m jibeline.bench.link times`` reads the runs that ``signoff`` left and prints each point's ngspice runs and seconds. A deck bench's run time is the time from its deck's writing to its log's last line. ``make signoff`` prints both after the verdict.
+Each bench runs, at each point, only the links that its rows read, and ``signoff`` runs the points of all benches side by side on the cores it has. The bench ``link`` holds the locked rows at the operating point. Its ratio rows need the ``jl_rep_full_2`` and ``jl_rep_low_1`` links and the ``sg13g2_buf_8`` chain in one run, because no bench takes another bench's figure, so those three run in one command at tt and ss 125 C. After commit 3add23d the command runs the links of its point side by side on up to three workers, each link and each sense of the offset link in a folder of its own, and prints their figures in the links' order. In series, the point at ss 85 C (the ``jl_rep_low_1`` link and both senses of its offset link, 17 ngspice runs) took 1103 s in the clean-clone run at commit 72d0a4b, and in the CI run of commit 3add23d and in a clean-clone run of the same tree with the front-end study on six of the machine's other cores it had not finished after ``signoff``'s 30 minutes a run, so ``spec`` failed. The bench prints as its run time the processor time of its links, their ngspice runs and their measurement, added up, which the section's tables count, and the time from its start to its end. Before, it added up each link's seconds from start to end, which count a link's waits for a core: the idle clean-clone run at commit da97994 gave 6156 s of run time that way, for a ``spec`` stage of 2173 s, as long as the 2174 s of the serial run at commit 72d0a4b. The unlocked rows of ``jl_rep_full_1`` and of the ``sg13g2_buf_4`` chain run in the benches ``full`` and ``kit``, so the fault ``half_drive_baseline`` re-runs only the ``full`` bench's points of ``full_lost_bits``. ``python -m jibeline.bench.link times`` reads the runs that ``signoff`` left and prints each point's ngspice runs and seconds. A deck bench's run time is the time from its deck's writing to its log's last line. ``make signoff`` prints both after the verdict.
 
 Two cuts keep every row, point and corner (review finding DR35):
 

@@ -453,3 +453,18 @@ def test_point_tasks_keep_their_order(monkeypatch):
 def test_point_workers_garbled_fail(workers):
     with pytest.raises(link.LinkError, match="not a count"):
         link.run_tasks([("first", None)], (), workers)
+
+
+def test_task_time_counts_the_processor_not_the_wait():
+    print("a child that computes for 0.4 s is counted, a child that sleeps 0.4 s is not")
+    import subprocess
+    import sys
+    started = link.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass"],
+                   check=True)
+    busy = link.cpu_seconds() - started
+    started = link.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time; time.sleep(0.4)"], check=True)
+    idle = link.cpu_seconds() - started
+    assert busy >= 0.35
+    assert idle < busy / 2

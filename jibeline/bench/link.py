@@ -743,7 +743,7 @@ def bench(args):
         print(f"{link.name}_lost_bits = {offset_lost_bits(senses)}", flush=True)
     for name, value in ratios(results).items():
         print(f"{name} = {value:.6g}", flush=True)
-    # The run time is the links' own, as if they ran in series; the bench ends sooner
+    # The run time is the links' processor time, as if they ran in series on free cores; the bench ends sooner
     print(f"* link bench took {run_time:.1f} s", flush=True)
     print(f"* link bench ended {time.monotonic() - started:.1f} s after its start, {len(tasks)} links on up to "
           f"{min(args.workers, len(tasks))} workers", flush=True)
@@ -762,10 +762,19 @@ def run_tasks(tasks, common, workers):
         return pool.map(bench_task, work)
 
 
+def cpu_seconds():
+    """The processor time of this process and of its ended children, such as its ngspice runs."""
+    import resource
+
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 def bench_task(work):
-    """One link of a point, or one sense of its offset link: the lines to print and its figures."""
+    """One link of a point, or one sense of its offset link: the lines to print, its figures and the processor
+    time that it took, which waiting for a core while links run side by side does not count."""
     (link, sense), (offset_v, wire, length_um, gbps, vdd, header, netlist, folder) = work
-    started = time.monotonic()
+    started = cpu_seconds()
     lines = []
     name = link.name if sense is None else f"{link.name}_{sense}"
 
@@ -779,7 +788,7 @@ def bench_task(work):
         for case in CASES:
             lines += figure_lines(link, case, figures[case])
         lines += figure_lines(link, "prbs", window)
-        return lines, figures["prbs"], time.monotonic() - started
+        return lines, figures["prbs"], cpu_seconds() - started
 
     source, reached, figures, window, _ = offset_link(link, offset_v, sense, wire, length_um, gbps, vdd, header,
                                                       netlist, folder, report, lead_bits=BENCH_LEAD_BITS)
@@ -792,7 +801,7 @@ def bench_task(work):
         lines.append(f"{name}_{key} = {value:.6g}")
     for case in CASES:
         lines.append(f"{name}_{case}_lost_bits = {figures[case]['lost_bits']}")
-    return lines, {case: figures[case]["lost_bits"] for case in CASES}, time.monotonic() - started
+    return lines, {case: figures[case]["lost_bits"] for case in CASES}, cpu_seconds() - started
 
 
 def sweep_point(point):
