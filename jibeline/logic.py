@@ -42,7 +42,7 @@ class Logic:
     outputs: dict
     grid: Grid
     swing: str = "full"
-    # Table entry of the Verilog delays: 0.2 ns slew into about 1 mm of the reference wire
+    # Table entry of the Verilog delays: 0.2 ns slew into 0.2 pF, about 0.5 mm of the reference wire
     specify_point: tuple = (2, 3)
     inputs: tuple = field(default=())
 

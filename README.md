@@ -14,6 +14,8 @@ Three cells are drawn so far. Each sits on one row of `CoreSite` and has the sam
 | `jl_rep_full_2` | as `jl_rep_full_1`, the full-swing baseline at the operating point (2 mm at 0.5 Gb/s) | NMOS 8/0.13, PMOS 16/0.13, sixteen fingers each | 19.20 by 3.78 |
 | `jl_rep_low_1` | the DesignCon paper's low-voltage repeater behind a differential front end, so `Z = A` at a swing of about 0.2 V | the sizes of the document Study, section Resizing jl_rep_low_1 | 204.96 by 3.78 |
 
+The operating point holds for a link of a driver cell and four repeaters. A longer chain of 2 mm segments loses bits at ss (`jl_rep_full_2` at 125 C, `jl_rep_low_1` at 85 C), because each segment shortens an isolated bit.
+
 | Port | Direction | Description |
 |---|---|---|
 | `A`, `A_N` | input | pair in, Metal2 bars on neighbouring columns, true on the left |
@@ -99,10 +101,10 @@ Each table point is one transient from the DC state, with a straight input ramp 
 | delay and transition | from the input's delay threshold to the output's, and between the slew thresholds |
 | input capacitance | charge drawn by the pin over its edge, less the DC current that a termination draws at each voltage, divided by the pin's swing, at the table's middle slew and 0.2 pF |
 | leakage | supply current times VDD at the DC operating point of each state |
-| internal energy | energy from VDD over the edge and its settling time, less leakage and the C V squared of each output load that the edge charges |
+| internal energy | energy from VDD over the edge and its settling time, less leakage and the charge that each rising output load takes from VDD, times VDD (C times the output's own swing times VDD) |
 | `max_capacitance` | the load at which the slowest output transition reaches the largest table slew, interpolated in the table, at most its largest load |
 
-Both outputs of a pair switch on every edge, and a timing tool adds the arcs of both. Each arc therefore carries half of the edge's internal energy. The Verilog delays are the typical table's entry at 0.2 ns slew and 0.2 pF, about the load of 1 mm of the reference wire.
+Both outputs of a pair switch on every edge, and a timing tool adds the arcs of both. Each arc therefore carries half of the edge's internal energy. A power tool adds half of C VDD squared for each output toggle, so it overstates the switching energy of a low-swing output, whose load takes only C times its swing times VDD. The Verilog delays are the typical table's entry at 0.2 ns slew and 0.2 pF, about the load of 0.5 mm of the reference wire.
 
 A cell's functions and table grid are kept in `jibeline/logic.py`, and its ports, pairs, bias pins and fixture in its `[[cell]]` entry of `signoff/jibeline.toml`. A cell chooses its Liberty file by the `swing` of its logic table. Full-swing cells go into `jibeline_<corner>.lib`, with the kit's slew thresholds of 20% and 80%. A cell with any low-swing pin goes whole into `jibeline_low_<corner>.lib`, whose slew thresholds are 45% and 55%, so that every output threshold lies inside the swing. The `levels` of a `[[cell]]` entry give each low-swing input its drive levels and each output its highest 0 and lowest 1. Each level is a number, or arithmetic on `vdd` and the corner's `params`, which `signoff` takes only from the `[[corner]]` tables of the specification. The characteriser reads them the same way at each corner, and stops when a level can't be read, when the two pins of a pair differ, or when an output threshold lies outside the output's levels. Low-swing arcs also start from DC, with the receiving cell's termination as the cell's `fixture`, because `signoff` re-simulates every arc from DC. No arc is preconditioned with a bit pattern.
 
